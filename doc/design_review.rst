@@ -1,0 +1,105 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it. They worked concrete
+cases through it at the worst corner and reported only faults that they could show. The table keeps
+each finding, its fix and the run that covers it. Figures in the last column name their run; where
+a row says "not run yet", the run is still owed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A 100 MOhm shunt across the bench reference adds 3 to 10 nA to the 40 nA that the mirror
+       copies, so full scale reads 8 to 26% high at every corner.
+     - serious
+     - The bench reference is 40 nA with 50 GOhm and 1 pF across it. The full-scale budget carries
+       the reference's output resistance, and the fullscale bench prints the IREF pin current and
+       voltage.
+     - Row ``iref_pin`` (39.96 to 40.04 nA) on the fullscale bench at every corner, both ranges.
+   * - R2
+     - At ss, 0 C a plain nfet_01v8 follower for VSWH needs its gate at 1.6 to 2.0 V, above a
+       1.62 V supply, and a pfet_01v8 follower for the low rail needs its gate below ground.
+     - serious
+     - Low-threshold followers, each in its own well with the body on the source where needed.
+       Every swing_bias device keeps 50 mV of drain-source above saturation.
+     - The swingbias bench, loaded by the drivers, at the slow corner and at ff, 70 C, 1.62 V.
+   * - R3
+     - With VSWL near 0.8 V the driver's two output devices share 0.05 to 0.15 V of overdrive at
+       ss, 1.62 V, 0 C, so SW falls in 0.25 us or more. Typical hides it.
+     - serious
+     - VSWL sits at VSS. Both output devices keep 0.15 V of overdrive with their real body bias.
+     - The driver bench with a 16-unit pair as load at the slow corner; settling and update at
+       the slow corner.
+   * - R4
+     - VSWH sets every cell node, and a full-scale edge draws about 0.13 pC from it. With 10 pF of
+       decoupling and a 2 uA follower the rail droops 13 mV and recovers over 180 ns, which puts
+       1.6 LSB into IOUT at 150 ns.
+     - serious
+     - VSWH droops 3 mV or less on a full-scale edge and recovers within 100 ns to under 0.1 LSB
+       at IOUT. The term is in the settling budget.
+     - The settling bench prints ``vswh_err_mv`` 100 ns after each edge; the swingbias bench
+       prints the droop.
+   * - R5
+     - The sign-off time was never summed, and a planted fault reruns its row at every corner.
+     - serious
+     - The run count is in the plan, each full ramp stays under 5 CPU-minutes, faults aim at
+       operating-point benches, and CI times the whole run.
+     - The timed CI run, with its figures in the README.
+   * - R6
+     - The INL stretch yield was worked from the midcode sigma. The worst code is the maximum of a
+       Brownian bridge, so at 2.0% unit sigma four runs in five miss 0.5 LSB.
+     - minor
+     - Unit sigma of 1.5% or less.
+     - Row ``unit_sigma`` on the unit bench, 200 samples at the slow corner, 0 C, low range; the
+       linearity rows print ``inl_stretch``.
+   * - R7
+     - The off switch carries 3e-5 to 1.2e-4 of its cell at 70 C, above the 1e-5 line of the plan.
+     - minor
+     - The line reads 1e-4 at 70 C. The term is the same in every cell, so it is linear in code.
+     - Row ``code0`` on the fullscale bench at every corner.
+   * - R8
+     - Plain inverters cross SW and SWB at mid-swing, and a 3 ns edge then drops VS by 66 mV.
+     - minor
+     - Make-before-break drivers that cross within about 50 mV of VSWH.
+     - The driver bench prints ``vs_dip_mv`` on both edges and ``cross_below_vswh_mv``.
+   * - R9
+     - The unit's port D was not the node that the headroom table calls D.
+     - minor
+     - Ports TOP, VG, VC, VSS and the inner node MID.
+     - The bias bench prints MID at the slow corner, high range.
+   * - R10
+     - A failed operating point silently becomes a transient one, and the bias needs 60 to 85 us
+       to come up, so a short bench measures a drifting full scale.
+     - minor
+     - Every transient bench prints VG and VC at t = 0 beside their operating-point values.
+     - Rows ``*_vg_start`` and ``*_vc_start`` (100 uV) on settling, update, power and function.
+   * - R11
+     - RST_N released asynchronously can leave part of the thermometer code loaded for a period.
+     - minor
+     - A two-stage reset synchroniser, asserting at once and releasing on a clock edge.
+     - The Icarus reset test and the flow's recovery and removal slack (later work, listed in
+       signoff/pending).
+   * - R12
+     - The settling row is judged on the extracted array, but the drawn unit_array is judged alone,
+       and once drawn its schematic loses the estimated wire loads, so stovik_core would carry
+       neither. Each unary cell node carries about 100 fF of wire and couples to VG.
+     - serious
+     - stovik_core keeps its estimated cell-node, VG and VC wire loads and VS to VG coupling while
+       the array is schematic. Once drawn, settling, update and function run on stovik_core with
+       the extracted unit_array.
+     - Not built yet: the drawn array is listed in signoff/pending, with this rule.
+   * - R13
+     - The edge on which a code takes effect, and the edges lost after reset, were left open. A
+       controller that raises RST_N, sets a code and gives one clock pulse leaves IOUT at code 0.
+     - minor
+     - The output changes on the edge that samples D. The first two rising edges after RST_N
+       rises are ignored, and the third loads D. RTL, model and datasheet use the same count.
+     - The RTL test with single clock pulses in tests/; the model and its logic bench are later
+       work.

@@ -1,0 +1,103 @@
+import sys
+
+import numpy as np
+
+from stovik import wrdata
+from stovik.cli import InputError, Parser, numbers, positive, run
+
+TAIL = 0.1
+MIN_WINDOW_POINTS = 20
+MIN_TAIL_POINTS = 3
+
+
+def settle_times(time, current, edges, lsb, band=0.5, finals=None):
+    time = np.asarray(time, dtype=float)
+    current = np.asarray(current, dtype=float)
+    edges = np.asarray(edges, dtype=float)
+    check(time, current, edges, lsb, band, finals)
+
+    ends = np.append(edges[1:], time[-1])
+    return [settle_time(time, current, edge, end, lsb * band, None if finals is None else finals[index], index + 1)
+            for index, (edge, end) in enumerate(zip(edges, ends))]
+
+
+def check(time, current, edges, lsb, band, finals):
+    if time.ndim != 1 or time.shape != current.shape:
+        raise InputError("time and current differ in length")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(current))):
+        raise InputError("the waveform holds a non-finite value")
+    if time.size < 2 or np.any(np.diff(time) < 0) or time[-1] <= time[0]:
+        raise InputError("time does not run forward")
+    if edges.ndim != 1 or edges.size == 0 or not np.all(np.isfinite(edges)):
+        raise InputError("no edge times")
+    if np.any(np.diff(edges) <= 0):
+        raise InputError("edge times are not in increasing order")
+    if edges[0] < time[0] or edges[-1] >= time[-1]:
+        raise InputError(f"an edge lies outside the record, {time[0] * 1e9:g} to {time[-1] * 1e9:g} ns")
+    if not (np.isfinite(lsb) and lsb > 0):
+        raise InputError(f"LSB {lsb} A is not positive")
+    if not (np.isfinite(band) and band > 0):
+        raise InputError(f"band {band} LSB is not positive")
+    if finals is not None and len(finals) != edges.size:
+        raise InputError(f"{len(finals)} finals for {edges.size} edges")
+    if finals is not None and not np.all(np.isfinite(finals)):
+        raise InputError("a final value is not finite")
+
+
+def settle_time(time, current, edge, end, tolerance, final, number):
+    where = f"edge {number} at {edge * 1e9:g} ns"
+    tail_start = end - TAIL * (end - edge)
+    if np.count_nonzero((time >= edge) & (time <= end)) < MIN_WINDOW_POINTS:
+        raise InputError(f"{where}: fewer than {MIN_WINDOW_POINTS} points in its window")
+    if np.count_nonzero((time >= tail_start) & (time <= end)) < MIN_TAIL_POINTS:
+        raise InputError(f"{where}: fewer than {MIN_TAIL_POINTS} points in the last 10% of its window")
+
+    if final is None:
+        tail_time, tail_current = window(time, current, tail_start, end)
+        final = np.sum(np.diff(tail_time) * (tail_current[1:] + tail_current[:-1]) / 2) / (end - tail_start)
+
+    # LAST EXIT FROM THE BAND
+    window_time, window_current = window(time, current, edge, end)
+    error = window_current - final
+    outside = np.flatnonzero(np.abs(error) > tolerance)
+    if outside.size == 0:
+        raise InputError(f"{where}: the output never leaves the band, so the edge made no step")
+    last = outside[-1]
+    if last == error.size - 1:
+        raise InputError(f"{where}: still outside the band at the end of its window, not settled")
+    bound = np.copysign(tolerance, error[last])
+    fraction = (bound - error[last]) / (error[last + 1] - error[last])
+    settled = window_time[last] + fraction * (window_time[last + 1] - window_time[last])
+    if settled > tail_start:
+        raise InputError(f"{where}: still outside the band at {settled * 1e9:g} ns, in the last 10% of its window, "
+                         "not settled within the record")
+    return settled - edge
+
+
+def window(time, current, start, end):
+    inside = (time > start) & (time < end)
+    window_time = np.concatenate([[start], time[inside], [end]])
+    return window_time, np.interp(window_time, time, current)
+
+
+def main(argv):
+    parser = Parser(prog="python3 -m stovik.settling",
+                    description="Time from each edge to the last exit from final +- band LSB.")
+    parser.add_argument("table", help="wrdata table with columns time (s) and iout (A)")
+    parser.add_argument("--edges", type=numbers, required=True, metavar="T1,T2", help="edge times (s)")
+    parser.add_argument("--lsb", type=positive, required=True, metavar="A")
+    parser.add_argument("--band", type=positive, default=0.5, metavar="LSB")
+    parser.add_argument("--finals", type=numbers, metavar="F1,F2", help="final values (A), one per edge")
+    arguments = parser.parse_args(argv)
+
+    table = wrdata.read(arguments.table)
+    time = wrdata.column(table, "time", arguments.table)
+    current = wrdata.column(table, "iout", arguments.table)
+    times = settle_times(time, current, arguments.edges, arguments.lsb, arguments.band, arguments.finals)
+    figures = {"settle_ns": max(times) * 1e9}
+    figures |= {f"settle_edge{number}_ns": value * 1e9 for number, value in enumerate(times, 1)}
+    return figures
+
+
+if __name__ == "__main__":
+    sys.exit(run(main))

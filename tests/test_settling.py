@@ -1,0 +1,127 @@
+import math
+
+import numpy as np
+import pytest
+
+from stovik import settling
+from stovik.cli import InputError
+
+LSB = 40e-9
+FULL_SCALE = 255 * LSB
+EDGES = (100e-9, 1100e-9)
+DELAY = 5e-9
+TIME = np.linspace(0, 2100e-9, 21001)
+
+
+def steps(rise_tau, fall_tau, time=TIME):
+    """0 to full scale at the first edge, back to 0 at the second, each a single pole after a fixed delay."""
+    current = np.zeros_like(time)
+    for edge, start, target, tau in ((EDGES[0], 0.0, FULL_SCALE, rise_tau), (EDGES[1], FULL_SCALE, 0.0, fall_tau)):
+        after = time > edge + DELAY
+        current[after] = target + (start - target) * np.exp(-(time[after] - edge - DELAY) / tau)
+    return current
+
+
+def expected(tau, band=0.5):
+    return DELAY + tau * math.log(255 / band)
+
+
+@pytest.mark.parametrize("rise_tau, fall_tau", [(10e-9, 15e-9), (15e-9, 10e-9)])
+def test_single_pole_settles_in_tau_ln_step_over_band(rise_tau, fall_tau):
+    times = settling.settle_times(TIME, steps(rise_tau, fall_tau), EDGES, LSB)
+    assert times[0] == pytest.approx(expected(rise_tau), abs=1e-12)
+    assert times[1] == pytest.approx(expected(fall_tau), abs=1e-12)
+
+
+def test_band_of_one_lsb():
+    times = settling.settle_times(TIME, steps(10e-9, 15e-9), EDGES, LSB, band=1.0)
+    assert times == pytest.approx([expected(10e-9, 1.0), expected(15e-9, 1.0)], abs=1e-12)
+
+
+def test_given_finals_replace_the_tail_mean():
+    # Finals 0.25 LSB beyond the true ones leave 0.25 LSB of band on the approaching side
+    finals = [FULL_SCALE + 0.25 * LSB, -0.25 * LSB]
+    times = settling.settle_times(TIME, steps(10e-9, 15e-9), EDGES, LSB, finals=finals)
+    assert times == pytest.approx([DELAY + 10e-9 * math.log(1020), DELAY + 15e-9 * math.log(1020)], abs=1e-12)
+
+
+def test_uneven_steps_as_a_simulator_writes_them():
+    fine = np.concatenate([np.arange(edge, edge + 200e-9, 0.05e-9) for edge in EDGES])
+    coarse = np.arange(0, 2100e-9 + 1e-12, 10e-9)
+    time = np.unique(np.round(np.concatenate([fine, coarse]), 15))
+    times = settling.settle_times(time, steps(10e-9, 15e-9, time), EDGES, LSB)
+    assert times == pytest.approx([expected(10e-9), expected(15e-9)], abs=2e-12)
+
+
+def test_still_moving_at_the_end_of_the_window_fails():
+    with pytest.raises(InputError, match="edge 2 at 1100 ns: still outside the band"):
+        settling.settle_times(TIME, steps(10e-9, 300e-9), EDGES, LSB)
+
+
+def test_edge_with_no_step_fails():
+    current = steps(10e-9, 15e-9)
+    with pytest.raises(InputError, match="edge 2 at 600 ns: the output never leaves the band"):
+        settling.settle_times(TIME, current, (EDGES[0], 600e-9, EDGES[1]), LSB)
+
+
+@pytest.mark.parametrize("edges, lsb, message", [
+    ((1100e-9, 100e-9), LSB, "not in increasing order"),
+    ((100e-9, 2100e-9), LSB, "outside the record"),
+    ((), LSB, "no edge times"),
+    (EDGES, -LSB, "not positive"),
+])
+def test_bad_arguments_fail(edges, lsb, message):
+    with pytest.raises(InputError, match=message):
+        settling.settle_times(TIME, steps(10e-9, 15e-9), edges, lsb)
+
+
+def test_too_few_points_fail(case):
+    path = case("settle_sparse.txt")
+    with pytest.raises(InputError, match="edge 1 at 10 ns: fewer than 20 points in its window"):
+        settling.main([str(path), "--edges", "10e-9,60e-9", "--lsb", "40e-9"])
+
+
+@pytest.mark.parametrize("rise_tau, fall_tau", [(10e-9, 15e-9), (15e-9, 10e-9)])
+def test_command_reports_the_slower_edge(command, write_table, rise_tau, fall_tau):
+    path = write_table("settle.txt", time=TIME, iout=steps(rise_tau, fall_tau))
+    figures = command("settling", path, "--edges", "100e-9,1100e-9", "--lsb", "40e-9").figures
+    assert figures["settle_edge1_ns"] == pytest.approx(expected(rise_tau) * 1e9, abs=1e-3)
+    assert figures["settle_edge2_ns"] == pytest.approx(expected(fall_tau) * 1e9, abs=1e-3)
+    assert figures["settle_ns"] == pytest.approx(expected(15e-9) * 1e9, abs=1e-3)
+
+
+def test_cli_prints_every_edge(cli, write_table):
+    path = write_table("settle.txt", time=TIME, iout=steps(10e-9, 15e-9))
+    figures = cli("settling", path, "--edges", "100e-9,1100e-9", "--lsb", "40e-9", "--band", "0.5").figures
+    assert figures == {
+        "settle_ns": pytest.approx(expected(15e-9) * 1e9, abs=1e-3),
+        "settle_edge1_ns": pytest.approx(expected(10e-9) * 1e9, abs=1e-3),
+        "settle_edge2_ns": pytest.approx(expected(15e-9) * 1e9, abs=1e-3),
+    }
+    assert list(figures) == ["settle_ns", "settle_edge1_ns", "settle_edge2_ns"]
+
+
+def test_command_takes_finals(command, write_table):
+    path = write_table("settle.txt", time=TIME, iout=steps(10e-9, 15e-9))
+    finals = f"{FULL_SCALE + 0.25 * LSB!r},{-0.25 * LSB!r}"
+    figures = command("settling", path, "--edges", "100e-9,1100e-9", "--lsb", "40e-9", "--finals", finals).figures
+    assert figures["settle_edge1_ns"] == pytest.approx((DELAY + 10e-9 * math.log(1020)) * 1e9, abs=1e-3)
+    assert figures["settle_edge2_ns"] == pytest.approx((DELAY + 15e-9 * math.log(1020)) * 1e9, abs=1e-3)
+
+
+def test_cli_prints_nothing_for_an_unsettled_record(cli, write_table):
+    path = write_table("settle.txt", time=TIME, iout=steps(10e-9, 300e-9))
+    assert "not settled" in cli("settling", path, "--edges", "100e-9,1100e-9", "--lsb", "40e-9").error()
+
+
+@pytest.mark.parametrize("arguments, message", [
+    (["table_scale_twice.txt", "--edges", "0", "--lsb", "40e-9"], "no column time"),
+    (["table_garbled.txt", "--edges", "0", "--lsb", "40e-9"], "is not a number"),
+    (["settle_sparse.txt", "--edges", "10e-9,60e-9", "--lsb", "forty"], "not a number: 'forty'"),
+    (["settle_sparse.txt", "--edges", "10e-9,,60e-9", "--lsb", "40e-9"], "empty entry"),
+    (["settle_sparse.txt", "--lsb", "40e-9"], "--edges"),
+    (["settle_sparse.txt", "--edges", "10e-9,60e-9", "--lsb", "40e-9", "--finals", "1e-5"], "1 finals for 2 edges"),
+])
+def test_command_on_bad_input_fails(command, case, arguments, message):
+    arguments = [case(arguments[0]), *arguments[1:]]
+    assert message in command("settling", *arguments).error()
