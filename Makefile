@@ -9,7 +9,9 @@ XSCHEM_CELLS := unit_source steer_pair driver bias_gen swing_bias
 NETLISTS := $(XSCHEM_CELLS:%=build/xschem/%.spice)
 
 .PHONY: all netlists rtl typical test signoff clean
-all: netlists rtl spice/unit_array.spice
+STIMULI := $(foreach bench,function settling power update,benches/$(bench)_stimulus.txt)
+
+all: netlists rtl spice/unit_array.spice $(STIMULI)
 
 netlists: $(NETLISTS)
 
@@ -27,6 +29,9 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
 
 spice/unit_array.spice: spice/unit_array.py
 	$(PYTHON) spice/unit_array.py > $@
+
+$(STIMULI) &: benches/stimulus.py
+	$(PYTHON) benches/stimulus.py
 
 # LOGIC
 rtl: build/rtl/stovik_logic_cosim.vvp

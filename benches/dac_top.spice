@@ -8,8 +8,6 @@ RREF irefpin 0 50G
 CREF irefpin 0 1p
 
 * LOGIC
-aclock_in [clk rstn d7 d6 d5 d4 d3 d2 d1 d0] [dclk drstn dd7 dd6 dd5 dd4 dd3 dd2 dd1 dd0] bench_in
-.model bench_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p
 alogic [dclk drstn dd7 dd6 dd5 dd4 dd3 dd2 dd1 dd0]
 + [du14 du13 du12 du11 du10 du9 du8 du7 du6 du5 du4 du3 du2 du1 du0 db3 db2 db1 db0] stovik_logic
 .model stovik_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/stovik_logic_cosim.vvp"]

@@ -2,21 +2,11 @@ Stovik function: full code ramp at 2.6 MS/s through the logic
 .include ../spice/stovik_core.spice
 .include dac_top.spice
 .param range=0
-.param tclk=384.615n tfirst=200n
 
 * STIMULUS
-* Two edges after reset are ignored, so code c is loaded on edge 3+c.
-* D changes on falling clock edges.
-VCLK clk 0 pulse(0 {vdd} {tfirst} 1n 1n {tclk/2-1n} {tclk})
-VRST rstn 0 pwl(0 0 100n 0 101n {vdd})
-VD0 d0 0 pulse(0 {vdd} {tfirst+2.5*tclk} 1n 1n {1*tclk-1n} {2*tclk})
-VD1 d1 0 pulse(0 {vdd} {tfirst+3.5*tclk} 1n 1n {2*tclk-1n} {4*tclk})
-VD2 d2 0 pulse(0 {vdd} {tfirst+5.5*tclk} 1n 1n {4*tclk-1n} {8*tclk})
-VD3 d3 0 pulse(0 {vdd} {tfirst+9.5*tclk} 1n 1n {8*tclk-1n} {16*tclk})
-VD4 d4 0 pulse(0 {vdd} {tfirst+17.5*tclk} 1n 1n {16*tclk-1n} {32*tclk})
-VD5 d5 0 pulse(0 {vdd} {tfirst+33.5*tclk} 1n 1n {32*tclk-1n} {64*tclk})
-VD6 d6 0 pulse(0 {vdd} {tfirst+65.5*tclk} 1n 1n {64*tclk-1n} {128*tclk})
-VD7 d7 0 pulse(0 {vdd} {tfirst+129.5*tclk} 1n 1n {128*tclk-1n} {256*tclk})
+* Clock, reset and code come as digital events from a table typed out by stimulus.py.
+astimulus [dclk drstn dd7 dd6 dd5 dd4 dd3 dd2 dd1 dd0] stimulus
+.model stimulus d_source input_file="$ROOT/benches/function_stimulus.txt"
 
 .control
 save v(xcore.vg) v(xcore.vc) i(vload) i(vdd)

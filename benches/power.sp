@@ -5,17 +5,9 @@ Stovik power: codes 0 and 255 alternating at 2.6 MS/s
 .param tclk=384.615n tfirst=200n
 
 * STIMULUS
-* From edge 3 on, every edge loads the other code.
-VCLK clk 0 pulse(0 {vdd} {tfirst} 1n 1n {tclk/2-1n} {tclk})
-VRST rstn 0 pwl(0 0 100n 0 101n {vdd})
-VD7 d7 0 pulse(0 {vdd} {tfirst+2.5*tclk} 1n 1n {tclk-1n} {2*tclk})
-VD6 d6 0 pulse(0 {vdd} {tfirst+2.5*tclk} 1n 1n {tclk-1n} {2*tclk})
-VD5 d5 0 pulse(0 {vdd} {tfirst+2.5*tclk} 1n 1n {tclk-1n} {2*tclk})
-VD4 d4 0 pulse(0 {vdd} {tfirst+2.5*tclk} 1n 1n {tclk-1n} {2*tclk})
-VD3 d3 0 pulse(0 {vdd} {tfirst+2.5*tclk} 1n 1n {tclk-1n} {2*tclk})
-VD2 d2 0 pulse(0 {vdd} {tfirst+2.5*tclk} 1n 1n {tclk-1n} {2*tclk})
-VD1 d1 0 pulse(0 {vdd} {tfirst+2.5*tclk} 1n 1n {tclk-1n} {2*tclk})
-VD0 d0 0 pulse(0 {vdd} {tfirst+2.5*tclk} 1n 1n {tclk-1n} {2*tclk})
+* Clock, reset and code come as digital events from a table typed out by stimulus.py.
+astimulus [dclk drstn dd7 dd6 dd5 dd4 dd3 dd2 dd1 dd0] stimulus
+.model stimulus d_source input_file="$ROOT/benches/power_stimulus.txt"
 
 * Eight whole periods from edge 5, four of each code.
 .meas tran isupply avg i(vdd) from={tfirst+4*tclk} to={tfirst+12*tclk}

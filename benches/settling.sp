@@ -2,20 +2,11 @@ Stovik settling: full-scale steps up and down through the logic
 .include ../spice/stovik_core.spice
 .include dac_top.spice
 .param range=0
-.param tclk=384.615n tfirst=200n
 
 * STIMULUS
-* Code 255 is loaded on edge 4 and code 0 on edge 8.
-VCLK clk 0 pulse(0 {vdd} {tfirst} 1n 1n {tclk/2-1n} {tclk})
-VRST rstn 0 pwl(0 0 100n 0 101n {vdd})
-VD7 d7 0 pulse(0 {vdd} {tfirst+2.5*tclk} 1n 1n {4*tclk-1n} {100*tclk})
-VD6 d6 0 pulse(0 {vdd} {tfirst+2.5*tclk} 1n 1n {4*tclk-1n} {100*tclk})
-VD5 d5 0 pulse(0 {vdd} {tfirst+2.5*tclk} 1n 1n {4*tclk-1n} {100*tclk})
-VD4 d4 0 pulse(0 {vdd} {tfirst+2.5*tclk} 1n 1n {4*tclk-1n} {100*tclk})
-VD3 d3 0 pulse(0 {vdd} {tfirst+2.5*tclk} 1n 1n {4*tclk-1n} {100*tclk})
-VD2 d2 0 pulse(0 {vdd} {tfirst+2.5*tclk} 1n 1n {4*tclk-1n} {100*tclk})
-VD1 d1 0 pulse(0 {vdd} {tfirst+2.5*tclk} 1n 1n {4*tclk-1n} {100*tclk})
-VD0 d0 0 pulse(0 {vdd} {tfirst+2.5*tclk} 1n 1n {4*tclk-1n} {100*tclk})
+* Clock, reset and code come as digital events from a table typed out by stimulus.py.
+astimulus [dclk drstn dd7 dd6 dd5 dd4 dd3 dd2 dd1 dd0] stimulus
+.model stimulus d_source input_file="$ROOT/benches/settling_stimulus.txt"
 
 .control
 save v(xcore.vg) v(xcore.vc) v(xcore.vswh) i(vload)
@@ -35,9 +26,9 @@ print vc_drift_uv
 
 * VSWH 100 NS AFTER EACH EDGE
 meas tran vswh_before_up find v(xcore.vswh) at=1.352u
-meas tran vswh_after_up find v(xcore.vswh) at=1.4539u
+meas tran vswh_after_up find v(xcore.vswh) at=1.4538u
 meas tran vswh_before_down find v(xcore.vswh) at=2.890u
-meas tran vswh_after_down find v(xcore.vswh) at=2.9928u
+meas tran vswh_after_down find v(xcore.vswh) at=2.9923u
 let vswh_err_mv = 1e3*abs(vswh_after_up - vswh_before_up)
 let vswh_err_down = 1e3*abs(vswh_after_down - vswh_before_down)
 if vswh_err_down > vswh_err_mv

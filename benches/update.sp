@@ -1,13 +1,12 @@
 Stovik update rate: a code sequence at 2.6 MS/s, then the same codes held
 .include ../spice/stovik_core.spice
 .include dac_top.spice
-.include update_stimulus.spice
 .param range=0
-.param tclk=384.615n tfirst=200n
 
 * STIMULUS
-VCLK clk 0 pulse(0 {vdd} {tfirst} 1n 1n {tclk/2-1n} {tclk})
-VRST rstn 0 pwl(0 0 100n 0 101n {vdd})
+* Clock, reset and code come as digital events from a table typed out by stimulus.py.
+astimulus [dclk drstn dd7 dd6 dd5 dd4 dd3 dd2 dd1 dd0] stimulus
+.model stimulus d_source input_file="$ROOT/benches/update_stimulus.txt"
 
 .control
 save v(xcore.vg) v(xcore.vc) i(vload)

@@ -4,8 +4,8 @@ K {}
 V {}
 S {}
 E {}
-T {M1 W=4 L=12: 48 um2 for 1.5% current sigma at ss, 0 C (Pelgrom, A_VT 3.36 mV um)} 120 -20 0 0 0.25 0.25 {}
-T {M2 W=4 L=1: same width so it abuts M1; short, its mismatch is divided by M1's output conductance} 120 -160 0 0 0.25 0.25 {}
+T {M1 W=4 L=12: 48 um2, gm/Id 24.5 /V at ss, 0 C, 40 nA, so 1.2% current sigma (A_VT 3.36 mV um)} 120 -20 0 0 0.25 0.25 {}
+T {M2 W=4 L=1: same width so it abuts M1; its offset only moves MID, which the long M1 hardly sees} 120 -160 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 80 0 0 0 {name=M1
 W=4
 L=12

@@ -1,0 +1,84 @@
+# Stovik
+
+Stovik is an 8-bit segmented current-steering sink DAC for SKY130. It sits inside a sensor-interface
+microcontroller and nulls each sensor's bias offset by sinking a programmed current from the sensor
+node. It runs from one 1.62 to 1.98 V supply over 0 to 70 C and takes a 40 nA reference current.
+RANGE selects a 40 nA LSB (10.2 uA full scale) or a 160 nA LSB (40.8 uA full scale).
+
+Every unit is a subthreshold nfet_01v8 source under a cascode, and every unit stays on. The four
+MSBs drive 15 unary cells of 16 units and the four LSBs drive binary cells of 1, 2, 4 and 8 units.
+Each cell's current is steered to IOUT or to a dump node tied to VDD by an NMOS pair. The pair's
+gates swing between VSS and a rail VSWH that tracks the switch threshold through a replica switch,
+so the cell node under the pair hardly moves when a cell switches.
+
+```
+ D[7:0] ──►┌──────────────┐ UNARY[14:0]  ┌─────────┐ SW/SWB ┌────────────┐ IOUT ◄── sensor (0.6 to 1.2 V)
+ CLK ─────►│ stovik_logic │─────────────►│ driver  │───────►│ steer_pair │────────────────────────
+ RST_N ───►│ decode, then │ BINARY[3:0]  │ x19     │        │ x19        │ DUMP = VDD
+           │ 19 flops     │─────────────►└─────────┘        └────────────┘
+           └──────────────┘                   ▲ VSWH, VSWL        ▲ 19 cell nodes VS
+ IREF ──►┌──────────┐ VG, VC  ┌────────────┐  │            ┌──────┴─────────────────────┐
+ RANGE ─►│ bias_gen │────────►│ swing_bias │──┘            │ unit_array: 255 units, the │
+         └──────────┘────────────────────────────────────►│ bias diode units, dummies  │
+                                                           └────────────────────────────┘
+```
+
+## Pins
+
+| pin | direction | range | note |
+|---|---|---|---|
+| VDD | supply | 1.62 to 1.98 V | analog supply: dump path, bias, rails and drivers |
+| VDDD, VSSD | supply | as VDD | register and decoder, kept apart from VDD |
+| VSS | ground | 0 V | |
+| IOUT | analog sink | 0.6 to 1.2 V | 0 to 10.2 uA or 0 to 40.8 uA |
+| IREF | analog | 40 nA | drawn out of the pin by a reference of 50 GOhm or more; the pin sits near VDD less one PMOS VSG |
+| RANGE | digital | 0 or VDD | 0 gives a 40 nA LSB, 1 a 160 nA LSB; change it only while the DAC is idle |
+| D[7:0] | digital | 0 or VDDD | sampled on the rising edge of CLK |
+| CLK | digital | up to 2.6 MHz | |
+| RST_N | digital | 0 or VDDD | asserts at once, releases through a two-stage synchroniser |
+
+The output changes on the rising CLK edge that samples D, after the logic's clock-to-output delay.
+After RST_N rises, the first two rising edges are ignored and the third is the first that loads D.
+A controller that programs one code after reset must therefore give three clock pulses.
+
+## Results
+
+RESULTS_TABLE
+
+## Commands
+
+| command | what it does |
+|---|---|
+| `make typical` | netlists the schematics, builds the logic, runs the system benches at the typical corner and prints their table |
+| `make test` | runs the tests of the project's own measurement code and of the logic |
+| `make signoff` | the whole sign-off run of signoff/stovik.toml |
+
+`.ci/run` installs what it uses, builds, runs `make test`, then `signoff run` on each configuration in
+signoff/, and prints signoff/pending.
+
+## Tools
+
+The project needs these tools on the PATH:
+
+| tool | used for |
+|---|---|
+| signoff | the project's sign-off command; only `SIGNOFF PASS`, its last line, is signed off |
+| ngspice 45 with XSPICE and d_cosim | every bench |
+| xschem | netlisting the leaf cells |
+| Icarus Verilog | the logic inside ngspice through d_cosim, and its tests |
+| Python 3 with numpy and pytest | the measurement code and its tests |
+
+The device models are the SKY130 kit's under `$PDK_ROOT`; signoff loads them for each corner.
+
+## Layout of the repository
+
+| folder | contents |
+|---|---|
+| xschem/ | leaf cells: unit_source, steer_pair, driver, bias_gen, swing_bias |
+| spice/ | unit_array (typed out by unit_array.py) and stovik_core, hand-written |
+| rtl/ | stovik_logic and its d_cosim wrapper |
+| benches/ | ngspice decks |
+| stovik/ | measurement code: DNL and INL, settling search, held-value comparison, operating-point check |
+| tests/ | tests of the measurement code and of the logic |
+| signoff/ | the configuration, the locked limits and the pending list |
+| doc/ | design review and design notes |
