@@ -9,7 +9,7 @@ XSCHEM_CELLS := unit_source steer_pair driver bias_gen swing_bias
 NETLISTS := $(XSCHEM_CELLS:%=build/xschem/%.spice)
 
 .PHONY: all netlists rtl typical test signoff clean
-STIMULI := $(foreach bench,function settling power update,benches/$(bench)_stimulus.txt)
+STIMULI := $(foreach bench,function settling power update,benches/$(bench)_stimulus.txt benches/$(bench)_ticks.spice)
 
 all: netlists rtl spice/unit_array.spice $(STIMULI)
 

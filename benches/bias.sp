@@ -16,10 +16,9 @@ xarray vs vs vs vs vs vs vs vs vs vs vs vs vs vs vs vs vs vs vs vdiode vg vc 0 u
 * Cell nodes inside their 0.30 to 0.45 V window
 VS vs 0 0.35
 
-* SWING_BIAS STAND-IN
-* An NMOS diode takes IBIAS as swing_bias does, near 0.6 V.
+* DRIVER RAILS AS LOAD
 VIBIAS ibias ibiasload 0
-XMLOAD ibiasload ibiasload 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xswing ibiasload vswh vswl vdd 0 swing_bias
 
 .control
 op

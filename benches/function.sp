@@ -7,6 +7,7 @@ Stovik function: full code ramp at 2.6 MS/s through the logic
 * Clock, reset and code come as digital events from a table typed out by stimulus.py.
 astimulus [dclk drstn dd7 dd6 dd5 dd4 dd3 dd2 dd1 dd0] stimulus
 .model stimulus d_source input_file="$ROOT/benches/function_stimulus.txt"
+.include function_ticks.spice
 
 .control
 save v(xcore.vg) v(xcore.vc) i(vload) i(vdd)

@@ -12,8 +12,8 @@ CREF iref 0 1p
 xbias iref range vg vc ibias vdd 0 bias_gen
 xarray vs0 vs1 vs2 vs3 vs4 vs5 vs6 vs7 vs8 vs9 vs10 vs11 vs12 vs13 vs14 vs15 vs16 vs17 vs18 vg vg vc 0 unit_array
 
-* SWING_BIAS STAND-IN
-XMLOAD ibias ibias 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* DRIVER RAILS AS LOAD
+xswing ibias vswh vswl vdd 0 swing_bias
 
 * CELL NODES
 VS0 vs0 0 0.9

@@ -19,7 +19,7 @@ xbias4 vgbias vgbias vc 0 unit_source
 xbias5 vgbias vgbias vc 0 unit_source
 xbias6 vgbias vgbias vc 0 unit_source
 xbias7 vgbias vgbias vc 0 unit_source
-XMLOAD ibias ibias 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xswing ibias vswh vswl vdd 0 swing_bias
 
 * DIODE UNITS AND THE UNIT
 * The diode units take exactly 8 LSB, so the spread of iunit is the unit's own mismatch

@@ -52,6 +52,8 @@ def devices():
     found.append(("MVP", "pfet_01v8", 1, 0.5, 1, "VB", "RANGE_B", "VC", "VDD", "", 6, 5))
     mirror_stack(found, "MVCP", 2, "VDD", "VCP", "VCP", 7, "2 units: VCP one unit VSG below VDD leaves each leg 0.6 to 0.85 V", "CP")
     found.append(("MNS", "nfet_01v8", 0.9, 20, 1, "VCP", "VC", "VSS", "VSS", "copy of MD: sinks the VCP diode current", 7, 4))
+    found.append(("MCV", "nfet_01v8_lvt", 600, 5, 60, "VSS", "VC", "VSS", "VSS",
+                  "W=600 L=5 lvt, 25 pF: holds VC against the cascodes' kick when every cell switches; an lvt gate at VC is inverted", 9, 0))
     found.append(("MRP", "pfet_01v8", 1, 0.15, 1, "RANGE_B", "RANGE", "VDD", "VDD", "RANGE inverter", 8, 0))
     found.append(("MRN", "nfet_01v8", 0.5, 0.15, 1, "RANGE_B", "RANGE", "VSS", "VSS", "", 8, 1))
     return found

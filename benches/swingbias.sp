@@ -1,0 +1,260 @@
+* swingbias: swing_bias loaded by all 19 drivers, their steer_pairs and the 255 unit sources
+
+.param lsbscale = {range}
+.param iunit = {40n * (1 + 3 * lsbscale)}
+.param vcshift = 0.18
+.param tedge1 = 50n
+.param tedge2 = 650n
+.param talt = 1250n
+.param tcode = {1 / 2.6meg}
+
+* Sparse solver: with KLU the slow corner stops on a too-small timestep after the first edge
+.option sparse
+
+* SUPPLIES
+* Zero-volt sources split the supply so each block's current can be read
+VDD vdd 0 {vdd}
+VSUPSB vdd vddsb 0
+VSUPDRV vdd vdddrv 0
+
+* BIAS
+* Ideal stimulus: the diode current and the cascode gate come from bias_gen on the chip
+IDIODE vdd vg {8 * iunit}
+XD vg vg vc 0 units8
+EVC vc vcs vg 0 1
+VCS vcs 0 {vcshift}
+IBIAS vdd ibias {8 * iunit}
+XSB ibias vswh vswl vddsb 0 swing_bias
+
+* CODE
+* Full-scale step up, full-scale step down, then 0 and 255 alternating at 2.6 MS/s
+VIN inp 0 PWL(0 0 {tedge1} 0 {tedge1 + 1n} {vdd} {tedge2} {vdd} {tedge2 + 1n} 0
++ {talt} 0 {talt + 1n} {vdd} {talt + tcode} {vdd} {talt + tcode + 1n} 0
++ {talt + 2 * tcode} 0 {talt + 2 * tcode + 1n} {vdd} {talt + 3 * tcode} {vdd} {talt + 3 * tcode + 1n} 0
++ {talt + 4 * tcode} 0 {talt + 4 * tcode + 1n} {vdd} {talt + 5 * tcode} {vdd} {talt + 5 * tcode + 1n} 0)
+VIOUT iout 0 0.6
+VLSB lsbref 0 {iunit}
+
+* CELLS
+* Binary cells 1, 2, 4, 8
+R1 inp in1 2k
+XDRV1 in1 sw1 swb1 vswh vswl vdddrv 0 driver weight=1
+XPAIR1 vs1 sw1 swb1 iout vdd 0 steer_pair weight=1
+XU1 vs1 vg vc 0 unit_source
+R2 inp in2 2k
+XDRV2 in2 sw2 swb2 vswh vswl vdddrv 0 driver weight=2
+XPAIR2 vs2 sw2 swb2 iout vdd 0 steer_pair weight=2
+XU2 vs2 vg vc 0 units2
+R3 inp in3 2k
+XDRV3 in3 sw3 swb3 vswh vswl vdddrv 0 driver weight=4
+XPAIR3 vs3 sw3 swb3 iout vdd 0 steer_pair weight=4
+XU3 vs3 vg vc 0 units4
+R4 inp in4 2k
+XDRV4 in4 sw4 swb4 vswh vswl vdddrv 0 driver weight=8
+XPAIR4 vs4 sw4 swb4 iout vdd 0 steer_pair weight=8
+XU4 vs4 vg vc 0 units8
+
+* Unary cells of 16
+R5 inp in5 2k
+XDRV5 in5 sw5 swb5 vswh vswl vdddrv 0 driver weight=16
+XPAIR5 vs5 sw5 swb5 iout vdd 0 steer_pair weight=16
+XU5 vs5 vg vc 0 units16
+R6 inp in6 2k
+XDRV6 in6 sw6 swb6 vswh vswl vdddrv 0 driver weight=16
+XPAIR6 vs6 sw6 swb6 iout vdd 0 steer_pair weight=16
+XU6 vs6 vg vc 0 units16
+R7 inp in7 2k
+XDRV7 in7 sw7 swb7 vswh vswl vdddrv 0 driver weight=16
+XPAIR7 vs7 sw7 swb7 iout vdd 0 steer_pair weight=16
+XU7 vs7 vg vc 0 units16
+R8 inp in8 2k
+XDRV8 in8 sw8 swb8 vswh vswl vdddrv 0 driver weight=16
+XPAIR8 vs8 sw8 swb8 iout vdd 0 steer_pair weight=16
+XU8 vs8 vg vc 0 units16
+R9 inp in9 2k
+XDRV9 in9 sw9 swb9 vswh vswl vdddrv 0 driver weight=16
+XPAIR9 vs9 sw9 swb9 iout vdd 0 steer_pair weight=16
+XU9 vs9 vg vc 0 units16
+R10 inp in10 2k
+XDRV10 in10 sw10 swb10 vswh vswl vdddrv 0 driver weight=16
+XPAIR10 vs10 sw10 swb10 iout vdd 0 steer_pair weight=16
+XU10 vs10 vg vc 0 units16
+R11 inp in11 2k
+XDRV11 in11 sw11 swb11 vswh vswl vdddrv 0 driver weight=16
+XPAIR11 vs11 sw11 swb11 iout vdd 0 steer_pair weight=16
+XU11 vs11 vg vc 0 units16
+R12 inp in12 2k
+XDRV12 in12 sw12 swb12 vswh vswl vdddrv 0 driver weight=16
+XPAIR12 vs12 sw12 swb12 iout vdd 0 steer_pair weight=16
+XU12 vs12 vg vc 0 units16
+R13 inp in13 2k
+XDRV13 in13 sw13 swb13 vswh vswl vdddrv 0 driver weight=16
+XPAIR13 vs13 sw13 swb13 iout vdd 0 steer_pair weight=16
+XU13 vs13 vg vc 0 units16
+R14 inp in14 2k
+XDRV14 in14 sw14 swb14 vswh vswl vdddrv 0 driver weight=16
+XPAIR14 vs14 sw14 swb14 iout vdd 0 steer_pair weight=16
+XU14 vs14 vg vc 0 units16
+R15 inp in15 2k
+XDRV15 in15 sw15 swb15 vswh vswl vdddrv 0 driver weight=16
+XPAIR15 vs15 sw15 swb15 iout vdd 0 steer_pair weight=16
+XU15 vs15 vg vc 0 units16
+R16 inp in16 2k
+XDRV16 in16 sw16 swb16 vswh vswl vdddrv 0 driver weight=16
+XPAIR16 vs16 sw16 swb16 iout vdd 0 steer_pair weight=16
+XU16 vs16 vg vc 0 units16
+R17 inp in17 2k
+XDRV17 in17 sw17 swb17 vswh vswl vdddrv 0 driver weight=16
+XPAIR17 vs17 sw17 swb17 iout vdd 0 steer_pair weight=16
+XU17 vs17 vg vc 0 units16
+R18 inp in18 2k
+XDRV18 in18 sw18 swb18 vswh vswl vdddrv 0 driver weight=16
+XPAIR18 vs18 sw18 swb18 iout vdd 0 steer_pair weight=16
+XU18 vs18 vg vc 0 units16
+R19 inp in19 2k
+XDRV19 in19 sw19 swb19 vswh vswl vdddrv 0 driver weight=16
+XPAIR19 vs19 sw19 swb19 iout vdd 0 steer_pair weight=16
+XU19 vs19 vg vc 0 units16
+
+* UNIT GROUPS
+* Separate instances, never m=, so every unit keeps its own mismatch draw
+.subckt units2 top vg vc vss
+XA top vg vc vss unit_source
+XB top vg vc vss unit_source
+.ends
+.subckt units4 top vg vc vss
+XA top vg vc vss units2
+XB top vg vc vss units2
+.ends
+.subckt units8 top vg vc vss
+XA top vg vc vss units4
+XB top vg vc vss units4
+.ends
+.subckt units16 top vg vc vss
+XA top vg vc vss units8
+XB top vg vc vss units8
+.ends
+
+.control
+* Gear integration: the trapezoidal rule rings on the current of the ideal IOUT source
+option method=gear
+
+* OPERATING POINT AT CODE 0
+op
+set vg_op = "$&v(vg)"
+set vc_op = "$&v(vc)"
+set vswh_op = "$&v(vswh)"
+set vs_dump = "$&v(vs19)"
+set isb_op = "$&i(vsupsb)"
+set lsb = "$&v(lsbref)"
+
+* Least drain-source margin above saturation; MC is a capacitor and has no channel current
+let sat_mb0 = abs(@m.xsb.xmb0.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xsb.xmb0.msky130_fd_pr__nfet_01v8[vdsat])
+let sat_mb1 = abs(@m.xsb.xmb1.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xsb.xmb1.msky130_fd_pr__nfet_01v8[vdsat])
+let sat_mbs = abs(@m.xsb.xmbs.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xsb.xmbs.msky130_fd_pr__nfet_01v8[vdsat])
+let sat_mbf = abs(@m.xsb.xmbf.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xsb.xmbf.msky130_fd_pr__nfet_01v8[vdsat])
+let sat_mp0 = abs(@m.xsb.xmp0.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xsb.xmp0.msky130_fd_pr__pfet_01v8[vdsat])
+let sat_mp1 = abs(@m.xsb.xmp1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xsb.xmp1.msky130_fd_pr__pfet_01v8[vdsat])
+let sat_mp2 = abs(@m.xsb.xmp2.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xsb.xmp2.msky130_fd_pr__pfet_01v8[vdsat])
+let sat_mx = abs(@m.xsb.xmx.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xsb.xmx.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+let sat_my = abs(@m.xsb.xmy.msky130_fd_pr__nfet_03v3_nvt[vds]) - abs(@m.xsb.xmy.msky130_fd_pr__nfet_03v3_nvt[vdsat])
+let sat_mr = abs(@m.xsb.xmr.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xsb.xmr.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+let sat_mfr = abs(@m.xsb.xmfr.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xsb.xmfr.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+let sat_mf = abs(@m.xsb.xmf.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xsb.xmf.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+let margin = 1e3
+foreach name sat_mb0 sat_mb1 sat_mbs sat_mbf sat_mp0 sat_mp1 sat_mp2 sat_mx sat_my sat_mr sat_mfr sat_mf
+  if $name < margin
+    let margin = $name
+  end
+end
+set margin_op = "$&margin"
+print sat_mb0 sat_mb1 sat_mbs sat_mbf sat_mp0 sat_mp1 sat_mp2 sat_mx sat_my sat_mr sat_mfr sat_mf
+
+* TRANSIENT
+save v(vswh) v(vg) v(vc) v(vs19) v(inp) i(vsupsb) i(vsupdrv) i(viout)
+tran 1n 2800n 0 0.2n
+
+* START FROM THE OPERATING POINT
+let start_vg = abs(v(vg)[0] - $vg_op)
+let start_vc = abs(v(vc)[0] - $vc_op)
+let start_vswh = abs(v(vswh)[0] - $vswh_op)
+let start_max = (start_vg + start_vc + abs(start_vg - start_vc)) / 2
+let bias_start_uv = 5e5 * (start_max + start_vswh + abs(start_max - start_vswh))
+
+* Each result starts at a sentinel, because a failed measure keeps the value it had
+let sentinel = -1e30
+let vswh_pre1 = sentinel
+let vswh_pre2 = sentinel
+let vswh_min1 = sentinel
+let vswh_min2 = sentinel
+let vswh_100a = sentinel
+let vswh_100b = sentinel
+let vs_full = sentinel
+let iout_full = sentinel
+let iout_zero = sentinel
+let iout_100a = sentinel
+let iout_100b = sentinel
+let isb_avg = sentinel
+let idrv_avg = sentinel
+
+* FULL-SCALE EDGES
+meas tran vswh_pre1 find v(vswh) at=49n
+meas tran vswh_min1 min v(vswh) from=50n to=649n
+meas tran vswh_100a find v(vswh) at=150n
+meas tran vswh_pre2 find v(vswh) at=649n
+meas tran vswh_min2 min v(vswh) from=650n to=1249n
+meas tran vswh_100b find v(vswh) at=750n
+meas tran vs_full find v(vs19) at=649n
+meas tran iout_full avg i(viout) from=640n to=649n
+meas tran iout_zero avg i(viout) from=1240n to=1249n
+meas tran iout_100a avg i(viout) from=149n to=151n
+meas tran iout_100b avg i(viout) from=749n to=751n
+
+* SUPPLY CURRENTS OVER TWO WHOLE PERIODS OF ALTERNATING CODES
+meas tran isb_avg avg i(vsupsb) from=1250n to=2788.46n
+meas tran idrv_avg avg i(vsupdrv) from=1250n to=2788.46n
+
+* CHECK THAT EVERY MEASURE RAN
+let failed = 0
+foreach name vswh_pre1 vswh_pre2 vswh_min1 vswh_min2 vswh_100a vswh_100b vs_full iout_full iout_zero iout_100a iout_100b isb_avg idrv_avg
+  if $name < -1e29
+    echo "ERROR: measure $name did not run"
+    let failed = failed + 1
+  end
+end
+
+* FIGURES
+let droop1 = vswh_pre1 - vswh_min1
+let droop2 = vswh_pre2 - vswh_min2
+let droop_worst = (droop1 + droop2 + abs(droop1 - droop2)) / 2
+let droop_mv = 500 * (droop_worst + abs(droop_worst))
+let err1 = abs(vswh_pre1 - vswh_100a)
+let err2 = abs(vswh_pre1 - vswh_100b)
+let vswh_err_100ns_mv = 500 * (err1 + err2 + abs(err1 - err2))
+let ierr1 = abs(iout_100a - iout_full)
+let ierr2 = abs(iout_100b - iout_zero)
+let iout_err_100ns_lsb = (ierr1 + ierr2 + abs(ierr1 - ierr2)) / 2 / $lsb
+let off_ppm = 1e6 * abs(iout_zero / iout_full)
+let vswh = $vswh_op
+let vs = vs_full
+let vs_code0 = $vs_dump
+let margin_mv = 1000 * $margin_op
+let i_swing_ua = 1e6 * isb_avg
+let i_swing_dc_ua = 1e6 * $isb_op
+let i_drivers_ua = 1e6 * idrv_avg
+
+if failed > 0
+  echo "ERROR: $&failed measures failed, no figures printed"
+  let stop = measure_failed + 1
+else
+  print vswh vs vs_code0 margin_mv
+  print droop_mv vswh_err_100ns_mv iout_err_100ns_lsb off_ppm
+  print i_swing_ua i_swing_dc_ua i_drivers_ua bias_start_uv
+end
+if bias_start_uv > 100
+  echo "ERROR: transient did not start from the operating point"
+  let stop = bias_start_failed + 1
+end
+.endc
+
+.end

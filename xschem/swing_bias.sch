@@ -1,0 +1,285 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {MIRRORS from IBIAS (8 units: 320 nA or 1.28 uA)} -60 -520 0 0 0.3 0.3 {}
+T {MB0 to MBF nfet_01v8 W=1 L=2 fingers: 80 nA a finger at low range keeps 0.28 V of margin at NA} -60 -480 0 0 0.2 0.2 {}
+T {MP0 to MP2 W=10 L=0.5: wide so MP2 keeps 0.12 V of margin under NF at ss, 1.62 V, 0 C, high range} -60 -450 0 0 0.2 0.2 {}
+T {CELL-NODE REFERENCE} 780 -520 0 0 0.3 0.3 {}
+T {NA = VGS(MX) - VGS(MY): the lvt diode and the native follower move alike with corner, temperature and range, so NA stays at 0.34 to 0.42 V} 780 -480 0 0 0.2 0.2 {}
+T {MX lvt W=14 L=0.5 at IBIAS, MY native W=2 L=0.9 at IBIAS (MBS sinks twice IBIAS, MR takes one share)} 780 -450 0 0 0.2 0.2 {}
+T {REPLICA SWITCH AND FOLLOWER} 780 -400 0 0 0.3 0.3 {}
+T {MR: eight unit switch fingers at eight unit currents, the cells' density, so NR - NA is a cell's VGS and VS follows NA} 780 -360 0 0 0.2 0.2 {}
+T {MFR, MF lvt W=10 L=0.5 a finger, each in its own p-well (deep n-well) with the body on the source; MF is 8 fingers at 8 times IBIAS, the same density, so VSWH = NR} 780 -330 0 0 0.2 0.2 {}
+T {A native follower would fit too, but its diode keeps under 50 mV above saturation at ff, 70 C} 780 -300 0 0 0.2 0.2 {}
+T {DECOUPLING AND LOW RAIL} 1580 -160 0 0 0.3 0.3 {}
+T {MC nfet_01v8 W=2700 L=6, 16200 um2 (about 120 pF): a full-scale edge draws up to 0.3 pC from VSWH before the falling outputs return part of it, so the rail droops under 3 mV} 1580 -120 0 0 0.2 0.2 {}
+T {MC L=6 keeps its channel time constant under 1 ns, so it answers within the edge} 1580 -60 0 0 0.2 0.2 {}
+T {MCF W=100 L=5 on NF: holds the follower gate while VSWH droops, so MF sees the whole droop as extra gate drive} 1580 -30 0 0 0.2 0.2 {}
+T {RS metal strap: VSWL sits at VSS, so the pull-downs keep the whole VDD of overdrive} 1580 0 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=MB0
+W=4
+L=2
+nf=4
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 20 170 0 1 {name=l1 sig_type=std_logic lab=IBIAS}
+C {lab_pin.sym} -20 200 0 0 {name=l2 sig_type=std_logic lab=IBIAS}
+C {lab_pin.sym} 20 230 0 1 {name=l3 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 20 200 0 1 {name=l4 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 200 200 0 0 {name=MB1
+W=4
+L=2
+nf=4
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 220 170 0 1 {name=l5 sig_type=std_logic lab=PB}
+C {lab_pin.sym} 180 200 0 0 {name=l6 sig_type=std_logic lab=IBIAS}
+C {lab_pin.sym} 220 230 0 1 {name=l7 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 220 200 0 1 {name=l8 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 400 200 0 0 {name=MBS
+W=8
+L=2
+nf=8
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 420 170 0 1 {name=l9 sig_type=std_logic lab=NA}
+C {lab_pin.sym} 380 200 0 0 {name=l10 sig_type=std_logic lab=IBIAS}
+C {lab_pin.sym} 420 230 0 1 {name=l11 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 420 200 0 1 {name=l12 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 600 200 0 0 {name=MBF
+W=32
+L=2
+nf=32
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 620 170 0 1 {name=l13 sig_type=std_logic lab=VSWH}
+C {lab_pin.sym} 580 200 0 0 {name=l14 sig_type=std_logic lab=IBIAS}
+C {lab_pin.sym} 620 230 0 1 {name=l15 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 620 200 0 1 {name=l16 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -300 0 0 {name=MP0
+W=10
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 20 -330 0 1 {name=l17 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} -20 -300 0 0 {name=l18 sig_type=std_logic lab=PB}
+C {lab_pin.sym} 20 -270 0 1 {name=l19 sig_type=std_logic lab=PB}
+C {lab_pin.sym} 20 -300 0 1 {name=l20 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 200 -300 0 0 {name=MP1
+W=10
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 220 -330 0 1 {name=l21 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 180 -300 0 0 {name=l22 sig_type=std_logic lab=PB}
+C {lab_pin.sym} 220 -270 0 1 {name=l23 sig_type=std_logic lab=NX}
+C {lab_pin.sym} 220 -300 0 1 {name=l24 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 400 -300 0 0 {name=MP2
+W=10
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 420 -330 0 1 {name=l25 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 380 -300 0 0 {name=l26 sig_type=std_logic lab=PB}
+C {lab_pin.sym} 420 -270 0 1 {name=l27 sig_type=std_logic lab=NF}
+C {lab_pin.sym} 420 -300 0 1 {name=l28 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 200 0 0 {name=MX
+W=14
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 820 170 0 1 {name=l29 sig_type=std_logic lab=NX}
+C {lab_pin.sym} 780 200 0 0 {name=l30 sig_type=std_logic lab=NX}
+C {lab_pin.sym} 820 230 0 1 {name=l31 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 820 200 0 1 {name=l32 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_03v3_nvt.sym} 1000 0 0 0 {name=MY
+W=2
+L=0.9
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_03v3_nvt
+spiceprefix=X
+}
+C {lab_pin.sym} 1020 -30 0 1 {name=l33 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 980 0 0 0 {name=l34 sig_type=std_logic lab=NX}
+C {lab_pin.sym} 1020 30 0 1 {name=l35 sig_type=std_logic lab=NA}
+C {lab_pin.sym} 1020 0 0 1 {name=l36 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 0 0 0 {name=MR
+W=3.36
+L=0.3
+nf=8
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 1220 -30 0 1 {name=l37 sig_type=std_logic lab=NR}
+C {lab_pin.sym} 1180 0 0 0 {name=l38 sig_type=std_logic lab=NR}
+C {lab_pin.sym} 1220 30 0 1 {name=l39 sig_type=std_logic lab=NA}
+C {lab_pin.sym} 1220 0 0 1 {name=l40 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 -150 0 0 {name=MFR
+W=10
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 1220 -180 0 1 {name=l41 sig_type=std_logic lab=NF}
+C {lab_pin.sym} 1180 -150 0 0 {name=l42 sig_type=std_logic lab=NF}
+C {lab_pin.sym} 1220 -120 0 1 {name=l43 sig_type=std_logic lab=NR}
+C {lab_pin.sym} 1220 -150 0 1 {name=l44 sig_type=std_logic lab=NR}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 -150 0 0 {name=MF
+W=80
+L=0.5
+nf=8
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 1420 -180 0 1 {name=l45 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1380 -150 0 0 {name=l46 sig_type=std_logic lab=NF}
+C {lab_pin.sym} 1420 -120 0 1 {name=l47 sig_type=std_logic lab=VSWH}
+C {lab_pin.sym} 1420 -150 0 1 {name=l48 sig_type=std_logic lab=VSWH}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 200 0 0 {name=MC
+W=2700
+L=6
+nf=270
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1620 170 0 1 {name=l49 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1580 200 0 0 {name=l50 sig_type=std_logic lab=VSWH}
+C {lab_pin.sym} 1620 230 0 1 {name=l51 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1620 200 0 1 {name=l52 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 200 0 0 {name=MCF
+W=100
+L=5
+nf=10
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1820 170 0 1 {name=l55 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1780 200 0 0 {name=l56 sig_type=std_logic lab=NF}
+C {lab_pin.sym} 1820 230 0 1 {name=l57 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1820 200 0 1 {name=l58 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_generic_m1.sym} 2000 0 0 0 {name=RS
+W=2
+L=1
+model=res_generic_m1
+mult=1}
+C {lab_pin.sym} 2000 -30 0 1 {name=l53 sig_type=std_logic lab=VSWL}
+C {lab_pin.sym} 2000 30 0 1 {name=l54 sig_type=std_logic lab=VSS}
+C {iopin.sym} -200 400 0 0 {name=p1 lab=IBIAS}
+C {iopin.sym} -200 430 0 0 {name=p2 lab=VSWH}
+C {iopin.sym} -200 460 0 0 {name=p3 lab=VSWL}
+C {iopin.sym} -200 490 0 0 {name=p4 lab=VDD}
+C {iopin.sym} -200 520 0 0 {name=p5 lab=VSS}

@@ -1,0 +1,21 @@
+# The full ramp took far over its time budget
+
+## Symptom
+The first function run took 27 CPU-minutes for each 98.5 us ramp, against a target of 5.
+
+## Cause
+Three causes, measured on a 23-code ramp:
+- Every unit, dummy and bias mirror unit was a device of its own, about 1470 devices in all.
+- The matrix was factored with ngspice's default solver.
+- Each code edge through a dac_bridge costs about 150 time points within 1.3 ns, with reltol 1e-5,
+  where analog PWL edges cost half as many.
+
+## Fix
+- Dummies are left out of the netlist (LVS drops shorted devices), and the IBIAS mirror legs and
+  the PMOS cascodes are drawn in fingers: about 1170 devices.
+- KLU factors the matrix (`klu` in the configuration's spice options).
+- The clock, reset and code reach the logic as digital events from a stimulus table, so they add no
+  analog breakpoints.
+
+These cut the time of the short ramp from 73 s to 44 s. The bridges stay, because the edge they
+give the drivers is part of the specification's bench.
