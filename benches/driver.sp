@@ -4,6 +4,9 @@
 .param iunit = {40n * (1 + 3 * lsbscale)}
 .param vcshift = 0.18
 
+* Sparse solver: with KLU the typical corner stops on a too-small timestep at the last edge
+.option sparse
+
 VDD vdd 0 {vdd}
 
 * BIAS

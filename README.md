@@ -43,7 +43,42 @@ A controller that programs one code after reset must therefore give three clock 
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from one whole `signoff run signoff/stovik.toml` on the schematic
+netlists, with junction areas and the estimated wire loads of stovik_core. No block is drawn yet, so
+no figure is from an extracted layout, and the rows that the specification judges on the extracted
+array are met on the schematic only. Mismatch rows use signoff's fixed seeds.
+
+| row | limit | worst | where | status |
+|---|---|---|---|---|
+| DNL, 100 samples | 0.5 LSB | 0.221 LSB | ss, 1.62 V, 0 C, low range | met on the schematic |
+| INL, 100 samples | 0.75 LSB | 0.271 LSB | ss, 1.62 V, 0 C, low range | met on the schematic |
+| INL stretch | 0.5 LSB | 0.271 LSB | as above | met on the schematic |
+| full scale, 30 samples | ±5% | -1.48% | tt, low range | met on the schematic |
+| settling | 150 ns | 98.6 ns | ss, low range | met on the schematic |
+| settling stretch | 100 ns | 98.6 ns | ss, low range | met on the schematic |
+| update at 2.6 MS/s | 1 LSB | 0.102 LSB | ss, high range | met on the schematic |
+| output impedance, 0.6 to 1.2 V | 1 LSB | 0.0072 LSB | ss, 0 C, high range | met on the schematic |
+| power, typical, low range | 50 uW | 23.6 uW | tt | met on the schematic |
+| function at typical, full ramp | 0.5 LSB | 0.0017 LSB | tt, low range | met on the schematic |
+| function at every corner | 0.5 LSB | 0.0021 LSB | ss, low range | met on the schematic |
+| model agreement | 0.25 LSB | | | not built yet, in signoff/pending |
+| logic bench, reset, flow | | | | not built yet, in signoff/pending |
+
+Rows of our own in the same run:
+
+| row | limit | worst | status |
+|---|---|---|---|
+| unit current sigma, 200 samples at ss, 0 C, low range | 1.5% | 1.32% | met on the schematic |
+| IREF pin current | 40 nA ± 0.1% | 40.016 nA | met on the schematic |
+| code 0 current | 0.1 LSB | 0.0006 LSB | met on the schematic |
+| cell node VS at full scale, IOUT at 0.6 V | 0.30 to 0.45 V | 0.344 to 0.418 V | met on the schematic |
+| least swing_bias margin above saturation | 50 mV | 126 mV | met on the schematic |
+| VSWH droop on a full-scale edge | 3 mV | 2.58 mV | met on the schematic |
+| driver pull-up and pull-down overdrive | 0.15 V | 0.36 V and 0.81 V | met on the schematic |
+| VG and VC drift before the first edge, transient-op fallback | 100 uV, 0 | 0 uV, 0 | met on the schematic |
+
+The full ramp of the function bench takes 13 CPU-minutes at each corner, against the plan's 5; this
+stands in signoff/pending. The whole run took 19.5 minutes on 8 cores and 139 CPU-minutes.
 
 ## Commands
 

@@ -17,5 +17,6 @@ Three causes, measured on a 23-code ramp:
 - The clock, reset and code reach the logic as digital events from a stimulus table, so they add no
   analog breakpoints.
 
-These cut the time of the short ramp from 73 s to 44 s. The bridges stay, because the edge they
-give the drivers is part of the specification's bench.
+These cut the time of the short ramp from 73 s to 44 s. A full ramp still takes about 13 CPU-minutes,
+and the 5-minute target stays open in signoff/pending. The bridges stay, because the benches drive
+the cells as a kit standard cell would.

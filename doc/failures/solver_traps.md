@@ -1,0 +1,14 @@
+# Solver traps in the swing_bias bench
+
+## Symptom
+- The current of the ideal IOUT source rang by 800 nA with trapezoidal integration.
+- A 0.1 ns step with no maximum stopped at t = 1 ps with "Timestep too small".
+- Under KLU, the bench stopped with "Timestep too small" after the first edge at the slow corner.
+
+## Cause
+An ideal voltage source on a node of large MOS capacitance makes a stiff loop, which the trapezoidal
+rule rings on and which KLU's pivoting handles worse than the default solver.
+
+## Fix
+The swingbias deck sets Gear integration, a 0.2 ns maximum step and the sparse solver for itself.
+The system benches keep KLU and trapezoidal integration, and none of them showed this.
