@@ -60,14 +60,17 @@ a row says "not run yet", the run is still owed.
      - serious
      - The run count is in the plan, each full ramp stays under 5 CPU-minutes, faults aim at
        operating-point benches, and CI times the whole run.
-     - The timed CI run, with its figures in the README.
+     - The timed sign-off run, with its figures in the README: 19.5 minutes on 8 cores and 139
+       CPU-minutes. Each full ramp takes about 13 CPU-minutes, so the 5-minute target is missed
+       and stays open in signoff/pending.
    * - R6
      - The INL stretch yield was worked from the midcode sigma. The worst code is the maximum of a
        Brownian bridge, so at 2.0% unit sigma four runs in five miss 0.5 LSB.
      - minor
      - Unit sigma of 1.5% or less.
-     - Row ``unit_sigma`` on the unit bench, 200 samples at the slow corner, 0 C, low range; the
-       linearity rows print ``inl_stretch``.
+     - Row ``unit_sigma`` on the unit bench, 200 samples at the slow corner, 0 C, low range: 1.32%.
+       The linearity rows give a worst INL of 0.27 LSB over 400 samples, inside the 0.5 LSB
+       stretch (sign-off run, schematic).
    * - R7
      - The off switch carries 3e-5 to 1.2e-4 of its cell at 70 C, above the 1e-5 line of the plan.
      - minor
@@ -90,8 +93,11 @@ a row says "not run yet", the run is still owed.
      - A failed operating point silently becomes a transient one, and the bias needs 60 to 85 us
        to come up, so a short bench measures a drifting full scale.
      - minor
-     - Every transient bench prints VG and VC at t = 0 beside their operating-point values.
-     - Rows ``*_vg_start`` and ``*_vc_start`` (100 uV) on settling, update, power and function.
+     - Every transient bench checks that it starts at the operating point.
+     - Rows ``*_vg_drift`` and ``*_vc_drift`` (100 uV) and ``*_op`` on settling, update, power and
+       function. d_cosim runs Icarus once a process, so these benches cannot run a separate
+       operating point; the drift before the first edge and the log's transient-op fallback stand
+       in for the comparison. All read 0 in the sign-off run.
    * - R11
      - RST_N released asynchronously can leave part of the thermometer code loaded for a period.
      - minor
