@@ -26,6 +26,11 @@ def mirror_stack(devices, base, units, top, bottom, gate, column, note, inner, t
                         chain[index + 1], gate, chain[index], "VDD", note if index == 0 else "", column, index))
 
 
+def range_gate(devices, base, leg, output, column, note="", pmos_note=""):
+    devices.append((f"{base}N", "nfet_01v8", 1, 0.5, 1, leg, "RANGE", output, "VSS", note, column, 4))
+    devices.append((f"{base}P", "pfet_01v8", 1, 0.5, 1, leg, "RANGE_B", output, "VDD", pmos_note, column, 5))
+
+
 def devices():
     found = []
     mirror_stack(found, "MI", 1, "VDD", "A", "IREF", 0,
@@ -35,21 +40,18 @@ def devices():
     found.append(("MCA", "pfet_01v8_lvt", 8, 1, 8, "VG", "VCP", "LA", "VDD", "lvt: a second long pfet_01v8 VSG does not fit under 1.62 V", 1, 3))
     mirror_stack(found, "MLB", 24, "VDD", "LB", "IREF", 2, "24 units: VG legs added at RANGE = 1", "LB")
     found.append(("MCB", "pfet_01v8_lvt", 24, 1, 24, "GB", "VCP", "LB", "VDD", "", 2, 3))
-    found.append(("MGN", "nfet_01v8", 1, 0.5, 1, "GB", "RANGE", "VG", "VSS",
-                  "switch in the drain: lvt cascodes with their gates at VDD leak 4% of VG's current at ff, 70 C", 2, 4))
-    found.append(("MGP", "pfet_01v8", 1, 0.5, 1, "GB", "RANGE_B", "VG", "VDD", "W=1 L=0.5: under 20 mV at 0.96 uA", 2, 5))
+    range_gate(found, "MG", "GB", "VG", 2, "switch in the drain: lvt cascodes with their gates at VDD leak 4% of VG's current at ff, 70 C",
+               "W=1 L=0.5: under 20 mV at 0.96 uA")
     mirror_stack(found, "MBA", 8, "VDD", "BA", "IREF", 3, "8 units in fingers: IBIAS, both ranges", "BA", tracking=False)
     found.append(("MCBA", "pfet_01v8_lvt", 8, 1, 8, "IBIAS", "VCP", "BA", "VDD", "", 3, 3))
     mirror_stack(found, "MBB", 24, "VDD", "BB", "IREF", 4, "24 units in fingers: IBIAS added at RANGE = 1", "BB", tracking=False)
     found.append(("MCBB", "pfet_01v8_lvt", 24, 1, 24, "GI", "VCP", "BB", "VDD", "", 4, 3))
-    found.append(("MIN", "nfet_01v8", 1, 0.5, 1, "GI", "RANGE", "IBIAS", "VSS", "", 4, 4))
-    found.append(("MIP", "pfet_01v8", 1, 0.5, 1, "GI", "RANGE_B", "IBIAS", "VDD", "", 4, 5))
+    range_gate(found, "MI", "GI", "IBIAS", 4)
     mirror_stack(found, "MVA", 2, "VDD", "VC", "IREF", 5, "2 units into MD, 4 at RANGE = 1, so MID holds as the unit current rises", "VA")
     found.append(("MD", "nfet_01v8", 0.9, 20, 1, "VC", "VC", "VSS", "VSS",
                   "W=0.9 L=20: VGS exceeds that of the unit cascode by 0.16 to 0.2 V, which sets MID", 5, 4))
     mirror_stack(found, "MVB", 2, "VDD", "VB", "IREF", 6, "", "VB")
-    found.append(("MVN", "nfet_01v8", 1, 0.5, 1, "VB", "RANGE", "VC", "VSS", "", 6, 4))
-    found.append(("MVP", "pfet_01v8", 1, 0.5, 1, "VB", "RANGE_B", "VC", "VDD", "", 6, 5))
+    range_gate(found, "MV", "VB", "VC", 6)
     mirror_stack(found, "MVCP", 2, "VDD", "VCP", "VCP", 7, "2 units: VCP one unit VSG below VDD leaves each leg 0.6 to 0.85 V", "CP")
     found.append(("MNS", "nfet_01v8", 0.9, 20, 1, "VCP", "VC", "VSS", "VSS", "copy of MD: sinks the VCP diode current", 7, 4))
     found.append(("MCV", "nfet_01v8_lvt", 600, 5, 60, "VSS", "VC", "VSS", "VSS",
