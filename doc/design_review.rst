@@ -60,8 +60,8 @@ a row says "not run yet", the run is still owed.
      - serious
      - The run count is in the plan, each full ramp stays under 5 CPU-minutes, faults aim at
        operating-point benches, and CI times the whole run.
-     - The timed sign-off run, with its figures in the README: 19.5 minutes on 8 cores and 139
-       CPU-minutes. Each full ramp takes about 13 CPU-minutes, so the 5-minute target is missed
+     - The timed CI run on a clean clone, with its figures in the README: 19 minutes on 8 cores
+       and 136 CPU-minutes. Each full ramp takes about 13 CPU-minutes, so the 5-minute target is missed
        and stays open in signoff/pending.
    * - R6
      - The INL stretch yield was worked from the midcode sigma. The worst code is the maximum of a

@@ -78,7 +78,9 @@ Rows of our own in the same run:
 | VG and VC drift before the first edge, transient-op fallback | 100 uV, 0 | 0 uV, 0 | met on the schematic |
 
 The full ramp of the function bench takes 13 CPU-minutes at each corner, against the plan's 5; this
-stands in signoff/pending. The whole run took 19.5 minutes on 8 cores and 139 CPU-minutes.
+stands in signoff/pending. On 8 cores the whole `.ci/run` on a clean clone, with an empty HOME, took
+19 minutes of wall time, of which `signoff run` took 18.9 minutes and 136 CPU-minutes. Its verdict
+was SIGNOFF OPEN: only the rows in signoff/pending failed.
 
 ## Commands
 
