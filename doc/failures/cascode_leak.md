@@ -10,3 +10,5 @@ An lvt cascode with VGS = 0 still conducts a few nA at the fast corner, hot.
 ## Fix
 The cascode gates stay at VCP, and a transmission gate in each switched group's drain disconnects
 the leg from VG.
+
+Figures from the bias bench, run by signoff sim on the schematic netlists.

@@ -11,3 +11,5 @@ to the event, and Icarus cannot step back.
 ## Fix
 Each transient bench includes a PWL source, typed out by stimulus.py, with a corner at every event
 time, printed with the same digits as the stimulus table. No analog step straddles an event.
+
+Figures from the function bench, run by signoff sim on the schematic netlists.

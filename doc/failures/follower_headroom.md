@@ -9,3 +9,5 @@ Its threshold less 2 kT/q left too little drain-source voltage.
 ## Fix
 The follower pair is lvt, in its own well with the body on the source, and the switches are lvt with
 L = 0.3 so that VSWH sits lower.
+
+Figures from the swingbias bench, run by signoff sim on the schematic netlists.

@@ -9,3 +9,5 @@ The kit's binned models for these sizes take a parameter out of range at ss.
 
 ## Fix
 These sizes are avoided.
+
+Figures from the bias bench, run by signoff sim on the schematic netlists.

@@ -11,3 +11,5 @@ switch's, so nothing cancelled.
 The cell-node reference is the difference of an lvt diode and a native follower, NA = VGS(MX) - VGS(MY),
 whose shifts with corner, temperature and range largely cancel. The cell node now stays within
 0.34 to 0.42 V.
+
+Figures from the swingbias bench, run by signoff sim on the schematic netlists.

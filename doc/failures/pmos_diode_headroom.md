@@ -11,3 +11,5 @@ diode connection directly on it.
 ## Fix
 The diode connection is taken over the input cascode (MIC), so the input device runs at exactly
 the legs' VSD, and the cascodes are pfet_01v8_lvt.
+
+Figures from the bias bench, run by signoff sim on the schematic netlists.

@@ -12,3 +12,5 @@ another total width do not track the W=1 input device across corners.
 ## Fix
 Copies that must track the input stay separate W=1 L=20 units (an instance bus). Only the IBIAS
 legs, which need no such accuracy, are drawn in fingers.
+
+Figures from the bias bench, run by signoff sim on the schematic netlists.

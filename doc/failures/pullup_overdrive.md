@@ -8,3 +8,5 @@ The source sits at VSWH, not VDD, so a regular threshold eats most of the gate d
 
 ## Fix
 pfet_01v8_lvt pull-ups, L = 0.35, which keep 0.36 V or more at the slow corner.
+
+Figures from the driver bench, run by signoff sim on the schematic netlists.

@@ -20,3 +20,5 @@ Three causes, measured on a 23-code ramp:
 These cut the time of the short ramp from 73 s to 44 s. A full ramp still takes about 13 CPU-minutes,
 and the 5-minute target stays open in signoff/pending. The bridges stay, because the benches drive
 the cells as a kit standard cell would.
+
+Figures from the function bench, run by signoff sim on the schematic netlists.

@@ -12,3 +12,5 @@ rule rings on and which KLU's pivoting handles worse than the default solver.
 ## Fix
 The swingbias deck sets Gear integration, a 0.2 ns maximum step and the sparse solver for itself.
 The system benches keep KLU and trapezoidal integration, and none of them showed this.
+
+Figures from the swingbias bench, run by signoff sim on the schematic netlists.

@@ -9,3 +9,5 @@ The two make-before-break chains had different lengths, so one edge lost its ove
 ## Fix
 Two equal chains, with SW from NOR(IN, IN delayed) and SWB from NOR(INB, INB delayed), so the
 rising output always leads on both edges.
+
+Figures from the driver bench, run by signoff sim on the schematic netlists.

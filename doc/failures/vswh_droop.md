@@ -11,3 +11,5 @@ A full-scale edge drooped VSWH by 12 mV, four times the 3 mV budget.
 ## Fix
 MCF holds the follower gate, the pull-up bodies sit on VDD (a third less charge), the delay is
 shorter, and MC gives 16,200 um2 (about 120 pF) of MOS decoupling. The droop is 2.3 to 2.9 mV.
+
+Figures from the swingbias bench, run by signoff sim on the schematic netlists.
