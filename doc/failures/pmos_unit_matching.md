@@ -11,4 +11,5 @@ mismatch shows almost fully in the current.
 Each PMOS unit is three W=1 L=20 devices in series, 60 um2 in strong inversion. The full-scale
 sigma fell to 0.83%.
 
-Figures from the linearity (20 mismatch samples at the slow corner) bench, run by signoff sim on the schematic netlists.
+Figures from the linearity bench, 20 mismatch samples at the slow corner, run by signoff sim on the
+schematic netlists.
