@@ -9,6 +9,8 @@ XSCHEM_CELLS := unit_source steer_pair driver bias_gen swing_bias
 NETLISTS := $(XSCHEM_CELLS:%=build/xschem/%.spice)
 
 .PHONY: all netlists rtl typical test signoff clean
+# A recipe that fails leaves no target behind, so the next make does not take it as up to date
+.DELETE_ON_ERROR:
 STIMULI := $(foreach bench,function settling power update,benches/$(bench)_stimulus.txt benches/$(bench)_ticks.spice)
 
 all: netlists rtl spice/unit_array.spice $(STIMULI)
@@ -19,13 +21,17 @@ netlists: $(NETLISTS)
 # Each leaf is netlisted through a one-instance holder, because xschem writes a
 # subcircuit's parameters (weight) only on a child's .subckt line, never on the top's.
 build/xschem/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
+	@command -v $(XSCHEM) >/dev/null || { echo "error: $(XSCHEM) is not installed" >&2; exit 1; }
+	@test -d "$$PDK_ROOT/sky130A/libs.tech/xschem" || { echo "error: PDK_ROOT ($$PDK_ROOT) holds no sky130A xschem library" >&2; exit 1; }
 	@mkdir -p build/xschem/holders $(HOME)/.xschem
 	printf 'v {xschem version=3.4.5 file_version=1.2}\nG {}\nK {}\nV {}\nS {}\nE {}\nC {%s.sym} 0 0 0 0 {name=x1}\n' $* > build/xschem/holders/holder_$*.sch
-	@# xschem exits 10 on a holder whose pins are open, so the .subckt check below stands in for its code
-	-$(XSCHEM) -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory; set top_is_subckt 0' \
-	  -o build/xschem/holders -N holder_$*.spice build/xschem/holders/holder_$*.sch >/dev/null
+	@# Accept exit code 10: xschem gives it for any schematic that holds a kit MOS symbol (a lone kit
+	@# nfet too), with a good netlist. The checks below judge the netlist instead.
+	$(XSCHEM) -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory; set top_is_subckt 0' \
+	  -o build/xschem/holders -N holder_$*.spice build/xschem/holders/holder_$*.sch </dev/null || test $$? = 10
+	@! grep 'IS MISSING' build/xschem/holders/holder_$*.spice >&2 || { echo "error: xschem found no symbol or schematic for a part of $*" >&2; exit 1; }
 	sed -n '/^\.subckt/,/^\.ends/p' build/xschem/holders/holder_$*.spice > $@
-	@grep -q '^\.subckt $* ' $@ || { echo "no .subckt $* in $@"; rm -f $@; exit 1; }
+	@grep -q '^\.subckt $* ' $@ || { echo "error: no .subckt $* in $@" >&2; exit 1; }
 
 spice/unit_array.spice: spice/unit_array.py
 	$(PYTHON) spice/unit_array.py > $@
@@ -42,9 +48,10 @@ build/rtl/stovik_logic_cosim.vvp: rtl/stovik_logic.sv rtl/stovik_logic_cosim.sv
 # BENCHES AT THE TYPICAL CORNER
 TYPICAL_BENCHES := fullscale impedance settling update power function
 
+# signoff sim exits non-zero when a row is missed or a bench gives no value; the table is printed either way.
 typical: all
-	$(SIGNOFF) sim $(CONFIG) $(TYPICAL_BENCHES) --corner tt --samples 0 --out build/typical || true
-	cat build/typical/spec/table.md
+	$(SIGNOFF) sim $(CONFIG) $(TYPICAL_BENCHES) --corner tt --samples 0 --out build/typical; \
+	  status=$$?; cat build/typical/spec/table.md; exit $$status
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -11,6 +11,14 @@ CODES = 256
 BINARY_CELLS = 4
 UNARY_CELLS = 15
 CELLS = BINARY_CELLS + UNARY_CELLS
+WEIGHTS = np.array([1 << cell for cell in range(BINARY_CELLS)] + [1 << BINARY_CELLS] * UNARY_CELLS)
+
+# PLAUSIBLE UNIT CURRENT
+# A quarter of the 40 nA LSB to four times the 160 nA one, and within half of the median cell's unit:
+# a cell outside is a broken bench, not data.
+UNIT_LOW = 10e-9
+UNIT_HIGH = 640e-9
+SPREAD = 0.5
 
 CELL_LINE = re.compile(r"\s*icell(\d+)\s*=(.*)", re.IGNORECASE)
 # A vector that went complex prints a zero imaginary part after a comma
@@ -43,6 +51,7 @@ def read_cells(path):
         value = VALUE.fullmatch(text)
         if not value:
             raise InputError(f"{path} line {number}: icell{cell} = {text!r} is not a number")
+        wrdata.check_exponent(value[1], f"{path} line {number}: icell{cell}")
         current = float(value[1])
         if cell in found and found[cell] != current:
             raise InputError(f"{path} line {number}: icell{cell} printed twice, {found[cell]:g} and {current:g}")
@@ -51,7 +60,22 @@ def read_cells(path):
     missing = [f"icell{cell}" for cell in range(CELLS) if cell not in found]
     if missing:
         raise InputError(f"{path}: no {', '.join(missing)}")
-    return np.array([found[cell] for cell in range(CELLS)])
+    cells = np.array([found[cell] for cell in range(CELLS)])
+    check_window(cells, path)
+    return cells
+
+
+def check_window(cells, path):
+    units = cells / WEIGHTS
+    for cell, (current, unit) in enumerate(zip(cells, units)):
+        if not UNIT_LOW <= unit <= UNIT_HIGH:
+            raise InputError(f"{path}: icell{cell} = {current:g} A is {unit:g} A a unit, "
+                             f"outside the plausible {UNIT_LOW:g} to {UNIT_HIGH:g} A")
+    median = np.median(units)
+    for cell, (current, unit) in enumerate(zip(cells, units)):
+        if abs(unit / median - 1) > SPREAD:
+            raise InputError(f"{path}: icell{cell} = {current:g} A is {unit:g} A a unit, "
+                             f"more than {SPREAD:.0%} from the median unit of {median:g} A")
 
 
 def transfer_from_cells(cells):

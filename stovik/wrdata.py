@@ -7,6 +7,13 @@ from stovik.cli import InputError, Parser, read_text, run
 
 NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
 NOT_FINITE = re.compile(r"[-+]?(?:nan|inf(?:inity)?)", re.IGNORECASE)
+EXPONENT = re.compile(r".*[eE][-+]?\d+")
+
+
+# ngspice prints every value with an exponent, so one without has lost its last characters
+def check_exponent(text, where):
+    if not EXPONENT.fullmatch(text):
+        raise InputError(f"{where}: {text} has no exponent, so the number was cut short")
 
 
 def read(path):
@@ -32,6 +39,7 @@ def read(path):
                 raise InputError(f"{path} line {number}: {field} is not a finite number")
             if not NUMBER.fullmatch(field):
                 raise InputError(f"{path} line {number}: {field!r} is not a number")
+            check_exponent(field, f"{path} line {number}")
         values[row] = [float(field) for field in fields]
 
     # COLUMNS

@@ -74,15 +74,48 @@ def test_cell_printed_again_with_the_same_value_is_kept(case):
     ("cells_twice.log", "line 32: icell5 printed twice, 6.4e-07 and 6.41e-07"),
     ("cells_garbled.log", "line 22: icell9 = '6.4O00000000e-07' is not a number"),
     ("cells_nan.log", "line 25: icell12 = nan is not a finite number"),
+    ("cells_cut_short.log", "line 22: icell9: 6.400000000 has no exponent, so the number was cut short"),
+    ("cells_zero.log", r"icell7 = 0 A is 0 A a unit, outside the plausible 1e-08 to 6.4e-07 A"),
+    ("cells_tenfold.log", "icell12 = 6.4e-06 A is 4e-07 A a unit, more than 50% from the median unit of 4e-08 A"),
+    ("cells_negative.log", r"icell0 = -4e-08 A is -4e-08 A a unit, outside the plausible"),
 ])
 def test_bad_log_fails(case, name, message):
     with pytest.raises(InputError, match=message):
         linearity.read_cells(case(name))
 
 
-def test_cells_of_the_wrong_sign_fail(case):
+def test_transfer_of_the_wrong_sign_fails():
     with pytest.raises(InputError, match="full scale .* is not positive"):
-        from_log(case("cells_negative.log"))
+        linearity.linearity(-ramp())
+
+
+@pytest.mark.parametrize("unit, passes", [(10e-9, True), (9.9e-9, False), (640e-9, True), (646e-9, False)])
+def test_window_edges_of_the_unit_current(unit, passes):
+    cells = linearity.WEIGHTS * unit
+    if passes:
+        linearity.check_window(cells, "run.log")
+    else:
+        with pytest.raises(InputError, match="outside the plausible"):
+            linearity.check_window(cells, "run.log")
+
+
+@pytest.mark.parametrize("scale, passes", [(1.49, True), (1.51, False), (0.51, True), (0.49, False)])
+def test_spread_from_the_median_unit(scale, passes):
+    cells = linearity.WEIGHTS * 40e-9
+    cells[10] *= scale
+    if passes:
+        linearity.check_window(cells, "run.log")
+    else:
+        with pytest.raises(InputError, match="icell10 .* from the median unit of 4e-08 A"):
+            linearity.check_window(cells, "run.log")
+
+
+def test_window_takes_each_cell_by_its_weight():
+    # 16 units' worth in binary cell 0 is a unit 16 times too large
+    cells = linearity.WEIGHTS * 40e-9
+    cells[0] = 16 * 40e-9
+    with pytest.raises(InputError, match="icell0 = 6.4e-07 A is 6.4e-07 A a unit"):
+        linearity.check_window(cells, "run.log")
 
 
 def test_cli_on_cell_log(cli, case):
@@ -99,7 +132,8 @@ def test_cli_on_log_without_a_cell_fails(cli, case):
 
 @pytest.mark.parametrize("name, message", [
     ("cells_garbled.log", "is not a number"),
-    ("cells_negative.log", "is not positive"),
+    ("cells_negative.log", "outside the plausible"),
+    ("cells_cut_short.log", "has no exponent"),
     ("absent.log", "No such file"),
 ])
 def test_command_on_bad_log_fails(command, case, tmp_path, name, message):

@@ -45,6 +45,55 @@ def test_given_finals_replace_the_tail_mean():
     assert times == pytest.approx([DELAY + 10e-9 * math.log(1020), DELAY + 15e-9 * math.log(1020)], abs=1e-12)
 
 
+# STEPS THAT RETURN TO THE BAND
+# Each case below has its last exit well after its first entry, so a search that stops at the first
+# entry into the band fails it.
+def overshoot(points, edge=EDGES[0]):
+    """Straight segments after the first edge: (ns after the edge, LSB above full scale)."""
+    times = [0.0, edge] + [edge + at * 1e-9 for at, _ in points]
+    values = [0.0, 0.0] + [FULL_SCALE + above * LSB for _, above in points]
+    return np.interp(TIME, times, values)
+
+
+def test_overshoot_that_leaves_the_band_again():
+    # Full scale at 10 ns, 2 LSB over at 20 ns, back by 40 ns: enters at 9.98 ns, last leaves at 35 ns
+    current = overshoot([(10, 0.0), (20, 2.0), (40, 0.0)])
+    times = settling.settle_times(TIME, current, EDGES[:1], LSB)
+    assert times[0] == pytest.approx(35e-9, abs=1e-12)
+
+
+def test_ring_back_below_the_band():
+    # Enters at 9.9 ns, 1 LSB over at 15 ns, 1 LSB under at 25 ns, back at 35 ns: last leaves at 30 ns
+    current = overshoot([(10, 0.0), (15, 1.0), (25, -1.0), (35, 0.0)])
+    times = settling.settle_times(TIME, current, EDGES[:1], LSB)
+    assert times[0] == pytest.approx(30e-9, abs=1e-12)
+
+
+def test_underdamped_step_settles_at_its_last_exit():
+    # 1 - exp(-t/tau) cos(w t): the last exit is found on the analytic error, apart from the search
+    tau, omega = 8e-9, 2 * math.pi / 12e-9
+    after = np.clip(TIME - EDGES[0], 0, None)
+    current = FULL_SCALE * (1 - np.exp(-after / tau) * np.cos(omega * after))
+    dense = np.arange(0, 200e-9, 1e-12)
+    outside = np.flatnonzero(np.abs(np.exp(-dense / tau) * np.cos(omega * dense)) * FULL_SCALE > 0.5 * LSB)
+    last_exit = dense[outside[-1]]
+    first_entry = dense[np.flatnonzero(FULL_SCALE * (1 - np.exp(-dense / tau) * np.cos(omega * dense))
+                                       > FULL_SCALE - 0.5 * LSB)[0]]
+    assert last_exit - first_entry > 20e-9
+    times = settling.settle_times(TIME, current, EDGES[:1], LSB)
+    assert times[0] == pytest.approx(last_exit, abs=0.05e-9)
+
+
+def test_given_final_that_differs_from_the_tail_mean():
+    # 0.8 LSB over at 20 ns, then down to 0.2 LSB over by 40 ns. Against a final 0.1 LSB under full
+    # scale the band's top is 0.4 LSB over, left at 33.3 ns; the tail mean would put it at 0.7, left at 23.3 ns.
+    current = overshoot([(20, 0.8), (40, 0.2)])
+    given = settling.settle_times(TIME, current, EDGES[:1], LSB, finals=[FULL_SCALE - 0.1 * LSB])
+    assert given[0] == pytest.approx(20e-9 + 20e-9 * 0.4 / 0.6, abs=1e-12)
+    tail = settling.settle_times(TIME, current, EDGES[:1], LSB)
+    assert tail[0] == pytest.approx(20e-9 + 20e-9 * 0.1 / 0.6, abs=1e-12)
+
+
 def test_uneven_steps_as_a_simulator_writes_them():
     fine = np.concatenate([np.arange(edge, edge + 200e-9, 0.05e-9) for edge in EDGES])
     coarse = np.arange(0, 2100e-9 + 1e-12, 10e-9)

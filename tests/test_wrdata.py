@@ -32,6 +32,7 @@ def test_twin_columns_that_differ_fail(case):
     ("table_truncated.txt", "line 5: short row"),
     ("table_garbled.txt", "line 4: '1.02000O00e-05' is not a number"),
     ("table_nan.txt", "line 3: nan is not a finite number"),
+    ("table_cut_short.txt", "line 4: 1.020079000 has no exponent, so the number was cut short"),
 ])
 def test_bad_table_fails(case, name, message):
     with pytest.raises(InputError, match=message):
