@@ -1,7 +1,6 @@
 Stovik power: codes 0 and 255 alternating at 2.6 MS/s
 .include ../spice/stovik_core.spice
 .include dac_top.spice
-.param range=0
 
 * STIMULUS
 * Clock, reset and code come as digital events from a table typed out by stimulus.py.
@@ -9,21 +8,23 @@ astimulus [dclk drstn dd7 dd6 dd5 dd4 dd3 dd2 dd1 dd0] stimulus
 .model stimulus d_source input_file="$ROOT/benches/power_stimulus.txt"
 .include power_ticks.spice
 
+* OPERATING POINTS
+* dc_ parameters come from the bench's operating-point deck (benches/with_op.sh).
+VGZERO vgzero 0 {dc_vg_zero}
+VCZERO vczero 0 {dc_vc_zero}
+
 .control
-save v(xcore.vg) v(xcore.vc) v(vdd) i(vdd)
+set num_threads=1
+save v(xcore.vg) v(xcore.vc) v(vgzero) v(vczero) v(vdd) i(vdd)
 tran 0.2n 5u 0 2n
 
 * BIAS AT THE START
-* d_cosim runs Icarus once a process, so no separate op precedes the transient. A start off the
-* operating point shows as drift of VG and VC before the first clock edge.
-meas tran vg_high max v(xcore.vg) from=0 to=199n
-meas tran vg_low min v(xcore.vg) from=0 to=199n
-meas tran vc_high max v(xcore.vc) from=0 to=199n
-meas tran vc_low min v(xcore.vc) from=0 to=199n
-let vg_drift_uv = 1e6*(vg_high - vg_low)
-let vc_drift_uv = 1e6*(vc_high - vc_low)
-print vg_drift_uv
-print vc_drift_uv
+* d_cosim runs Icarus once a process, so the operating point of code 0, where reset leaves the
+* logic, comes from a deck of its own run just before; a start off it fails.
+let vg_start_uv = 1e6*abs(v(xcore.vg)[0] - v(vgzero)[0])
+let vc_start_uv = 1e6*abs(v(xcore.vc)[0] - v(vczero)[0])
+print vg_start_uv
+print vc_start_uv
 
 * SUPPLY POWER
 * Eight whole periods from edge 5, four of each code.

@@ -16,34 +16,45 @@ class Held(NamedTuple):
 
 def held_error(held_codes, held, dc_codes, dc, lsb):
     held_codes, held, dc_codes, dc = (np.asarray(values, dtype=float) for values in (held_codes, held, dc_codes, dc))
-    if held_codes.shape != held.shape or dc_codes.shape != dc.shape or held.ndim != 1:
+    if held_codes.shape != held.shape or dc_codes.shape != dc.shape or held.ndim != 1 or dc.ndim != 1:
         raise InputError("codes and currents differ in length")
-    if held.size != dc.size:
-        raise InputError(f"{held.size} held values against {dc.size} DC values")
-    if held.size == 0:
+    if held.size == 0 or dc.size == 0:
         raise InputError("no codes")
     if not all(np.all(np.isfinite(values)) for values in (held_codes, held, dc_codes, dc)):
         raise InputError("a non-finite value")
     if not (np.isfinite(lsb) and lsb > 0):
         raise InputError(f"LSB {lsb} A is not positive")
+    codes, dc_by_code = integer_codes(held_codes), integer_codes(dc_codes)
 
-    # PAIRING BY ROW
-    wrong = np.flatnonzero(np.abs(held_codes - dc_codes) > 1e-6)
-    if wrong.size:
-        row = wrong[0]
-        raise InputError(f"row {row + 1}: code {held_codes[row]:g} held against code {dc_codes[row]:g} at DC")
-    codes = np.round(held_codes)
-    if np.any(np.abs(held_codes - codes) > 1e-6) or np.any((codes < 0) | (codes > 255)):
-        raise InputError("a code that is not an integer from 0 to 255")
+    # PAIRING BY CODE
+    # Every held code has one DC value, and every DC value is held at least once.
+    settled = {}
+    for code, value in zip(dc_by_code, dc):
+        if code in settled:
+            raise InputError(f"code {code} appears twice at DC")
+        settled[code] = value
+    for row, code in enumerate(codes, 1):
+        if code not in settled:
+            raise InputError(f"row {row}: code {code} has no DC value")
+    unused = sorted(set(settled) - set(codes))
+    if unused:
+        raise InputError(f"code {unused[0]} at DC is never held")
 
-    error = np.abs(held - dc) / lsb
+    error = np.abs(held - np.array([settled[code] for code in codes])) / lsb
     worst = int(np.argmax(error))
     return Held(error, float(error[worst]), int(codes[worst]), worst + 1)
 
 
+def integer_codes(values):
+    codes = np.round(values)
+    if np.any(np.abs(values - codes) > 1e-6) or np.any((codes < 0) | (codes > 255)):
+        raise InputError("a code that is not an integer from 0 to 255")
+    return [int(code) for code in codes]
+
+
 def main(argv):
     parser = Parser(prog="python3 -m stovik.held",
-                    description="Worst difference between values held at the end of each period and the same codes at DC.")
+                    description="Worst difference between values held at the end of each period and the same codes at DC, paired by code.")
     parser.add_argument("held", help="wrdata table with columns code and iout (A) from the transient run")
     parser.add_argument("dc", help="wrdata table with columns code and iout (A) at DC")
     parser.add_argument("--lsb", type=positive, required=True, metavar="A")
@@ -55,8 +66,6 @@ def main(argv):
     held = wrdata.column(held_table, "iout", arguments.held)
     dc_codes = wrdata.column(dc_table, "code", arguments.dc)
     dc = wrdata.column(dc_table, "iout", arguments.dc)
-    if held.size != dc.size:
-        raise InputError(f"{arguments.held} has {held.size} rows, {arguments.dc} has {dc.size}")
     try:
         result = held_error(held_codes, held, dc_codes, dc, arguments.lsb)
     except InputError as error:

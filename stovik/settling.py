@@ -80,6 +80,18 @@ def window(time, current, start, end):
     return window_time, np.interp(window_time, time, current)
 
 
+def finals_from_dc(table, path, codes):
+    dc_codes = wrdata.column(table, "code", path)
+    dc = wrdata.column(table, "iout", path)
+    finals = []
+    for code in codes:
+        found = np.flatnonzero(np.abs(dc_codes - code) < 1e-6)
+        if found.size != 1:
+            raise InputError(f"{path}: code {code:g} appears {found.size} times, once needed")
+        finals.append(float(dc[found[0]]))
+    return finals
+
+
 def main(argv):
     parser = Parser(prog="python3 -m stovik.settling",
                     description="Time from each edge to the last exit from final +- band LSB.")
@@ -88,7 +100,15 @@ def main(argv):
     parser.add_argument("--lsb", type=positive, required=True, metavar="A")
     parser.add_argument("--band", type=positive, default=0.5, metavar="LSB")
     parser.add_argument("--finals", type=numbers, metavar="F1,F2", help="final values (A), one per edge")
+    parser.add_argument("--dc", metavar="TABLE", help="wrdata table with columns code and iout (A) at DC")
+    parser.add_argument("--codes", type=numbers, metavar="C1,C2", help="with --dc: the code that each edge settles to")
     arguments = parser.parse_args(argv)
+    if (arguments.dc is None) != (arguments.codes is None):
+        raise InputError("--dc and --codes go together")
+    if arguments.dc is not None and arguments.finals is not None:
+        raise InputError("give finals either by --finals or by --dc")
+    if arguments.dc is not None:
+        arguments.finals = finals_from_dc(wrdata.read(arguments.dc), arguments.dc, arguments.codes)
 
     table = wrdata.read(arguments.table)
     time = wrdata.column(table, "time", arguments.table)

@@ -29,9 +29,26 @@ def test_lsb_scales_the_error(case):
     assert compare(case, "held_worst_early.txt", lsb=2 * LSB).worst_lsb == pytest.approx(0.31, abs=1e-6)
 
 
-def test_codes_that_disagree_fail(case):
-    with pytest.raises(InputError, match="row 5: code 129 held against code 128 at DC"):
+def test_held_code_without_a_dc_value_fails(case):
+    with pytest.raises(InputError, match="row 5: code 129 has no DC value"):
         compare(case, "held_codes_differ.txt")
+
+
+def test_pairs_by_code_whatever_the_order():
+    # Code 16 held twice and code 15 once, DC listed in another order: errors 0.25, 0.5 and 0.75 LSB
+    result = held.held_error([16, 15, 16], [650e-9, 620e-9, 670e-9], [15, 16], [600e-9, 640e-9], LSB)
+    assert result.error_lsb.tolist() == pytest.approx([0.25, 0.5, 0.75], abs=1e-9)
+    assert (result.worst_code, result.worst_row) == (16, 3)
+
+
+def test_dc_code_never_held_fails():
+    with pytest.raises(InputError, match="code 15 at DC is never held"):
+        held.held_error([16], [640e-9], [15, 16], [600e-9, 640e-9], LSB)
+
+
+def test_dc_code_twice_fails():
+    with pytest.raises(InputError, match="code 16 appears twice at DC"):
+        held.held_error([16], [640e-9], [16, 16], [640e-9, 641e-9], LSB)
 
 
 def test_code_out_of_range_fails():
@@ -47,7 +64,7 @@ def test_cli(cli, case):
 
 def test_cli_on_disagreeing_codes_fails(cli, case):
     message = cli("held", case("held_codes_differ.txt"), case("held_dc.txt"), "--lsb", "40e-9").error()
-    assert "row 5: code 129 held against code 128 at DC" in message
+    assert "row 5: code 129 has no DC value" in message
 
 
 def test_command_early_worst(command, case):
@@ -56,7 +73,7 @@ def test_command_early_worst(command, case):
 
 
 @pytest.mark.parametrize("name, message", [
-    ("held_short.txt", "held_short.txt has 7 rows, "),
+    ("held_short.txt", "code 1 at DC is never held"),
     ("table_truncated.txt", "line 5: short row"),
     ("table_ngspice.txt", "no column code"),
     ("absent.txt", "No such file"),

@@ -158,6 +158,35 @@ def test_command_takes_finals(command, write_table):
     assert figures["settle_edge2_ns"] == pytest.approx((DELAY + 15e-9 * math.log(1020)) * 1e9, abs=1e-3)
 
 
+def test_command_takes_finals_from_dc_by_code(command, write_table):
+    # DC lists code 0 first and full scale 0.25 LSB high; finals go to the edges by code
+    path = write_table("settle.txt", time=TIME, iout=steps(10e-9, 15e-9))
+    dc = write_table("dc.txt", code=[0, 255], iout=[-0.25 * LSB, FULL_SCALE + 0.25 * LSB])
+    figures = command("settling", path, "--edges", "100e-9,1100e-9", "--lsb", "40e-9",
+                      "--dc", dc, "--codes", "255,0").figures
+    assert figures["settle_edge1_ns"] == pytest.approx((DELAY + 10e-9 * math.log(1020)) * 1e9, abs=1e-3)
+    assert figures["settle_edge2_ns"] == pytest.approx((DELAY + 15e-9 * math.log(1020)) * 1e9, abs=1e-3)
+
+
+def test_swapped_dc_codes_change_the_answer(command, write_table):
+    path = write_table("settle.txt", time=TIME, iout=steps(10e-9, 15e-9))
+    dc = write_table("dc.txt", code=[0, 255], iout=[0.0, FULL_SCALE])
+    error = command("settling", path, "--edges", "100e-9,1100e-9", "--lsb", "40e-9", "--dc", dc, "--codes", "0,255").error()
+    assert "edge 1 at 100 ns" in error
+
+
+@pytest.mark.parametrize("codes, extra, message", [
+    ("255,7", [], "code 7 appears 0 times, once needed"),
+    ("255,0", ["--finals", "1e-5,0"], "give finals either by --finals or by --dc"),
+    (None, [], "--dc and --codes go together"),
+])
+def test_bad_dc_finals_fail(command, write_table, codes, extra, message):
+    path = write_table("settle.txt", time=TIME, iout=steps(10e-9, 15e-9))
+    dc = write_table("dc.txt", code=[0, 255], iout=[0.0, FULL_SCALE])
+    arguments = ["--dc", dc] + (["--codes", codes] if codes else []) + extra
+    assert message in command("settling", path, "--edges", "100e-9,1100e-9", "--lsb", "40e-9", *arguments).error()
+
+
 def test_cli_prints_nothing_for_an_unsettled_record(cli, write_table):
     path = write_table("settle.txt", time=TIME, iout=steps(10e-9, 300e-9))
     assert "not settled" in cli("settling", path, "--edges", "100e-9,1100e-9", "--lsb", "40e-9").error()

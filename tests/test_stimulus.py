@@ -29,9 +29,8 @@ def test_read_times_follow_the_stimulus():
             assert abs(seconds(first) - stimulus.TFIRST) < 1e-15
             assert abs(seconds(period) - stimulus.TCLK) < 1e-15
     assert "(3 + k)" in deck("function")
-    fast, held = re.findall(r"\((\d+) \+ (?:4\*)?k\)", deck("update"))
+    [fast] = re.findall(r"\((\d+) \+ (?:4\*)?k\)", deck("update"))
     assert int(fast) == stimulus.IGNORED_EDGES + 1
-    assert int(held) == stimulus.IGNORED_EDGES + len(stimulus.UPDATE_CODES) + stimulus.HOLD
 
 
 def test_update_codes_match():
