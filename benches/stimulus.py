@@ -31,10 +31,10 @@ SEQUENCES = {"function": ramp, "settling": steps, "power": alternating, "update"
 
 # OPERATING POINTS
 # Each transient bench is judged against operating points of the same core and load: the start
-# (code 0, as reset leaves the logic) and every code whose settled value it needs.
+# (code 0, as reset leaves the logic), every code whose settled value it needs, and full scale last.
 def dc_codes(name):
-    held = {"settling": [255], "update": UPDATE_CODES, "power": [], "function": []}[name]
-    return [0] + sorted(set(held) - {0})
+    held = {"settling": [], "update": UPDATE_CODES, "power": [], "function": []}[name]
+    return [0] + sorted(set(held) - {0, 255}) + [255]
 
 
 DC_DECK = """Stovik {name}: operating points of the codes that the {name} bench settles to
