@@ -8,10 +8,10 @@ CONFIG := signoff/stovik.toml
 XSCHEM_CELLS := unit_source steer_pair driver bias_gen swing_bias
 NETLISTS := $(XSCHEM_CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists rtl typical test signoff clean
+.PHONY: all netlists layout rtl typical test signoff clean
 STIMULI := $(foreach bench,function settling power update,benches/$(bench)_stimulus.txt benches/$(bench)_ticks.spice)
 
-all: netlists rtl spice/unit_array.spice $(STIMULI)
+all: netlists rtl spice/unit_array.spice layout $(STIMULI)
 
 netlists: $(NETLISTS)
 
@@ -32,6 +32,19 @@ spice/unit_array.spice: spice/unit_array.py
 
 $(STIMULI) &: benches/stimulus.py
 	$(PYTHON) benches/stimulus.py
+
+# LAYOUT
+MAGIC ?= magic
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: build/layout/unit_array.mag
+
+build/layout/unit_array.mag: layout/unit_array.tcl spice/unit_array.py
+	@mkdir -p build/layout
+	$(PYTHON) spice/unit_array.py --tcl > build/layout/unit_array_map.tcl
+	rm -f build/layout/*.mag build/layout/unit_array.gds
+	cd build/layout && $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) ../../layout/unit_array.tcl > magic.log 2>&1 < /dev/null
+	@test -s build/layout/unit_array.gds || { tail -20 build/layout/magic.log; exit 1; }
 
 # LOGIC
 rtl: build/rtl/stovik_logic_cosim.vvp
