@@ -15,6 +15,8 @@ VDIODE vg vdiode 0
 xarray vs vs vs vs vs vs vs vs vs vs vs vs vs vs vs vs vs vs vs vdiode vg vc 0 unit_array
 * Cell nodes inside their 0.30 to 0.45 V window
 VS vs 0 0.35
+* MID probe: the drawn array's MID has no metal and no name after extraction
+xmid vs vg vc 0 unit_source
 
 * DRIVER RAILS AS LOAD
 VIBIAS ibias ibiasload 0
@@ -27,7 +29,7 @@ let ratio_error_pct = 100*(i(vdiode)/(units*i(viref)) - 1)
 let iref_pin_na = 1e9*i(viref)
 let vref_pin_v = v(iref)
 let ibias_na = 1e9*i(vibias)
-let mid = v(xarray.xr01c01.mid)
+let mid = v(xmid.mid)
 print vg
 print vc
 print mid

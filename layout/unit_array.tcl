@@ -51,10 +51,6 @@ rect li 5.12 [expr {$vg_y - 0.115}] 5.45 [expr {$vg_y + 0.115}]
 rect mcon 5.2 [expr {$vg_y - 0.085}] 5.37 [expr {$vg_y + 0.085}]
 rect m1 5.14 [expr {$vg_y - 0.2}] 5.43 [expr {$vg_y + 0.2}]
 
-# MID label for probes
-box values 2.5um 1.6um 2.6um 1.7um
-label MID c ndiff
-
 # source, tap and VSS strap
 rect ndiffc 0.91 13.93 4.63 14.17
 rect li 0.165 13.93 4.71 14.17
@@ -136,6 +132,8 @@ box 0 0 0 0
 # UNITS AND DRAIN DROPS
 # An active unit drops its drain by a met1 stub and via onto its cell's track, and takes
 # VG and VC by vias from its pads.
+# MID has no metal, so no label of it survives extraction: benches probe MID on a unit of
+# their own.
 set gate_rows {}
 for {set row 0} {$row < $rows} {incr row} {
     set y0 [expr {($rows - 1 - $row) * $row_pitch}]
