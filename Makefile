@@ -46,6 +46,10 @@ build/layout/unit_array.mag: layout/unit_array.tcl spice/unit_array.py
 	cd build/layout && $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) ../../layout/unit_array.tcl > magic.log 2>&1 < /dev/null
 	@test -s build/layout/unit_array.gds || { tail -20 build/layout/magic.log; exit 1; }
 
+# Committed plot; needs the klayout module of $(PYTHON_EXE)
+doc/unit_array_layout.png: build/layout/unit_array.mag layout/unit_array_png.py
+	$(PYTHON_EXE) layout/unit_array_png.py build/layout/unit_array.gds $@
+
 # LOGIC
 rtl: build/rtl/stovik_logic_cosim.vvp
 build/rtl/stovik_logic_cosim.vvp: rtl/stovik_logic.sv rtl/stovik_logic_cosim.sv

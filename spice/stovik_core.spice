@@ -48,45 +48,7 @@ xdrv18 U14 sw18 swb18 vswh vswl VDD VSS driver weight=16
 xpair18 vs18 sw18 swb18 IOUT VDD VSS steer_pair weight=16
 
 * ESTIMATED WIRE LOADS
-* Drop the cell-node, VG and VC loads once the array is drawn; its extraction carries them.
-* A unary cell joins 16 units spread over the array, about 600 um of metal 2 at 0.15 fF/um.
-cw_vs0 vs0 VSS 20f
-cw_vs1 vs1 VSS 30f
-cw_vs2 vs2 VSS 45f
-cw_vs3 vs3 VSS 60f
-cw_vs4 vs4 VSS 100f
-cw_vs5 vs5 VSS 100f
-cw_vs6 vs6 VSS 100f
-cw_vs7 vs7 VSS 100f
-cw_vs8 vs8 VSS 100f
-cw_vs9 vs9 VSS 100f
-cw_vs10 vs10 VSS 100f
-cw_vs11 vs11 VSS 100f
-cw_vs12 vs12 VSS 100f
-cw_vs13 vs13 VSS 100f
-cw_vs14 vs14 VSS 100f
-cw_vs15 vs15 VSS 100f
-cw_vs16 vs16 VSS 100f
-cw_vs17 vs17 VSS 100f
-cw_vs18 vs18 VSS 100f
-* Cell-node wires run beside the VG bus, so each couples to it.
-cx_vs4 vs4 vg 3f
-cx_vs5 vs5 vg 3f
-cx_vs6 vs6 vg 3f
-cx_vs7 vs7 vg 3f
-cx_vs8 vs8 vg 3f
-cx_vs9 vs9 vg 3f
-cx_vs10 vs10 vg 3f
-cx_vs11 vs11 vg 3f
-cx_vs12 vs12 vg 3f
-cx_vs13 vs13 vg 3f
-cx_vs14 vs14 vg 3f
-cx_vs15 vs15 vg 3f
-cx_vs16 vs16 vg 3f
-cx_vs17 vs17 vg 3f
-cx_vs18 vs18 vg 3f
-cw_vg vg VSS 400f
-cw_vc vc VSS 400f
+* The cell nodes, VG and VC carry the drawn array's extracted wiring.
 cw_iout IOUT VSS 300f
 cw_vswh vswh VSS 200f
 
