@@ -115,11 +115,12 @@ proc strap_x {track} {
 # VSS MESH
 # Drop at 40.8 uA plus 1.3 uA of diode units, high range, from the port at the middle of the
 # bottom bar to the unit farthest from it (met3 and met4 stacked, 0.047 ohm/sq each, so 0.0235):
-#   row strap, met1 2.48 um x 144 um, 7.3 ohm, 3.5 uA fed at both ends, I R / 8        3.2 uV
-#   side mesh 20 um wide, 1.76 uA from each row, 12 rows 28 um apart (sum 78 steps)     2.6 uV
+#   row strap, met1 2.48 um wide, 3.5 uA over the 144 um array, 7.3 ohm, I R / 8      3.2 uV
+#   row strap, 20 um from the array's edge to the mesh, 1.0 ohm, 1.76 uA              1.8 uV
+#   side mesh 20 um wide, 1.76 uA from each row, 12 rows 28 um apart (sum 78 steps)     4.5 uV
 #   side mesh below the lowest row, 21 uA over 42 um                                     1.0 uV
-#   bottom bar 20 um tall, 21 uA over 113 um                                             2.8 uV
-#   worst unit against the port                                                          9.6 uV
+#   bottom bar 20 um tall, 21 uA over 98 um                                              2.4 uV
+#   worst unit against the port                                                         12.9 uV
 set mesh_width 20.0
 set mesh_left [expr {$vc_strap_left - 3.0 - $mesh_width}]
 set mesh_right [expr {$vc_strap_right + $gate_strap_width + 3.0}]

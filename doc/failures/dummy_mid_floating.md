@@ -2,7 +2,7 @@
 
 ## Symptom
 The first extraction of unit_array held 672 devices against 526 in the schematic, with 146 devices
-on VSS alone and 73 nets of two source/drain terminals each left unmatched.
+on VSS alone and 73 more nets than the schematic.
 
 ## Cause
 A dummy had its drain, both gates and its source on VSS, but MID, the uncontacted diffusion between
