@@ -8,12 +8,12 @@ CONFIG := signoff/stovik.toml
 XSCHEM_CELLS := unit_source steer_pair driver bias_gen swing_bias
 NETLISTS := $(XSCHEM_CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists rtl typical test signoff clean
+.PHONY: all netlists layout rtl typical test signoff clean
 # A recipe that fails leaves no target behind, so the next make does not take it as up to date
 .DELETE_ON_ERROR:
-STIMULI := $(foreach bench,function settling power update,benches/$(bench)_stimulus.txt benches/$(bench)_ticks.spice)
+STIMULI := $(foreach bench,function settling power update,benches/$(bench)_stimulus.txt benches/$(bench)_ticks.spice benches/$(bench)_dc.sp)
 
-all: netlists rtl spice/unit_array.spice $(STIMULI)
+all: netlists rtl spice/unit_array.spice layout $(STIMULI)
 
 netlists: $(NETLISTS)
 
@@ -38,6 +38,23 @@ spice/unit_array.spice: spice/unit_array.py
 
 $(STIMULI) &: benches/stimulus.py
 	$(PYTHON) benches/stimulus.py
+
+# LAYOUT
+MAGIC ?= magic
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: build/layout/unit_array.mag
+
+build/layout/unit_array.mag: layout/unit_array.tcl spice/unit_array.py
+	@mkdir -p build/layout
+	$(PYTHON) spice/unit_array.py --tcl > build/layout/unit_array_map.tcl
+	rm -f build/layout/*.mag build/layout/unit_array.gds
+	cd build/layout && $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) ../../layout/unit_array.tcl > magic.log 2>&1 < /dev/null
+	@test -s build/layout/unit_array.gds || { tail -20 build/layout/magic.log; exit 1; }
+
+# Committed plot; needs the klayout module of $(PYTHON_EXE)
+doc/unit_array_layout.png: build/layout/unit_array.mag layout/unit_array_png.py
+	$(PYTHON_EXE) layout/unit_array_png.py build/layout/unit_array.gds $@
 
 # LOGIC
 rtl: build/rtl/stovik_logic_cosim.vvp
