@@ -8,7 +8,7 @@ CONFIG := signoff/stovik.toml
 XSCHEM_CELLS := unit_source steer_pair driver bias_gen swing_bias
 NETLISTS := $(XSCHEM_CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists layout rtl typical test signoff clean
+.PHONY: all netlists layout rtl typical crossings test signoff clean
 # A recipe that fails leaves no target behind, so the next make does not take it as up to date
 .DELETE_ON_ERROR:
 STIMULI := $(foreach bench,function settling power update,benches/$(bench)_stimulus.txt benches/$(bench)_ticks.spice benches/$(bench)_dc.sp)
@@ -69,6 +69,16 @@ TYPICAL_BENCHES := fullscale impedance settling update power function
 typical: all
 	$(SIGNOFF) sim $(CONFIG) $(TYPICAL_BENCHES) --corner tt --samples 0 --out build/typical; \
 	  status=$$?; cat build/typical/spec/table.md; exit $$status
+
+# CROSSINGS
+# Outside CI: each block's shortest bench once at the crossings, table into doc/crossings.rst.
+CROSSING_CORNERS := ss_cold_rclow,ff_hot_lowvdd,sf_cold,fs_cold
+CROSSING_BENCHES := unit linearity bias fullscale driver swingbias settling
+CROSSING_RUN = $(SIGNOFF) sim crossings/stovik_crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) --samples 0 --out build/crossings
+
+crossings: all
+	$(CROSSING_RUN); status=$$?; \
+	  $(PYTHON) crossings/report.py build/crossings/spec/table.md $$status "$(CROSSING_RUN)" > doc/crossings.rst
 
 test:
 	$(PYTHON) -m pytest -q tests
