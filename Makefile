@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 PYTHON ?= python3
 CONFIG := signoff/stovik.toml
 
-XSCHEM_CELLS := unit_source steer_pair driver bias_gen swing_bias
+XSCHEM_CELLS := unit_source steer_pair driver bias_gen bias_helper swing_bias
 NETLISTS := $(XSCHEM_CELLS:%=build/xschem/%.spice)
 
 .PHONY: all netlists rtl typical test signoff clean
@@ -26,6 +26,9 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
 	  -o build/xschem/holders -N holder_$*.spice build/xschem/holders/holder_$*.sch >/dev/null
 	sed -n '/^\.subckt/,/^\.ends/p' build/xschem/holders/holder_$*.spice > $@
 	@grep -q '^\.subckt $* ' $@ || { echo "no .subckt $* in $@"; rm -f $@; exit 1; }
+
+xschem/bias_gen.sch xschem/bias_helper.sch: xschem/bias_gen.py
+	$(PYTHON) xschem/bias_gen.py $(basename $(notdir $@)) > $@
 
 spice/unit_array.spice: spice/unit_array.py
 	$(PYTHON) spice/unit_array.py > $@

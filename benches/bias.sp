@@ -1,8 +1,10 @@
-Stovik bias: bias_gen into unit_array, mirror ratio, cascode gate and IREF pin
+Stovik bias: bias_gen and bias_helper into unit_array, mirror ratio, cascode gate, IREF pin, VG and VC capacitance
 .param range=0
 
 * SUPPLY, RANGE AND REFERENCE
 VDD vdd 0 {vdd}
+* VDDB reads the supply current of bias_gen and bias_helper alone.
+VDDB vdd vddb 0
 VRANGE range 0 {range*vdd}
 VIREF iref irefpin 0
 IREF irefpin 0 40n
@@ -10,7 +12,8 @@ RREF irefpin 0 50G
 CREF irefpin 0 1p
 
 * BIAS AND ARRAY
-xbias iref range vg vc ibias vdd 0 bias_gen
+xbias iref range vg vc ibias bus vddb 0 bias_gen
+xhelper iref bus vddb 0 bias_helper
 VDIODE vg vdiode 0
 xarray vs vs vs vs vs vs vs vs vs vs vs vs vs vs vs vs vs vs vs vdiode vg vc 0 unit_array
 * Cell nodes inside their 0.30 to 0.45 V window
@@ -20,6 +23,11 @@ VS vs 0 0.35
 VIBIAS ibias ibiasload 0
 xswing ibiasload vswh vswl vdd 0 swing_bias
 
+* CAPACITANCE PROBES
+* Zero-current AC probes: each node's admittance gives its capacitance, Im(Y)/w.
+IPVG 0 vg dc 0 ac 0
+IPVC 0 vc dc 0 ac 0
+
 .control
 op
 let units = 8*(1 + 3*v(range)/v(vdd))
@@ -28,12 +36,26 @@ let iref_pin_na = 1e9*i(viref)
 let vref_pin_v = v(iref)
 let ibias_na = 1e9*i(vibias)
 let mid = v(xarray.xr01c01.mid)
+let bus = v(bus)
+let power_uw = 1e6*v(vdd)*i(vddb)
 print vg
 print vc
 print mid
+print bus
 print iref_pin_na
 print vref_pin_v
 print ratio_error_pct
 print ibias_na
+print power_uw
+
+alter IPVG ac=1
+ac lin 1 100k 100k
+let vg_pf = 1e12*imag(1/v(vg))/(2*pi*100e3)
+print vg_pf
+alter IPVG ac=0
+alter IPVC ac=1
+ac lin 1 100k 100k
+let vc_pf = 1e12*imag(1/v(vc))/(2*pi*100e3)
+print vc_pf
 .endc
 .end

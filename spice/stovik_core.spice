@@ -2,7 +2,8 @@
 
 * ARRAY AND BIAS
 xarray vs0 vs1 vs2 vs3 vs4 vs5 vs6 vs7 vs8 vs9 vs10 vs11 vs12 vs13 vs14 vs15 vs16 vs17 vs18 vg vg vc VSS unit_array
-xbias IREF RANGE vg vc ibias VDD VSS bias_gen
+xbias IREF RANGE vg vc ibias bus VDD VSS bias_gen
+xhelper IREF bus VDD VSS bias_helper
 xswing ibias vswh vswl VDD VSS swing_bias
 
 * BINARY CELLS
