@@ -1,0 +1,65 @@
+import sys
+
+import numpy as np
+
+from stovik import wrdata
+from stovik.cli import InputError, Parser, numbers, positive, run
+
+
+def peaks(time, current, edges, finals, lsb):
+    time = np.asarray(time, dtype=float)
+    current = np.asarray(current, dtype=float)
+    edges = np.asarray(edges, dtype=float)
+    check(time, current, edges, finals, lsb)
+
+    ends = np.append(edges[1:], np.inf)
+    found = []
+    for number, (edge, end, final) in enumerate(zip(edges, ends, finals), 1):
+        inside = (time >= edge) & (time < end)
+        if np.count_nonzero(inside) < 2:
+            raise InputError(f"edge {number} at {edge * 1e6:g} us: fewer than 2 points in its window")
+        found.append(np.max(np.abs(current[inside] - final)) / lsb)
+    return found
+
+
+def check(time, current, edges, finals, lsb):
+    if time.ndim != 1 or time.shape != current.shape:
+        raise InputError("time and current differ in length")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(current))):
+        raise InputError("the waveform holds a non-finite value")
+    if time.size < 2 or np.any(np.diff(time) < 0) or time[-1] <= time[0]:
+        raise InputError("time does not run forward")
+    if edges.ndim != 1 or edges.size == 0 or not np.all(np.isfinite(edges)):
+        raise InputError("no edge times")
+    if np.any(np.diff(edges) <= 0):
+        raise InputError("edge times are not in increasing order")
+    if edges[0] < time[0] or edges[-1] >= time[-1]:
+        raise InputError(f"an edge lies outside the record, {time[0] * 1e6:g} to {time[-1] * 1e6:g} us")
+    if len(finals) != edges.size:
+        raise InputError(f"{len(finals)} finals for {edges.size} edges")
+    if not np.all(np.isfinite(finals)):
+        raise InputError("a final value is not finite")
+    if not (np.isfinite(lsb) and lsb > 0):
+        raise InputError(f"LSB {lsb} A is not positive")
+
+
+def main(argv):
+    parser = Parser(prog="python3 -m stovik.peak",
+                    description="Largest distance of the output from each edge's final value, up to the next edge.")
+    parser.add_argument("table", help="wrdata table with columns time (s) and iout (A)")
+    parser.add_argument("--edges", type=numbers, required=True, metavar="T1,T2", help="edge times (s)")
+    parser.add_argument("--finals", type=numbers, required=True, metavar="F1,F2", help="final values (A), one per edge")
+    parser.add_argument("--lsb", type=positive, required=True, metavar="A")
+    arguments = parser.parse_args(argv)
+
+    table = wrdata.read(arguments.table)
+    time = wrdata.column(table, "time", arguments.table)
+    current = wrdata.column(table, "iout", arguments.table)
+    found = peaks(time, current, arguments.edges, arguments.finals, arguments.lsb)
+    figures = {"peak_lsb": max(found)}
+    figures |= {f"peak_edge{number}_lsb": value for number, value in enumerate(found, 1)}
+    return figures
+
+
+if __name__ == "__main__":
+    sys.exit(run(main))
