@@ -1,0 +1,56 @@
+# Bias generator
+
+bias_gen copies the 40 nA reference, drawn out of IREF, into the array's 8 bias diode units (VG), the
+cascode-gate diode MD (VC) and the swing_bias input (IBIAS). Its PMOS mirror gates share one bus, which
+bias_helper drives.
+
+## Circuit
+
+- The input device MI and every mirror leg are stacks of three W=1 L=20 pfet_01v8 units on the bus,
+  each under an lvt cascode whose gate VCP sits one unit VSG below VDD.
+- bias_helper holds the bus with a native nfet_03v3_nvt follower (W=2 L=0.9) whose gate is the IREF
+  pin, pulled down by five W=0.5 L=20 devices in series with their gates on VDD. The pull-down
+  conducts as soon as VDD rises, so the mirror starts from no current at all.
+- The loop (pin, follower, bus, MI, pin) has its dominant pole at the pin: MI's transconductance over
+  the reference's 1 pF. The bus pole, follower transconductance over about 20 pF of mirror gate,
+  lies well above it.
+- The 24 high-range VG units and 4 high-range VC units are steered to VSS at RANGE = 0 by an NMOS
+  switch pair, never opened. Their channel charge stays put when RANGE changes.
+- VC is a W=1.8 L=20 diode fed by 4 units (8 at RANGE = 1). It carries no decoupling.
+- IBIAS comes from two copies of the array unit on VG and VC into a PMOS mirror of ratio 4. It follows
+  RANGE with no switch and loads neither the pin nor the bus.
+
+## Ports
+
+| port | cell | note |
+|---|---|---|
+| IREF | bias_gen, bias_helper | reference pin, 40 nA out of the pin; follower gate |
+| BUS | bias_gen, bias_helper | PMOS mirror gate bus, driven by bias_helper |
+| RANGE | bias_gen | 0 for a 40 nA LSB, VDD for 160 nA |
+| VG | bias_gen | into the 8 bias diode units: 320 nA or 1.28 uA |
+| VC | bias_gen | cascode gate of the array |
+| IBIAS | bias_gen | into swing_bias: 320 nA or 1.28 uA |
+| VDD, VSS | both | |
+
+## Results
+
+Schematic, `signoff sim signoff/stovik.toml BENCH --corner CORNER -j 2`.
+
+| figure | tt | slow | fast |
+|---|---|---|---|
+| loop phase margin (stability), both ranges | 74.8 deg | 70.5 deg | 76.8 deg |
+| loop unity gain (stability) | 34 kHz | 34 kHz | 33 kHz |
+| start-up to 0.5 LSB (startup), RANGE 0 / 1 | 106 / 56 us | 116 / 65 us | 96 / 53 us |
+| RANGE change to 0.5 LSB of 40 nA (rangestep), worse direction | | 49 us | 57 us |
+| 100 mV supply step to 0.5 LSB (supplystep), RANGE 0 / 1 | | 48 / 23 us | 54 / 28 us |
+| supply-step peak (supplystep), RANGE 0 / 1 | | 63 / 109 LSB | 52 / 98 LSB |
+| full-scale error (fullscale), RANGE 0 / 1 | +0.010 / -0.007% | -0.012 / -0.031% | +0.034 / +0.019% |
+| IREF pin current (fullscale) | 40.012 nA | 40.008 nA | 40.017 nA |
+| IREF pin voltage (fullscale) | 0.61 V | 0.38 V | 0.84 V |
+| VG capacitance, RANGE 0 (bias) | 62.3 pF | 63.6 pF | 60.6 pF |
+| VC capacitance, RANGE 0 (bias) | 2.26 pF | 2.25 pF | 2.27 pF |
+| bias_gen and bias_helper supply power, RANGE 0 (bias) | 4.74 uW | 3.90 uW | 5.61 uW |
+
+The array's own unit gates hold 62.4 pF of VG at slow; bias_gen adds 1.2 pF. The steered high-range
+legs cost 1.12 uA at RANGE = 0. A supply step is taken inward only (1.62 to 1.72 V at slow, 1.98 to
+1.88 V at fast), and its peak is large (see the failure note on the supply-step peak).
