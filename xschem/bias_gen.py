@@ -11,18 +11,16 @@ nrd="'0.29 / W'" nrs="'0.29 / W'\""""
 # PMOS UNIT
 # Every PMOS mirror device is a stack of three W=1 L=20 devices. The kit scales each device's
 # corner shift of threshold by its total width, so copies that must track the input across
-# corners stay separate W=1 devices (an instance bus). IBIAS needs no such accuracy and takes
-# k fingers in one device.
+# corners stay separate W=1 devices (an instance bus).
 UNIT_WIDTH = 1
 UNIT_LENGTH = 20
 
 
-def mirror_stack(devices, base, units, top, bottom, gate, column, note, inner, tracking=True):
+def mirror_stack(devices, base, units, top, bottom, gate, column, note, inner):
     chain = [top, f"{inner}1", f"{inner}2", bottom]
-    bus = f"[{units - 1}:0]" if tracking and units > 1 else ""
-    width, fingers = (UNIT_WIDTH, 1) if tracking else (UNIT_WIDTH * units, units)
+    bus = f"[{units - 1}:0]" if units > 1 else ""
     for index in range(3):
-        devices.append((f"{base}{index + 1}{bus}", "pfet_01v8", width, UNIT_LENGTH, fingers,
+        devices.append((f"{base}{index + 1}{bus}", "pfet_01v8", UNIT_WIDTH, UNIT_LENGTH, 1,
                         chain[index + 1], gate, chain[index], "VDD", note if index == 0 else "", column, index))
 
 
