@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 PYTHON ?= python3
 CONFIG := signoff/stovik.toml
 
-XSCHEM_CELLS := unit_source steer_pair driver bias_gen swing_bias
+XSCHEM_CELLS := unit_source steer_pair driver bias_gen bias_helper swing_bias
 NETLISTS := $(XSCHEM_CELLS:%=build/xschem/%.spice)
 
 .PHONY: all netlists layout rtl typical crossings test signoff clean
@@ -32,6 +32,9 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
 	@! grep 'IS MISSING' build/xschem/holders/holder_$*.spice >&2 || { echo "error: xschem found no symbol or schematic for a part of $*" >&2; exit 1; }
 	sed -n '/^\.subckt/,/^\.ends/p' build/xschem/holders/holder_$*.spice > $@
 	@grep -q '^\.subckt $* ' $@ || { echo "error: no .subckt $* in $@" >&2; exit 1; }
+
+xschem/bias_gen.sch xschem/bias_helper.sch: xschem/bias_gen.py
+	$(PYTHON) xschem/bias_gen.py $(basename $(notdir $@)) > $@
 
 spice/unit_array.spice: spice/unit_array.py
 	$(PYTHON) spice/unit_array.py > $@
