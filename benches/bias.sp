@@ -18,7 +18,7 @@ VS vs 0 0.35
 
 * DRIVER RAILS AS LOAD
 VIBIAS ibias ibiasload 0
-xswing ibiasload vswh vswl vdd 0 swing_bias
+xswing ibiasload vswh vswl vcd vdd 0 swing_bias
 
 .control
 op

@@ -1,17 +1,16 @@
-* driver: one weight-16 driver, its steer_pair and 16 unit sources, rails from swing_bias
-
-.param lsbscale = {range}
-.param iunit = {40n * (1 + 3 * lsbscale)}
-.param vcshift = 0.18
+* driver: one weight-16 driver, its steer_pair and 16 unit sources, biased by bias_gen and swing_bias
 
 * Sparse solver: with KLU the typical corner stops on a too-small timestep at the last edge
 .option sparse
 
 VDD vdd 0 {vdd}
+VRANGE range 0 {range*vdd}
 
-* BIAS
-* Ideal stimulus: the diode current and the cascode gate come from bias_gen on the chip
-IDIODE vdd vg {8 * iunit}
+* REFERENCE AND BIAS
+IREF iref 0 40n
+RREF iref 0 50G
+CREF iref 0 1p
+XBIAS iref range vg vc ibias vdd 0 bias_gen
 XD1 vg vg vc 0 unit_source
 XD2 vg vg vc 0 unit_source
 XD3 vg vg vc 0 unit_source
@@ -20,16 +19,20 @@ XD5 vg vg vc 0 unit_source
 XD6 vg vg vc 0 unit_source
 XD7 vg vg vc 0 unit_source
 XD8 vg vg vc 0 unit_source
-EVC vc vcs vg 0 1
-VCS vcs 0 {vcshift}
-IBIAS vdd ibias {8 * iunit}
-XSB ibias vswh vswl vdd 0 swing_bias
+XSB ibias vswh vswl vcd vdd 0 swing_bias
+
+* REST OF THE ARRAY
+* The other 239 units as their gate capacitance at the operating point (cgg of M1 0.22 to 0.25 pF,
+* of M2 14 to 16 fF, over the three corners and both ranges) plus the estimated bus wires. Replace
+* with the extracted array's VG and VC capacitance once it is drawn.
+CVG vg 0 57p
+CVC vc 0 4p
 
 * CELL
 VIN inp 0 PULSE(0 {vdd} 20n 1n 1n 99n 200n)
 RIN inp in 2k
 XDRV in sw swb vswh vswl vdd 0 driver weight=16
-XPAIR vs sw swb iout vdd 0 steer_pair weight=16
+XPAIR vs sw swb iout vdd vcd 0 steer_pair weight=16
 VIOUT iout 0 0.6
 XU1 vs vg vc 0 unit_source
 XU2 vs vg vc 0 unit_source
@@ -49,6 +52,7 @@ XU15 vs vg vc 0 unit_source
 XU16 vs vg vc 0 unit_source
 
 .control
+set num_threads=1
 op
 set vg_op = "$&v(vg)"
 set vc_op = "$&v(vc)"

@@ -1,8 +1,7 @@
-* swingbias: swing_bias loaded by all 19 drivers, their steer_pairs and the 255 unit sources
+* swingbias: swing_bias and bias_gen loaded by all 19 drivers, their steer_pairs and the 255 unit sources
 
 .param lsbscale = {range}
 .param iunit = {40n * (1 + 3 * lsbscale)}
-.param vcshift = 0.18
 .param tedge1 = 50n
 .param tedge2 = 650n
 .param talt = 1250n
@@ -17,14 +16,14 @@ VDD vdd 0 {vdd}
 VSUPSB vdd vddsb 0
 VSUPDRV vdd vdddrv 0
 
-* BIAS
-* Ideal stimulus: the diode current and the cascode gate come from bias_gen on the chip
-IDIODE vdd vg {8 * iunit}
+* REFERENCE AND BIAS
+VRANGE range 0 {range*vdd}
+IREF iref 0 40n
+RREF iref 0 50G
+CREF iref 0 1p
+XBIAS iref range vg vc ibias vdd 0 bias_gen
 XD vg vg vc 0 units8
-EVC vc vcs vg 0 1
-VCS vcs 0 {vcshift}
-IBIAS vdd ibias {8 * iunit}
-XSB ibias vswh vswl vddsb 0 swing_bias
+XSB ibias vswh vswl vcd vddsb 0 swing_bias
 
 * CODE
 * Full-scale step up, full-scale step down, then 0 and 255 alternating at 2.6 MS/s
@@ -39,81 +38,81 @@ VLSB lsbref 0 {iunit}
 * Binary cells 1, 2, 4, 8
 R1 inp in1 2k
 XDRV1 in1 sw1 swb1 vswh vswl vdddrv 0 driver weight=1
-XPAIR1 vs1 sw1 swb1 iout vdd 0 steer_pair weight=1
+XPAIR1 vs1 sw1 swb1 iout vdd vcd 0 steer_pair weight=1
 XU1 vs1 vg vc 0 unit_source
 R2 inp in2 2k
 XDRV2 in2 sw2 swb2 vswh vswl vdddrv 0 driver weight=2
-XPAIR2 vs2 sw2 swb2 iout vdd 0 steer_pair weight=2
+XPAIR2 vs2 sw2 swb2 iout vdd vcd 0 steer_pair weight=2
 XU2 vs2 vg vc 0 units2
 R3 inp in3 2k
 XDRV3 in3 sw3 swb3 vswh vswl vdddrv 0 driver weight=4
-XPAIR3 vs3 sw3 swb3 iout vdd 0 steer_pair weight=4
+XPAIR3 vs3 sw3 swb3 iout vdd vcd 0 steer_pair weight=4
 XU3 vs3 vg vc 0 units4
 R4 inp in4 2k
 XDRV4 in4 sw4 swb4 vswh vswl vdddrv 0 driver weight=8
-XPAIR4 vs4 sw4 swb4 iout vdd 0 steer_pair weight=8
+XPAIR4 vs4 sw4 swb4 iout vdd vcd 0 steer_pair weight=8
 XU4 vs4 vg vc 0 units8
 
 * Unary cells of 16
 R5 inp in5 2k
 XDRV5 in5 sw5 swb5 vswh vswl vdddrv 0 driver weight=16
-XPAIR5 vs5 sw5 swb5 iout vdd 0 steer_pair weight=16
+XPAIR5 vs5 sw5 swb5 iout vdd vcd 0 steer_pair weight=16
 XU5 vs5 vg vc 0 units16
 R6 inp in6 2k
 XDRV6 in6 sw6 swb6 vswh vswl vdddrv 0 driver weight=16
-XPAIR6 vs6 sw6 swb6 iout vdd 0 steer_pair weight=16
+XPAIR6 vs6 sw6 swb6 iout vdd vcd 0 steer_pair weight=16
 XU6 vs6 vg vc 0 units16
 R7 inp in7 2k
 XDRV7 in7 sw7 swb7 vswh vswl vdddrv 0 driver weight=16
-XPAIR7 vs7 sw7 swb7 iout vdd 0 steer_pair weight=16
+XPAIR7 vs7 sw7 swb7 iout vdd vcd 0 steer_pair weight=16
 XU7 vs7 vg vc 0 units16
 R8 inp in8 2k
 XDRV8 in8 sw8 swb8 vswh vswl vdddrv 0 driver weight=16
-XPAIR8 vs8 sw8 swb8 iout vdd 0 steer_pair weight=16
+XPAIR8 vs8 sw8 swb8 iout vdd vcd 0 steer_pair weight=16
 XU8 vs8 vg vc 0 units16
 R9 inp in9 2k
 XDRV9 in9 sw9 swb9 vswh vswl vdddrv 0 driver weight=16
-XPAIR9 vs9 sw9 swb9 iout vdd 0 steer_pair weight=16
+XPAIR9 vs9 sw9 swb9 iout vdd vcd 0 steer_pair weight=16
 XU9 vs9 vg vc 0 units16
 R10 inp in10 2k
 XDRV10 in10 sw10 swb10 vswh vswl vdddrv 0 driver weight=16
-XPAIR10 vs10 sw10 swb10 iout vdd 0 steer_pair weight=16
+XPAIR10 vs10 sw10 swb10 iout vdd vcd 0 steer_pair weight=16
 XU10 vs10 vg vc 0 units16
 R11 inp in11 2k
 XDRV11 in11 sw11 swb11 vswh vswl vdddrv 0 driver weight=16
-XPAIR11 vs11 sw11 swb11 iout vdd 0 steer_pair weight=16
+XPAIR11 vs11 sw11 swb11 iout vdd vcd 0 steer_pair weight=16
 XU11 vs11 vg vc 0 units16
 R12 inp in12 2k
 XDRV12 in12 sw12 swb12 vswh vswl vdddrv 0 driver weight=16
-XPAIR12 vs12 sw12 swb12 iout vdd 0 steer_pair weight=16
+XPAIR12 vs12 sw12 swb12 iout vdd vcd 0 steer_pair weight=16
 XU12 vs12 vg vc 0 units16
 R13 inp in13 2k
 XDRV13 in13 sw13 swb13 vswh vswl vdddrv 0 driver weight=16
-XPAIR13 vs13 sw13 swb13 iout vdd 0 steer_pair weight=16
+XPAIR13 vs13 sw13 swb13 iout vdd vcd 0 steer_pair weight=16
 XU13 vs13 vg vc 0 units16
 R14 inp in14 2k
 XDRV14 in14 sw14 swb14 vswh vswl vdddrv 0 driver weight=16
-XPAIR14 vs14 sw14 swb14 iout vdd 0 steer_pair weight=16
+XPAIR14 vs14 sw14 swb14 iout vdd vcd 0 steer_pair weight=16
 XU14 vs14 vg vc 0 units16
 R15 inp in15 2k
 XDRV15 in15 sw15 swb15 vswh vswl vdddrv 0 driver weight=16
-XPAIR15 vs15 sw15 swb15 iout vdd 0 steer_pair weight=16
+XPAIR15 vs15 sw15 swb15 iout vdd vcd 0 steer_pair weight=16
 XU15 vs15 vg vc 0 units16
 R16 inp in16 2k
 XDRV16 in16 sw16 swb16 vswh vswl vdddrv 0 driver weight=16
-XPAIR16 vs16 sw16 swb16 iout vdd 0 steer_pair weight=16
+XPAIR16 vs16 sw16 swb16 iout vdd vcd 0 steer_pair weight=16
 XU16 vs16 vg vc 0 units16
 R17 inp in17 2k
 XDRV17 in17 sw17 swb17 vswh vswl vdddrv 0 driver weight=16
-XPAIR17 vs17 sw17 swb17 iout vdd 0 steer_pair weight=16
+XPAIR17 vs17 sw17 swb17 iout vdd vcd 0 steer_pair weight=16
 XU17 vs17 vg vc 0 units16
 R18 inp in18 2k
 XDRV18 in18 sw18 swb18 vswh vswl vdddrv 0 driver weight=16
-XPAIR18 vs18 sw18 swb18 iout vdd 0 steer_pair weight=16
+XPAIR18 vs18 sw18 swb18 iout vdd vcd 0 steer_pair weight=16
 XU18 vs18 vg vc 0 units16
 R19 inp in19 2k
 XDRV19 in19 sw19 swb19 vswh vswl vdddrv 0 driver weight=16
-XPAIR19 vs19 sw19 swb19 iout vdd 0 steer_pair weight=16
+XPAIR19 vs19 sw19 swb19 iout vdd vcd 0 steer_pair weight=16
 XU19 vs19 vg vc 0 units16
 
 * UNIT GROUPS
@@ -136,6 +135,7 @@ XB top vg vc vss units8
 .ends
 
 .control
+set num_threads=1
 * Gear integration: the trapezoidal rule rings on the current of the ideal IOUT source
 option method=gear
 
@@ -144,6 +144,7 @@ op
 set vg_op = "$&v(vg)"
 set vc_op = "$&v(vc)"
 set vswh_op = "$&v(vswh)"
+set vcd_op = "$&v(vcd)"
 set vs_dump = "$&v(vs19)"
 set isb_op = "$&i(vsupsb)"
 set lsb = "$&v(lsbref)"
@@ -161,14 +162,16 @@ let sat_my = abs(@m.xsb.xmy.msky130_fd_pr__nfet_03v3_nvt[vds]) - abs(@m.xsb.xmy.
 let sat_mr = abs(@m.xsb.xmr.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xsb.xmr.msky130_fd_pr__nfet_01v8_lvt[vdsat])
 let sat_mfr = abs(@m.xsb.xmfr.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xsb.xmfr.msky130_fd_pr__nfet_01v8_lvt[vdsat])
 let sat_mf = abs(@m.xsb.xmf.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xsb.xmf.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+let sat_mp3 = abs(@m.xsb.xmp3.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xsb.xmp3.msky130_fd_pr__pfet_01v8[vdsat])
+let sat_mcr = abs(@m.xsb.xmcr.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xsb.xmcr.msky130_fd_pr__nfet_01v8_lvt[vdsat])
 let margin = 1e3
-foreach name sat_mb0 sat_mb1 sat_mbs sat_mbf sat_mp0 sat_mp1 sat_mp2 sat_mx sat_my sat_mr sat_mfr sat_mf
+foreach name sat_mb0 sat_mb1 sat_mbs sat_mbf sat_mp0 sat_mp1 sat_mp2 sat_mp3 sat_mx sat_my sat_mr sat_mfr sat_mf sat_mcr
   if $name < margin
     let margin = $name
   end
 end
 set margin_op = "$&margin"
-print sat_mb0 sat_mb1 sat_mbs sat_mbf sat_mp0 sat_mp1 sat_mp2 sat_mx sat_my sat_mr sat_mfr sat_mf
+print sat_mb0 sat_mb1 sat_mbs sat_mbf sat_mp0 sat_mp1 sat_mp2 sat_mp3 sat_mx sat_my sat_mr sat_mfr sat_mf sat_mcr
 
 * TRANSIENT
 save v(vswh) v(vg) v(vc) v(vs19) v(inp) i(vsupsb) i(vsupdrv) i(viout)
@@ -236,6 +239,7 @@ let ierr2 = abs(iout_100b - iout_zero)
 let iout_err_100ns_lsb = (ierr1 + ierr2 + abs(ierr1 - ierr2)) / 2 / $lsb
 let off_ppm = 1e6 * abs(iout_zero / iout_full)
 let vswh = $vswh_op
+let vcd = $vcd_op
 let vs = vs_full
 let vs_code0 = $vs_dump
 let margin_mv = 1000 * $margin_op
@@ -247,7 +251,7 @@ if failed > 0
   echo "ERROR: $&failed measures failed, no figures printed"
   let stop = measure_failed + 1
 else
-  print vswh vs vs_code0 margin_mv
+  print vswh vcd vs vs_code0 margin_mv
   print droop_mv vswh_err_100ns_mv iout_err_100ns_lsb off_ppm
   print i_swing_ua i_swing_dc_ua i_drivers_ua bias_start_uv
 end

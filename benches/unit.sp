@@ -19,7 +19,7 @@ xbias4 vgbias vgbias vc 0 unit_source
 xbias5 vgbias vgbias vc 0 unit_source
 xbias6 vgbias vgbias vc 0 unit_source
 xbias7 vgbias vgbias vc 0 unit_source
-xswing ibias vswh vswl vdd 0 swing_bias
+xswing ibias vswh vswl vcd vdd 0 swing_bias
 
 * DIODE UNITS AND THE UNIT
 * The diode units take exactly 8 LSB, so the spread of iunit is the unit's own mismatch

@@ -16,6 +16,7 @@ B 5 -62.5 -12.5 -57.5 -7.5 {name=SW dir=in}
 B 5 -62.5 7.5 -57.5 12.5 {name=SWB dir=in}
 B 5 -32.5 -52.5 -27.5 -47.5 {name=IOUT dir=inout}
 B 5 27.5 -52.5 32.5 -47.5 {name=DUMP dir=inout}
+B 5 57.5 -12.5 62.5 -7.5 {name=VCD dir=in}
 B 5 37.5 47.5 42.5 52.5 {name=VSS dir=inout}
 T {@symname} -40 -5 0 0 0.2 0.2 {}
 T {@name} 10 -70 0 0 0.2 0.2 {}
