@@ -163,15 +163,17 @@ let sat_mr = abs(@m.xsb.xmr.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xsb.xmr.
 let sat_mfr = abs(@m.xsb.xmfr.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xsb.xmfr.msky130_fd_pr__nfet_01v8_lvt[vdsat])
 let sat_mf = abs(@m.xsb.xmf.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xsb.xmf.msky130_fd_pr__nfet_01v8_lvt[vdsat])
 let sat_mp3 = abs(@m.xsb.xmp3.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xsb.xmp3.msky130_fd_pr__pfet_01v8[vdsat])
+let sat_mfc = abs(@m.xsb.xmfc.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xsb.xmfc.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+let sat_mbc = abs(@m.xsb.xmbc.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xsb.xmbc.msky130_fd_pr__nfet_01v8[vdsat])
 let sat_mcr = abs(@m.xsb.xmcr.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xsb.xmcr.msky130_fd_pr__nfet_01v8_lvt[vdsat])
 let margin = 1e3
-foreach name sat_mb0 sat_mb1 sat_mbs sat_mbf sat_mp0 sat_mp1 sat_mp2 sat_mp3 sat_mx sat_my sat_mr sat_mfr sat_mf sat_mcr
+foreach name sat_mb0 sat_mb1 sat_mbs sat_mbf sat_mp0 sat_mp1 sat_mp2 sat_mp3 sat_mx sat_my sat_mr sat_mfr sat_mf sat_mfc sat_mbc sat_mcr
   if $name < margin
     let margin = $name
   end
 end
 set margin_op = "$&margin"
-print sat_mb0 sat_mb1 sat_mbs sat_mbf sat_mp0 sat_mp1 sat_mp2 sat_mp3 sat_mx sat_my sat_mr sat_mfr sat_mf sat_mcr
+print sat_mb0 sat_mb1 sat_mbs sat_mbf sat_mp0 sat_mp1 sat_mp2 sat_mp3 sat_mx sat_my sat_mr sat_mfr sat_mf sat_mfc sat_mbc sat_mcr
 
 * TRANSIENT
 save v(vswh) v(vg) v(vc) v(vs19) v(inp) i(vsupsb) i(vsupdrv) i(viout)

@@ -7,7 +7,6 @@ E {}
 T {MIRRORS from IBIAS (8 units: 320 nA or 1.28 uA)} -60 -520 0 0 0.3 0.3 {}
 T {MB0 to MBF nfet_01v8 W=1 L=2 fingers: 80 nA a finger at low range keeps 0.28 V of margin at NA} -60 -480 0 0 0.2 0.2 {}
 T {MP0 to MP3 W=10 L=0.5: wide so MP2 keeps 0.12 V of margin under NF at ss, 1.62 V, 0 C, high range} -60 -450 0 0 0.2 0.2 {}
-T {MBF sinks 9 times IBIAS: MCR returns one share into VSWH, so MF still runs 8 times IBIAS} -60 -420 0 0 0.2 0.2 {}
 T {CELL-NODE REFERENCE} 780 -520 0 0 0.3 0.3 {}
 T {NA = VGS(MX) - VGS(MY): the lvt diode and the native follower move alike with corner, temperature and range, so NA stays at 0.34 to 0.42 V} 780 -480 0 0 0.2 0.2 {}
 T {MX lvt W=14 L=0.5 at IBIAS, MY native W=2 L=0.9 at IBIAS (MBS sinks twice IBIAS, MR takes one share)} 780 -450 0 0 0.2 0.2 {}
@@ -16,9 +15,11 @@ T {MR: eight unit switch fingers at eight unit currents, the cells' density, so 
 T {MFR, MF lvt W=10 L=0.5 a finger, each in its own p-well (deep n-well) with the body on the source; MF is 8 fingers at 8 times IBIAS, the same density, so VSWH = NR} 780 -330 0 0 0.2 0.2 {}
 T {A native follower would fit too, but its diode keeps under 50 mV above saturation at ff, 70 C} 780 -300 0 0 0.2 0.2 {}
 T {DUMP CASCODE GATE} 780 -260 0 0 0.3 0.3 {}
-T {MCR: 16 dump cascode fingers (lvt W=2 L=0.3) at 8 unit currents, half the cells' density, body on VSWH in MF's p-well; VCD = VSWH + VGS, so each pair's DD sits 10 to 35 mV below VSWH} 780 -220 0 0 0.2 0.2 {}
+T {MCR: 16 dump cascode fingers (lvt W=2 L=0.3) at 8 unit currents, half the cells' density, body on its source; VCD = NC + VGS, so each pair's DD sits 10 to 35 mV below VSWH} 780 -220 0 0 0.2 0.2 {}
 T {Half density: 25 mV more VCD headroom, and DD moves toward 0.9 V at the corners where VSWH is high} 780 -190 0 0 0.2 0.2 {}
 T {MCV nfet_01v8 W=10 L=10 (about 1 pF): holds VCD while the cascode sources jump on an edge} 780 -160 0 0 0.2 0.2 {}
+T {MFC copies MFR (IBIAS, same size, own p-well), so NC = NR = VSWH; MBC sinks its share and MCR's} 780 -130 0 0 0.2 0.2 {}
+T {Keep MCR off VSWH: VCD kicks 40 to 75 mV on a full-scale edge and recovers in 0.5 us, and through MCR it dragged VSWH and every cell node with it} 780 -100 0 0 0.2 0.2 {}
 T {DECOUPLING AND LOW RAIL} 1580 -160 0 0 0.3 0.3 {}
 T {MC nfet_01v8 W=2700 L=6, 16200 um2 (about 120 pF): a full-scale edge draws up to 0.3 pC from VSWH before the falling outputs return part of it, so the rail droops under 3 mV} 1580 -120 0 0 0.2 0.2 {}
 T {MC L=6 keeps its channel time constant under 1 ns, so it answers within the edge} 1580 -60 0 0 0.2 0.2 {}
@@ -79,9 +80,9 @@ C {lab_pin.sym} 380 200 0 0 {name=l10 sig_type=std_logic lab=IBIAS}
 C {lab_pin.sym} 420 230 0 1 {name=l11 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 420 200 0 1 {name=l12 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 600 200 0 0 {name=MBF
-W=36
+W=32
 L=2
-nf=36
+nf=32
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -317,8 +318,8 @@ spiceprefix=X
 }
 C {lab_pin.sym} 1420 -30 0 1 {name=l63 sig_type=std_logic lab=VCD}
 C {lab_pin.sym} 1380 0 0 0 {name=l64 sig_type=std_logic lab=VCD}
-C {lab_pin.sym} 1420 30 0 1 {name=l65 sig_type=std_logic lab=VSWH}
-C {lab_pin.sym} 1420 0 0 1 {name=l66 sig_type=std_logic lab=VSWH}
+C {lab_pin.sym} 1420 30 0 1 {name=l65 sig_type=std_logic lab=NC}
+C {lab_pin.sym} 1420 0 0 1 {name=l66 sig_type=std_logic lab=NC}
 C {sky130_fd_pr/nfet_01v8.sym} 2000 200 0 0 {name=MCV
 W=10
 L=10
@@ -337,6 +338,42 @@ C {lab_pin.sym} 2020 170 0 1 {name=l67 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1980 200 0 0 {name=l68 sig_type=std_logic lab=VCD}
 C {lab_pin.sym} 2020 230 0 1 {name=l69 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2020 200 0 1 {name=l70 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 -150 0 0 {name=MFC
+W=10
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 1620 -180 0 1 {name=l71 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1580 -150 0 0 {name=l72 sig_type=std_logic lab=NF}
+C {lab_pin.sym} 1620 -120 0 1 {name=l73 sig_type=std_logic lab=NC}
+C {lab_pin.sym} 1620 -150 0 1 {name=l74 sig_type=std_logic lab=NC}
+C {sky130_fd_pr/nfet_01v8.sym} 800 400 0 0 {name=MBC
+W=8
+L=2
+nf=8
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 820 370 0 1 {name=l75 sig_type=std_logic lab=NC}
+C {lab_pin.sym} 780 400 0 0 {name=l76 sig_type=std_logic lab=IBIAS}
+C {lab_pin.sym} 820 430 0 1 {name=l77 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 820 400 0 1 {name=l78 sig_type=std_logic lab=VSS}
 C {iopin.sym} -200 400 0 0 {name=p1 lab=IBIAS}
 C {iopin.sym} -200 430 0 0 {name=p2 lab=VSWH}
 C {iopin.sym} -200 460 0 0 {name=p3 lab=VSWL}
