@@ -10,8 +10,7 @@ The cascode's source sits near 0.9 V, so body effect adds about 0.12 V to its th
 is VSWH plus that whole VGS. Widening alone gains only nkT/q per factor of e.
 
 ## Fix
-The cascode and its replica each sit in their own p-well with the body on the source (the replica
-shares MF's well on VSWH), the finger is 2 um wide, and the replica MCR runs at half the cells'
+The cascode and its replica each sit in their own p-well with the body on the source, the finger is 2 um wide, and the replica MCR runs at half the cells'
 density. VCD is now 0.21 V below VDD at slow, high range, and the cell node still moves 0.77 mV or
 less between states at IOUT = 0.9 V.
 
