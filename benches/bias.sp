@@ -23,7 +23,7 @@ xmid vs vg vc 0 unit_source
 
 * DRIVER RAILS AS LOAD
 VIBIAS ibias ibiasload 0
-xswing ibiasload vswh vswl vdd 0 swing_bias
+xswing ibiasload vswh vswl vcd vdd 0 swing_bias
 
 * CAPACITANCE PROBES
 * Zero-current AC probes: each node's admittance gives its capacitance, Im(Y)/w.

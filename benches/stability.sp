@@ -18,7 +18,7 @@ xbias iref range vg vc ibias busg vdd 0 bias_gen
 * LOADS
 xarray vs vs vs vs vs vs vs vs vs vs vs vs vs vs vs vs vs vs vs vg vg vc 0 unit_array
 VS vs 0 0.35
-xswing ibias vswh vswl vdd 0 swing_bias
+xswing ibias vswh vswl vcd vdd 0 swing_bias
 
 .control
 op
