@@ -13,6 +13,11 @@ astimulus [dclk drstn dd7 dd6 dd5 dd4 dd3 dd2 dd1 dd0] stimulus
 VGZERO vgzero 0 {dc_vg_zero}
 VCZERO vczero 0 {dc_vc_zero}
 
+* SOLVER
+* Take reltol 1e-4 for the ramp alone: it reads held values, where 1e-4 of full scale is 0.026 LSB,
+* and the sign-off options' 1e-5 took 18.5 CPU-minutes a ramp against 9.8 (tt, extracted array).
+.option reltol=1e-4
+
 .control
 set num_threads=1
 save v(xcore.vg) v(xcore.vc) v(vgzero) v(vczero) i(vload) i(vdd)
