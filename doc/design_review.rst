@@ -94,10 +94,11 @@ a row says "not run yet", the run is still owed.
        to come up, so a short bench measures a drifting full scale.
      - minor
      - Every transient bench checks that it starts at the operating point.
-     - Rows ``*_vg_drift`` and ``*_vc_drift`` (100 uV) and ``*_op`` on settling, update, power and
-       function. d_cosim runs Icarus once a process, so these benches cannot run a separate
-       operating point; the drift before the first edge and the log's transient-op fallback stand
-       in for the comparison. All read 0 in the sign-off run.
+     - Rows ``*_vg_start`` and ``*_vc_start`` (100 uV) and ``*_op`` on settling, update, power and
+       function. Each of these benches runs an operating-point deck of the same core and load
+       before its transient (benches/with_op.sh), and compares the first transient point of VG and
+       VC with the operating point of code 0. At tt the starts sit within 0.5 uV (signoff sim,
+       extracted array).
    * - R11
      - RST_N released asynchronously can leave part of the thermometer code loaded for a period.
      - minor
@@ -112,7 +113,10 @@ a row says "not run yet", the run is still owed.
      - stovik_core keeps its estimated cell-node, VG and VC wire loads and VS to VG coupling while
        the array is schematic. Once drawn, settling, update and function run on stovik_core with
        the extracted unit_array.
-     - Not built yet: the drawn array is listed in signoff/pending, with this rule.
+     - Built. unit_array has its layout key, and every bench of signoff/stovik.toml simulates its
+       extraction; stovik_core keeps only its IOUT and VSWH wire loads. signoff/unit_array.toml
+       judges the array alone (DRC, LVS, capacitance extraction, worst DNL of its cells 0.183 LSB
+       over 30 samples at slow, signoff run of that configuration).
    * - R13
      - The edge on which a code takes effect, and the edges lost after reset, were left open. A
        controller that raises RST_N, sets a code and gives one clock pulse leaves IOUT at code 0.
@@ -121,3 +125,125 @@ a row says "not run yet", the run is still owed.
        rises are ignored, and the third loads D. RTL, model and datasheet use the same count.
      - The RTL test with single clock pulses in tests/; the model and its logic bench are later
        work.
+
+Review of the first cut
+-----------------------
+
+The first whole circuit was read again once it met every static row, with short runs at one corner
+each. The findings and their repairs follow. Figures name their run. "tt run" means
+``signoff sim signoff/stovik.toml BENCH --corner tt`` on the extracted array.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R14
+     - A RANGE change opened the high-range legs' drains, and their channel charge landed on the
+       IREF pin. Full scale was 58% off at the peak and took over 400 us to return.
+     - serious
+     - A high-range leg that is off is steered to VSS, never opened.
+     - Row ``range_step`` on the rangestep bench at slow and fast: within 0.5 LSB after 49 us at
+       slow and 57 us at fast (schematic runs of the bench). The fault
+       ``range_dump_gate`` plants a range gate on the wrong phase and is caught by ``fullscale``.
+   * - R15
+     - About 30 pF of PMOS gate hung on the IREF pin, driven by 40 nA. Power-up took about 1 ms
+       and a 100 mV supply step lingered for 260 us.
+     - serious
+     - bias_helper drives the mirror gate bus from the pin through a native follower with a
+       pull-down that conducts from no current. IBIAS leaves the bus and comes from two unit
+       copies on VG and VC.
+     - Locked rows ``bias_stability`` (74.8 degrees at tt, 70.5 at slow, 76.8 at fast) and
+       ``bias_startup`` (106 us at tt, 116 us at slow, low range), and row ``supply_step``
+       (48 to 54 us). The supply-step peak of 52 to 109 LSB is printed and open, see
+       doc/failures/supply_step_peak.md (schematic runs of the benches).
+   * - R16
+     - Settling and update were judged against their own transient's tail while VG was still
+       moving, and a full-scale edge kicked VG and VC.
+     - serious
+     - Finals and DC values come from operating points of the same core and load
+       (benches/with_op.sh). MCV left VC, VC is fed by 4 legs (8 at the high range), and the VS
+       wires are shielded from VG in the layout (25.5 fF of VS-to-VG coupling left in all).
+     - Settling at tt is 90.0 ns (low range) and 89.0 ns (high range) against the operating point
+       (tt run). Row ``vg_kick`` is missed: the tail is 0.10 to 0.28 LSB at tt against 0.05, and
+       ``vswh_recovery`` fell from 0.008 to 0.24 LSB once VC lost its decoupling. Both stand in
+       signoff/pending. Row ``bias_vg_cap`` misses by 3.7 pF because the array's own gates hold
+       62.4 pF.
+   * - R17
+     - The driver and swingbias benches set VC with an E source and fed the bias from ideal
+       currents.
+     - serious
+     - Both benches are biased by bias_gen and bias_helper from the bench reference. The driver
+       bench loads VG and VC with 239/263 of the extracted array's capacitance.
+     - The driver and swing_bias rows, rerun on the repaired bias (tt run).
+   * - R18
+     - Every settling test was a single pole, so a search that stopped at the first entry into the
+       band passed them all.
+     - serious
+     - Tests with an overshoot that leaves the band again, a ring below the band, an underdamped
+       step and a given final that differs from the tail mean.
+     - tests/test_settling.py. All four fail under a first-entry search.
+   * - R19
+     - A capacitance-only extraction cannot show the VSS drop across the array.
+     - serious
+     - A VSS mesh sized by hand, its sum in layout/unit_array.tcl.
+     - 12.9 uV from the port to the worst unit at 42.1 uA, against 20 uV (hand sum).
+   * - R20
+     - The drift rows looked only at the first 199 ns, so a slow start error passed.
+     - minor
+     - The first transient point is compared with an operating point run by its own deck.
+     - Rows ``*_vg_start`` and ``*_vc_start``, as under R10.
+   * - R21
+     - Figures did not name the run that made them.
+     - minor
+     - Every figure in README.md and doc/ names its run and says schematic or extracted.
+     - README.md and this table.
+   * - R22
+     - The linearity bench held each cell node with an ideal source.
+     - minor
+     - Each cell is read through its own steering pair, on, into an ammeter at 0.9 V.
+     - benches/linearity.sp. DNL and INL at slow, 400 samples: 0.221 and 0.271 LSB (schematic run
+       of the bench before the bias repair).
+   * - R23
+     - The dump switch's drain sat at VDD, so the cell node was 14 mV higher in the dump state
+       and a rising step was slower than a falling one.
+     - serious
+     - A fixed-gate lvt dump cascode in each steer_pair, its gate VCD from a replica in
+       swing_bias.
+     - Row ``cell_node_step``: 0.23 to 0.39 mV at tt (cellnode, tt run), 0.03 to 0.72 mV over the
+       three corners, and 5 to 7.5 mV at 0.6 and 1.2 V (printed). Row ``vcd_headroom``: VCD sits
+       0.21 V or more below VDD at slow. The rising edge at tt, low range, fell from 96.8 to
+       86.6 ns on the schematic. The fault ``dump_cascode_bypassed`` is caught by
+       ``cell_node_step``.
+
+Review of the repair plan
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 54
+
+   * - Id
+     - Finding
+     - Taken into the design
+   * - P1
+     - Decoupling VG and VC to cut the kick would slow power-up and RANGE changes.
+     - No capacitance was added; MCV was removed. See R16 for the kick still open.
+   * - P2
+     - Only a helper on the mirror gate meets the supply-step and start-up rows, and it closes a
+       loop.
+     - bias_helper, with the locked stability and start-up rows (R15).
+   * - P3
+     - A dump cascode cannot track the output over 0.6 to 1.2 V at 1.62 V.
+     - A fixed-gate cascode; the step is printed at 0.6 and 1.2 V (R23).
+   * - P4
+     - The whole run would not fit 30 minutes.
+     - Mismatch rows on operating-point benches, the cell-node window on the cellnode bench, the
+       function ramp at reltol 1e-4, and the whole run timed in CI (README).
+   * - P5
+     - The order of work would not converge.
+     - The array was drawn first and every bench then ran on its extraction.

@@ -7,9 +7,12 @@ RANGE selects a 40 nA LSB (10.2 uA full scale) or a 160 nA LSB (40.8 uA full sca
 
 Every unit is a subthreshold nfet_01v8 source under a cascode, and every unit stays on. The four
 MSBs drive 15 unary cells of 16 units and the four LSBs drive binary cells of 1, 2, 4 and 8 units.
-Each cell's current is steered to IOUT or to a dump node tied to VDD by an NMOS pair. The pair's
-gates swing between VSS and a rail VSWH that tracks the switch threshold through a replica switch,
-so the cell node under the pair hardly moves when a cell switches.
+Each cell's current is steered to IOUT or to a dump node tied to VDD by an NMOS pair, with a
+fixed-gate cascode above the dump switch so that the cell node sits at the same voltage in both
+states. The pair's gates swing between VSS and a rail VSWH that tracks the switch threshold through
+a replica switch. The mirror gates of bias_gen are driven by bias_helper, a native follower from the
+IREF pin that also starts the bias from no current. The unit array is drawn in Magic as a common
+centroid, and every bench simulates its extraction.
 
 ```
  D[7:0] ──►┌──────────────┐ UNARY[14:0]  ┌─────────┐ SW/SWB ┌────────────┐ IOUT ◄── sensor (0.6 to 1.2 V)
@@ -86,9 +89,11 @@ was SIGNOFF OPEN: only the rows in signoff/pending failed.
 
 | command | what it does |
 |---|---|
-| `make typical` | netlists the schematics, builds the logic, runs the system benches at the typical corner and prints their table |
+| `make typical` | netlists the schematics, draws the array, builds the logic, runs the system benches at the typical corner and prints their table; exits non-zero when a row is missed or a bench gives no value |
+| `make layout` | draws unit_array in Magic into build/layout |
 | `make test` | runs the tests of the project's own measurement code and of the logic |
 | `make signoff` | the whole sign-off run of signoff/stovik.toml |
+| `make crossings` | outside CI: each block's shortest bench at the crossings of the ranges, table into doc/crossings.rst |
 
 `.ci/run` installs what it uses, builds, runs `make test`, then `signoff run` on each configuration in
 signoff/, and prints signoff/pending.
@@ -102,6 +107,7 @@ The project needs these tools on the PATH:
 | signoff | the project's sign-off command; only `SIGNOFF PASS`, its last line, is signed off |
 | ngspice 45 with XSPICE and d_cosim | every bench |
 | xschem | netlisting the leaf cells |
+| Magic, with the kit's magicrc | drawing unit_array (signoff runs KLayout, Magic and netgen for DRC, LVS and extraction) |
 | Icarus Verilog | the logic inside ngspice through d_cosim, and its tests |
 | Python 3 with numpy and pytest | the measurement code and its tests |
 
@@ -111,11 +117,13 @@ The device models are the SKY130 kit's under `$PDK_ROOT`; signoff loads them for
 
 | folder | contents |
 |---|---|
-| xschem/ | leaf cells: unit_source, steer_pair, driver, bias_gen, swing_bias |
+| xschem/ | leaf cells: unit_source, steer_pair, driver, bias_gen and bias_helper (typed out by bias_gen.py), swing_bias |
+| layout/ | unit_array.tcl, the Magic script of the array, and the script of its picture |
 | spice/ | unit_array (typed out by unit_array.py) and stovik_core, hand-written |
 | rtl/ | stovik_logic and its d_cosim wrapper |
-| benches/ | ngspice decks |
+| benches/ | ngspice decks; with_op.sh runs a transient bench after its operating-point deck |
+| crossings/ | the configuration of the crossing corners and the script of doc/crossings.rst |
 | stovik/ | measurement code: DNL and INL, settling search, held-value comparison, operating-point check |
 | tests/ | tests of the measurement code and of the logic |
-| signoff/ | the configuration, the locked limits and the pending list |
-| doc/ | design review and design notes |
+| signoff/ | stovik.toml (every row, kind models), unit_array.toml (the drawn array alone, kind analog), the locked limits and the pending list |
+| doc/ | design review, bias_gen notes, design failure notes, the array's picture |
