@@ -2,7 +2,7 @@ import sys
 
 import numpy as np
 
-from stovik import wrdata
+from stovik import settling, wrdata
 from stovik.cli import InputError, Parser, numbers, positive, run
 
 
@@ -23,18 +23,7 @@ def peaks(time, current, edges, finals, lsb):
 
 
 def check(time, current, edges, finals, lsb):
-    if time.ndim != 1 or time.shape != current.shape:
-        raise InputError("time and current differ in length")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(current))):
-        raise InputError("the waveform holds a non-finite value")
-    if time.size < 2 or np.any(np.diff(time) < 0) or time[-1] <= time[0]:
-        raise InputError("time does not run forward")
-    if edges.ndim != 1 or edges.size == 0 or not np.all(np.isfinite(edges)):
-        raise InputError("no edge times")
-    if np.any(np.diff(edges) <= 0):
-        raise InputError("edge times are not in increasing order")
-    if edges[0] < time[0] or edges[-1] >= time[-1]:
-        raise InputError(f"an edge lies outside the record, {time[0] * 1e6:g} to {time[-1] * 1e6:g} us")
+    settling.check_record(time, current, edges, scale=1e6, unit="us")
     if len(finals) != edges.size:
         raise InputError(f"{len(finals)} finals for {edges.size} edges")
     if not np.all(np.isfinite(finals)):

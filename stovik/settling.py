@@ -22,6 +22,18 @@ def settle_times(time, current, edges, lsb, band=0.5, finals=None):
 
 
 def check(time, current, edges, lsb, band, finals):
+    check_record(time, current, edges)
+    if not (np.isfinite(lsb) and lsb > 0):
+        raise InputError(f"LSB {lsb} A is not positive")
+    if not (np.isfinite(band) and band > 0):
+        raise InputError(f"band {band} LSB is not positive")
+    if finals is not None and len(finals) != edges.size:
+        raise InputError(f"{len(finals)} finals for {edges.size} edges")
+    if finals is not None and not np.all(np.isfinite(finals)):
+        raise InputError("a final value is not finite")
+
+
+def check_record(time, current, edges, scale=1e9, unit="ns"):
     if time.ndim != 1 or time.shape != current.shape:
         raise InputError("time and current differ in length")
     if not (np.all(np.isfinite(time)) and np.all(np.isfinite(current))):
@@ -33,15 +45,7 @@ def check(time, current, edges, lsb, band, finals):
     if np.any(np.diff(edges) <= 0):
         raise InputError("edge times are not in increasing order")
     if edges[0] < time[0] or edges[-1] >= time[-1]:
-        raise InputError(f"an edge lies outside the record, {time[0] * 1e9:g} to {time[-1] * 1e9:g} ns")
-    if not (np.isfinite(lsb) and lsb > 0):
-        raise InputError(f"LSB {lsb} A is not positive")
-    if not (np.isfinite(band) and band > 0):
-        raise InputError(f"band {band} LSB is not positive")
-    if finals is not None and len(finals) != edges.size:
-        raise InputError(f"{len(finals)} finals for {edges.size} edges")
-    if finals is not None and not np.all(np.isfinite(finals)):
-        raise InputError("a final value is not finite")
+        raise InputError(f"an edge lies outside the record, {time[0] * scale:g} to {time[-1] * scale:g} {unit}")
 
 
 def settle_time(time, current, edge, end, tolerance, final, number):
