@@ -46,44 +46,85 @@ A controller that programs one code after reset must therefore give three clock 
 
 ## Results
 
-Every figure below comes from one whole `signoff run signoff/stovik.toml` on the schematic
-netlists, with junction areas and the estimated wire loads of stovik_core. No block is drawn yet, so
-no figure is from an extracted layout, and the rows that the specification judges on the extracted
-array are met on the schematic only. Mismatch rows use signoff's fixed seeds.
+Every figure below comes from one whole `signoff run signoff/stovik.toml` on commit afa64ab, run by
+`.ci/run` on a clean clone with an empty HOME. unit_array is simulated as its extraction (capacitance
+only) from the Magic layout; bias_gen, bias_helper, swing_bias, driver, steer_pair and unit_source
+are schematic netlists with junction areas, and stovik_core keeps estimated wire loads on IOUT, VSWH
+and VCD only. Mismatch rows use signoff's fixed seeds.
 
-| row | limit | worst | where | status |
-|---|---|---|---|---|
-| DNL, 100 samples | 0.5 LSB | 0.221 LSB | ss, 1.62 V, 0 C, low range | met on the schematic |
-| INL, 100 samples | 0.75 LSB | 0.271 LSB | ss, 1.62 V, 0 C, low range | met on the schematic |
-| INL stretch | 0.5 LSB | 0.271 LSB | as above | met on the schematic |
-| full scale, 30 samples | ±5% | -1.48% | tt, low range | met on the schematic |
-| settling | 150 ns | 98.6 ns | ss, low range | met on the schematic |
-| settling stretch | 100 ns | 98.6 ns | ss, low range | met on the schematic |
-| update at 2.6 MS/s | 1 LSB | 0.102 LSB | ss, high range | met on the schematic |
-| output impedance, 0.6 to 1.2 V | 1 LSB | 0.0072 LSB | ss, 0 C, high range | met on the schematic |
-| power, typical, low range | 50 uW | 23.6 uW | tt | met on the schematic |
-| function at typical, full ramp | 0.5 LSB | 0.0017 LSB | tt, low range | met on the schematic |
-| function at every corner | 0.5 LSB | 0.0021 LSB | ss, low range | met on the schematic |
-| model agreement | 0.25 LSB | | | not built yet, in signoff/pending |
-| logic bench, reset, flow | | | | not built yet, in signoff/pending |
+| row | bench | limit | worst | where | netlist | status |
+|---|---|---|---|---|---|---|
+| DNL, 100 samples | linearity | 0.5 LSB | 0.230 LSB | slow, 0 C, low range | extracted array | met |
+| INL, 100 samples | linearity | 0.75 LSB | 0.293 LSB | slow, 0 C, low range | extracted array | met |
+| INL stretch | linearity | 0.5 LSB | 0.293 LSB | as above | extracted array | met |
+| full scale, 30 samples | fullscale | ±5% | -1.38% | tt, high range | extracted array | met |
+| settling | settling | 150 ns | 94.9 ns | slow, high range | extracted array | met |
+| settling stretch | settling | 100 ns | 94.9 ns | slow, high range | extracted array | met |
+| update at 2.6 MS/s | update | 1 LSB | 0.184 LSB | slow, high range | extracted array | met |
+| output impedance, 0.6 to 1.2 V | impedance | 1 LSB | 0.0084 LSB | slow, 0 C | extracted array | met |
+| power, typical, low range | power | 50 uW | 28.0 uW | tt | extracted array | met |
+| function at typical, full ramp | function (row function_typical) | 0.5 LSB | 0.0016 LSB | tt | extracted array | met |
+| function at every corner | function (row function) | 0.5 LSB | 0.0016 LSB | tt | extracted array | met |
+| bias loop phase margin | stability | 60 deg | 70.5 deg | slow, low range | schematic | met |
+| start-up from no current | startup | 500 us | 118 us | slow, low range | extracted array | met |
+| start-up stretch | startup | 300 us | 118 us | as above | extracted array | met |
+| model agreement | model | 0.25 LSB | | | | not built yet, in signoff/pending |
+| logic bench, reset, flow | logic, flow | | | | | not built yet, in signoff/pending |
 
 Rows of our own in the same run:
 
-| row | limit | worst | status |
-|---|---|---|---|
-| unit current sigma, 200 samples at ss, 0 C, low range | 1.5% | 1.32% | met on the schematic |
-| IREF pin current | 40 nA ± 0.1% | 40.016 nA | met on the schematic |
-| code 0 current | 0.1 LSB | 0.0006 LSB | met on the schematic |
-| cell node VS at full scale, IOUT at 0.6 V | 0.30 to 0.45 V | 0.344 to 0.418 V | met on the schematic |
-| least swing_bias margin above saturation | 50 mV | 126 mV | met on the schematic |
-| VSWH droop on a full-scale edge | 3 mV | 2.58 mV | met on the schematic |
-| driver pull-up and pull-down overdrive | 0.15 V | 0.36 V and 0.81 V | met on the schematic |
-| VG and VC drift before the first edge, transient-op fallback | 100 uV, 0 | 0 uV, 0 | met on the schematic |
+| row | bench | limit | worst | status |
+|---|---|---|---|---|
+| unit current sigma, 200 samples at slow, 0 C, low range | unit | 1.5% | 1.26% | met |
+| IREF pin current | fullscale | 40 nA ± 0.1% | 40.017 nA | met |
+| code 0 current | fullscale | 0.1 LSB | 0.0006 LSB | met |
+| cell-node step between dump and output, IOUT at 0.9 V | cellnode | 2 mV | 0.70 mV | met |
+| cell node at full scale, IOUT at 0.6 V, 30 samples at slow | cellnode | 0.30 to 0.45 V | 0.335 V | met |
+| VCD below VDD | cellnode | 0.15 V | 0.212 V | met |
+| full scale within 0.5 LSB after a RANGE change | rangestep | 100 us | 57.3 us | met |
+| full scale within 0.5 LSB after a 100 mV supply step | supplystep | 100 us | 54.9 us | met |
+| VG and VC at the first transient point against the operating point | settling, update, power, function | 100 uV | 0.50 uV | met |
+| transient-op fallback | settling, update, power, function | 0 | 0 | met |
+| least swing_bias margin above saturation | swingbias | 50 mV | 126 mV | met |
+| VSWH droop on a full-scale edge | swingbias | 3 mV | 2.57 mV | met |
+| driver pull-up and pull-down overdrive | driver | 0.15 V | 0.36 V and 0.81 V | met |
+| VG kick 100 ns after a full-scale edge | settling | 0.05 LSB | 0.36 LSB | missed, in signoff/pending |
+| output error 100 ns after a full-scale edge | swingbias | 0.1 LSB | 0.31 LSB | missed, in signoff/pending |
+| VG capacitance | bias | 60 pF | 65.0 pF | missed, in signoff/pending |
 
-The full ramp of the function bench takes 13 CPU-minutes at each corner, against the plan's 5; this
-stands in signoff/pending. On 8 cores the whole `.ci/run` on a clean clone, with an empty HOME, took
-19 minutes of wall time, of which `signoff run` took 18.9 minutes and 136 CPU-minutes. Its verdict
-was SIGNOFF OPEN: only the rows in signoff/pending failed.
+Each transient bench (settling, update, power, function) is a command bench: benches/with_op.sh runs
+an operating-point deck of the same core, load and codes first, then the transient deck. The
+settling finals, the update DC values and the start of every transient are judged against those
+operating points, and the transient-op fallback row stands beside them.
+
+The drawn array alone is judged by `signoff run signoff/unit_array.toml`: zero DRC errors, an LVS
+match, and a worst DNL of its cells of 0.183 LSB over 30 samples at slow.
+
+On 8 cores the whole `.ci/run` took 46 minutes of wall time and 210 CPU-minutes (user time), of which
+`signoff run signoff/stovik.toml` took 45 minutes (43 for the rows, 2 for the two planted faults) and
+`signoff run signoff/unit_array.toml` under one. This misses both the 30-minute and the 150
+CPU-minute targets, so CI would not finish on a 2-core machine; it stands in signoff/pending. Its
+verdicts were SIGNOFF OPEN for stovik (only rows in signoff/pending failed) and SIGNOFF PASS for
+unit_array. CPU minutes of each bench, summed from the times of the files in its run folders (one
+thread per run):
+
+| bench | runs | CPU minutes |
+|---|---|---|
+| function | 6 | 69.0 |
+| swingbias | 6 | 28.5 |
+| linearity | 400 | 25.6 |
+| rangestep | 4 | 25.4 |
+| update | 6 | 17.1 |
+| cellnode | 66 | 11.5 |
+| fullscale | 66 | 9.7 |
+| settling | 6 | 9.2 |
+| unit | 200 | 3.0 |
+| startup | 6 | 2.9 |
+| power | 1 | 2.1 |
+| driver | 6 | 2.0 |
+| supplystep | 4 | 1.3 |
+| stability, impedance, bias | 9 | 0.8 |
+| total | | 208 |
 
 ## Commands
 
