@@ -76,7 +76,7 @@ typical: all
 # CROSSINGS
 # Outside CI: each block's shortest bench once at the crossings, table into doc/crossings.rst.
 CROSSING_CORNERS := ss_cold_rclow,ff_hot_lowvdd,sf_cold,fs_cold
-CROSSING_BENCHES := unit linearity bias fullscale driver swingbias settling
+CROSSING_BENCHES := unit linearity bias stability cellnode fullscale driver swingbias settling
 CROSSING_RUN = $(SIGNOFF) sim crossings/stovik_crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) --samples 0 --out build/crossings
 
 crossings: all

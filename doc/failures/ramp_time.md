@@ -22,3 +22,9 @@ and the 5-minute target stays open in signoff/pending. The bridges stay, because
 the cells as a kit standard cell would.
 
 Figures from the function bench, run by signoff sim on the schematic netlists.
+
+## Later step
+With the array extracted a ramp took 18.5 CPU-minutes at tt. The function deck now sets reltol to
+1e-4 for itself, which still resolves 0.026 LSB in the held values: 9.8 CPU-minutes at tt, and 11.5
+on average over the six ramps of the whole run on commit afa64ab (extracted array). The 5-minute
+target stays open.
