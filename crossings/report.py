@@ -17,7 +17,7 @@ def main(table, status, command):
         "Each block's shortest bench was run once at the crossings that the specification's ranges allow",
         "beside the three corners of the sign-off run: ss at 1.62 V and 0 C with the resistors and",
         "capacitors low, ff at 1.62 V and 70 C, and sf and fs at 1.62 V and 0 C. Mismatch samples were",
-        "left out. The unit_array bench runs on the extracted array.",
+        "left out. Every bench simulates the extracted unit_array.",
         "",
         f"Run: ``{command}`` on commit {commit}{' with local changes' if dirty else ''}. signoff sim exited {status}: {verdict}.",
         "",

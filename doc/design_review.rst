@@ -247,3 +247,12 @@ Review of the repair plan
    * - P5
      - The order of work would not converge.
      - The array was drawn first and every bench then ran on its extraction.
+
+Crossings
+---------
+
+``make crossings`` ran each block's shortest bench once at ss with the passives low, ff at 1.62 V and
+70 C, and sf and fs at 1.62 V and 0 C (doc/crossings.rst, extracted array). Every block worked.
+Beside the rows already open (``vg_kick``, ``vswh_recovery``, ``bias_vg_cap``), one row missed:
+``vswh_droop`` at fs, 1.62 V, 0 C, high range, 3.05 mV against 3 mV. It is listed in
+signoff/pending and not mended yet.
