@@ -97,6 +97,10 @@ an operating-point deck of the same core, load and codes first, then the transie
 settling finals, the update DC values and the start of every transient are judged against those
 operating points, and the transient-op fallback row stands beside them.
 
+`make crossings` ran each block's shortest bench at ss with the passives low, ff at 1.62 V and 70 C,
+and sf and fs at 1.62 V and 0 C (doc/crossings.rst). Every block worked; beside the rows above, the
+VSWH droop missed by 0.05 mV at fs, high range, and stands in signoff/pending.
+
 The drawn array alone is judged by `signoff run signoff/unit_array.toml`: zero DRC errors, an LVS
 match, and a worst DNL of its cells of 0.183 LSB over 30 samples at slow.
 
