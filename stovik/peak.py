@@ -24,10 +24,7 @@ def peaks(time, current, edges, finals, lsb):
 
 def check(time, current, edges, finals, lsb):
     settling.check_record(time, current, edges, scale=1e6, unit="us")
-    if len(finals) != edges.size:
-        raise InputError(f"{len(finals)} finals for {edges.size} edges")
-    if not np.all(np.isfinite(finals)):
-        raise InputError("a final value is not finite")
+    settling.check_finals(finals, edges)
     if not (np.isfinite(lsb) and lsb > 0):
         raise InputError(f"LSB {lsb} A is not positive")
 

@@ -27,9 +27,14 @@ def check(time, current, edges, lsb, band, finals):
         raise InputError(f"LSB {lsb} A is not positive")
     if not (np.isfinite(band) and band > 0):
         raise InputError(f"band {band} LSB is not positive")
-    if finals is not None and len(finals) != edges.size:
+    if finals is not None:
+        check_finals(finals, edges)
+
+
+def check_finals(finals, edges):
+    if len(finals) != edges.size:
         raise InputError(f"{len(finals)} finals for {edges.size} edges")
-    if finals is not None and not np.all(np.isfinite(finals)):
+    if not np.all(np.isfinite(finals)):
         raise InputError("a final value is not finite")
 
 
