@@ -8,10 +8,10 @@ CONFIG := signoff/stovik.toml
 XSCHEM_CELLS := unit_source steer_pair driver bias_gen bias_helper swing_bias
 NETLISTS := $(XSCHEM_CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists layout rtl typical crossings test signoff clean
+.PHONY: all netlists layout rtl top synth noise plots typical crossings test signoff clean
 # A recipe that fails leaves no target behind, so the next make does not take it as up to date
 .DELETE_ON_ERROR:
-STIMULI := $(foreach bench,function settling power update,benches/$(bench)_stimulus.txt benches/$(bench)_ticks.spice benches/$(bench)_dc.sp)
+STIMULI := $(foreach bench,function settling power update top,benches/$(bench)_stimulus.txt benches/$(bench)_ticks.spice benches/$(bench)_dc.sp)
 
 all: netlists rtl spice/unit_array.spice layout $(STIMULI)
 
@@ -64,6 +64,33 @@ rtl: build/rtl/stovik_logic_cosim.vvp
 build/rtl/stovik_logic_cosim.vvp: rtl/stovik_logic.sv rtl/stovik_logic_cosim.sv
 	@mkdir -p build/rtl
 	$(IVERILOG) -g2012 -o $@ $^
+
+# DELIVERED TOP
+# The top's logic is the routed netlist of make flow, typed out as the kit's standard cells.
+# make synth writes a yosys netlist of the same RTL; pass GATES=build/top/stovik_logic_synth.v
+# to develop the top against it before the flow has run.
+GATES ?= build/flow/stovik_logic.v
+CELL_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice
+CELL_LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+LOGIC_PINS := CLK RST_N D7 D6 D5 D4 D3 D2 D1 D0 \
+  UNARY14 UNARY13 UNARY12 UNARY11 UNARY10 UNARY9 UNARY8 UNARY7 UNARY6 UNARY5 UNARY4 UNARY3 UNARY2 UNARY1 UNARY0 \
+  BINARY3 BINARY2 BINARY1 BINARY0
+
+top: build/top/stovik_logic.spice
+
+build/top/stovik_logic.spice: $(GATES) spice/gates_to_spice.py
+	@mkdir -p build/top
+	$(PYTHON) spice/gates_to_spice.py $(GATES) --pins $(LOGIC_PINS) \
+	  --cells $(CELL_SPICE)/sky130_fd_sc_hd.spice $(wildcard $(CELL_SPICE)/sky130_ef_sc_hd__*.spice) \
+	  --out $@ --library build/top/stovik_logic_cells.spice
+
+synth: build/top/stovik_logic_synth.v
+build/top/stovik_logic_synth.v: rtl/stovik_logic.sv
+	@mkdir -p build/top
+	yosys -q -l build/top/synth.log -p "read_slang $<; synth -top stovik_logic -flatten; \
+	  dfflibmap -liberty $(CELL_LIBERTY); abc -liberty $(CELL_LIBERTY); \
+	  hilomap -hicell sky130_fd_sc_hd__conb_1 HI -locell sky130_fd_sc_hd__conb_1 LO; setundef -zero; opt_clean; \
+	  write_verilog -noattr -noexpr -nohex -nodec $@"
 
 # BENCHES AT THE TYPICAL CORNER
 TYPICAL_BENCHES := fullscale impedance settling update power function

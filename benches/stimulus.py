@@ -6,6 +6,7 @@ TFIRST = 200e-9
 RESET_RELEASE = 100e-9
 IGNORED_EDGES = 2
 UPDATE_CODES = [0, 255, 0, 128, 127, 15, 16, 240, 1, 254, 64, 191, 32, 223, 0, 255]
+TOP_CODES = [0, 255, 128, 1]
 
 
 # CODE SEQUENCES
@@ -26,14 +27,18 @@ def update():
     return UPDATE_CODES
 
 
-SEQUENCES = {"function": ramp, "settling": steps, "power": alternating, "update": update}
+def top():
+    return TOP_CODES
+
+
+SEQUENCES = {"function": ramp, "settling": steps, "power": alternating, "update": update, "top": top}
 
 
 # OPERATING POINTS
 # Each transient bench is judged against operating points of the same core and load: the start
 # (code 0, as reset leaves the logic), every code whose settled value it needs, and full scale last.
 def dc_codes(name):
-    held = {"settling": [], "update": UPDATE_CODES, "power": [], "function": []}[name]
+    held = {"settling": [], "update": UPDATE_CODES, "power": [], "function": [], "top": TOP_CODES}[name]
     return [0] + sorted(set(held) - {0, 255}) + [255]
 
 
