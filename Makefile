@@ -100,6 +100,13 @@ typical: all
 	$(SIGNOFF) sim $(CONFIG) $(TYPICAL_BENCHES) --corner tt --samples 0 --out build/typical; \
 	  status=$$?; cat build/typical/spec/table.md; exit $$status
 
+# NOISE
+# Outside CI: .noise of IOUT at code 255, both ranges; fails where a range reads at or below shot noise.
+noise: all
+	$(SIGNOFF) sim $(CONFIG) noise --corner tt --at range=0,1 -j 2 --out build/noise | tee build/noise.txt
+	@awk '/^noise / { runs++; if (!match($$0, /over_shot=[0-9.e+-]+/) || substr($$0, RSTART + 10, RLENGTH - 10) + 0 <= 1) bad++ } \
+	  END { if (runs != 2 || bad) { print "error: a noise run is missing or reads at or below shot noise" > "/dev/stderr"; exit 1 } }' build/noise.txt
+
 # CROSSINGS
 # Outside CI: each block's shortest bench once at the crossings, table into doc/crossings.rst.
 CROSSING_CORNERS := ss_cold_rclow,ff_hot_lowvdd,sf_cold,fs_cold
