@@ -107,6 +107,14 @@ noise: all
 	@awk '/^noise / { runs++; if (!match($$0, /over_shot=[0-9.e+-]+/) || substr($$0, RSTART + 10, RLENGTH - 10) + 0 <= 1) bad++ } \
 	  END { if (runs != 2 || bad) { print "error: a noise run is missing or reads at or below shot noise" > "/dev/stderr"; exit 1 } }' build/noise.txt
 
+# PLOTS
+# The datasheet's curves from one run folder of signoff, as RUN=build/signoff/stovik; PLOTS picks some.
+PLOTS ?= transfer settling model rangestep startup
+plots:
+	@test -n "$(RUN)" || { echo "error: give RUN=build/signoff/stovik, signoff's folder of the run" >&2; exit 1; }
+	$(PYTHON) doc/plots.py plots $(RUN) --only $(PLOTS)
+	$(PYTHON) doc/plots.py tables $(RUN) > build/datasheet_tables.md
+
 # CROSSINGS
 # Outside CI: each block's shortest bench once at the crossings, table into doc/crossings.rst.
 CROSSING_CORNERS := ss_cold_rclow,ff_hot_lowvdd,sf_cold,fs_cold
