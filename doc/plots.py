@@ -177,6 +177,9 @@ PLOTS = {"transfer": plot_transfer, "settling": plot_settling, "model": plot_mod
 
 
 # DATASHEET TABLES
+TIMES = ["settling", "bias_startup", "range_step", "supply_step", "top_held"]
+
+
 def limits():
     rows = {}
     for path in (ROOT / "signoff" / "stovik.limits.toml", ROOT / "signoff" / "stovik.toml"):
@@ -227,12 +230,21 @@ def print_tables(run):
               f"{netlist(run, row)} | {status} |")
 
     print()
-    print("| corner | range | full scale error (%) | IREF pin (V) | IREF pin current (nA) |")
-    print("|---|---|---|---|---|")
+    print("| row | where | value | unit |")
+    print("|---|---|---|---|")
+    for name in TIMES:
+        for item in (item for item in measured if item["row"] == name):
+            print(f"| {name} | {item['where']} | {float(item['value']):.4g} | {item['unit']} |")
+
+    print()
+    print("| corner | range | full scale error (%) | full scale (uA) | IREF pin (V) | IREF pin current (nA) |")
+    print("|---|---|---|---|---|---|")
     for corner in CORNERS:
         for range_bit in (0, 1):
             log = folder(run, "fullscale", f"{corner}_range_{range_bit}") / "run.log"
-            print(f"| {corner} | {range_bit} | {printed(log, 'error_pct'):.3f} | {printed(log, 'iref_pin_v'):.3f} | "
+            error = printed(log, "error_pct")
+            full_scale = 1e6 * 255 * lsb(range_bit) * (1 + error / 100)
+            print(f"| {corner} | {range_bit} | {error:.3f} | {full_scale:.3f} | {printed(log, 'iref_pin_v'):.3f} | "
                   f"{printed(log, 'iref_pin_na'):.3f} |")
 
 

@@ -96,6 +96,11 @@ def parse(text, module):
         position += 1
         return word
 
+    def peek():
+        if position >= len(words):
+            raise NetlistError("unexpected end of the netlist")
+        return words[position]
+
     widths = {}
 
     def bits(name, high, low):
@@ -123,10 +128,10 @@ def parse(text, module):
         if "'" in word:
             return constant(word)
         name = word.lstrip("\\")
-        if words[position:position + 1] == ["["] and not word.startswith("\\"):
+        if peek() == "[" and not word.startswith("\\"):
             take("[")
             high = low = int(take())
-            if words[position] == ":":
+            if peek() == ":":
                 take(":")
                 low = int(take())
             take("]")
@@ -157,7 +162,7 @@ def parse(text, module):
             break
         if word in ("input", "output", "inout", "wire"):
             width = None
-            if words[position] == "[":
+            if peek() == "[":
                 take("[")
                 high = int(take())
                 take(":")
@@ -184,13 +189,13 @@ def parse(text, module):
             cell, name = word, take()
             take("(")
             pins = {}
-            while words[position] != ")":
+            while peek() != ")":
                 take(".")
                 pin = take()
                 take("(")
-                pins[pin] = None if words[position] == ")" else reference()
+                pins[pin] = None if peek() == ")" else reference()
                 take(")")
-                if words[position] == ",":
+                if peek() == ",":
                     take(",")
             take(")")
             take(";")

@@ -1,0 +1,52 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "doc"))
+
+import plots  # noqa: E402
+from stovik.cli import InputError  # noqa: E402
+
+
+def items(*numbers):
+    return [{"row": "r", "where": f"run {index}", "value": str(number), "unit": "", "netlist": ""}
+            for index, number in enumerate(numbers)]
+
+
+@pytest.mark.parametrize("numbers, where", [((0.1, 0.4, 0.2), "run 1"), ((0.4, 0.1, 0.2), "run 0")])
+def test_worst_of_a_maximum_in_either_order(numbers, where):
+    assert plots.worst({"max": 0.5}, items(*numbers))["where"] == where
+
+
+@pytest.mark.parametrize("numbers, where", [((70.5, 76.8), "run 0"), ((76.8, 70.5), "run 1")])
+def test_worst_of_a_minimum_in_either_order(numbers, where):
+    assert plots.worst({"min": 60}, items(*numbers))["where"] == where
+
+
+def test_worst_of_a_window_is_nearest_either_edge():
+    # -1.7% sits 3.3 from -5, +1.4% sits 3.6 from +5
+    assert plots.worst({"min": -5, "max": 5}, items(1.4, -1.7))["value"] == "-1.7"
+    assert plots.worst({"min": 0.3, "max": 0.45}, items(0.34, 0.42))["value"] == "0.42"
+
+
+def test_values_table(tmp_path):
+    (tmp_path / "spec").mkdir()
+    (tmp_path / "spec" / "values.csv").write_text((ROOT / "tests/cases/values_good.csv").read_text())
+    [row] = plots.values(tmp_path)
+    assert row["row"] == "dnl" and float(row["value"]) == 0.2
+
+
+def test_missing_and_garbled_values_fail(tmp_path):
+    with pytest.raises(InputError, match="no file"):
+        plots.values(tmp_path)
+    (tmp_path / "spec").mkdir()
+    (tmp_path / "spec" / "values.csv").write_text((ROOT / "tests/cases/values_garbled.csv").read_text())
+    with pytest.raises(InputError, match="not signoff's values table"):
+        plots.values(tmp_path)
+
+
+def test_a_missing_plot_input_fails(tmp_path):
+    assert plots.main(["plots", str(tmp_path), "--out", str(tmp_path), "--only", "model"]) == 1
+    assert not (tmp_path / "model.png").exists()

@@ -1,0 +1,209 @@
+# Stovik datasheet
+
+Stovik is an 8-bit segmented current-steering sink DAC for SKY130, placed inside a sensor-interface
+microcontroller to null each sensor's bias offset. It sinks a programmed current from the sensor node
+into IOUT, with a full scale of 10.2 uA (40 nA LSB) or 40.8 uA (160 nA LSB) chosen by RANGE, set from
+a 40 nA reference current. The four MSBs drive 15 unary cells of 16 units, the four LSBs binary cells
+of 1, 2, 4 and 8 units, and every unit is one subthreshold nfet_01v8 source under a cascode. The DAC
+has no trim, so every figure below is untrimmed.
+
+The delivered cell is stovik_top (spice/stovik_top.spice, symbol xschem/stovik_top.sym). It joins
+the analog core stovik_core to the routed register and decoder, typed out as the kit's standard cells
+by spice/gates_to_spice.py.
+
+## Pins
+
+| pin | direction | range | note |
+|---|---|---|---|
+| D[7:0] | input | 0 or VDDD | code, sampled on the rising edge of CLK |
+| CLK | input | 0 or VDDD, up to 2.6 MHz | |
+| RST_N | input | 0 or VDDD | active low; asserts at once, releases on a clock edge |
+| VDDD, VSSD | supply | as VDD | register and decoder, kept apart from VDD |
+| VDD | supply | 1.62 to 1.98 V | analog supply: dump path, bias, rails and drivers |
+| VSS | ground | 0 V | |
+| IOUT | analog sink | 0.6 to 1.2 V | 0 to 10.2 uA or 0 to 40.8 uA |
+| IREF | analog | 40 nA | drawn out of the pin by a reference of 50 GOhm or more |
+| RANGE | input | 0 or VDD | 0 gives a 40 nA LSB, 1 a 160 nA LSB; change it only while the DAC is idle |
+
+## Operating conditions
+
+| quantity | min | typ | max | unit |
+|---|---|---|---|---|
+| VDD, VDDD | 1.62 | 1.8 | 1.98 | V |
+| temperature | 0 | 27 | 70 | C |
+| IOUT voltage | 0.6 | 0.9 | 1.2 | V |
+| reference current out of IREF | | 40 | | nA |
+| reference output resistance | 50 | | | GOhm |
+| code update rate | | | 2.6 | MS/s |
+
+Every figure is taken with the specification's load on IOUT (0.9 V through 5 kOhm, 2 pF at the pin)
+or with IOUT held at 0.9 V, as each bench says, and with the bench reference of 40 nA, 50 GOhm and
+1 pF. The analog blocks are corner-simulated at tt (1.8 V, 27 C), slow (ss, 1.62 V, 0 C, passives
+high) and fast (ff, 1.98 V, 70 C, passives low).
+
+## Timing
+
+The logic samples D on the rising edge of CLK and every cell switches on that same edge, so a code
+reaches IOUT one edge after it is presented. IOUT settles to 0.5 LSB within the settling time below,
+counted from the clock edge.
+
+RST_N low clears the register at once and steers every cell to the dump (code 0). The release passes
+a two-stage synchroniser: after RST_N rises, the first two rising edges are ignored and the third is
+the first that loads D. A controller that programs one code after reset must give three clock pulses.
+
+| quantity | value | unit | note |
+|---|---|---|---|
+| code period | 384.6 (min) | ns | 2.6 MS/s |
+| latency | 1 | clock edge | D sampled and loaded on the same rising edge |
+| edges ignored after RST_N rises | 2 | | the third rising edge loads D |
+| full-scale settling to 0.5 LSB, from the clock edge | 86.5 (max) | ns | Run A, slow, low range |
+| setup and hold of D and RST_N | | ns | placeholder: from the flow's timing, not built yet |
+
+## Results
+
+### Runs
+
+| run | command | configuration | netlist |
+|---|---|---|---|
+| A | `.ci/run` on a clean clone of commit effac5f (whole `signoff run`) | signoff/stovik.toml | unit_array extracted (capacitance only), other blocks schematic with junction areas |
+| B | the same `.ci/run` | signoff/unit_array.toml | unit_array extracted |
+| C | `signoff sim signoff/stovik.toml top --corner tt -j 2`, commit 8e0acc9 | signoff/stovik.toml | as A; logic from `make synth` (yosys) in place of the routed netlist |
+| D | `make noise`, commit 209eada | signoff/stovik.toml | as A |
+
+### Specification rows
+
+Each row's worst figure over its corners, ranges and samples. Limits are the specification's.
+
+| row | bench | limit | worst | where | netlist | run | status |
+|---|---|---|---|---|---|---|---|
+| DNL, 100 samples at 1.62 V, slow, 0 and 70 C | linearity | 0.5 LSB | 0.268 LSB | slow, 0 C, low range, sample 75 | extracted array | A | met |
+| INL, same samples | linearity | 0.75 LSB | 0.327 LSB | slow, 0 C, low range, sample 22 | extracted array | A | met |
+| INL stretch | linearity | 0.5 LSB | 0.327 LSB | as above | extracted array | A | met |
+| full scale, 30 samples | fullscale | ±5% | -1.67% | tt, high range, sample 25 | extracted array | A | met |
+| settling | settling | 150 ns | 86.5 ns | slow, low range | extracted array | A | met |
+| settling stretch | settling | 100 ns | 86.5 ns | slow, low range | extracted array | A | met |
+| update at 2.6 MS/s | update | 1 LSB | 0.138 LSB | slow, low range | extracted array | A | met |
+| output impedance, 0.6 to 1.2 V, slow, 0 C | impedance | 1 LSB | 0.0061 LSB | slow, high range | extracted array | A | met |
+| power, typical, low range | power | 50 uW | 32.4 uW | tt | extracted array | A | met |
+| function at typical, full ramp | function (row function_typical) | 0.5 LSB | 0.0030 LSB | tt, low range | extracted array | A | met |
+| function at every corner, full ramp | function (row function) | 0.5 LSB | 0.0036 LSB | slow, low range | extracted array | A | met |
+| bias loop phase margin | stability | 60 deg | 70.5 deg | slow, low range | extracted array | A | met |
+| start-up from no current | startup | 500 us | 112 us | slow, low range | extracted array | A | met |
+| start-up stretch | startup | 300 us | 112 us | slow, low range | extracted array | A | met |
+| model agreement over a ramp at typical | model | 0.25 LSB | | | model | | placeholder: not built yet |
+| logic bench around the model | logic | 0 failures | | | model | | placeholder: not built yet |
+| logic reset in Icarus | logic | 0 unknowns | | | RTL | | placeholder: not built yet |
+| flow violations | flow | 0 | | | routed gates | | placeholder: not built yet |
+| flow slack, slow and fast, 5% derate | flow | 0 ns | | | routed gates | | placeholder: not built yet |
+
+### Rows of our own
+
+| row | bench | limit | worst | where | netlist | run | status |
+|---|---|---|---|---|---|---|---|
+| unit current sigma, 200 samples | unit | 1.5% | 1.31% | slow, 0 C, low range | schematic | A | met |
+| IREF pin current | fullscale | 40 nA ± 0.1% | 40.017 nA | fast, high range | extracted array | A | met |
+| code 0 current | fullscale | 0.1 LSB | 0.0006 LSB | fast, low range | extracted array | A | met |
+| VG at the first transient point against the operating point | settling, update, power, function | 100 uV | 0.49 uV | slow | extracted array | A | met |
+| transient-op fallback | settling, update, power, function | 0 | 0 | every run | extracted array | A | met |
+| VG kick 100 ns after a full-scale edge | settling | 0.05 LSB | 0.032 LSB | slow, high range | extracted array | A | met |
+| driver pull-up and pull-down overdrive | driver | 0.15 V | 0.36 and 0.81 V | slow | schematic | A | met |
+| driver crossing below VSWH | driver | 50 mV | 13.2 mV | fast, low range | schematic | A | met |
+| cell node dip while switching | driver | 30 mV | 3.0 mV | fast, low range | schematic | A | met |
+| least swing_bias margin above saturation | swingbias | 50 mV | 127 mV | slow, high range | schematic | A | met |
+| VSWH droop on a full-scale edge | swingbias | 3 mV | 2.32 mV | fast, high range | schematic | A | met |
+| output error 100 ns after a full-scale edge, IOUT at 0.6 V | swingbias | 0.1 LSB | 0.31 LSB | slow, low range | schematic | A | missed, pending |
+| off-switch current at code 0 | swingbias | 100 ppm | 1.85 ppm | fast, low range | schematic | A | met |
+| full scale within 0.5 LSB after a RANGE change | rangestep | 100 us | 49.6 us | fast | extracted array | A | met |
+| full scale within 0.5 LSB after a 100 mV supply step | supplystep | 100 us | 50.4 us | fast, low range | extracted array | A | met |
+| VG capacitance | bias | 60 pF | 55.8 pF | slow | extracted array | A | met |
+| VC capacitance | bias | 30 pF | 2.53 pF | slow | extracted array | A | met |
+| cell-node step between dump and output, IOUT at 0.9 V | cellnode | 2 mV | 0.70 mV | fast, low range | extracted array | A | met |
+| cell node at full scale, IOUT at 0.6 V, 30 samples | cellnode | 0.30 to 0.45 V | 0.314 V | slow, high range, sample 17 | extracted array | A | met |
+| VDD less the dump cascode gate | cellnode | 0.15 V | 0.213 V | slow, high range | extracted array | A | met |
+| delivered top, held value against DC, codes 0, 255, 128, 1 | top | 1 LSB | 0.025 LSB | tt, low range | extracted array, synthesised gates | C | met |
+| delivered top, VG at the first transient point | top | 100 uV | 0.37 uV | tt, high range | extracted array, synthesised gates | C | met |
+| delivered top, transient-op fallback | top | 0 | 0 | tt | extracted array, synthesised gates | C | met |
+
+The top bench runs stovik_top with its logic as transistors of the kit's standard cells. Its inputs
+come through 1 ns edges behind 2 kOhm, and its held values are read 2 ns before each edge and
+compared with operating points of the core at the same codes. At high range it reads 0.008 LSB.
+
+### Full scale and the IREF pin
+
+Code 255 with IOUT held at 0.9 V, no mismatch (Run A, fullscale bench, extracted array). The IREF
+pin sits near VDD less one PMOS VSG, so the reference must stay in compliance down to 0.38 V.
+
+| corner | range | full-scale error | full scale | IREF pin voltage | IREF pin current |
+|---|---|---|---|---|---|
+| tt | 0 | +0.013% | 10.201 uA | 0.610 V | 40.012 nA |
+| tt | 1 | +0.006% | 40.803 uA | 0.610 V | 40.012 nA |
+| slow | 0 | -0.007% | 10.199 uA | 0.380 V | 40.008 nA |
+| slow | 1 | -0.013% | 40.795 uA | 0.380 V | 40.008 nA |
+| fast | 0 | +0.035% | 10.204 uA | 0.840 V | 40.017 nA |
+| fast | 1 | +0.026% | 40.810 uA | 0.840 V | 40.017 nA |
+
+### Start-up, RANGE change and supply step
+
+Times until full scale is within 0.5 LSB of its operating point (Run A, extracted array). Start-up
+begins with no current anywhere and a 5 us ramp of VDD and the reference. RANGE is changed at 10 us
+and back at 130 us, both directions judged against the low range's LSB; the times are the worse
+direction. The supply step is 100 mV inward with 1 us edges (1.62 to 1.72 V at slow, 1.98 to 1.88 V
+at fast) and back; the times are the worse edge.
+
+| corner | range | start-up | RANGE change | supply step |
+|---|---|---|---|---|
+| tt | 0 | 104 us | | |
+| tt | 1 | 53 us | | |
+| slow | 0 | 112 us | 42.3 us | 44.3 us |
+| slow | 1 | 61 us | 42.3 us | 22.0 us |
+| fast | 0 | 98 us | 49.6 us | 50.4 us |
+| fast | 1 | 51 us | 49.6 us | 27.1 us |
+
+RANGE and supply steps are taken only at the slow and fast corners, where the bias is slowest and
+leaks most.
+
+### Noise
+
+This is an estimate from .noise: ngspice has no periodic noise analysis and its devices make no
+noise in a transient, so the figure is the output current noise at a static code 255 into a
+noiseless sense resistor, integrated from 20 Hz to 2.6 MHz (Run D, tt, extracted array). The bench
+reference's own noise is not included.
+
+| range | rms noise | in LSB | shot noise of full scale, same band |
+|---|---|---|---|
+| 0 | 5.72 nA | 0.143 LSB | 2.92 nA |
+| 1 | 19.4 nA | 0.121 LSB | 5.83 nA |
+
+The white floor at 2.5 MHz reads 2.77 pA/rtHz at low range, about 1.5 times the shot noise of
+10.2 uA, and flicker noise of the units and the bias mirrors rises below a few kHz.
+
+### Area
+
+The drawn unit array (255 units, 8 bias diode units and a dummy ring, common centroid) covers
+86,510 um2 (Run B). Run B also gives zero DRC errors, an LVS match and a worst DNL of its cells of
+0.203 LSB over 30 samples at slow. The steering pairs, drivers and bias sit outside the array and
+are not drawn yet.
+
+![unit array](unit_array_layout.png)
+
+## Curves
+
+From Run A (`make plots RUN=build/signoff/stovik`), extracted array.
+
+![transfer, DNL and INL](transfer.png)
+
+![full-scale settling](settling.png)
+
+![RANGE change](rangestep.png)
+
+![start-up](startup.png)
+
+The model against the transistors over the ramp (model.png, from the model bench's ramp.txt) is
+placeholder work until the model bench lands.
+
+## Regenerating
+
+`make plots RUN=build/signoff/stovik` redraws the curves from a whole run and writes
+build/datasheet_tables.md, which holds every row's worst figure with its corner and netlist, the
+full-scale and IREF pin table, and the times per corner. The tables above are typed from it; the
+run table names the run each figure came from. `make noise` gives the noise table.
