@@ -93,11 +93,12 @@ build/top/stovik_logic_synth.v: rtl/stovik_logic.sv
 	  write_verilog -noattr -noexpr -nohex -nodec $@"
 
 # BENCHES AT THE TYPICAL CORNER
+# JOBS=N hands signoff -j N; by default it takes every core.
 TYPICAL_BENCHES := fullscale impedance settling update power function
 
 # signoff sim exits non-zero when a row is missed or a bench gives no value; the table is printed either way.
 typical: all
-	$(SIGNOFF) sim $(CONFIG) $(TYPICAL_BENCHES) --corner tt --samples 0 --out build/typical; \
+	$(SIGNOFF) sim $(CONFIG) $(TYPICAL_BENCHES) --corner tt --samples 0 $(if $(JOBS),-j $(JOBS)) --out build/typical; \
 	  status=$$?; cat build/typical/spec/table.md; exit $$status
 
 # NOISE

@@ -47,6 +47,6 @@ def test_missing_and_garbled_values_fail(tmp_path):
         plots.values(tmp_path)
 
 
-def test_a_missing_plot_input_fails(tmp_path):
-    assert plots.main(["plots", str(tmp_path), "--out", str(tmp_path), "--only", "model"]) == 1
-    assert not (tmp_path / "model.png").exists()
+def test_a_missing_run_fails(tmp_path, capsys):
+    assert plots.main(["tables", str(tmp_path)]) == 1
+    assert "no file" in capsys.readouterr().err

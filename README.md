@@ -27,6 +27,11 @@ a common centroid, and every bench simulates its extraction.
                                                            └────────────────────────────┘
 ```
 
+The datasheet (doc/datasheet.md) gives the pins, operating conditions, timing, every row with its run,
+the start-up, RANGE-change and supply-step times, the IREF pin's compliance, the noise and the curves.
+The delivered cell is stovik_top (spice/stovik_top.spice): stovik_core and the routed logic, typed out
+as the kit's standard cells, on the pins below.
+
 ## Pins
 
 | pin | direction | range | note |
@@ -47,29 +52,31 @@ A controller that programs one code after reset must therefore give three clock 
 
 ## Results
 
-Every figure below comes from one whole `signoff run signoff/stovik.toml` on commit 130fd1d, run by
-`.ci/run` on a clean clone with an empty HOME. unit_array is simulated as its extraction (capacitance
-only) from the Magic layout; bias_gen, bias_helper, swing_bias, driver, steer_pair and unit_source
-are schematic netlists with junction areas, and stovik_core keeps estimated wire loads on IOUT, VSWH
-and VCD only. Mismatch rows use signoff's fixed seeds.
+Every figure below comes from one whole `signoff run signoff/stovik.toml` on commit effac5f, run by
+`.ci/run` on a clean clone with an empty HOME, unless its row names another run. unit_array is
+simulated as its extraction (capacitance only) from the Magic layout; bias_gen, bias_helper,
+swing_bias, driver, steer_pair and unit_source are schematic netlists with junction areas, and
+stovik_core keeps estimated wire loads on IOUT, VSWH and VCD only. Mismatch rows use signoff's fixed
+seeds. The signoff row of each line is given with its bench.
 
-| row | bench | limit | worst | where | netlist | status |
+| row | bench (signoff row) | limit | worst | where | netlist | status |
 |---|---|---|---|---|---|---|
-| DNL, 100 samples | linearity | 0.5 LSB | 0.268 LSB | slow, 0 C, low range | extracted array | met |
-| INL, 100 samples | linearity | 0.75 LSB | 0.327 LSB | slow, 0 C, low range | extracted array | met |
-| INL stretch | linearity | 0.5 LSB | 0.327 LSB | as above | extracted array | met |
-| full scale, 30 samples | fullscale | ±5% | -1.67% | tt, high range | extracted array | met |
-| settling | settling | 150 ns | 86.5 ns | slow, low range | extracted array | met |
-| settling stretch | settling | 100 ns | 86.5 ns | slow, low range | extracted array | met |
-| update at 2.6 MS/s | update | 1 LSB | 0.138 LSB | slow, low range | extracted array | met |
-| output impedance, 0.6 to 1.2 V | impedance | 1 LSB | 0.0061 LSB | slow, 0 C, high range | extracted array | met |
-| power, typical, low range | power | 50 uW | 32.4 uW | tt | extracted array | met |
-| function at typical, full ramp | function (row function_typical) | 0.5 LSB | 0.0030 LSB | tt, low range | extracted array | met |
-| function at every corner | function (row function) | 0.5 LSB | 0.0036 LSB | slow, low range | extracted array | met |
-| bias loop phase margin | stability | 60 deg | 70.5 deg | slow, low range | schematic | met |
-| start-up from no current | startup | 500 us | 112 us | slow, low range | extracted array | met |
-| start-up stretch | startup | 300 us | 112 us | as above | extracted array | met |
-| model agreement | model | 0.25 LSB | | | | not built yet, in signoff/pending |
+| DNL, 100 samples | linearity (dnl) | 0.5 LSB | 0.268 LSB | slow, 0 C, low range | extracted array | met |
+| INL, 100 samples | linearity (inl) | 0.75 LSB | 0.327 LSB | slow, 0 C, low range | extracted array | met |
+| INL stretch | linearity (inl_stretch) | 0.5 LSB | 0.327 LSB | as above | extracted array | met |
+| full scale, 30 samples | fullscale (fullscale) | ±5% | -1.67% | tt, high range | extracted array | met |
+| full scale at typical, no mismatch | fullscale | | 10.201 uA (+0.013%) and 40.803 uA (+0.006%) | tt, low and high range | extracted array | printed |
+| settling | settling (settling) | 150 ns | 86.5 ns | slow, low range | extracted array | met |
+| settling stretch | settling (settling_stretch) | 100 ns | 86.5 ns | slow, low range | extracted array | met |
+| update at 2.6 MS/s | update (update) | 1 LSB | 0.138 LSB | slow, low range | extracted array | met |
+| output impedance, 0.6 to 1.2 V | impedance (impedance) | 1 LSB | 0.0061 LSB | slow, 0 C, high range | extracted array | met |
+| power, typical, low range | power (power) | 50 uW | 32.4 uW | tt | extracted array | met |
+| whole circuit at typical, full ramp with its logic | function (function_typical) | 0.5 LSB | 0.0030 LSB | tt, low range | extracted array | met |
+| whole circuit at every corner, full ramp with its logic | function (function) | 0.5 LSB | 0.0036 LSB | slow, low range | extracted array | met |
+| bias loop phase margin | stability (bias_stability) | 60 deg | 70.5 deg | slow, low range | extracted array | met |
+| start-up from no current | startup (bias_startup) | 500 us | 112 us | slow, low range | extracted array | met |
+| start-up stretch | startup (bias_startup_stretch) | 300 us | 112 us | as above | extracted array | met |
+| model agreement | model (model) | 0.25 LSB | | | | not built yet, in signoff/pending |
 | logic bench, reset, flow | logic, flow | | | | | not built yet, in signoff/pending |
 
 Rows of our own in the same run:
@@ -84,8 +91,8 @@ Rows of our own in the same run:
 | VCD below VDD | cellnode | 0.15 V | 0.213 V | met |
 | full scale within 0.5 LSB after a RANGE change | rangestep | 100 us | 49.6 us | met |
 | full scale within 0.5 LSB after a 100 mV supply step | supplystep | 100 us | 50.4 us | met |
-| VG and VC at the first transient point against the operating point | settling, update, power, function | 100 uV | 0.49 uV | met |
-| transient-op fallback | settling, update, power, function | 0 | 0 | met |
+| VG and VC at the first transient point against the operating point (drift at the start) | settling, update, power, function (BENCH_vg_start, BENCH_vc_start) | 100 uV | 0.49 uV | met |
+| transient-op fallback | settling, update, power, function (BENCH_op) | 0 | 0 | met |
 | least swing_bias margin above saturation | swingbias | 50 mV | 127 mV | met |
 | VSWH droop on a full-scale edge | swingbias | 3 mV | 2.32 mV | met |
 | driver pull-up and pull-down overdrive | driver | 0.15 V | 0.36 V and 0.81 V | met |
@@ -93,6 +100,12 @@ Rows of our own in the same run:
 | output error 100 ns after a full-scale edge, IOUT at 0.6 V | swingbias | 0.1 LSB | 0.31 LSB (slow, low range) | missed, in signoff/pending |
 | VG capacitance | bias | 60 pF | 55.8 pF | met |
 | VC capacitance, read at 3 MHz | bias | 30 pF | 2.53 pF | met |
+| delivered top with its logic as standard cells: held value against DC, codes 0, 255, 128, 1 | top (top_held) | 1 LSB | 0.025 LSB (tt, low range) | met in a `signoff sim` at tt, commit 8e0acc9, with the yosys netlist of `make synth` in place of the routed one |
+| delivered top: VG at the first transient point, transient-op fallback | top (top_vg_start, top_op) | 100 uV, 0 | 0.37 uV, 0 | met in the same run |
+
+Outside CI, `make noise` estimates the output noise from .noise at code 255 (tt, 20 Hz to 2.6 MHz,
+commit 209eada): 5.72 nA rms (0.143 LSB) at the low range and 19.4 nA (0.121 LSB) at the high range.
+ngspice has no periodic noise analysis, so this is an estimate from .noise.
 
 Each transient bench (settling, update, power, function) is a command bench: benches/with_op.sh runs
 an operating-point deck of the same core, load and codes first, then the transient deck. The
@@ -142,36 +155,54 @@ it stands in signoff/pending.
 | `make test` | runs the tests of the project's own measurement code and of the logic |
 | `make signoff` | the whole sign-off run of signoff/stovik.toml |
 | `make crossings` | outside CI: each block's shortest bench at the crossings of the ranges, table into doc/crossings.rst |
+| `make top` | types the routed logic (build/flow/stovik_logic.v, or GATES=FILE) out as the kit's standard cells into build/top, for stovik_top and the top bench |
+| `make synth` | a yosys netlist of the logic in build/top, to stand in for the routed one with `make top GATES=build/top/stovik_logic_synth.v` |
+| `make noise` | outside CI: .noise of IOUT at code 255, tt, both ranges |
+| `make plots RUN=build/signoff/stovik` | the datasheet's curves into doc/ and its tables into build/datasheet_tables.md, from one run folder of signoff |
 
 `.ci/run` installs what it uses, builds, runs `make test`, then `signoff run` on each configuration in
 signoff/, and prints signoff/pending.
 
-## Tools
+## Set-up
 
-The project needs these tools on the PATH:
+signoff is a tool the project needs: it judges what the project builds and runs the benches. Only
+`SIGNOFF PASS`, its last line, is signed off. The project needs these tools on the PATH, at the
+versions of the machine where the figures above were made:
 
-| tool | used for |
-|---|---|
-| signoff | the project's sign-off command; only `SIGNOFF PASS`, its last line, is signed off |
-| ngspice 45 with XSPICE and d_cosim | every bench |
-| xschem | netlisting the leaf cells |
-| Magic, with the kit's magicrc | drawing unit_array (signoff runs KLayout, Magic and netgen for DRC, LVS and extraction) |
-| Icarus Verilog | the logic inside ngspice through d_cosim, and its tests |
-| Python 3 with numpy and pytest | the measurement code and its tests |
+| tool | version | used for |
+|---|---|---|
+| signoff | 1.6c | sign-off and every bench run |
+| ngspice | 45, with KLU, XSPICE and d_cosim | every bench |
+| xschem | 3.4.7 | netlisting the leaf cells |
+| Icarus Verilog | 13.0 | the logic inside ngspice through d_cosim, and its tests |
+| Magic | 8.3.629 | drawing unit_array, with the kit's magicrc |
+| netgen | 1.5.321 | LVS, run by signoff |
+| KLayout | 0.30.8 | DRC, run by signoff, and the layout picture ($PYTHON_EXE has its module) |
+| OpenROAD | 26Q2 | the logic's place and route |
+| OpenROAD-flow-scripts | as installed under $FLOW_HOME (/opt/orfs/flow); the copy carries no version | the stock flow of the logic |
+| Yosys | 0.69, with read_slang built in | synthesis in the flow and in `make synth` |
+| Python | 3.11.7, with numpy 2.4.6, pytest 9.2.0 and matplotlib 3.11.2 | the measurement code, its tests and `make plots` |
+| GNU Make, awk | 4.4.1, mawk 1.3.4 | the build and the benches' commands |
 
-The device models are the SKY130 kit's under `$PDK_ROOT`; signoff loads them for each corner.
+The device models and standard cells are the SKY130 kit's under `$PDK_ROOT` (sky130A as installed at
+/opt/pdk, reported by Magic as version 1.0.493); signoff loads the models for each corner. `.ci/run`
+installs make, gawk, numpy and pytest where it can; matplotlib is needed only by `make plots`
+(`python3 -m pip install matplotlib`).
+
+`make typical` takes MAKE_TYPICAL_TIME on 8 cores. signoff gives every core one ngspice run; pass
+fewer with `make typical JOBS=2`, which hands signoff `-j 2`.
 
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
-| xschem/ | leaf cells: unit_source, steer_pair, driver, bias_gen and bias_helper (typed out by bias_gen.py), swing_bias |
+| xschem/ | leaf cells: unit_source, steer_pair, driver, bias_gen and bias_helper (typed out by bias_gen.py), swing_bias; symbols of stovik_core and stovik_top |
 | layout/ | unit_array.tcl, the Magic script of the array, and the script of its picture |
-| spice/ | unit_array (typed out by unit_array.py) and stovik_core, hand-written |
+| spice/ | unit_array (typed out by unit_array.py); stovik_core and stovik_top, hand-written; gates_to_spice.py, which types the logic's gate netlist out as the kit's cells |
 | rtl/ | stovik_logic and its d_cosim wrapper |
 | benches/ | ngspice decks; with_op.sh runs a transient bench after its operating-point deck |
 | crossings/ | the configuration of the crossing corners and the script of doc/crossings.rst |
 | stovik/ | measurement code: DNL and INL, settling search, held-value comparison, operating-point check |
 | tests/ | tests of the measurement code and of the logic |
 | signoff/ | stovik.toml (every row, kind models), unit_array.toml (the drawn array alone, kind analog), the locked limits and the pending list |
-| doc/ | design review, bias_gen notes, design failure notes, the array's picture |
+| doc/ | the datasheet and its curves (made by plots.py), design review, bias_gen notes, design failure notes, the array's picture |
