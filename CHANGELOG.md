@@ -1,0 +1,32 @@
+# Changelog
+
+## 0.1.0 (2026-12-24)
+
+The first cut of Stovik, an 8-bit segmented current-steering sink DAC for SKY130, with its repairs
+after review. Rows that still stand in signoff/pending are open in this version.
+
+### Circuits
+- unit_source, steer_pair with its dump cascode, driver, swing_bias, bias_gen and bias_helper as
+  xschem schematics; unit_array typed out by spice/unit_array.py; stovik_core hand-written.
+- stovik_top, the delivered cell: stovik_core and the routed logic on the pins D[7:0], CLK, RST_N,
+  VDDD, VSSD, VDD, VSS, IOUT, IREF and RANGE, with symbols of stovik_top and stovik_core.
+- spice/gates_to_spice.py, which types the logic's gate netlist out as the kit's standard cells.
+
+### Logic
+- stovik_logic: reset synchroniser, thermometer decoder and 19 cell flops, with its d_cosim wrapper.
+
+### Layout
+- unit_array drawn by a Magic Tcl script as a common centroid with a dummy ring: zero DRC errors and
+  an LVS match, 86,510 um2.
+
+### Verification
+- Benches for every row of the specification and rows of our own in signoff/stovik.toml, the drawn
+  array alone in signoff/unit_array.toml, planted faults in tests/faults.
+- The top bench, which runs stovik_top with its logic as transistors.
+- The noise bench (`make noise`), outside CI.
+- Measurement code in stovik/ with its tests, and tests of the gate netlist typer and the datasheet
+  tables.
+
+### Documents
+- doc/datasheet.md with its curves, made by doc/plots.py (`make plots`).
+- Design review table, bias_gen notes, the crossings table and the design failure notes in doc/.
