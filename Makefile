@@ -8,7 +8,7 @@ CONFIG := signoff/stovik.toml
 XSCHEM_CELLS := unit_source steer_pair driver bias_gen bias_helper swing_bias
 NETLISTS := $(XSCHEM_CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists layout rtl flow typical crossings test signoff clean
+.PHONY: all netlists layout rtl logic flow typical crossings test signoff clean
 # A recipe that fails leaves no target behind, so the next make does not take it as up to date
 .DELETE_ON_ERROR:
 STIMULI := $(foreach bench,function settling power update,benches/$(bench)_stimulus.txt benches/$(bench)_ticks.spice benches/$(bench)_dc.sp)
@@ -64,6 +64,10 @@ rtl: build/rtl/stovik_logic_cosim.vvp
 build/rtl/stovik_logic_cosim.vvp: rtl/stovik_logic.sv rtl/stovik_logic_cosim.sv
 	@mkdir -p build/rtl
 	$(IVERILOG) -g2012 -o $@ $^
+
+# Testbench and reset test around the model, figures into build/logic
+logic: rtl
+	bash tests/logic/run.sh build/logic
 
 # FLOW
 # Stock OpenROAD flow on the logic; leaves the routed netlist at build/flow/stovik_logic.v
