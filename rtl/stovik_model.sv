@@ -9,15 +9,19 @@ module stovik_model #(parameter string PARAMS = "") (
 
   // PARAMETERS
   // One "name value" line each, SI units, read at time 0 from PARAMS or +stovik_params=FILE.
-  // Both ranges' currents are fitted, so RANGE picks a set and scales nothing.
+  // Both ranges' currents are fitted, so RANGE picks a set and scales nothing. The timing terms
+  // are fitted at the range of the run that wrote the file.
   //   unary_low_U, unary_high_U      unary cell U (0 to 14), 16 units, A
   //   binary_low_B, binary_high_B    binary cell B (0 to 3), 2^B units, A
-  //   offset_low, offset_high        output at code 0, off-switch leakage, A
+  //   offset_low, offset_high        output at code 0, off-switch and junction leakage, A
   //   clock_to_output                CLK rising edge to the cells' current step, s
   //   load_resistance                sensor source resistance, ohm
   //   load_capacitance               external load at the pin, F
   //   pin_capacitance                IOUT's own capacitance, F
-  //   cell_node_tau                  lag of the cells' current as their nodes move, s
+  //   cell_node_fraction             share of a turning-on cell's current that first recharges its node
+  //   cell_node_tau                  time constant of that share, s
+  //   on_charge, off_charge          gate charge pushed into the pin for each unit turning on or
+  //                                  pulled out for each unit turning off, C
   localparam int MAX_LINES = 128;
   localparam real STEP_NS = 0.5;   // output sample spacing; the integration is exact between samples
 
@@ -35,7 +39,7 @@ module stovik_model #(parameter string PARAMS = "") (
   real unary_low [0:14], unary_high [0:14];
   real binary_low [0:3], binary_high [0:3];
   real offset_low, offset_high;
-  real delay_ns, tau_out_ns, tau_cell_ns;
+  real delay_ns, tau_out_ns, tau_cell_ns, cell_fraction, on_charge, off_charge;
   bit  loaded = 0;
 
   initial begin
@@ -77,9 +81,12 @@ module stovik_model #(parameter string PARAMS = "") (
     offset_high = lookup("offset_high");
     delay_ns    = 1e9 * lookup("clock_to_output");
     tau_out_ns  = 1e9 * lookup("load_resistance") * (lookup("load_capacitance") + lookup("pin_capacitance"));
-    tau_cell_ns = 1e9 * lookup("cell_node_tau");
-    if (delay_ns < 0 || tau_out_ns <= 0 || tau_cell_ns < 0)
-      $fatal(1, "stovik_model: %s gives a negative delay or time constant", file);
+    tau_cell_ns   = 1e9 * lookup("cell_node_tau");
+    cell_fraction = lookup("cell_node_fraction");
+    on_charge     = lookup("on_charge");
+    off_charge    = lookup("off_charge");
+    if (delay_ns < 0 || tau_out_ns <= 0 || tau_cell_ns <= 0)
+      $fatal(1, "stovik_model: %s gives a negative delay or a time constant that is not positive", file);
     loaded = 1;
   end
 
@@ -100,64 +107,95 @@ module stovik_model #(parameter string PARAMS = "") (
   real cell_current [0:18];
   real offset_current;
 
-  always @(RANGE or loaded) if (loaded) begin
-    for (int index = 0; index < 15; index++) cell_current[index] = RANGE ? unary_high[index] : unary_low[index];
-    for (int index = 0; index < 4; index++) cell_current[15 + index] = RANGE ? binary_high[index] : binary_low[index];
-    offset_current = RANGE ? offset_high : offset_low;
+  // An unknown RANGE reads as the low range
+  task automatic take_range();
+    bit high;
+    high = RANGE === 1'b1;
+    for (int index = 0; index < 15; index++) cell_current[index] = high ? unary_high[index] : unary_low[index];
+    for (int index = 0; index < 4; index++) cell_current[15 + index] = high ? binary_high[index] : binary_low[index];
+    offset_current = high ? offset_high : offset_low;
+  endtask
+
+  // CELLS SWITCH
+  // The register's outputs reach the cells clock_to_output later. A unit turning on pushes
+  // on_charge into the pin, one turning off pulls off_charge out, and a turning-on cell gives
+  // cell_node_fraction of its current first to its own node, so only the rest reaches the pin at once.
+  function automatic int weight(input int index);
+    return index < 15 ? 16 : 1 << (index - 15);
+  endfunction
+
+  logic [18:0] switched, applied;
+  bit started = 0;
+  always @(unary or binary) switched <= #(delay_ns) {binary, unary};
+
+  real target, lag, pin_charge;
+  always @(switched) if (started) begin
+    real on_current;
+    int  on_units, off_units;
+    on_current = 0;
+    on_units = 0;
+    off_units = 0;
+    for (int index = 0; index < 19; index++) begin
+      if (switched[index] === 1'b1 && applied[index] !== 1'b1) begin
+        on_current += cell_current[index];
+        on_units += weight(index);
+      end
+      if (switched[index] !== 1'b1 && applied[index] === 1'b1) off_units += weight(index);
+    end
+    applied = switched;
+    advance();
+    target = steady(applied);
+    lag += cell_fraction * on_current;
+    pin_charge = on_units * on_charge - off_units * off_charge;
+    IOUT -= pin_charge / (1e-9 * tau_out_ns);
   end
 
-  // STEADY CURRENT
-  // target = offset + sum of the selected cells, clock_to_output after the register changes
-  real selected;
-  always @(unary or binary or RANGE or loaded) if (loaded) begin
+  always @(RANGE) if (started) begin
+    advance();
+    take_range();
+    target = steady(applied);
+  end
+
+  // target = offset + sum of the cells that are on
+  function automatic real steady(input logic [18:0] on);
     real sum;
     sum = offset_current;
-    for (int index = 0; index < 15; index++) if (unary[index] === 1'b1) sum += cell_current[index];
-    for (int index = 0; index < 4; index++) if (binary[index] === 1'b1) sum += cell_current[15 + index];
-    selected <= #(delay_ns) sum;
-  end
+    for (int index = 0; index < 19; index++) if (on[index] === 1'b1) sum += cell_current[index];
+    return sum;
+  endfunction
 
   // SETTLING
-  // Two real poles in cascade, cells then pin, integrated exactly for a steady target:
-  //   d(cells)/dt = (target - cells) / tau_cell
-  //   d(IOUT)/dt  = (cells - IOUT) / tau_out,  tau_out = load_resistance (load_capacitance + pin_capacitance)
-  real target, cells;
+  // The pin sees target - lag through the load's pole, integrated exactly between events:
+  //   d(lag)/dt  = -lag / tau_cell
+  //   d(IOUT)/dt = (target - lag - IOUT) / tau_out,  tau_out = load_resistance (load_capacitance + pin_capacitance)
   realtime last_ns;
 
   task automatic advance();
-    real span, decay_cell, decay_out, cell_error, out_error;
+    real span, decay_cell, decay_out, error, transfer;
     span = $realtime - last_ns;
     last_ns = $realtime;
     if (span <= 0) return;
-    cell_error = cells - target;
-    out_error  = IOUT - target;
+    error      = IOUT - target;
+    decay_cell = $exp(-span / tau_cell_ns);
     decay_out  = $exp(-span / tau_out_ns);
-    if (tau_cell_ns == 0) begin
-      IOUT = target + out_error * decay_out;
-    end else begin
-      decay_cell = $exp(-span / tau_cell_ns);
-      if (tau_cell_ns - tau_out_ns < 1e-6 * tau_out_ns && tau_out_ns - tau_cell_ns < 1e-6 * tau_out_ns)
-        IOUT = target + out_error * decay_out + cell_error * (span / tau_out_ns) * decay_out;
-      else
-        IOUT = target + out_error * decay_out
-               + cell_error * tau_cell_ns * (decay_cell - decay_out) / (tau_cell_ns - tau_out_ns);
-      cells = target + cell_error * decay_cell;
-    end
+    if (tau_cell_ns - tau_out_ns < 1e-6 * tau_out_ns && tau_out_ns - tau_cell_ns < 1e-6 * tau_out_ns)
+      transfer = (span / tau_out_ns) * decay_out;
+    else
+      transfer = tau_cell_ns * (decay_cell - decay_out) / (tau_cell_ns - tau_out_ns);
+    IOUT = target + error * decay_out - lag * transfer;
+    lag  = lag * decay_cell;
   endtask
 
   initial begin
     wait (loaded);
+    take_range();
+    applied = '0;
     last_ns = $realtime;
-    target = RANGE === 1'b1 ? offset_high : offset_low;
-    cells = target;
+    target = steady(applied);
+    lag = 0;
     IOUT = target;
+    started = 1;
     forever #(STEP_NS) advance();
-  end
-
-  always @(selected) begin
-    advance();
-    target = selected;
-    if (tau_cell_ns == 0) cells = target;
   end
 
 endmodule
