@@ -18,7 +18,7 @@ export STOVIK_RESULTS=$work/results/sky130hd/stovik_logic/base
 rm -rf "$work"/{logs,objects,reports,results}
 mkdir -p "$work"
 start=$(date +%s)
-make -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" > "$work/flow.log" 2>&1 \
+make -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" finish drc > "$work/flow.log" 2>&1 \
   || { tail -30 "$work/flow.log" >&2; echo "error: the flow failed, see $work/flow.log" >&2; exit 1; }
 cp "$STOVIK_RESULTS/6_final.v" "$work/stovik_logic.v"
 picture=$work/reports/sky130hd/stovik_logic/base/final_routing.webp.png
@@ -28,12 +28,16 @@ picture=$work/reports/sky130hd/stovik_logic/base/final_routing.webp.png
 drc=$(python3 -c 'import json, sys; print(json.load(open(sys.argv[1]))["detailedroute__route__drc_errors"])' \
   "$work/logs/sky130hd/stovik_logic/base/5_2_route.json")
 
+# The platform's KLayout deck on the GDS, beside the row
+gds_drc=$(cat "$work/reports/sky130hd/stovik_logic/base/6_drc_count.rpt")
+
 # TIMING AT THE SPECIFIED CLOCK
 openroad -no_init -exit "$root/flow/sta.tcl" > "$work/sta.log" 2>&1 \
   || { tail -20 "$work/sta.log" >&2; exit 1; }
 figure() { awk -v name="$1" '$1 == name && $2 == "=" { value = $3 } END { if (value == "") exit 1; print value }' "$2"; }
 antenna=$(figure antenna_violations "$work/sta.log")
 echo "violations = $((drc + antenna))"
+echo "gds_drc = $gds_drc"
 for corner in slow fast; do
   setup=$(figure setup_${corner}_ns "$work/sta.log")
   hold=$(figure hold_${corner}_ns "$work/sta.log")
@@ -42,6 +46,12 @@ for corner in slow fast; do
     echo "${check}_${corner}_ns = $(figure ${check}_${corner}_ns "$work/sta.log")"
   done
 done
+
+# Clock to the cell drivers' inputs at the slow corner, and its spread over the 19 outputs
+awk '/^OUTPUT ARRIVALS/ { on = 1 } /^END OUTPUT ARRIVALS/ { on = 0 }
+     on && $2 == "(output)" { n++; if (n == 1 || $4 > high) high = $4; if (n == 1 || $4 < low) low = $4 }
+     END { if (n != 19) exit 1; printf "clock_to_output_slow_ns = %.3f\noutput_skew_slow_ns = %.3f\n", high, high - low }' \
+  "$work/sta.log" || { echo "error: sta.log lacks the 19 output arrivals" >&2; exit 1; }
 
 # FMAX
 # Every input and output budget is absolute, so the slow corner's worst setup slack comes

@@ -26,6 +26,10 @@ report_checks -path_delay max -corner slow -format full_clock_expanded
 report_checks -path_delay min -corner fast -format full_clock_expanded
 report_checks -path_group asynchronous -path_delay min -corner fast
 check_setup -verbose
+puts "OUTPUT ARRIVALS"
+report_checks -to [get_ports {UNARY[*] BINARY[*]}] -path_delay max -corner slow -format end \
+  -group_path_count 19 -endpoint_path_count 1
+puts "END OUTPUT ARRIVALS"
 
 # FIGURES
 foreach corner {slow fast} {
