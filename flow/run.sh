@@ -4,7 +4,7 @@ set -euo pipefail
 
 root=$(cd "$(dirname "$0")/.." && pwd)
 work=$(realpath -m "${1:-$root/build/flow}")
-: "${FLOW_HOME:?FLOW_HOME must point at the OpenROAD flow}"
+export FLOW_HOME=${FLOW_HOME:-/opt/orfs/flow}
 : "${PDK_ROOT:?PDK_ROOT must point at the kit}"
 
 export STOVIK_ROOT=$root
