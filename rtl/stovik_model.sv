@@ -23,7 +23,8 @@ module stovik_model #(parameter string PARAMS = "") (
   //   on_charge, off_charge          gate charge pushed into the pin for each unit turning on or
   //                                  pulled out for each unit turning off, C
   localparam int MAX_LINES = 128;
-  localparam real STEP_NS = 0.5;   // output sample spacing; the integration is exact between samples
+  // IOUT moves at each switching event and every STEP_NS, integrated exactly in between
+  localparam real STEP_NS = 0.5;
 
   string names [0:MAX_LINES-1];
   real   values [0:MAX_LINES-1];

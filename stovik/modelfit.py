@@ -8,14 +8,15 @@ from stovik.cli import InputError, Parser, numbers, positive, run
 
 CELLS = 19
 UNITS = 255
-GRID_NS = 0.25
+# Fine where the gate charge jumps, coarse in the tail; each point weighs its own span of time
+FINE_NS, FINE_SPAN_NS, COARSE_NS = 0.1, 20.0, 0.5
 
 # SEARCH
 # The pole, the cell-node lag and the delay are searched on a grid, coarse then twice finer around
 # the best; the three amplitudes (lag share, charge on, charge off) are linear and solved exactly.
-DELAYS_NS = np.arange(0.0, 10.01, 1.0)
+DELAYS_NS = np.arange(0.0, 10.01, 0.25)
 POLES_NS = np.arange(2.0, 40.01, 1.0)
-LAGS_NS = np.geomspace(0.5, 200.0, 19)
+LAGS_NS = np.geomspace(0.5, 200.0, 31)
 REFINE = 3
 SUBSTEPS = 11
 
@@ -50,24 +51,57 @@ def columns(grid, delay, tau_out, tau_cell):
     return np.vstack([rising, falling]), np.concatenate([base, base])
 
 
+class Weighted(NamedTuple):
+    times: np.ndarray
+    weight: np.ndarray
+
+
 def fit_once(grid, measured, delay, tau_out, tau_cell):
-    matrix, base = columns(grid, delay, tau_out, tau_cell)
-    gram = matrix.T @ matrix
-    if np.linalg.cond(gram) > 1e12:
-        return np.inf, np.zeros(3)
-    amplitudes = np.linalg.solve(gram, matrix.T @ (measured - base))
-    residual = matrix @ amplitudes + base - measured
-    return float(np.sqrt(np.mean(residual ** 2))), amplitudes
+    rms, amplitudes = fit_lags(grid, measured, delay, tau_out, np.array([tau_cell]))
+    return float(rms[0]), amplitudes[0]
+
+
+# All lags of one delay and pole at once: the rising edge's lag column is the only one that moves.
+def fit_lags(grid, measured, delay, tau_out, lags):
+    times, weight = grid
+    since = np.clip(times - delay, 0, None)
+    after = (times >= delay) * weight
+    pole = np.exp(-since / tau_out)
+    kick = -after * pole / tau_out
+    base = after * (1 - pole)
+    points = len(times)
+    near = np.abs(lags - tau_out) < 1e-6 * tau_out
+    safe = np.where(near, tau_out * (1 + 1e-3), lags)[:, None]
+    lag = -after * safe * (np.exp(-since / safe) - pole) / (safe - tau_out)
+    lag[near] = -after * since / tau_out * pole
+
+    rising = measured[:points] * weight - base
+    falling = measured[points:] * weight - base
+    gram = np.empty((len(lags), 3, 3))
+    gram[:, 0, 0] = np.sum(lag * lag, axis=1)
+    gram[:, 0, 1] = gram[:, 1, 0] = lag @ kick
+    gram[:, 0, 2] = gram[:, 2, 0] = 0
+    gram[:, 1, 1] = gram[:, 2, 2] = kick @ kick
+    gram[:, 1, 2] = gram[:, 2, 1] = 0
+    moment = np.column_stack([lag @ rising, np.full(len(lags), kick @ rising), np.full(len(lags), kick @ falling)])
+    amplitudes = np.zeros((len(lags), 3))
+    solvable = np.linalg.cond(gram) < 1e12
+    amplitudes[solvable] = np.linalg.solve(gram[solvable], moment[solvable][..., None])[..., 0]
+    residual_rising = rising - amplitudes[:, :1] * lag - amplitudes[:, 1:2] * kick
+    residual_falling = falling - amplitudes[:, 2:3] * kick
+    square = np.sum(residual_rising ** 2, axis=1) + np.sum(residual_falling ** 2, axis=1)
+    rms = np.where(solvable, np.sqrt(square / (2 * np.sum(weight ** 2))), np.inf)
+    return rms, amplitudes
 
 
 def search(grid, measured, delays, poles, lags):
     best = None
     for delay in delays:
         for tau_out in poles:
-            for tau_cell in lags:
-                rms, amplitudes = fit_once(grid, measured, delay, tau_out, tau_cell)
-                if best is None or rms < best[0]:
-                    best = (rms, delay, tau_out, tau_cell, amplitudes)
+            rms, amplitudes = fit_lags(grid, measured, delay, tau_out, lags)
+            index = int(np.argmin(rms))
+            if best is None or rms[index] < best[0]:
+                best = (float(rms[index]), delay, tau_out, lags[index], amplitudes[index])
     return best
 
 
@@ -92,10 +126,12 @@ def fit_timing(times_ns, current, rise_ns, fall_ns, window_ns, zero, full):
     if np.any(np.diff(times_ns) <= 0):
         raise InputError("time does not rise through the record")
 
-    grid = np.arange(0, window_ns, GRID_NS)
+    grid = np.concatenate([np.arange(0, FINE_SPAN_NS, FINE_NS), np.arange(FINE_SPAN_NS, window_ns, COARSE_NS)])
+    weight = np.sqrt(np.gradient(grid))
     rising = (np.interp(rise_ns + grid, times_ns, current) - zero) / (full - zero)
     falling = 1 - (np.interp(fall_ns + grid, times_ns, current) - zero) / (full - zero)
     measured = np.concatenate([rising, falling])
+    grid = Weighted(grid, weight)
 
     delays, poles, lags = DELAYS_NS, POLES_NS, LAGS_NS
     best = search(grid, measured, delays, poles, lags)

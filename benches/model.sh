@@ -1,0 +1,29 @@
+#!/usr/bin/env bash
+# Usage: bash benches/model.sh, from the project's root inside a signoff command bench.
+set -euo pipefail
+dir=${SIGNOFF_DIR:?SIGNOFF_DIR is not set}
+: "${SIGNOFF_HEADER:?}" "${SIGNOFF_NETLIST:?}"
+
+# LOW RANGE
+# The locked row has no range, so the header sets none; the bench takes the low range, where an
+# LSB is the smallest current.
+if grep -q -i '^\.param range' "$SIGNOFF_HEADER"; then
+  echo "error: the header already sets range; the model bench runs at the low range alone" >&2
+  exit 1
+fi
+header=$dir/header_low.spice
+{ cat "$SIGNOFF_HEADER"; echo ".param range=0"; } > "$header"
+mkdir -p "$dir/fit" "$dir/transistors"
+
+# FIT, THEN THE MODEL'S RAMP
+SIGNOFF_DIR=$dir/fit SIGNOFF_HEADER=$header SIGNOFF_RANGE=0 bash benches/modelfit.sh > "$dir/fit/figures.txt"
+
+# TRANSISTORS' RAMP
+SIGNOFF_DIR=$dir/transistors SIGNOFF_HEADER=$header bash benches/with_op.sh function > "$dir/transistors/figures.txt"
+python3 -m stovik.opcheck "$dir/transistors/tran.log" >> "$dir/transistors/figures.txt"
+if ! grep -q '^op_fallback = 0$' "$dir/transistors/figures.txt"; then
+  echo "error: the transistors' ramp started from ngspice's transient-op fallback" >&2
+  exit 1
+fi
+
+python3 -m stovik.agreement "$dir/transistors/held.txt" "$dir/fit/model_ramp.txt" --out "$dir/ramp.txt"

@@ -1,0 +1,33 @@
+// Drives stovik_model through reset and one code, and prints IOUT every half nanosecond.
+`timescale 1ns/1ps
+module model_tb;
+
+  logic       CLK = 0, RST_N = 0, RANGE = 0;
+  logic [7:0] D = 0;
+  real        IOUT;
+  int         code, range_pin;
+
+  stovik_model dut (.CLK, .RST_N, .D, .RANGE, .IOUT);
+
+  // Rising edges at 150, 250, 350 ns and on; RST_N rises at 100 ns, so 350 ns loads D
+  always #50 CLK = ~CLK;
+
+  initial begin
+    if (!$value$plusargs("code=%d", code)) code = 255;
+    if (!$value$plusargs("range=%d", range_pin)) range_pin = 0;
+    RANGE = range_pin[0];
+    #100 RST_N = 1;
+    D = code[7:0];
+  end
+
+  // Sample just after the model's own output steps, which come every half nanosecond
+  initial begin
+    #0.001;
+    repeat (1200) begin
+      $display("%.3f %.12e", $realtime, IOUT);
+      #0.5;
+    end
+    $finish;
+  end
+
+endmodule
