@@ -120,7 +120,9 @@ bench alone takes about 6 s.
 
 ## Open points
 
-- The design holds one conb_1, which beside some cells breaks npc.2 of the kit's full rules
-  (`signoff help closing`). The platform's KLayout deck does not check that rule, and no full-rule
-  DRC of this block is run.
+- The platform's KLayout deck is not the kit's full rule set. Magic with the kit's rc file and
+  `drc style drc(full)` on build/flow/results/.../6_final.gds reports 56 licon.8a errors at the top
+  level of the routed block and no npc.2 error, though the design holds one conb_1 (which
+  `signoff help closing` names for npc.2). Neither is traced yet, and no full-rule DRC is part of
+  the flow script.
 - The STA reads one RCX extraction, made with the platform's typical rules, at both corners.
