@@ -8,7 +8,7 @@ CONFIG := signoff/stovik.toml
 XSCHEM_CELLS := unit_source steer_pair driver bias_gen bias_helper swing_bias
 NETLISTS := $(XSCHEM_CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists layout rtl top synth noise plots typical crossings test signoff clean
+.PHONY: all netlists layout rtl logic flow top synth noise plots typical crossings test signoff clean
 # A recipe that fails leaves no target behind, so the next make does not take it as up to date
 .DELETE_ON_ERROR:
 STIMULI := $(foreach bench,function settling power update top,benches/$(bench)_stimulus.txt benches/$(bench)_ticks.spice benches/$(bench)_dc.sp)
@@ -91,6 +91,17 @@ build/top/stovik_logic_synth.v: rtl/stovik_logic.sv
 	  dfflibmap -liberty $(CELL_LIBERTY); abc -liberty $(CELL_LIBERTY); \
 	  hilomap -hicell sky130_fd_sc_hd__conb_1 HI -locell sky130_fd_sc_hd__conb_1 LO; setundef -zero; opt_clean; \
 	  write_verilog -noattr -noexpr -nohex -nodec $@"
+
+# Testbench and reset test around the model, figures into build/logic
+logic: rtl
+	bash tests/logic/run.sh build/logic
+
+# FLOW
+# Stock OpenROAD flow on the logic; leaves the routed netlist at build/flow/stovik_logic.v
+flow: build/flow/stovik_logic.v
+build/flow/stovik_logic.v: rtl/stovik_logic.sv flow/run.sh flow/config.mk flow/stovik_logic.sdc flow/derate.tcl flow/sta.tcl
+	@mkdir -p build/flow
+	set -o pipefail; bash flow/run.sh build/flow | tee build/flow/figures.txt
 
 # BENCHES AT THE TYPICAL CORNER
 # JOBS=N hands signoff -j N; by default it takes every core.
