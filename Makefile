@@ -13,7 +13,7 @@ NETLISTS := $(XSCHEM_CELLS:%=build/xschem/%.spice)
 .DELETE_ON_ERROR:
 STIMULI := $(foreach bench,function settling power update top,benches/$(bench)_stimulus.txt benches/$(bench)_ticks.spice benches/$(bench)_dc.sp)
 
-all: netlists rtl spice/unit_array.spice layout $(STIMULI)
+all: netlists rtl spice/unit_array.spice layout $(STIMULI) top
 
 netlists: $(NETLISTS)
 
@@ -66,9 +66,9 @@ build/rtl/stovik_logic_cosim.vvp: rtl/stovik_logic.sv rtl/stovik_logic_cosim.sv
 	$(IVERILOG) -g2012 -o $@ $^
 
 # DELIVERED TOP
-# The top's logic is the routed netlist of make flow, typed out as the kit's standard cells.
-# make synth writes a yosys netlist of the same RTL; pass GATES=build/top/stovik_logic_synth.v
-# to develop the top against it before the flow has run.
+# The top's logic is the routed netlist of make flow, typed out as the kit's standard cells, so
+# make all runs the flow (about 80 s). make synth writes a yosys netlist of the same RTL; pass
+# GATES=build/top/stovik_logic_synth.v to try the top against it without the flow.
 GATES ?= build/flow/stovik_logic.v
 CELL_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice
 CELL_LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
