@@ -77,7 +77,8 @@ seeds. The signoff row of each line is given with its bench.
 | start-up from no current | startup (bias_startup) | 500 us | 112 us | slow, low range | extracted array | met |
 | start-up stretch | startup (bias_startup_stretch) | 300 us | 112 us | as above | extracted array | met |
 | model agreement | model (model) | 0.25 LSB | | | | not built yet, in signoff/pending |
-| logic bench, reset, flow | logic, flow | | | | | not built yet, in signoff/pending |
+| logic bench around the model, reset test | logic (logic_bench, logic_reset) | 0, 0 | 0 failures in 4464 checks, 0 unknowns | | model, RTL | met in `make logic` at commit 6b50647, not yet in a whole run |
+| flow violations and slack, 5% derate | flow (flow_violations, flow_slack_slow, flow_slack_fast) | 0, 0 ns | 0, 0.776 ns, 0.135 ns | slow and fast | routed gates | met in `make flow` at commit 6b50647, not yet in a whole run |
 
 Rows of our own in the same run:
 
@@ -100,7 +101,7 @@ Rows of our own in the same run:
 | output error 100 ns after a full-scale edge, IOUT at 0.6 V | swingbias | 0.1 LSB | 0.31 LSB (slow, low range) | missed, in signoff/pending |
 | VG capacitance | bias | 60 pF | 55.8 pF | met |
 | VC capacitance, read at 3 MHz | bias | 30 pF | 2.53 pF | met |
-| delivered top with its logic as standard cells: held value against DC, codes 0, 255, 128, 1 | top (top_held) | 1 LSB | 0.025 LSB (tt, low range) | met in a `signoff sim` at tt, commit 8e0acc9, with the yosys netlist of `make synth` in place of the routed one |
+| delivered top with its logic as standard cells: held value against DC, codes 0, 255, 128, 1 | top (top_held) | 1 LSB | 0.025 LSB (tt, low range) | met in a `signoff sim` at tt, commit 6b50647, with the routed netlist of `make flow` |
 | delivered top: VG at the first transient point, transient-op fallback | top (top_vg_start, top_op) | 100 uV, 0 | 0.37 uV, 0 | met in the same run |
 
 Outside CI, `make noise` estimates the output noise from .noise at code 255 (tt, 20 Hz to 2.6 MHz,
