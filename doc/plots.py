@@ -39,6 +39,20 @@ def table(path, *names):
     return [wrdata.column(data, name, path) for name in names]
 
 
+def ramp_table(path):
+    """The model bench's ramp: a header line and one row of code and two currents for each code."""
+    lines = path.read_text().split("\n")
+    if lines[0].split() != ["code", "iout_transistors", "iout_model"]:
+        raise InputError(f"{path}: header is not 'code iout_transistors iout_model'")
+    try:
+        rows = np.array([[float(word) for word in line.split()] for line in lines[1:] if line.strip()])
+    except ValueError as error:
+        raise InputError(f"{path}: {error}") from None
+    if rows.ndim != 2 or rows.shape[1] != 3 or not np.all(np.isfinite(rows)):
+        raise InputError(f"{path}: every row needs three finite numbers")
+    return rows.T
+
+
 def printed(path, name):
     """A figure that a deck printed as 'name = value' in its log."""
     if not path.is_file():
@@ -121,15 +135,16 @@ def plot_model(run, pyplot):
         raise InputError(f"no ramp.txt under {run / 'spec' / 'model'}")
     figure, (top, bottom) = pyplot.subplots(2, 1, figsize=FIGURE_SIZE, sharex=True)
     for ramp in ramps:
-        codes, transistors, model = table(ramp, "code", "iout_transistors", "iout_model")
+        codes, transistors, model = ramp_table(ramp)
         if len(codes) != linearity.CODES:
             raise InputError(f"{ramp}: {len(codes)} codes, the ramp has {linearity.CODES}")
         step = (transistors[-1] - transistors[0]) / (linearity.CODES - 1)
         top.plot(codes, 1e6 * transistors, label=f"transistors ({ramp.parent.name})")
         top.plot(codes, 1e6 * model, "--", label="model")
-        bottom.plot(codes, (model - transistors) / step, label=ramp.parent.name)
-    bottom.axhline(0.25, color="k", linestyle="--", linewidth=0.8)
-    bottom.axhline(-0.25, color="k", linestyle="--", linewidth=0.8)
+        error = (model - transistors) / step
+        bottom.plot(codes, error, label=f"{ramp.parent.name}, worst {np.max(np.abs(error)):.4f} LSB")
+    bottom.set_title("model against the transistors; the limit is 0.25 LSB", fontsize=9)
+    bottom.legend(fontsize=7)
     top.set_ylabel("IOUT (uA)")
     bottom.set_ylabel("model - transistors (LSB)")
     bottom.set_xlabel("code")

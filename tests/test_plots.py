@@ -50,3 +50,23 @@ def test_missing_and_garbled_values_fail(tmp_path):
 def test_a_missing_run_fails(tmp_path, capsys):
     assert plots.main(["tables", str(tmp_path)]) == 1
     assert "no file" in capsys.readouterr().err
+
+
+def test_ramp_table(tmp_path):
+    ramp = tmp_path / "ramp.txt"
+    ramp.write_text("code iout_transistors iout_model\n0 1e-11 2e-11\n1 4.0e-08 4.1e-08\n")
+    codes, transistors, model = plots.ramp_table(ramp)
+    assert list(codes) == [0, 1] and transistors[1] == 4.0e-8 and model[1] == 4.1e-8
+
+
+@pytest.mark.parametrize("text, words", [
+    ("code iout_model iout_transistors\n0 1e-11 2e-11\n", "header"),
+    ("code iout_transistors iout_model\n0 1e-11\n", "three finite numbers"),
+    ("code iout_transistors iout_model\n0 1e-11 abc\n", "could not convert"),
+    ("code iout_transistors iout_model\n0 1e-11 nan\n", "three finite numbers"),
+])
+def test_garbled_ramp_fails(tmp_path, text, words):
+    ramp = tmp_path / "ramp.txt"
+    ramp.write_text(text)
+    with pytest.raises(InputError, match=words):
+        plots.ramp_table(ramp)

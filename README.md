@@ -76,7 +76,7 @@ seeds. The signoff row of each line is given with its bench.
 | bias loop phase margin | stability (bias_stability) | 60 deg | 70.5 deg | slow, low range | extracted array | met |
 | start-up from no current | startup (bias_startup) | 500 us | 112 us | slow, low range | extracted array | met |
 | start-up stretch | startup (bias_startup_stretch) | 300 us | 112 us | as above | extracted array | met |
-| model agreement | model (model) | 0.25 LSB | | | | not built yet, in signoff/pending |
+| model agreement over a full ramp | model (model) | 0.25 LSB | 0.0048 LSB | tt, low range | model against extracted array | met in `signoff sim` of the model bench at commit 6b50647, not yet in a whole run |
 | logic bench around the model, reset test | logic (logic_bench, logic_reset) | 0, 0 | 0 failures in 4464 checks, 0 unknowns | | model, RTL | met in `make logic` at commit 6b50647, not yet in a whole run |
 | flow violations and slack, 5% derate | flow (flow_violations, flow_slack_slow, flow_slack_fast) | 0, 0 ns | 0, 0.776 ns, 0.135 ns | slow and fast | routed gates | met in `make flow` at commit 6b50647, not yet in a whole run |
 

@@ -71,6 +71,7 @@ the first that loads D. A controller that programs one code after reset must giv
 | C | `signoff sim signoff/stovik.toml top --corner tt -j 1`, commit 6b50647 | signoff/stovik.toml | as A; logic as the routed gate netlist of `make flow`, typed out by `make top`, with estimated wire loads |
 | D | `make noise`, commit 209eada | signoff/stovik.toml | as A |
 | E | `make flow` and `make logic`, commit 6b50647 | flow/ and tests/logic/, the scripts of the flow and logic benches | routed logic; the RTL around the model |
+| F | `signoff sim signoff/stovik.toml model --corner tt -j 2`, commit 6b50647 | signoff/stovik.toml | model fitted at tt against the transistors as in A |
 
 ### Specification rows
 
@@ -92,7 +93,7 @@ Each row's worst figure over its corners, ranges and samples. Limits are the spe
 | bias loop phase margin | stability | 60 deg | 70.5 deg | slow, low range | extracted array | A | met |
 | start-up from no current | startup | 500 us | 112 us | slow, low range | extracted array | A | met |
 | start-up stretch | startup | 300 us | 112 us | slow, low range | extracted array | A | met |
-| model agreement over a ramp at typical | model | 0.25 LSB | | | model | | placeholder: not built yet |
+| model agreement over a ramp at typical | model | 0.25 LSB | 0.0048 LSB | tt, low range, code 240 | model against extracted array | F | met |
 | logic bench around the model | logic | 0 failures | 0 of 4464 checks | both ranges | model | E | met |
 | logic reset in Icarus | logic | 0 unknowns | 0 | | RTL | E | met |
 | flow violations | flow | 0 | 0 | | routed gates | E | met |
@@ -202,8 +203,10 @@ From Run A (`make plots RUN=build/signoff/stovik`), extracted array.
 
 ![start-up](startup.png)
 
-The model against the transistors over the ramp (model.png, from the model bench's ramp.txt) is
-placeholder work until the model bench lands.
+The model against the transistors over the full ramp at tt, low range (Run F, model bench's
+ramp.txt, `python3 doc/plots.py plots build/sim_model --only model`):
+
+![model against transistors](model.png)
 
 ## Regenerating
 
