@@ -147,6 +147,10 @@ thread per run):
 A function ramp, with its operating-point deck, takes 6.8 CPU-minutes on average against the plan's 5;
 it stands in signoff/pending.
 
+The benches added since that run are not yet in a whole run. The top bench took 1.7 CPU-minutes a
+run (two runs, one a range, commit 6b50647), and `make all` now runs the logic's flow for the top's
+netlist, about 80 s of wall time.
+
 ## Commands
 
 | command | what it does |
