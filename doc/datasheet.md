@@ -17,13 +17,13 @@ by spice/gates_to_spice.py.
 |---|---|---|---|
 | D[7:0] | input | 0 or VDDD | code, sampled on the rising edge of CLK |
 | CLK | input | 0 or VDDD, up to 2.6 MHz | |
-| RST_N | input | 0 or VDDD | active low; asserts at once, releases on a clock edge |
+| RST_N | input | 0 or VDDD | active low, asserts at once and releases on a clock edge |
 | VDDD, VSSD | supply | as VDD | register and decoder, kept apart from VDD |
 | VDD | supply | 1.62 to 1.98 V | analog supply: dump path, bias, rails and drivers |
 | VSS | ground | 0 V | |
 | IOUT | analog sink | 0.6 to 1.2 V | 0 to 10.2 uA or 0 to 40.8 uA |
 | IREF | analog | 40 nA | drawn out of the pin by a reference of 50 GOhm or more |
-| RANGE | input | 0 or VDD | 0 gives a 40 nA LSB, 1 a 160 nA LSB; change it only while the DAC is idle |
+| RANGE | input | 0 or VDD | 0 gives a 40 nA LSB and 1 a 160 nA LSB, changed only while the DAC is idle |
 
 ## Operating conditions
 
@@ -68,9 +68,9 @@ the first that loads D. A controller that programs one code after reset must giv
 |---|---|---|---|
 | A | `.ci/run` on a clean clone of commit effac5f (whole `signoff run`) | signoff/stovik.toml | unit_array extracted (capacitance only), other blocks schematic with junction areas |
 | B | the same `.ci/run` | signoff/unit_array.toml | unit_array extracted |
-| C | `signoff sim signoff/stovik.toml top --corner tt -j 1`, commit 6b50647 | signoff/stovik.toml | as A; logic as the routed gate netlist of `make flow`, typed out by `make top`, with estimated wire loads |
+| C | `signoff sim signoff/stovik.toml top --corner tt -j 1`, commit 6b50647 | signoff/stovik.toml | as A, with the logic as the routed gate netlist of `make flow` typed out by `make top`, and estimated wire loads |
 | D | `make noise`, commit 209eada | signoff/stovik.toml | as A |
-| E | `make flow` and `make logic`, commit 6b50647 | flow/ and tests/logic/, the scripts of the flow and logic benches | routed logic; the RTL around the model |
+| E | `make flow` and `make logic`, commit 6b50647 | flow/ and tests/logic/, the scripts of the flow and logic benches | routed logic, and the RTL around the model |
 | F | `signoff sim signoff/stovik.toml model --corner tt -j 2`, commit 6b50647 | signoff/stovik.toml | model fitted at tt against the transistors as in A |
 
 ### Specification rows
@@ -151,9 +151,9 @@ pin sits near VDD less one PMOS VSG, so the reference must stay in compliance do
 
 Times until full scale is within 0.5 LSB of its operating point (Run A, extracted array). Start-up
 begins with no current anywhere and a 5 us ramp of VDD and the reference. RANGE is changed at 10 us
-and back at 130 us, both directions judged against the low range's LSB; the times are the worse
-direction. The supply step is 100 mV inward with 1 us edges (1.62 to 1.72 V at slow, 1.98 to 1.88 V
-at fast) and back; the times are the worse edge.
+and back at 130 us, and both directions are judged against the low range's LSB. The supply step is
+100 mV inward with 1 us edges (1.62 to 1.72 V at slow, 1.98 to 1.88 V at fast) and back. Each time
+is the worse of the two changes.
 
 | corner | range | start-up | RANGE change | supply step |
 |---|---|---|---|---|
@@ -212,5 +212,5 @@ ramp.txt, `python3 doc/plots.py plots build/sim_model --only model`):
 
 `make plots RUN=build/signoff/stovik` redraws the curves from a whole run and writes
 build/datasheet_tables.md, which holds every row's worst figure with its corner and netlist, the
-full-scale and IREF pin table, and the times per corner. The tables above are typed from it; the
+full-scale and IREF pin table, and the times per corner. The tables above are typed from it, and the
 run table names the run each figure came from. `make noise` gives the noise table.
