@@ -12,8 +12,11 @@ after review. Rows that still stand in signoff/pending are open in this version.
   VDDD, VSSD, VDD, VSS, IOUT, IREF and RANGE, with symbols of stovik_top and stovik_core.
 - spice/gates_to_spice.py, which types the logic's gate netlist out as the kit's standard cells.
 
-### Logic
-- stovik_logic: reset synchroniser, thermometer decoder and 19 cell flops, with its d_cosim wrapper.
+### Logic and model
+- stovik_logic: reset synchroniser, thermometer decoder and 19 cell flops, with its d_cosim wrapper,
+  routed by the kit's stock OpenROAD flow (flow/).
+- stovik_model, the timed real-number model, with its fitting bench and the agreement bench.
+- The self-checking logic bench around the model and the Icarus reset test.
 
 ### Layout
 - unit_array drawn by a Magic Tcl script as a common centroid with a dummy ring: zero DRC errors and
