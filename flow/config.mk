@@ -12,6 +12,11 @@ export SLOW_LIB_FILES = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_
 export FAST_LIB_FILES = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ff_n40C_1v95.lib
 export HOLD_SLACK_MARGIN = 0.1
 
+# CELLS
+# Magic's full rules flag licon.8a inside every placed clkdlybuf4s15_1, which the flow
+# otherwise picks for the port buffers.
+export DONT_USE_CELLS = sky130_fd_sc_hd__clkdlybuf4s15_1
+
 # FLOORPLAN
 export CORE_UTILIZATION = 30
 export PLACE_DENSITY = 0.55

@@ -24,6 +24,12 @@ cp "$STOVIK_RESULTS/6_final.v" "$work/stovik_logic.v"
 picture=$work/reports/sky130hd/stovik_logic/base/final_routing.webp.png
 [ -f "$picture" ] && cp "$picture" "$work/stovik_logic.png"
 
+figure() {
+  awk -v name="$1" '$1 == name && $2 == "=" { value = $3 } END { if (value == "") exit 1; print value }' "$2" \
+    || { echo "error: $2 gives no $1" >&2; return 1; }
+}
+show() { local value; value=$(figure "$1" "$2") || exit 1; echo "$1 = $value"; }
+
 # ROUTING
 drc=$(python3 -c 'import json, sys; print(json.load(open(sys.argv[1]))["detailedroute__route__drc_errors"])' \
   "$work/logs/sky130hd/stovik_logic/base/5_2_route.json")
@@ -31,19 +37,24 @@ drc=$(python3 -c 'import json, sys; print(json.load(open(sys.argv[1]))["detailed
 # The platform's KLayout deck on the GDS, beside the row
 gds_drc=$(cat "$work/reports/sky130hd/stovik_logic/base/6_drc_count.rpt")
 
+# Magic with the kit's full rules, at the block's top level
+STOVIK_GDS=$STOVIK_RESULTS/6_final.gds magic -dnull -noconsole \
+  -rcfile "$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc" "$root/flow/magic_drc.tcl" \
+  < /dev/null > "$work/magic_drc.log" 2>&1 || { tail -20 "$work/magic_drc.log" >&2; exit 1; }
+
 # TIMING AT THE SPECIFIED CLOCK
 openroad -no_init -exit "$root/flow/sta.tcl" > "$work/sta.log" 2>&1 \
   || { tail -20 "$work/sta.log" >&2; exit 1; }
-figure() { awk -v name="$1" '$1 == name && $2 == "=" { value = $3 } END { if (value == "") exit 1; print value }' "$2"; }
 antenna=$(figure antenna_violations "$work/sta.log")
 echo "violations = $((drc + antenna))"
 echo "gds_drc = $gds_drc"
+show magic_drc "$work/magic_drc.log"
 for corner in slow fast; do
   setup=$(figure setup_${corner}_ns "$work/sta.log")
   hold=$(figure hold_${corner}_ns "$work/sta.log")
   awk -v c=$corner -v s=$setup -v h=$hold 'BEGIN { printf "slack_%s_ns = %.4f\n", c, (s < h ? s : h) }'
   for check in setup hold recovery removal; do
-    echo "${check}_${corner}_ns = $(figure ${check}_${corner}_ns "$work/sta.log")"
+    show ${check}_${corner}_ns "$work/sta.log"
   done
 done
 
@@ -57,13 +68,15 @@ awk '/^OUTPUT ARRIVALS/ { on = 1 } /^END OUTPUT ARRIVALS/ { on = 0 }
 # Every input and output budget is absolute, so the slow corner's worst setup slack comes
 # straight off the period; rounded down to 0.1 MHz, then timed once more at that period.
 period=$(figure period_ns "$work/sta.log")
-fmax=$(awk -v p=$period -v s=$(figure setup_slow_ns "$work/sta.log") 'BEGIN { printf "%.1f", int(10000 / (p - s)) / 10 }')
+setup_slow=$(figure setup_slow_ns "$work/sta.log")
+fmax=$(awk -v p=$period -v s=$setup_slow 'BEGIN { printf "%.1f", int(10000 / (p - s)) / 10 }')
 STOVIK_CLOCK_PERIOD=$(awk -v f=$fmax 'BEGIN { print 1000 / f }') \
   openroad -no_init -exit "$root/flow/sta.tcl" > "$work/sta_fmax.log" 2>&1 \
   || { tail -20 "$work/sta_fmax.log" >&2; exit 1; }
 for corner in slow fast; do
   for check in setup recovery; do
-    awk -v v=$(figure ${check}_${corner}_ns "$work/sta_fmax.log") 'BEGIN { exit !(v >= 0) }' \
+    slack=$(figure ${check}_${corner}_ns "$work/sta_fmax.log")
+    awk -v v=$slack 'BEGIN { exit !(v >= 0) }' \
       || { echo "error: $check misses at $corner with the clock at $fmax MHz" >&2; exit 1; }
   done
 done
