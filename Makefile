@@ -72,7 +72,7 @@ logic: rtl
 # FLOW
 # Stock OpenROAD flow on the logic; leaves the routed netlist at build/flow/stovik_logic.v
 flow: build/flow/stovik_logic.v
-build/flow/stovik_logic.v: rtl/stovik_logic.sv flow/run.sh flow/config.mk flow/stovik_logic.sdc flow/derate.tcl flow/sta.tcl
+build/flow/stovik_logic.v: rtl/stovik_logic.sv flow/run.sh flow/config.mk flow/stovik_logic.sdc flow/derate.tcl flow/sta.tcl flow/magic_drc.tcl
 	@mkdir -p build/flow
 	set -o pipefail; bash flow/run.sh build/flow | tee build/flow/figures.txt
 
