@@ -9,7 +9,7 @@ binary cells. RST_N clears every cell at once and releases through a two-stage s
 
 | port | direction | width | note |
 |---|---|---|---|
-| CLK | in | 1 | up to 2.6 MS/s; the routed block closes at 40.3 MHz |
+| CLK | in | 1 | up to 2.6 MS/s; the routed block closes at 40.1 MHz |
 | RST_N | in | 1 | low clears every cell at once |
 | D | in | 8 | code, sampled on the rising edge of CLK |
 | UNARY | out | 15 | u0 to u14, 16 units each; D[7:4] of them on, from u0 up |
@@ -70,7 +70,8 @@ flow/run.sh runs the stock OpenROAD flow of $FLOW_HOME on rtl/stovik_logic.sv wi
 and flow/stovik_logic.sdc, in a work folder outside the repository (build/flow for `make flow`, the
 bench's own folder for the `flow` bench). It then times the routed design with flow/sta.tcl at both
 corners from our SDC and the flow's RCX parasitics, and copies the routed netlist to
-stovik_logic.v and the routing picture to stovik_logic.png in that folder.
+stovik_logic.v and the routing picture to stovik_logic.png in that folder. It also runs the
+platform's KLayout deck and Magic's full rules (flow/magic_drc.tcl) on the routed GDS.
 
 | setting | value |
 |---|---|
@@ -83,6 +84,7 @@ stovik_logic.v and the routing picture to stovik_logic.png in that folder.
 | HOLD_SLACK_MARGIN | 0.1 ns |
 | CORE_UTILIZATION, PLACE_DENSITY | 30%, 0.55 |
 | OR_SEED, NUM_CORES | 7, 2 |
+| DONT_USE_CELLS | clkdlybuf4s15_1 besides the platform's list |
 
 RST_N carries input delays, so its release is timed as recovery and removal at the synchroniser,
 and the synchroniser's release of the cell flops is timed the same way. The assert path is
@@ -93,7 +95,7 @@ down to 0.1 MHz, timed once more at that period, where setup and recovery must s
 ## Results
 
 Figures from `signoff sim signoff/stovik.toml logic flow -j 2 --out build/sim_logicflow` on commit
-e8c9cc8. The logic figures are from the model in Icarus. The flow figures are from the routed
+388c9a6. The logic figures are from the model in Icarus. The flow figures are from the routed
 design with its RCX parasitics.
 
 | figure | value | row |
@@ -101,28 +103,26 @@ design with its RCX parasitics.
 | logic.failures | 0 of 4464 checks | logic_bench, at most 0 |
 | logic.reset_unknowns | 0 | logic_reset, at most 0 |
 | flow.violations (routing DRC and antenna) | 0 | flow_violations, at most 0 |
-| flow.slack_slow_ns (hold and removal) | 0.776 ns | flow_slack_slow, at least 0 |
-| flow.slack_fast_ns (hold and removal) | 0.135 ns | flow_slack_fast, at least 0 |
-| setup slack, slow and fast | 359.82 ns and 362.89 ns | |
-| recovery slack, slow and fast | 362.61 ns and 363.73 ns | |
-| removal slack, slow and fast | 0.776 ns and 0.135 ns | |
-| clock to output at slow | 1.85 ns, 0.07 ns spread over the 19 outputs | |
+| flow.magic_drc (Magic, full rules, top level) | 0 | flow_magic_drc, at most 0 |
+| flow.slack_slow_ns (hold and removal) | 0.786 ns | flow_slack_slow, at least 0 |
+| flow.slack_fast_ns (hold) | 0.112 ns | flow_slack_fast, at least 0 |
+| setup slack, slow and fast | 359.71 ns and 362.85 ns | |
+| recovery slack, slow and fast | 362.43 ns and 363.67 ns | |
+| removal slack, slow and fast | 0.786 ns and 0.139 ns | |
+| clock to output at slow | 1.96 ns, 0.05 ns spread over the 19 outputs | |
 | flow.gds_drc (the platform's KLayout deck) | 0 | |
-| flow.fmax_mhz | 40.3 MHz | |
+| flow.fmax_mhz | 40.1 MHz | |
 
-The block holds 121 cells on 2411 um2 of die: 21 dfrtp_1 flops, 21 decoder gates and buffers,
-28 input and output buffers, 19 hold delay cells that the flow added on the D and reset paths for
-the fast corner, 4 clock buffers, 27 taps and one conb_1 for the synchroniser's constant input.
-The run above took 76 s of wall time and 95 s of CPU time, almost all of it the flow; the `logic`
-bench alone takes about 6 s.
+The block holds 120 cells on 2411 um2 of die: 21 dfrtp_1 flops, 21 decoder gates and buffers,
+28 clkdlybuf4s25_1 input and output buffers, 18 hold delay cells that the flow added on the D and
+reset paths for the fast corner, 4 clock buffers, 27 taps and one conb_1 for the synchroniser's
+constant input. The run above took 84 s of wall time and 102 s of CPU time, almost all of it the
+flow; the `logic` bench alone takes about 6 s.
 
 ![Routed stovik_logic, from the flow's final routing picture](logic_layout.png)
 
 ## Open points
 
-- The platform's KLayout deck is not the kit's full rule set. Magic with the kit's rc file and
-  `drc style drc(full)` on build/flow/results/.../6_final.gds reports 56 licon.8a errors at the top
-  level of the routed block and no npc.2 error, though the design holds one conb_1 (which
-  `signoff help closing` names for npc.2). Neither is traced yet, and no full-rule DRC is part of
-  the flow script.
+- Magic's count covers the block's top level and the cells' interactions, not each standard cell's
+  own insides, which the kit's library is taken to have cleared.
 - The STA reads one RCX extraction, made with the platform's typical rules, at both corners.
