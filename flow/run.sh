@@ -1,5 +1,4 @@
 #!/usr/bin/env bash
-# Runs the stock flow on stovik_logic into WORK (default build/flow), then times the routed design.
 set -euo pipefail
 
 root=$(cd "$(dirname "$0")/.." && pwd)

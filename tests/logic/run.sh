@@ -1,5 +1,4 @@
 #!/usr/bin/env bash
-# Runs the logic testbench and the reset test in Icarus into WORK (default build/logic).
 set -euo pipefail
 
 root=$(cd "$(dirname "$0")/../.." && pwd)
