@@ -8,7 +8,7 @@ CONFIG := signoff/stovik.toml
 XSCHEM_CELLS := unit_source steer_pair driver bias_gen bias_helper swing_bias
 NETLISTS := $(XSCHEM_CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists layout rtl typical crossings test signoff clean
+.PHONY: all netlists layout rtl model montecarlo typical crossings test signoff clean
 # A recipe that fails leaves no target behind, so the next make does not take it as up to date
 .DELETE_ON_ERROR:
 STIMULI := $(foreach bench,function settling power update,benches/$(bench)_stimulus.txt benches/$(bench)_ticks.spice benches/$(bench)_dc.sp)
@@ -64,6 +64,43 @@ rtl: build/rtl/stovik_logic_cosim.vvp
 build/rtl/stovik_logic_cosim.vvp: rtl/stovik_logic.sv rtl/stovik_logic_cosim.sv
 	@mkdir -p build/rtl
 	$(IVERILOG) -g2012 -o $@ $^
+
+# MODEL
+MODEL_SOURCES := rtl/stovik_logic.sv rtl/stovik_model.sv
+rtl: build/rtl/stovik_model_ramp.vvp
+
+# The ramp bench reads held values 380 ns after each switch, so a 50 ns output step loses nothing there
+build/rtl/stovik_model_ramp.vvp: $(MODEL_SOURCES) benches/stovik_model_ramp_tb.sv
+	@mkdir -p build/rtl
+	$(IVERILOG) -g2012 -Pstovik_model_ramp_tb.MODEL_STEP_NS=50 -o $@ $^
+
+# The fit and the agreement at the typical corner, as CI runs them
+model: all
+	$(SIGNOFF) sim $(CONFIG) modelfit --corner tt --at range=0,1 -j 2 --out build/modelfit; \
+	  fit=$$?; $(SIGNOFF) sim $(CONFIG) model --corner tt -j 2 --out build/model; \
+	  status=$$?; cat build/modelfit/spec/table.md build/model/spec/table.md; test $$fit = 0 -a $$status = 0
+
+# MONTE CARLO
+# Outside CI: the model's linearity over many mismatch samples at slow, 0 C, low range. Each unit is
+# drawn with the sigma of the unit bench's own run at that corner: UNIT_RUN may name a finished
+# `signoff sim ... unit` folder, otherwise the target runs it.
+MONTECARLO_SAMPLES ?= 5000
+MONTECARLO_SEED ?= 1
+MONTECARLO_AT := temp=0,range=0
+UNIT_RUN ?= build/montecarlo/unit
+MONTECARLO_FIT := build/montecarlo/fit/spec/modelfit/slow_temp_0.0_range_0.0/stovik_model.params
+
+montecarlo: all
+	@mkdir -p build/montecarlo
+	test -s $(UNIT_RUN)/spec/values.csv || \
+	  $(SIGNOFF) sim $(CONFIG) unit --corner slow --samples 200 --at $(MONTECARLO_AT) -j 2 --out $(UNIT_RUN)
+	$(SIGNOFF) sim $(CONFIG) modelfit --corner slow --at $(MONTECARLO_AT) -j 2 --out build/montecarlo/fit
+	$(PYTHON) -m stovik.montecarlo --params $(MONTECARLO_FIT) --values $(UNIT_RUN)/spec/values.csv \
+	  --program build/rtl/stovik_model_ramp.vvp --stimulus benches/function_stimulus.txt \
+	  --samples $(MONTECARLO_SAMPLES) --seed $(MONTECARLO_SEED) --jobs 2 \
+	  --table build/montecarlo/samples.txt --png doc/montecarlo.png \
+	  --title "stovik_model, $(MONTECARLO_SAMPLES) samples, slow, 0 C, low range, seed $(MONTECARLO_SEED)" \
+	  | tee build/montecarlo/summary.txt
 
 # BENCHES AT THE TYPICAL CORNER
 TYPICAL_BENCHES := fullscale impedance settling update power function

@@ -1,6 +1,6 @@
 // Plays a d_source stimulus table into stovik_model and writes IOUT at each code's read time.
 `timescale 1ns/1ps
-module stovik_model_ramp_tb;
+module stovik_model_ramp_tb #(parameter real MODEL_STEP_NS = 0.5);
 
   // READ TIMES
   // As benches/function.sp reads the transistors: code k 2 ns before the edge that replaces it.
@@ -12,7 +12,7 @@ module stovik_model_ramp_tb;
   logic [7:0] D = 0;
   real        IOUT;
 
-  stovik_model dut (.CLK, .RST_N, .D, .RANGE, .IOUT);
+  stovik_model #(.STEP_NS(MODEL_STEP_NS)) dut (.CLK, .RST_N, .D, .RANGE, .IOUT);
 
   string stimulus, out;
   int    range_pin;

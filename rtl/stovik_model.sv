@@ -1,6 +1,9 @@
 // Timed real-number model of the Stovik DAC behind its own register and decoder.
 `timescale 1ns/1ps
-module stovik_model #(parameter string PARAMS = "") (
+module stovik_model #(
+  parameter string PARAMS = "",
+  parameter real STEP_NS = 0.5   // IOUT also moves at each switching event, integrated exactly in between
+) (
   input  logic       CLK, RST_N,
   input  logic [7:0] D,
   input  logic       RANGE,
@@ -23,8 +26,6 @@ module stovik_model #(parameter string PARAMS = "") (
   //   on_charge, off_charge          gate charge pushed into the pin for each unit turning on or
   //                                  pulled out for each unit turning off, C
   localparam int MAX_LINES = 128;
-  // IOUT moves at each switching event and every STEP_NS, integrated exactly in between
-  localparam real STEP_NS = 0.5;
 
   string names [0:MAX_LINES-1];
   real   values [0:MAX_LINES-1];
