@@ -86,15 +86,15 @@ model: all
 # `signoff sim ... unit` folder, otherwise the target runs it.
 MONTECARLO_SAMPLES ?= 5000
 MONTECARLO_SEED ?= 1
-MONTECARLO_AT := temp=0,range=0
+MONTECARLO_AT := --at temp=0 --at range=0
 UNIT_RUN ?= build/montecarlo/unit
-MONTECARLO_FIT := build/montecarlo/fit/spec/modelfit/slow_temp_0.0_range_0.0/stovik_model.params
+MONTECARLO_FIT := build/montecarlo/fit/spec/modelfit/slow_range_0.0_temp_0.0/stovik_model.params
 
 montecarlo: all
 	@mkdir -p build/montecarlo
 	test -s $(UNIT_RUN)/spec/values.csv || \
-	  $(SIGNOFF) sim $(CONFIG) unit --corner slow --samples 200 --at $(MONTECARLO_AT) -j 2 --out $(UNIT_RUN)
-	$(SIGNOFF) sim $(CONFIG) modelfit --corner slow --at $(MONTECARLO_AT) -j 2 --out build/montecarlo/fit
+	  $(SIGNOFF) sim $(CONFIG) unit --corner slow --samples 200 $(MONTECARLO_AT) -j 2 --out $(UNIT_RUN)
+	$(SIGNOFF) sim $(CONFIG) modelfit --corner slow $(MONTECARLO_AT) -j 2 --out build/montecarlo/fit
 	$(PYTHON) -m stovik.montecarlo --params $(MONTECARLO_FIT) --values $(UNIT_RUN)/spec/values.csv \
 	  --program build/rtl/stovik_model_ramp.vvp --stimulus benches/function_stimulus.txt \
 	  --samples $(MONTECARLO_SAMPLES) --seed $(MONTECARLO_SEED) --jobs 2 \
