@@ -95,7 +95,7 @@ setplot new
 let cell = vector(19)
 let here = op1.cells
 let other = op2.cells
-let zero = vector(19)
+let zero = vector(2)
 let zero[0] = -op1.vload#branch
 let zero[1] = -op2.vload#branch
 if $range_here eq 0
@@ -111,16 +111,15 @@ else
 end
 setscale cell
 wrdata cells.txt low high
-let vertical = vector(2)
+let range = vector(2)
 let offsets = vector(2)
 let offsets[0] = offset_low
 let offsets[1] = offset_high
-setscale vertical
+setscale range
 wrdata offsets.txt offsets
-set plotcells = "$curplot"
 
 * FULL SCALE AT THE BENCH'S RANGE
-* The step's finals, and VG's gain to full scale for the transient benches' common start check
+* The step's finals, and VG's gain to full scale, which benches/with_op.sh asks of every op deck
 let k = 0
 while k < 15
   alter vu$&k dc = $vhigh

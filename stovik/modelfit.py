@@ -165,7 +165,7 @@ def read_pair(path, scale, value):
 
 
 def read_offsets(path):
-    keys, values = read_pair(path, "vertical", "offsets")
+    keys, values = read_pair(path, "range", "offsets")
     if len(values) != 2 or np.any(np.abs(keys - np.arange(2)) > 1e-9):
         raise InputError(f"{path}: two offsets needed, the low range's then the high range's")
     return values
@@ -215,7 +215,7 @@ def main(argv):
     parser = Parser(prog="python3 -m stovik.modelfit",
                     description="Parameters of stovik_model from the cell currents and one step transient.")
     parser.add_argument("--cells", required=True, help="wrdata table: cell, low, high (A)")
-    parser.add_argument("--offsets", required=True, help="wrdata table: vertical, offsets (A), low range then high")
+    parser.add_argument("--offsets", required=True, help="wrdata table: range, offsets (A), low range then high")
     parser.add_argument("--finals", required=True, help="wrdata table: code, iout (A) at codes 0 and 255")
     parser.add_argument("--step", required=True, help="wrdata table: time (s), iout (A) of the step transient")
     parser.add_argument("--edges", type=numbers, required=True, metavar="RISE,FALL", help="clock edges of the steps (s)")

@@ -1,0 +1,155 @@
+# stovik_model
+
+rtl/stovik_model.sv is a timed real-number model of the DAC. It instantiates stovik_logic as
+`logic_core`, so reset, the synchroniser and the edge count are the logic's own (the third rising
+CLK edge after RST_N rises loads D). It turns UNARY and BINARY into the sink current IOUT, in
+amperes, as the load of the specification sees it: the current drawn from the 0.9 V sensor through
+5 kOhm with 2 pF at the pin.
+
+## Ports
+
+| port | direction | type | note |
+|---|---|---|---|
+| CLK, RST_N | input | logic | as stovik_logic |
+| D[7:0] | input | logic | code, sampled on the rising edge |
+| RANGE | input | logic | 0 low range, 1 high range; unknown reads as low |
+| IOUT | output | real | sink current in A, positive into the pin |
+
+| parameter | default | note |
+|---|---|---|
+| PARAMS | "" | parameter file; `+stovik_params=FILE` takes its place when given |
+| STEP_NS | 0.5 | IOUT moves at each switching event and every STEP_NS, and holds between |
+
+A bench reads `dut.cell_current[0:18]` (unary cells u0 to u14, then binary cell b at 15 + b) and
+`dut.offset_current`, both at the present RANGE.
+
+## Equations
+
+The steady current is the offset plus the cells that are on, at the present range R:
+
+    target = offset(R) + sum over cells k that are on of I_k(R)
+
+Both ranges are fitted, so RANGE selects a set of 19 currents and an offset, and scales nothing.
+
+The register's outputs reach the cells `clock_to_output` after the clock edge. At that moment:
+
+- the pin takes a charge Q = N_on x on_charge - N_off x off_charge from the switch gates, where N_on
+  and N_off count the units (1, 2, 4, 8 or 16 a cell) turning on and off, so IOUT jumps by -Q / tau_out;
+- each cell that turns on first gives `cell_node_fraction` of its current to recharge its own cell
+  node, so that share (lag) reaches the pin only with the time constant `cell_node_tau`.
+
+Between events:
+
+    d(lag)/dt  = -lag / cell_node_tau
+    d(IOUT)/dt = (target - lag - IOUT) / tau_out
+    tau_out    = load_resistance x (load_capacitance + pin_capacitance)
+
+The model integrates both exactly for a steady target, so the output step affects only when IOUT is
+written, not its value.
+
+## Parameters
+
+One `name value` line each, SI units. A missing file, a missing name or a line that is not one name
+and one number stops the simulation with $fatal. The values below are the fit at tt, low range
+(run below).
+
+| name | unit | meaning | tt, low range |
+|---|---|---|---|
+| unary_low_U, unary_high_U | A | unary cell U (0 to 14), 16 units | 640.085 nA, 2560.16 nA |
+| binary_low_B, binary_high_B | A | binary cell B (0 to 3), 2^B units | 40.007 to 320.044 nA, 160.011 to 1280.08 nA |
+| offset_low, offset_high | A | output at code 0 | 17.17 pA, 17.17 pA |
+| clock_to_output | s | CLK edge to the cells' current step | 2.41 ns |
+| load_resistance | ohm | sensor source resistance | 5 kOhm |
+| load_capacitance | F | external load at the pin | 2 pF |
+| pin_capacitance | F | IOUT's own capacitance | 352 fF |
+| cell_node_fraction | | share of a turning-on cell's current that first recharges its node | 0.184 |
+| cell_node_tau | s | time constant of that share | 9.83 ns |
+| on_charge | C | gate charge pushed into the pin by each unit turning on | 0.099 fC |
+| off_charge | C | gate charge pulled out of the pin by each unit turning off | 0.159 fC |
+
+The offset is the same at both ranges to 1e-6: at code 0 the pin's junctions leak more than the off
+switches. The timing terms are fitted at the range of the run that writes the file, because a cell
+node recharges faster at the high range (3.7 ns against 9.8 ns).
+
+## Fitting
+
+The bench `modelfit` (benches/modelfit.sh, a command bench) runs at each corner and range:
+
+1. benches/modelfit_dc.sp: one deck with the whole stovik_core under the specification's load and,
+   beside it on the same supply, the blocks of the linearity bench (bias_gen, bias_helper,
+   unit_array, swing_bias and 19 steering pairs, each on into its own ammeter at 0.9 V). Four
+   operating points give each cell's current and the code-0 output at both ranges, full scale, and
+   VG's gain for the transient's start check.
+2. benches/modelfit.sp: one transient of the core with its logic through d_cosim, started from the
+   operating point of code 0 (benches/with_op.sh): reset, 255 loaded at 60 ns, 0 loaded at 460 ns,
+   860 ns of record.
+3. `stovik.modelfit` normalises each edge by the operating points of codes 0 and 255 and fits the
+   delay, the output pole and the cell-node time constant on a grid (coarse, then three times
+   finer), solving the lag share and the two gate charges exactly by least squares at each point. It
+   writes stovik_model.params.
+4. The model runs the function bench's ramp in Icarus (benches/stovik_model_ramp_tb.sv, the same
+   stimulus and read times), and `stovik.modelramp` prints its DNL and INL against the end-point
+   line and its full-scale error against 255 nominal LSB, as the fullscale bench judges the
+   transistors.
+
+The agreement bench `model` (benches/model.sh) repeats the fit in its own folder at the low range,
+runs the transistors over the same ramp (benches/function.sp through benches/with_op.sh), writes
+ramp.txt (code, transistors' current, model's current at each read time) and prints the worst
+|model - transistors| in LSB of the transistors' own end-point line.
+
+## Results
+
+Every figure below is from `signoff sim`, with unit_array simulated as its extraction from the Magic
+layout and the other blocks as schematic netlists with junction areas.
+
+`signoff sim signoff/stovik.toml modelfit --corner tt,slow,fast --at range=0,1 -j 2`:
+
+| corner, range | DNL (LSB) | INL (LSB) | full scale | clock to output | pin capacitance | cell node tau, share | fit residual (LSB rms) |
+|---|---|---|---|---|---|---|---|
+| tt, low | 0.00013 | 0.00012 | +0.014% | 2.41 ns | 352 fF | 9.83 ns, 0.184 | 1.06 |
+| tt, high | 0.00003 | 0.00003 | +0.006% | 2.49 ns | 362 fF | 3.68 ns, 0.263 | 0.32 |
+| slow, low | 0.00004 | 0.00004 | -0.007% | 2.94 ns | 362 fF | 10.06 ns, 0.211 | 1.36 |
+| slow, high | 0.00006 | 0.00006 | -0.013% | 2.98 ns | 363 fF | 4.50 ns, 0.263 | 0.40 |
+| fast, low | 0.00021 | 0.00020 | +0.035% | 2.10 ns | 357 fF | 10.35 ns, 0.127 | 0.94 |
+| fast, high | 0.00010 | 0.00009 | +0.026% | 2.19 ns | 360 fF | 3.68 ns, 0.210 | 0.31 |
+
+The rows modelfit_dnl (0.5 LSB), modelfit_inl (0.75 LSB), modelfit_fullscale_low and
+modelfit_fullscale_high (±5%) are met at
+every corner and range. Without mismatch the model's DNL and INL only show the systematic part of
+the extracted array; `make montecarlo` adds the mismatch (doc/montecarlo.md). The residual is mostly
+set by the first 5 ns after each edge, where the driver edges couple into the pin; 20 ns after an edge the
+model is within 0.33 LSB of the transistors at low range and 0.65 LSB at high range, and the
+0.5 LSB settling times agree within 2.2 ns:
+
+| run folder | rising edge, transistors | rising edge, model | falling edge, transistors | falling edge, model |
+|---|---|---|---|---|
+| tt, low | 85.6 ns | 83.4 ns | 79.1 ns | 79.2 ns |
+| tt, high | 78.2 ns | 78.0 ns | 77.1 ns | 77.5 ns |
+| slow, low | 87.2 ns | 85.1 ns | 79.8 ns | 80.1 ns |
+
+These settling times are read from the fit's own record against its last point, not by the settling
+bench.
+
+`signoff sim signoff/stovik.toml model --corner tt -j 2` (low range): model.error_lsb is 0.0048 LSB,
+worst at code 240, against the 0.25 LSB limit. The transistors' ramp in the same run has a DNL of
+0.0030 LSB, so the model's cell sum and the held values differ by less than the ramp's own
+nonlinearity.
+
+## Run time
+
+| bench | run | CPU minutes |
+|---|---|---|
+| modelfit | one corner and range | 1.1 (op deck 0.45, transient 0.6, fit and Icarus 0.08) |
+| modelfit | six, as CI runs them | 6.7 |
+| model | tt | 7.6 (fit 1.1, transistors' ramp the rest) |
+| fault vg_legs_short | three modelfit runs at the high range | about 3.4 |
+
+Most of a modelfit run is the kit's load, about 20 s for each of its two ngspice processes.
+
+## Planted fault
+
+tests/faults/vg_legs_short.patch gives the high-range VG legs (MLB in xschem/bias_gen.py) 16 units
+in place of 24. At RANGE = 1 the diode units then take 24 unit currents of 32, and the fit at tt,
+high range gave a model full-scale error of -24.99%, which fails modelfit_fullscale_high (run with
+`signoff sim signoff/stovik.toml modelfit --corner tt --at range=1` on a patched copy after
+`make all`).
