@@ -132,8 +132,8 @@ bench.
 
 `signoff sim signoff/stovik.toml model --corner tt -j 2` (low range): model.error_lsb is 0.0048 LSB,
 worst at code 240, against the 0.25 LSB limit. The transistors' ramp in the same run has a DNL of
-0.0030 LSB, so the model's cell sum and the held values differ by less than the ramp's own
-nonlinearity.
+0.0030 LSB. The model sits below the transistors by an amount that grows with the unary cells that
+are on, -0.0048 LSB at code 240 and -0.0037 at code 192.
 
 ## Run time
 
