@@ -95,7 +95,7 @@ montecarlo: all
 	test -s $(UNIT_RUN)/spec/values.csv || \
 	  $(SIGNOFF) sim $(CONFIG) unit --corner slow --samples 200 $(MONTECARLO_AT) -j 2 --out $(UNIT_RUN)
 	$(SIGNOFF) sim $(CONFIG) modelfit --corner slow $(MONTECARLO_AT) -j 2 --out build/montecarlo/fit
-	$(PYTHON) -m stovik.montecarlo --params $(MONTECARLO_FIT) --values $(UNIT_RUN)/spec/values.csv \
+	set -o pipefail; $(PYTHON) -m stovik.montecarlo --params $(MONTECARLO_FIT) --values $(UNIT_RUN)/spec/values.csv \
 	  --program build/rtl/stovik_model_ramp.vvp --stimulus benches/function_stimulus.txt \
 	  --samples $(MONTECARLO_SAMPLES) --seed $(MONTECARLO_SEED) --jobs 2 \
 	  --table build/montecarlo/samples.txt --png doc/montecarlo.png \
