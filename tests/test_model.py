@@ -107,3 +107,44 @@ def test_garbled_line_is_fatal(program):
     done = simulate(program, CASES / "model_params_garbled.txt")
     assert done.returncode != 0
     assert "line 44 is not one name and one number" in done.stdout + done.stderr
+
+
+# RAMP BENCH
+@pytest.fixture(scope="module")
+def ramp_program(tmp_path_factory):
+    path = tmp_path_factory.mktemp("ramp") / "ramp.vvp"
+    subprocess.run(["iverilog", "-g2012", "-Pstovik_model_ramp_tb.MODEL_STEP_NS=50", "-o", path,
+                    ROOT / "rtl/stovik_logic.sv", ROOT / "rtl/stovik_model.sv", ROOT / "benches/stovik_model_ramp_tb.sv"],
+                   check=True)
+    return path
+
+
+def run_ramp(program, stimulus, out, range_pin=0):
+    return subprocess.run(["vvp", "-n", program, f"+stovik_params={CASES / 'model_params.txt'}",
+                           f"+stimulus={stimulus}", f"+range={range_pin}", f"+out={out}"],
+                          capture_output=True, text=True, timeout=60)
+
+
+@pytest.mark.parametrize("range_pin", [0, 1])
+def test_ramp_reads_every_code_settled(ramp_program, tmp_path, range_pin):
+    out = tmp_path / "ramp.txt"
+    done = run_ramp(ramp_program, ROOT / "benches/function_stimulus.txt", out, range_pin)
+    assert done.returncode == 0, done.stdout + done.stderr
+    table = np.loadtxt(out, skiprows=1)
+    unary, binary, offset = cells(4.0 if range_pin else 1.0)
+    expected = [offset + sum(unary[:code >> 4]) + sum(binary[bit] for bit in range(4) if code >> bit & 1)
+                for code in range(256)]
+    assert table[:, 0].tolist() == list(range(256))
+    assert table[:, 1] == pytest.approx(expected, rel=1e-9)
+
+
+def test_ramp_garbled_stimulus_fails(ramp_program, tmp_path):
+    done = run_ramp(ramp_program, CASES / "stimulus_garbled.txt", tmp_path / "ramp.txt")
+    assert done.returncode != 0
+    assert "line 8: a state that is not 0s or 1s" in done.stdout + done.stderr
+
+
+def test_ramp_missing_stimulus_fails(ramp_program, tmp_path):
+    done = run_ramp(ramp_program, tmp_path / "absent.txt", tmp_path / "ramp.txt")
+    assert done.returncode != 0
+    assert "cannot open" in done.stdout + done.stderr
