@@ -5,7 +5,7 @@ dir=${SIGNOFF_DIR:?SIGNOFF_DIR is not set}
 : "${SIGNOFF_HEADER:?}" "${SIGNOFF_NETLIST:?}"
 
 # LOW RANGE
-# The locked row has no range, so the header sets none; the bench takes the low range, where an
+# The locked row has no range, so the header sets none. The bench takes the low range, where an
 # LSB is the smallest current.
 if grep -q -i '^\.param range' "$SIGNOFF_HEADER"; then
   echo "error: the header already sets range; the model bench runs at the low range alone" >&2

@@ -16,8 +16,8 @@ python3 -m stovik.modelfit --cells "$dir/cells.txt" --offsets "$dir/offsets.txt"
   --out "$dir/stovik_model.params"
 
 # MODEL RAMP
-# The function bench's stimulus, read at the same times as the transistors; each read comes 380 ns after
-# the last switch, so a 50 ns output step loses nothing
+# The function bench's stimulus, read at the same times as the transistors. Each read comes 380 ns
+# after the last switch, so a 50 ns output step loses nothing.
 iverilog -g2012 -Pstovik_model_ramp_tb.MODEL_STEP_NS=50 -o "$dir/model_ramp.vvp" rtl/stovik_logic.sv rtl/stovik_model.sv benches/stovik_model_ramp_tb.sv
 vvp -n "$dir/model_ramp.vvp" +stovik_params="$dir/stovik_model.params" +stimulus=benches/function_stimulus.txt \
   +range="${range%.*}" +out="$dir/model_ramp.txt" > "$dir/model_ramp.log"

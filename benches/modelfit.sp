@@ -3,7 +3,7 @@ Stovik model fit: one full-scale step up and one down through the logic
 .include dac_top.spice
 
 * STIMULUS
-* Reset releases at 10 ns and the clock runs fast until its third edge loads 255 at 60 ns; the
+* Reset releases at 10 ns and the clock runs fast until its third edge loads 255 at 60 ns. The
 * analog core sees only the register's outputs, so the short preamble changes nothing there.
 astimulus [dclk drstn dd7 dd6 dd5 dd4 dd3 dd2 dd1 dd0] stimulus
 .model stimulus d_source input_file="$ROOT/benches/modelfit_stimulus.txt"

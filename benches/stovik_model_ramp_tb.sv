@@ -18,7 +18,7 @@ module stovik_model_ramp_tb #(parameter real MODEL_STEP_NS = 0.5);
   int    range_pin;
 
   // STIMULUS
-  // Lines "time clk rst_n d7 ... d0" with states written 0s or 1s; lines starting with * are comments.
+  // Lines "time clk rst_n d7 ... d0" with states written 0s or 1s, and comment lines starting with *
   initial begin
     int    fd, fields, number;
     int    clk, rst_n, d7, d6, d5, d4, d3, d2, d1, d0;

@@ -8,12 +8,12 @@ from stovik.cli import InputError, Parser, numbers, positive, run
 
 CELLS = 19
 UNITS = 255
-# Fine where the gate charge jumps, coarse in the tail; each point weighs its own span of time
+# Fine where the gate charge jumps, coarse in the tail, each point weighted by its own span of time
 FINE_NS, FINE_SPAN_NS, COARSE_NS = 0.1, 20.0, 0.5
 
 # SEARCH
-# The pole, the cell-node lag and the delay are searched on a grid, coarse then twice finer around
-# the best; the three amplitudes (lag share, charge on, charge off) are linear and solved exactly.
+# The pole, the cell-node lag and the delay are searched on a grid, coarse, then three times finer
+# around the best. The three amplitudes (lag share, charge on, charge off) are linear and solved exactly.
 DELAYS_NS = np.arange(0.0, 10.01, 0.25)
 POLES_NS = np.arange(2.0, 40.01, 1.0)
 LAGS_NS = np.geomspace(0.5, 200.0, 31)
@@ -34,7 +34,8 @@ class Timing(NamedTuple):
 # STEP RESPONSE
 # s is the output's share of the step, up for the rising edge and 1 - output for the falling one,
 # from the clock edge: a pole at tau_out after the delay, the rising edge lagged by the cell nodes,
-# and each edge's gate charge as a jump of -charge/tau_out that decays with the pole.
+# and each edge's gate charge as a jump of -charge/tau_out that decays with the pole. fit_lags
+# solves the same columns, weighted, for many lags at once.
 def columns(grid, delay, tau_out, tau_cell):
     since = np.clip(grid - delay, 0, None)
     after = (grid >= delay).astype(float)

@@ -9,7 +9,7 @@ module model_tb;
 
   stovik_model dut (.CLK, .RST_N, .D, .RANGE, .IOUT);
 
-  // Rising edges at 150, 250, 350 ns and on; RST_N rises at 100 ns, so 350 ns loads D
+  // Rising edges at 150, 250, 350 ns and on. RST_N rises at 100 ns, so 350 ns loads D.
   always #50 CLK = ~CLK;
 
   initial begin
