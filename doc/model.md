@@ -99,8 +99,10 @@ ramp.txt (code, transistors' current, model's current at each read time) and pri
 
 ## Results
 
-Every figure below is from `signoff sim`, with unit_array simulated as its extraction from the Magic
-layout and the other blocks as schematic netlists with junction areas.
+Every figure below is from `signoff sim` on the tree of commit f5fe3b7, with unit_array simulated as
+its extraction from the Magic layout and the other blocks as schematic netlists with junction areas.
+Later commits renamed a column of the offsets table and split the full-scale row by range, which
+changes no figure.
 
 `signoff sim signoff/stovik.toml modelfit --corner tt,slow,fast --at range=0,1 -j 2`:
 
