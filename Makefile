@@ -107,7 +107,7 @@ build/rtl/stovik_model_ramp.vvp: $(MODEL_SOURCES) benches/stovik_model_ramp_tb.s
 
 # The fit and the agreement at the typical corner, as CI runs them
 model: all
-	$(SIGNOFF) sim $(CONFIG) modelfit --corner tt --at range=0,1 -j 2 --out build/modelfit; \
+	$(SIGNOFF) sim $(CONFIG) modelfit --corner tt -j 2 --out build/modelfit; \
 	  fit=$$?; $(SIGNOFF) sim $(CONFIG) model --corner tt -j 2 --out build/model; \
 	  status=$$?; cat build/modelfit/spec/table.md build/model/spec/table.md; test $$fit = 0 -a $$status = 0
 
@@ -119,13 +119,13 @@ MONTECARLO_SAMPLES ?= 5000
 MONTECARLO_SEED ?= 1
 MONTECARLO_AT := --at temp=0 --at range=0
 UNIT_RUN ?= build/montecarlo/unit
-MONTECARLO_FIT := build/montecarlo/fit/spec/modelfit/slow_range_0.0_temp_0.0/stovik_model.params
+MONTECARLO_FIT := build/montecarlo/fit/spec/modelfit/slow/stovik_model.params
 
 montecarlo: all
 	@mkdir -p build/montecarlo
 	test -s $(UNIT_RUN)/spec/values.csv || \
 	  $(SIGNOFF) sim $(CONFIG) unit --corner slow --samples 200 $(MONTECARLO_AT) -j 2 --out $(UNIT_RUN)
-	$(SIGNOFF) sim $(CONFIG) modelfit --corner slow $(MONTECARLO_AT) -j 2 --out build/montecarlo/fit
+	$(SIGNOFF) sim $(CONFIG) modelfit --corner slow -j 2 --out build/montecarlo/fit
 	set -o pipefail; $(PYTHON) -m stovik.montecarlo --params $(MONTECARLO_FIT) --values $(UNIT_RUN)/spec/values.csv \
 	  --program build/rtl/stovik_model_ramp.vvp --stimulus benches/function_stimulus.txt \
 	  --samples $(MONTECARLO_SAMPLES) --seed $(MONTECARLO_SEED) --jobs 2 \

@@ -16,7 +16,7 @@ header=$dir/header_low.spice
 mkdir -p "$dir/fit" "$dir/transistors"
 
 # FIT, THEN THE MODEL'S RAMP
-SIGNOFF_DIR=$dir/fit SIGNOFF_HEADER=$header SIGNOFF_RANGE=0 bash benches/modelfit.sh > "$dir/fit/figures.txt"
+SIGNOFF_DIR=$dir/fit bash benches/modelfit.sh > "$dir/fit/figures.txt"
 
 # TRANSISTORS' RAMP
 SIGNOFF_DIR=$dir/transistors SIGNOFF_HEADER=$header bash benches/with_op.sh function > "$dir/transistors/figures.txt"
@@ -26,4 +26,4 @@ if ! grep -q '^op_fallback = 0$' "$dir/transistors/figures.txt"; then
   exit 1
 fi
 
-python3 -m stovik.agreement "$dir/transistors/held.txt" "$dir/fit/model_ramp.txt" --out "$dir/ramp.txt"
+python3 -m stovik.agreement "$dir/transistors/held.txt" "$dir/fit/model_ramp_0.txt" --out "$dir/ramp.txt"

@@ -103,8 +103,10 @@ a row says "not run yet", the run is still owed.
      - RST_N released asynchronously can leave part of the thermometer code loaded for a period.
      - minor
      - A two-stage reset synchroniser, asserting at once and releasing on a clock edge.
-     - The Icarus reset test and the flow's recovery and removal slack (later work, listed in
-       signoff/pending).
+     - Built. The Icarus reset test (row ``logic_reset``, tests/logic/stovik_reset_tb.sv) and the
+       flow's recovery and removal checks at its slow and fast corners with the 5% derate (rows
+       ``flow_slack_slow`` and ``flow_slack_fast``; flow/sta.tcl fails where RST_N has no such
+       check). Figures in doc/logic.md.
    * - R12
      - The settling row is judged on the extracted array, but the drawn unit_array is judged alone,
        and once drawn its schematic loses the estimated wire loads, so stovik_core would carry
@@ -123,8 +125,10 @@ a row says "not run yet", the run is still owed.
      - minor
      - The output changes on the edge that samples D. The first two rising edges after RST_N
        rises are ignored, and the third loads D. RTL, model and datasheet use the same count.
-     - The RTL test with single clock pulses in tests/; the model and its logic bench are later
-       work.
+     - Built. The RTL test with single clock pulses (tests/logic/reset_pulses_tb.sv), and the
+       logic bench around the model (row ``logic_bench``), which checks each code on the edge where
+       it should take effect from its own account of the rule. The model instantiates stovik_logic,
+       and the datasheet gives the same count.
 
 Review of the first cut
 -----------------------
@@ -247,10 +251,18 @@ Review of the repair plan
    * - P4
      - The whole run would not fit 30 minutes.
      - Mismatch rows on operating-point benches, the cell-node window on the cellnode bench, the
-       function ramp at reltol 1e-4, and the whole run timed in CI (README).
+       function ramp at reltol 1e-4, the model's own figures from modelfit (operating points and one
+       short step, one run a corner), where its fault aims, a transistor ramp only in the agreement
+       bench, and the whole run timed in CI (README).
    * - P5
      - The order of work would not converge.
      - The array was drawn first and every bench then ran on its extraction.
+   * - P minor
+     - The logic bench must compare against the model's own cell sum, the model fault must aim at a
+       block that the fitting bench simulates, and the noise run must set its own solver.
+     - The logic bench sums ``dut.cell_current`` for the code it expects (tests/logic/). The fault
+       vg_legs_short cuts bias_gen's high-range VG legs and fails ``modelfit_fullscale_high``.
+       benches/noise.sp runs on Sparse, since KLU breaks .noise (doc/failures/noise_op.md).
 
 Crossings
 ---------

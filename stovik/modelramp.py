@@ -9,19 +9,28 @@ def fullscale_error_pct(transfer, lsb):
     return 100 * (transfer[-1] / (255 * lsb) - 1)
 
 
+def ramp_figures(path, lsb):
+    transfer = linearity.read_transfer(path)
+    result = linearity.linearity(transfer)
+    if result.lsb > 2 * lsb or result.lsb < lsb / 2:
+        raise InputError(f"{path}: the ramp's LSB of {result.lsb:g} A is not near the "
+                         f"nominal {lsb:g} A, so the range or the table is wrong")
+    return result.dnl_lsb, result.inl_lsb, fullscale_error_pct(transfer, lsb)
+
+
 def main(argv):
     parser = Parser(prog="python3 -m stovik.modelramp",
-                    description="DNL, INL (end-point line) and full-scale error of the model's ramp.")
-    parser.add_argument("table", help="wrdata table with columns code and iout (A, sink positive)")
-    parser.add_argument("--lsb", type=positive, required=True, metavar="A", help="nominal LSB of the range")
+                    description="DNL and INL (end-point line), the worse of both ranges, and each "
+                                "range's full-scale error of the model's ramps.")
+    parser.add_argument("low", help="wrdata table of the low range, columns code and iout (A, sink positive)")
+    parser.add_argument("high", help="the same at the high range")
+    parser.add_argument("--lsb-low", type=positive, required=True, metavar="A", help="nominal LSB of the low range")
+    parser.add_argument("--lsb-high", type=positive, required=True, metavar="A", help="nominal LSB of the high range")
     arguments = parser.parse_args(argv)
-    transfer = linearity.read_transfer(arguments.table)
-    result = linearity.linearity(transfer)
-    if result.lsb > 2 * arguments.lsb or result.lsb < arguments.lsb / 2:
-        raise InputError(f"{arguments.table}: the ramp's LSB of {result.lsb:g} A is not near the "
-                         f"nominal {arguments.lsb:g} A, so the range or the table is wrong")
-    return {"dnl_lsb": result.dnl_lsb, "inl_lsb": result.inl_lsb,
-            "fullscale_error_pct": fullscale_error_pct(transfer, arguments.lsb)}
+    low = ramp_figures(arguments.low, arguments.lsb_low)
+    high = ramp_figures(arguments.high, arguments.lsb_high)
+    return {"dnl_lsb": max(low[0], high[0]), "inl_lsb": max(low[1], high[1]),
+            "fullscale_low_error_pct": low[2], "fullscale_high_error_pct": high[2]}
 
 
 if __name__ == "__main__":

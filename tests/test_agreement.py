@@ -81,13 +81,37 @@ def test_fullscale_error_sign_and_size(scale, error):
 def test_ramp_figures(command, write_table):
     transfer = ramp()
     transfer[128:] += 0.25 * LSB
-    table = write_table("model.txt", code=CODES, iout=transfer)
-    figures = command("modelramp", table, "--lsb", LSB).figures
+    low = write_table("low.txt", code=CODES, iout=transfer)
+    high = write_table("high.txt", code=CODES, iout=ramp(4 * LSB) * 1.01)
+    figures = command("modelramp", low, high, "--lsb-low", LSB, "--lsb-high", 4 * LSB).figures
     lsb = (transfer[-1] - transfer[0]) / 255
     assert figures["dnl_lsb"] == pytest.approx((1.25 * LSB) / lsb - 1, abs=1e-6)
-    assert figures["fullscale_error_pct"] == pytest.approx(100 * (transfer[-1] / (255 * LSB) - 1), abs=1e-6)
+    assert figures["fullscale_low_error_pct"] == pytest.approx(100 * (transfer[-1] / (255 * LSB) - 1), abs=1e-6)
+    assert figures["fullscale_high_error_pct"] == pytest.approx(100 * (ramp(4 * LSB)[-1] * 1.01 / (255 * 4 * LSB) - 1),
+                                                                abs=1e-6)
+
+
+@pytest.mark.parametrize("low_step, high_step, dnl", [(0.3, 0.1, 0.3), (0.1, 0.3, 0.3)])
+def test_ramp_worst_of_both_ranges_either_order(command, write_table, low_step, high_step, dnl):
+    def stepped(lsb, step):
+        # One code step short by step LSB at code 100, the other codes spread the rest
+        transfer = lsb * CODES.astype(float)
+        transfer[100:] -= step * lsb
+        return transfer
+    low = write_table("low.txt", code=CODES, iout=stepped(LSB, low_step))
+    high = write_table("high.txt", code=CODES, iout=stepped(4 * LSB, high_step))
+    figures = command("modelramp", low, high, "--lsb-low", LSB, "--lsb-high", 4 * LSB).figures
+    line = (255 - dnl) / 255
+    assert figures["dnl_lsb"] == pytest.approx(abs((1 - dnl) / line - 1), abs=1e-6)
 
 
 def test_ramp_at_the_wrong_range_fails(command, write_table):
-    table = write_table("model.txt", code=CODES, iout=ramp(4 * LSB))
-    assert "not near the nominal" in command("modelramp", table, "--lsb", LSB).error()
+    low = write_table("low.txt", code=CODES, iout=ramp())
+    high = write_table("high.txt", code=CODES, iout=ramp())
+    assert "not near the nominal" in command("modelramp", low, high, "--lsb-low", LSB, "--lsb-high", 4 * LSB).error()
+
+
+def test_ramp_missing_high_table_fails(command, write_table, tmp_path):
+    low = write_table("low.txt", code=CODES, iout=ramp())
+    error = command("modelramp", low, tmp_path / "absent.txt", "--lsb-low", LSB, "--lsb-high", 4 * LSB).error()
+    assert "absent.txt" in error

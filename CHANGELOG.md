@@ -16,6 +16,8 @@ after review. Rows that still stand in signoff/pending are open in this version.
 - stovik_logic: reset synchroniser, thermometer decoder and 19 cell flops, with its d_cosim wrapper,
   routed by the kit's stock OpenROAD flow (flow/).
 - stovik_model, the timed real-number model, with its fitting bench and the agreement bench.
+- `make montecarlo`, the model's linearity over 5000 mismatch samples at slow, 0 C, low range,
+  outside CI.
 - The self-checking logic bench around the model and the Icarus reset test.
 
 ### Layout

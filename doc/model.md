@@ -68,12 +68,15 @@ and one number stops the simulation with $fatal. The values below are the fit at
 | off_charge | C | gate charge pulled out of the pin by each unit turning off | 0.159 fC |
 
 The offset is the same at both ranges to 1e-6: at code 0 the pin's junctions leak more than the off
-switches. The timing terms are fitted at the range of the run that writes the file, because a cell
-node recharges faster at the high range (3.7 ns against 9.8 ns).
+switches. The file holds one set of timing terms, fitted on a step at the low range. A cell node
+recharges faster at the high range (3.7 ns against 9.8 ns in a fit of a high-range step at tt), so
+at the high range the model settles its last fraction of an LSB a few ns late.
 
 ## Fitting
 
-The bench `modelfit` (benches/modelfit.sh, a command bench) runs at each corner and range:
+The bench `modelfit` (benches/modelfit.sh, a command bench) runs once at each corner. Its operating
+points read both ranges, and its step runs at the low range, where the model is used, so its rows
+name no range:
 
 1. benches/modelfit_dc.sp: one deck with the whole stovik_core under the specification's load and,
    beside it on the same supply, the blocks of the linearity bench (bias_gen, bias_helper,
@@ -82,15 +85,15 @@ The bench `modelfit` (benches/modelfit.sh, a command bench) runs at each corner 
    VG's gain for the transient's start check.
 2. benches/modelfit.sp: one transient of the core with its logic through d_cosim, started from the
    operating point of code 0 (benches/with_op.sh): reset, 255 loaded at 60 ns, 0 loaded at 460 ns,
-   860 ns of record.
+   860 ns of record, at the low range.
 3. `stovik.modelfit` normalises each edge by the operating points of codes 0 and 255 and fits the
    delay, the output pole and the cell-node time constant on a grid (coarse, then three times
    finer), solving the lag share and the two gate charges exactly by least squares at each point. It
    writes stovik_model.params.
-4. The model runs the function bench's ramp in Icarus (benches/stovik_model_ramp_tb.sv, the same
-   stimulus and read times), and `stovik.modelramp` prints its DNL and INL against the end-point
-   line and its full-scale error against 255 nominal LSB, as the fullscale bench judges the
-   transistors.
+4. The model runs the function bench's ramp in Icarus at both ranges (benches/stovik_model_ramp_tb.sv,
+   the same stimulus and read times), and `stovik.modelramp` prints the worse DNL and INL of the two
+   ramps against their end-point lines and each range's full-scale error against 255 nominal LSB, as
+   the fullscale bench judges the transistors.
 
 The agreement bench `model` (benches/model.sh) repeats the fit in its own folder at the low range,
 runs the transistors over the same ramp (benches/function.sp through benches/with_op.sh), writes
