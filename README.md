@@ -163,6 +163,10 @@ netlist, about 80 s of wall time.
 | `make top` | types the routed logic (build/flow/stovik_logic.v, or GATES=FILE) out as the kit's standard cells into build/top, for stovik_top and the top bench |
 | `make synth` | a yosys netlist of the logic in build/top, to stand in for the routed one with `make top GATES=build/top/stovik_logic_synth.v` |
 | `make noise` | outside CI: .noise of IOUT at code 255, tt, both ranges |
+| `make logic` | the logic bench around the model and the Icarus reset test, as the logic bench runs them |
+| `make flow` | the stock OpenROAD flow on stovik_logic into build/flow, with its timing at slow and fast and its DRC |
+| `make model` | the fitting bench and the agreement bench at tt |
+| `make montecarlo` | outside CI: the model's linearity over 5000 fixed-seed mismatch samples at slow, 0 C, low range (doc/montecarlo.md) |
 | `make plots RUN=build/signoff/stovik` | the datasheet's curves into doc/ and its tables into build/datasheet_tables.md, from one run folder of signoff |
 
 `.ci/run` installs what it uses, builds, runs `make test`, then `signoff run` on each configuration in
@@ -191,10 +195,11 @@ versions of the machine where the figures above were made:
 
 The device models and standard cells are the SKY130 kit's under `$PDK_ROOT` (sky130A as installed at
 /opt/pdk, reported by Magic as version 1.0.493); signoff loads the models for each corner. `.ci/run`
-installs make, gawk, numpy and pytest where it can; matplotlib is needed only by `make plots`
-(`python3 -m pip install matplotlib`).
+installs make, gawk, numpy and pytest where it can; matplotlib is needed only by `make plots` and
+`make montecarlo` (`python3 -m pip install matplotlib`).
 
-`make typical` takes MAKE_TYPICAL_TIME on 8 cores. signoff gives every core one ngspice run; pass
+`make typical` took 7.3 minutes of wall time and 22 CPU-minutes on 8 cores, from a clean clone of
+commit effac5f (the same circuits and typical benches), with the machine lightly shared. signoff gives every core one ngspice run; pass
 fewer with `make typical JOBS=2`, which hands signoff `-j 2`.
 
 ## Layout of the repository
@@ -204,10 +209,11 @@ fewer with `make typical JOBS=2`, which hands signoff `-j 2`.
 | xschem/ | leaf cells: unit_source, steer_pair, driver, bias_gen and bias_helper (typed out by bias_gen.py), swing_bias; symbols of stovik_core and stovik_top |
 | layout/ | unit_array.tcl, the Magic script of the array, and the script of its picture |
 | spice/ | unit_array (typed out by unit_array.py); stovik_core and stovik_top, hand-written; gates_to_spice.py, which types the logic's gate netlist out as the kit's cells |
-| rtl/ | stovik_logic and its d_cosim wrapper |
+| rtl/ | stovik_logic and its d_cosim wrapper; stovik_model, the timed real-number model |
+| flow/ | the script and settings of the stock OpenROAD flow on stovik_logic |
 | benches/ | ngspice decks; with_op.sh runs a transient bench after its operating-point deck |
 | crossings/ | the configuration of the crossing corners and the script of doc/crossings.rst |
-| stovik/ | measurement code: DNL and INL, settling search, held-value comparison, operating-point check |
-| tests/ | tests of the measurement code and of the logic |
+| stovik/ | measurement code: DNL and INL, settling search, held-value comparison, operating-point check, the model's fit, its agreement with the transistors and the Monte Carlo yields |
+| tests/ | tests of the measurement code and of the logic; the logic bench and reset test (tests/logic); planted faults (tests/faults) |
 | signoff/ | stovik.toml (every row, kind models), unit_array.toml (the drawn array alone, kind analog), the locked limits and the pending list |
 | doc/ | the datasheet and its curves (made by plots.py), design review, bias_gen notes, design failure notes, the array's picture |
