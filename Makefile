@@ -162,6 +162,7 @@ PLOTS ?= transfer settling model rangestep startup
 plots:
 	@test -n "$(RUN)" || { echo "error: give RUN=build/signoff/stovik, signoff's folder of the run" >&2; exit 1; }
 	$(PYTHON) doc/plots.py plots $(RUN) --only $(PLOTS)
+	mkdir -p build
 	$(PYTHON) doc/plots.py tables $(RUN) > build/datasheet_tables.md
 
 # CROSSINGS

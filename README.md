@@ -52,7 +52,7 @@ A controller that programs one code after reset must therefore give three clock 
 
 ## Results
 
-Every figure below comes from one whole `signoff run signoff/stovik.toml` on commit effac5f, run by
+Every figure below comes from one whole `signoff run signoff/stovik.toml` on commit 48c0ce9, run by
 `.ci/run` on a clean clone with an empty HOME, unless its row names another run. unit_array is
 simulated as its extraction (capacitance only) from the Magic layout; bias_gen, bias_helper,
 swing_bias, driver, steer_pair and unit_source are schematic netlists with junction areas, and
@@ -76,9 +76,9 @@ seeds. The signoff row of each line is given with its bench.
 | bias loop phase margin | stability (bias_stability) | 60 deg | 70.5 deg | slow, low range | extracted array | met |
 | start-up from no current | startup (bias_startup) | 500 us | 112 us | slow, low range | extracted array | met |
 | start-up stretch | startup (bias_startup_stretch) | 300 us | 112 us | as above | extracted array | met |
-| model agreement over a full ramp | model (model) | 0.25 LSB | 0.0048 LSB | tt, low range | model against extracted array | met in `signoff sim` of the model bench at commit 6b50647, not yet in a whole run |
-| logic bench around the model, reset test | logic (logic_bench, logic_reset) | 0, 0 | 0 failures in 4464 checks, 0 unknowns | | model, RTL | met in `make logic` at commit 6b50647, not yet in a whole run |
-| flow violations and slack, 5% derate | flow (flow_violations, flow_slack_slow, flow_slack_fast) | 0, 0 ns | 0, 0.776 ns, 0.135 ns | slow and fast | routed gates | met in `make flow` at commit 6b50647, not yet in a whole run |
+| model agreement over a full ramp | model (model) | 0.25 LSB | 0.0048 LSB | tt, low range | model against extracted array | met |
+| logic bench around the model, reset test | logic (logic_bench, logic_reset) | 0, 0 | 0 failures in 4464 checks, 0 unknowns | | model, RTL | met |
+| flow violations and slack, 5% derate | flow (flow_violations, flow_slack_slow, flow_slack_fast) | 0, 0 ns | 0, 0.786 ns, 0.112 ns | slow and fast | routed gates | met |
 
 Rows of our own in the same run:
 
@@ -101,8 +101,10 @@ Rows of our own in the same run:
 | output error 100 ns after a full-scale edge, IOUT at 0.6 V | swingbias | 0.1 LSB | 0.31 LSB (slow, low range) | missed, in signoff/pending |
 | VG capacitance | bias | 60 pF | 55.8 pF | met |
 | VC capacitance, read at 3 MHz | bias | 30 pF | 2.53 pF | met |
-| delivered top with its logic as standard cells: held value against DC, codes 0, 255, 128, 1 | top (top_held) | 1 LSB | 0.025 LSB (tt, low range) | met in a `signoff sim` at tt, commit 6b50647, with the routed netlist of `make flow` |
-| delivered top: VG at the first transient point, transient-op fallback | top (top_vg_start, top_op) | 100 uV, 0 | 0.37 uV, 0 | met in the same run |
+| delivered top with its logic as standard cells: held value against DC, codes 0, 255, 128, 1 | top (top_held) | 1 LSB | 0.025 LSB (tt, low range) | met |
+| delivered top: VG at the first transient point, transient-op fallback | top (top_vg_start, top_op) | 100 uV, 0 | 0.25 uV, 0 | met |
+| model's own DNL, INL and full scale, both ranges, fitted at each corner | modelfit (modelfit_dnl, modelfit_inl, modelfit_fullscale_low, modelfit_fullscale_high) | 0.5 LSB, 0.75 LSB, ±5% | 0.00021 LSB, 0.00020 LSB, +0.035% and +0.026% (fast) | met |
+| Magic DRC of the routed logic | flow (flow_magic_drc) | 0 | 0 | met |
 
 Outside CI, `make noise` estimates the output noise from .noise at code 255 (tt, 20 Hz to 2.6 MHz,
 commit 209eada): 5.72 nA rms (0.143 LSB) at the low range and 19.4 nA (0.121 LSB) at the high range.
@@ -121,35 +123,36 @@ in signoff/pending.
 The drawn array alone is judged by `signoff run signoff/unit_array.toml`: zero DRC errors, an LVS
 match, and a worst DNL of its cells of 0.203 LSB over 30 samples at slow. It covers 86,510 um2.
 
-On 8 cores the whole `.ci/run` took 19 minutes of wall time and 127 CPU-minutes (user time), of which
-the two `signoff run` commands took 19 minutes (15.5 for the rows of stovik, 3 for its two planted
-faults, under one for unit_array). Both are within the 30-minute and 150 CPU-minute targets. The
-verdicts were SIGNOFF OPEN for stovik (only rows in signoff/pending failed) and SIGNOFF PASS for
-unit_array. CPU minutes of each bench, summed from the times of the files in its run folders (one
-thread per run):
+On 8 cores the whole `.ci/run` took 23.6 minutes of wall time and 140 CPU-minutes (user and system
+time), of which the two `signoff run` commands took 21.4 minutes (16.5 for the rows of stovik, 4.5 for
+its four planted faults, under one for unit_array). Both are within the 30-minute and 150 CPU-minute
+targets. The verdicts were SIGNOFF OPEN for stovik (only vswh_recovery, which stands in
+signoff/pending, failed) and SIGNOFF PASS for unit_array. The four planted faults were all caught.
+CPU minutes of each bench, summed from the times of the files in its run folders (one thread per run):
 
 | bench | runs | CPU minutes |
 |---|---|---|
-| function | 6 | 40.5 |
-| linearity | 400 | 22.1 |
-| cellnode | 66 | 11.3 |
-| update | 6 | 11.1 |
-| settling | 6 | 9.5 |
-| fullscale | 66 | 8.3 |
-| swingbias | 6 | 6.8 |
-| unit | 200 | 2.6 |
-| startup | 6 | 2.5 |
-| driver | 6 | 2.1 |
-| power, supplystep, rangestep | 9 | 3.9 |
-| stability, impedance, bias | 9 | 1.0 |
-| total | | 122 |
+| function | 6 | 37.7 |
+| linearity | 400 | 22.4 |
+| update | 6 | 9.3 |
+| cellnode | 66 | 8.7 |
+| settling | 6 | 8.3 |
+| fullscale | 66 | 8.2 |
+| model | 1 | 6.8 |
+| swingbias | 6 | 5.2 |
+| startup | 6 | 2.8 |
+| modelfit | 3 | 2.8 |
+| unit | 200 | 2.3 |
+| driver | 6 | 1.8 |
+| top | 1 | 1.5 |
+| flow, logic | 2 | 1.3 |
+| power, supplystep, rangestep | 9 | 3.5 |
+| stability, impedance, bias | 9 | 0.9 |
+| planted faults | 4 | 7.2 |
+| total | | 131 |
 
-A function ramp, with its operating-point deck, takes 6.8 CPU-minutes on average against the plan's 5;
-it stands in signoff/pending.
-
-The benches added since that run are not yet in a whole run. The top bench took 1.7 CPU-minutes a
-run (two runs, one a range, commit 6b50647), and `make all` now runs the logic's flow for the top's
-netlist, about 80 s of wall time.
+A function ramp, with its operating-point deck, takes 6.3 CPU-minutes on average against the plan's 5;
+it stands in signoff/pending (doc/failures/ramp_time.md).
 
 ## Commands
 

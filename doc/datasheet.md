@@ -57,8 +57,9 @@ the first that loads D. A controller that programs one code after reset must giv
 | latency | 1 | clock edge | D sampled and loaded on the same rising edge |
 | edges ignored after RST_N rises | 2 | | the third rising edge loads D |
 | full-scale settling to 0.5 LSB, from the clock edge | 86.5 (max) | ns | Run A, slow, low range |
-| worst setup and hold slack of the routed logic, 5% derate | 359.8 and 0.135 (min) | ns | Run E, setup at slow, hold at fast |
-| clock to cell driver input, routed logic | 1.85 (max) | ns | Run E, slow |
+| worst setup and hold slack of the routed logic, 5% derate | 359.7 and 0.112 (min) | ns | Run A, setup at slow, hold at fast |
+| clock to cell driver input, routed logic | 1.96 (max) | ns | Run A, slow |
+| highest clock at which the routed logic closes | 40.1 | MHz | Run A, slow |
 
 ## Results
 
@@ -66,12 +67,10 @@ the first that loads D. A controller that programs one code after reset must giv
 
 | run | command | configuration | netlist |
 |---|---|---|---|
-| A | `.ci/run` on a clean clone of commit effac5f (whole `signoff run`) | signoff/stovik.toml | unit_array extracted (capacitance only), other blocks schematic with junction areas |
+| A | `.ci/run` on a clean clone of commit 48c0ce9 (whole `signoff run`) | signoff/stovik.toml | unit_array extracted (capacitance only), other blocks schematic with junction areas; the flow, logic and model benches as in their rows |
 | B | the same `.ci/run` | signoff/unit_array.toml | unit_array extracted |
-| C | `signoff sim signoff/stovik.toml top --corner tt -j 1`, commit 6b50647 | signoff/stovik.toml | as A, with the logic as the routed gate netlist of `make flow` typed out by `make top`, and estimated wire loads |
+| C | `signoff sim signoff/stovik.toml top --corner tt -j 1`, commit 6b50647, both ranges | signoff/stovik.toml | as A |
 | D | `make noise`, commit 209eada | signoff/stovik.toml | as A |
-| E | `make flow` and `make logic`, commit 6b50647 | flow/ and tests/logic/, the scripts of the flow and logic benches | routed logic, and the RTL around the model |
-| F | `signoff sim signoff/stovik.toml model --corner tt -j 2`, commit 6b50647 | signoff/stovik.toml | model fitted at tt against the transistors as in A |
 
 ### Specification rows
 
@@ -93,12 +92,12 @@ Each row's worst figure over its corners, ranges and samples. Limits are the spe
 | bias loop phase margin | stability | 60 deg | 70.5 deg | slow, low range | extracted array | A | met |
 | start-up from no current | startup | 500 us | 112 us | slow, low range | extracted array | A | met |
 | start-up stretch | startup | 300 us | 112 us | slow, low range | extracted array | A | met |
-| model agreement over a ramp at typical | model | 0.25 LSB | 0.0048 LSB | tt, low range, code 240 | model against extracted array | F | met |
-| logic bench around the model | logic | 0 failures | 0 of 4464 checks | both ranges | model | E | met |
-| logic reset in Icarus | logic | 0 unknowns | 0 | | RTL | E | met |
-| flow violations | flow | 0 | 0 | | routed gates | E | met |
-| flow slack, slow corner, 5% derate | flow | 0 ns | 0.776 ns (hold) | slow | routed gates | E | met |
-| flow slack, fast corner, 5% derate | flow | 0 ns | 0.135 ns (hold) | fast | routed gates | E | met |
+| model agreement over a ramp at typical | model | 0.25 LSB | 0.0048 LSB | tt, low range, code 240 | model against extracted array | A | met |
+| logic bench around the model | logic | 0 failures | 0 of 4464 checks | both ranges | model | A | met |
+| logic reset in Icarus | logic | 0 unknowns | 0 | | RTL | A | met |
+| flow violations | flow | 0 | 0 | | routed gates | A | met |
+| flow slack, slow corner, 5% derate | flow | 0 ns | 0.786 ns (hold) | slow | routed gates | A | met |
+| flow slack, fast corner, 5% derate | flow | 0 ns | 0.112 ns (hold) | fast | routed gates | A | met |
 
 ### Rows of our own
 
@@ -124,14 +123,15 @@ Each row's worst figure over its corners, ranges and samples. Limits are the spe
 | cell-node step between dump and output, IOUT at 0.9 V | cellnode | 2 mV | 0.70 mV | fast, low range | extracted array | A | met |
 | cell node at full scale, IOUT at 0.6 V, 30 samples | cellnode | 0.30 to 0.45 V | 0.314 V | slow, high range, sample 17 | extracted array | A | met |
 | VDD less the dump cascode gate | cellnode | 0.15 V | 0.213 V | slow, high range | extracted array | A | met |
-| delivered top, held value against DC, codes 0, 255, 128, 1 | top | 1 LSB | 0.025 LSB | tt, low range | extracted array, routed gates | C | met |
-| delivered top, VG at the first transient point | top | 100 uV | 0.37 uV | tt, high range | extracted array, routed gates | C | met |
-| delivered top, transient-op fallback | top | 0 | 0 | tt | extracted array, routed gates | C | met |
+| delivered top, held value against DC, codes 0, 255, 128, 1 | top | 1 LSB | 0.025 LSB | tt, low range | extracted array, routed gates | A | met |
+| delivered top, VG at the first transient point | top | 100 uV | 0.25 uV | tt, low range | extracted array, routed gates | A | met |
+| delivered top, transient-op fallback | top | 0 | 0 | tt, low range | extracted array, routed gates | A | met |
 
 The top bench runs stovik_top with its routed logic as transistors of the kit's standard cells. Its
 inputs come through 1 ns edges behind 2 kOhm, and its held values are read 2 ns before each edge and
-compared with operating points of the core at the same codes. At high range it reads 0.008 LSB. A run
-takes about 1.7 CPU-minutes.
+compared with operating points of the core at the same codes. The whole run takes the top at the
+low range only. Run C took both ranges on the same circuit: 0.008 LSB and a VG step of 0.37 uV at the
+high range. A run takes about 1.5 CPU-minutes.
 
 ### Full scale and the IREF pin
 
@@ -203,8 +203,8 @@ From Run A (`make plots RUN=build/signoff/stovik`), extracted array.
 
 ![start-up](startup.png)
 
-The model against the transistors over the full ramp at tt, low range (Run F, model bench's
-ramp.txt, `python3 doc/plots.py plots build/sim_model --only model`):
+The model against the transistors over the full ramp at tt, low range (Run A, the model bench's
+ramp.txt):
 
 ![model against transistors](model.png)
 

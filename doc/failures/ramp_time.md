@@ -45,3 +45,14 @@ A 100 ns maximum step saved under 5% of the points, and Gear integration took 25
 
 Figures from `signoff sim` of the function bench and of scratch copies of it that wrote the time
 points and the operating points, tt, extracted array.
+
+## Third step and analysis
+Looser tolerances bought nothing. A scratch copy of the function deck with vntol 1e-6, abstol 1e-12
+and a 10 ns print step took 280 to 335 CPU-seconds per ramp transient, as before.
+
+The cost has a floor set by the circuit. A ramp is 256 code periods of about 53 time points, about
+35 of them in the 5 ns after each clock edge, so about 17000 points at about 18 ms each for 7437
+equations and about 1170 devices. Reaching 5 CPU-minutes would need a cheaper array, which the
+function rows may not use since they must come from the transistors, or a faster simulator. The row
+stays in signoff/pending with its best figure, 6.3 CPU-minutes per ramp with its operating-point deck
+on average over the six ramps of the whole run on commit 48c0ce9.
