@@ -201,9 +201,9 @@ The device models and standard cells are the SKY130 kit's under `$PDK_ROOT` (sky
 installs make, gawk, numpy and pytest where it can; matplotlib is needed only by `make plots` and
 `make montecarlo` (`python3 -m pip install matplotlib`).
 
-`make typical` took 7.3 minutes of wall time and 22 CPU-minutes on 8 cores, from a clean clone of
-commit effac5f (the same circuits and typical benches), with the machine lightly shared. signoff gives every core one ngspice run; pass
-fewer with `make typical JOBS=2`, which hands signoff `-j 2`.
+`make typical` took 7.5 minutes of wall time and 20.5 CPU-minutes on 8 cores, from a clean clone of
+commit d5f959d with an empty HOME, the routed logic's flow included. signoff gives every core one
+ngspice run; pass fewer with `make typical JOBS=2`, which hands signoff `-j 2`.
 
 ## Layout of the repository
 
