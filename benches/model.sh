@@ -4,19 +4,15 @@ set -euo pipefail
 dir=${SIGNOFF_DIR:?SIGNOFF_DIR is not set}
 : "${SIGNOFF_HEADER:?}" "${SIGNOFF_NETLIST:?}"
 
-# LOW RANGE
-# The locked row has no range, so the header sets none. The bench takes the low range, where an
-# LSB is the smallest current.
-if grep -q -i '^\.param range' "$SIGNOFF_HEADER"; then
-  echo "error: the header already sets range; the model bench runs at the low range alone" >&2
-  exit 1
-fi
-header=$dir/header_low.spice
-{ cat "$SIGNOFF_HEADER"; echo ".param range=0"; } > "$header"
 mkdir -p "$dir/fit" "$dir/transistors"
 
 # FIT, THEN THE MODEL'S RAMP
 SIGNOFF_DIR=$dir/fit bash benches/modelfit.sh > "$dir/fit/figures.txt"
+
+# LOW RANGE
+# The locked row has no range, so the header sets none. The transistors' ramp takes the fit's
+# low-range header, where an LSB is the smallest current; the fit refuses a header that sets a range.
+header=$dir/fit/header_low.spice
 
 # TRANSISTORS' RAMP
 SIGNOFF_DIR=$dir/transistors SIGNOFF_HEADER=$header bash benches/with_op.sh function > "$dir/transistors/figures.txt"

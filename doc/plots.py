@@ -10,7 +10,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from stovik import linearity, wrdata  # noqa: E402
+from stovik import agreement, linearity, wrdata  # noqa: E402
 from stovik.cli import InputError  # noqa: E402
 
 CORNERS = ["tt", "slow", "fast"]
@@ -136,13 +136,11 @@ def plot_model(run, pyplot):
     figure, (top, bottom) = pyplot.subplots(2, 1, figsize=FIGURE_SIZE, sharex=True)
     for ramp in ramps:
         codes, transistors, model = ramp_table(ramp)
-        if len(codes) != linearity.CODES:
-            raise InputError(f"{ramp}: {len(codes)} codes, the ramp has {linearity.CODES}")
-        step = (transistors[-1] - transistors[0]) / (linearity.CODES - 1)
+        result = agreement.agreement(transistors, model)
         top.plot(codes, 1e6 * transistors, label=f"transistors ({ramp.parent.name})")
         top.plot(codes, 1e6 * model, "--", label="model")
-        error = (model - transistors) / step
-        bottom.plot(codes, error, label=f"{ramp.parent.name}, worst {np.max(np.abs(error)):.4f} LSB")
+        bottom.plot(codes, (model - transistors) / result.lsb,
+                    label=f"{ramp.parent.name}, worst {result.worst_lsb:.4f} LSB")
     bottom.set_title("model against the transistors; the limit is 0.25 LSB", fontsize=9)
     bottom.legend(fontsize=7)
     top.set_ylabel("IOUT (uA)")

@@ -61,6 +61,12 @@ def has_devices(cell):
 
 
 # VERILOG
+def bit_range(high, low):
+    """Bit indices of a [high:low] range, in the order written."""
+    step = -1 if high >= low else 1
+    return range(high, low + step, step)
+
+
 def strip(text):
     text = re.sub(r"/\*.*?\*/", " ", text, flags=re.S)
     text = re.sub(r"//[^\n]*", " ", text)
@@ -104,8 +110,7 @@ def parse(text, module):
     widths = {}
 
     def bits(name, high, low):
-        step = -1 if high >= low else 1
-        return [f"{name}[{bit}]" for bit in range(high, low + step, step)]
+        return [f"{name}[{bit}]" for bit in bit_range(high, low)]
 
     def constant(word):
         size, digits = word.split("'")
@@ -230,9 +235,7 @@ def port_pins(ports):
         if width is None:
             pins.append((name, name))
         else:
-            high, low = width
-            step = -1 if high >= low else 1
-            pins.extend((f"{name}[{bit}]", f"{name}{bit}") for bit in range(high, low + step, step))
+            pins.extend((f"{name}[{bit}]", f"{name}{bit}") for bit in bit_range(*width))
     return pins
 
 

@@ -3,11 +3,11 @@ from typing import NamedTuple
 
 import numpy as np
 
-from stovik import wrdata
+from stovik import linearity, wrdata
 from stovik.cli import InputError, Parser, numbers, positive, run
 
-CELLS = 19
-UNITS = 255
+CELLS = linearity.CELLS
+UNITS = linearity.CODES - 1
 # Fine where the gate charge jumps, coarse in the tail, each point weighted by its own span of time
 FINE_NS, FINE_SPAN_NS, COARSE_NS = 0.1, 20.0, 0.5
 
@@ -55,11 +55,6 @@ def columns(grid, delay, tau_out, tau_cell):
 class Weighted(NamedTuple):
     times: np.ndarray
     weight: np.ndarray
-
-
-def fit_once(grid, measured, delay, tau_out, tau_cell):
-    rms, amplitudes = fit_lags(grid, measured, delay, tau_out, np.array([tau_cell]))
-    return float(rms[0]), amplitudes[0]
 
 
 # All lags of one delay and pole at once: the rising edge's lag column is the only one that moves.
@@ -185,18 +180,19 @@ def read_step(path):
 
 
 # PARAMETER FILE
+def cell_names(range_name):
+    """The file's names of one range's cells, in the order of the cells table: unary, then binary."""
+    return ([f"unary_{range_name}_{cell}" for cell in range(linearity.UNARY_CELLS)]
+            + [f"binary_{range_name}_{cell}" for cell in range(linearity.BINARY_CELLS)])
+
+
 def parameters(cells, offsets, timing, full, zero, load_resistance, load_capacitance):
     pin_capacitance = 1e-9 * timing.tau_out_ns / load_resistance - load_capacitance
     if pin_capacitance <= 0:
         raise InputError(f"the output pole of {timing.tau_out_ns:g} ns leaves no pin capacitance "
                          f"beside {load_capacitance:g} F through {load_resistance:g} ohm")
     charge_per_ns = 1e-9 * (full - zero) / UNITS
-    lines = []
-    for name in ("low", "high"):
-        for cell in range(15):
-            lines.append((f"unary_{name}_{cell}", cells[name][cell]))
-        for cell in range(4):
-            lines.append((f"binary_{name}_{cell}", cells[name][15 + cell]))
+    lines = [pair for name in ("low", "high") for pair in zip(cell_names(name), cells[name])]
     lines += [
         ("offset_low", offsets[0]),
         ("offset_high", offsets[1]),

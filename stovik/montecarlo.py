@@ -8,12 +8,11 @@ from pathlib import Path
 
 import numpy as np
 
-from stovik import linearity
+from stovik import linearity, wrdata
 from stovik.cli import InputError, Parser, positive, read_text, run
+from stovik.modelfit import cell_names
 
-UNARY_CELLS = 15
-BINARY_CELLS = 4
-LINE = re.compile(r"([a-z][a-z0-9_]*)\s+([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)")
+LINE = re.compile(rf"([a-z][a-z0-9_]*)\s+({wrdata.NUMBER.pattern})")
 
 
 # UNIT SIGMA
@@ -48,13 +47,9 @@ def read_params(path):
     return params
 
 
-def cell_names(range_name):
-    return ([f"unary_{range_name}_{cell}" for cell in range(UNARY_CELLS)]
-            + [f"binary_{range_name}_{cell}" for cell in range(BINARY_CELLS)])
-
-
 def weights():
-    return [16] * UNARY_CELLS + [1 << cell for cell in range(BINARY_CELLS)]
+    """Units of each cell in the order of cell_names."""
+    return [1 << linearity.BINARY_CELLS] * linearity.UNARY_CELLS + [1 << cell for cell in range(linearity.BINARY_CELLS)]
 
 
 # MISMATCH
