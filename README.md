@@ -107,7 +107,7 @@ Rows of our own in the same run:
 | Magic DRC of the routed logic | flow (flow_magic_drc) | 0 | 0 | met |
 
 Outside CI, `make noise` estimates the output noise from .noise at code 255 (tt, 20 Hz to 2.6 MHz,
-commit 209eada): 5.72 nA rms (0.143 LSB) at the low range and 19.4 nA (0.121 LSB) at the high range.
+commit 209eada, extracted array): 5.72 nA rms (0.143 LSB) at the low range and 19.4 nA (0.121 LSB) at the high range.
 ngspice has no periodic noise analysis, so this is an estimate from .noise.
 
 Each transient bench (settling, update, power, function) is a command bench: benches/with_op.sh runs
@@ -116,7 +116,7 @@ settling finals, the update DC values and the start of every transient are judge
 operating points, and the transient-op fallback row stands beside them.
 
 `make crossings` ran each block's shortest bench at ss with the passives low, ff at 1.62 V and 70 C,
-and sf and fs at 1.62 V and 0 C (doc/crossings.rst, commit 192201c, the same circuits). Every row it
+and sf and fs at 1.62 V and 0 C (doc/crossings.rst, commit 192201c, the same circuits, extracted array). Every row it
 ran was met there except the output error 100 ns after a full-scale edge at the low range, which is
 in signoff/pending.
 

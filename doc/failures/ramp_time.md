@@ -56,3 +56,5 @@ equations and about 1170 devices. Reaching 5 CPU-minutes would need a cheaper ar
 function rows may not use since they must come from the transistors, or a faster simulator. The row
 stays in signoff/pending with its best figure, 6.3 CPU-minutes per ramp with its operating-point deck
 on average over the six ramps of the whole run on commit 48c0ce9.
+
+The scratch figures are from `signoff sim` of copies of the function deck, tt, extracted array.
