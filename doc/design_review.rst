@@ -3,8 +3,8 @@ Design review
 
 The plan was reviewed before design work by reviewers who had no part in it. They worked concrete
 cases through it at the worst corner and reported only faults that they could show. The table keeps
-each finding, its fix and the run that covers it. Figures in the last column name their run; where
-a row says "not run yet", the run is still owed.
+each finding, its fix and the run that covers it. Figures in the last column name their run;
+"whole run" is the whole sign-off run of CI on commit 9c01975, on the extracted array.
 
 .. list-table::
    :header-rows: 1
@@ -23,8 +23,7 @@ a row says "not run yet", the run is still owed.
        the reference's output resistance, and the fullscale bench prints the IREF pin current and
        voltage.
      - Row ``iref_pin`` (39.96 to 40.04 nA) on the fullscale bench at every corner, both ranges.
-       The pin current is 40.007 to 40.016 nA and the pin sits at 0.33 to 0.81 V (full sign-off
-       run, schematic).
+       The pin current is 40.008 to 40.017 nA and the pin sits at 0.38 to 0.84 V (whole run).
    * - R2
      - At ss, 0 C a plain nfet_01v8 follower for VSWH needs its gate at 1.6 to 2.0 V, above a
        1.62 V supply, and a pfet_01v8 follower for the low rail needs its gate below ground.
@@ -50,27 +49,29 @@ a row says "not run yet", the run is still owed.
      - serious
      - VSWH droops 3 mV or less on a full-scale edge and recovers within 100 ns to under 0.1 LSB
        at IOUT. The term is in the settling budget.
-     - The settling bench prints ``vswh_err_mv`` 100 ns after each edge (1.6 to 1.8 mV); the
-       swingbias bench prints the droop (2.3 to 2.9 mV, row ``vswh_droop``) and the output error
-       100 ns after the edge (0.009 LSB or less, row ``vswh_recovery``). Schematic runs. The
-       rail takes about 1.7 us to recover, far slower than planned, but its effect on IOUT is
-       under 0.01 LSB.
+     - The settling bench prints ``vswh_err_mv`` 100 ns after each edge (1.51 to 1.65 mV); the
+       swingbias bench prints the droop (2.02 to 2.32 mV, row ``vswh_droop``) and the output
+       error 100 ns after the edge (row ``vswh_recovery``): 0.005 LSB or less at the high range,
+       up to 0.31 LSB at the low range against 0.1 (whole run). The low range stays in
+       signoff/pending, see R16.
    * - R5
      - The sign-off time was never summed, and a planted fault reruns its row at every corner.
      - serious
      - The run count is in the plan, each full ramp stays under 5 CPU-minutes, faults aim at
        operating-point benches, and CI times the whole run.
-     - The timed CI run on a clean clone, with its figures in the README: 19 minutes on 8 cores
-       and 136 CPU-minutes. Each full ramp takes about 13 CPU-minutes, so the 5-minute target is missed
-       and stays open in signoff/pending.
+     - CI times the whole run on a clean clone, with its figures in the README: 23.6 minutes and
+       140 CPU-minutes on 8 cores on commit 48c0ce9, 25.5 minutes and 159 CPU-minutes on commit
+       9c01975. A full ramp takes 6.3 CPU-minutes on average on 48c0ce9. The 5-minute ramp and the
+       150 CPU-minute run stay open in signoff/pending (doc/failures/ramp_time.md and
+       doc/failures/ci_cpu_time.md).
    * - R6
      - The INL stretch yield was worked from the midcode sigma. The worst code is the maximum of a
        Brownian bridge, so at 2.0% unit sigma four runs in five miss 0.5 LSB.
      - minor
      - Unit sigma of 1.5% or less.
-     - Row ``unit_sigma`` on the unit bench, 200 samples at the slow corner, 0 C, low range: 1.32%.
-       The linearity rows give a worst INL of 0.27 LSB over 400 samples, inside the 0.5 LSB
-       stretch (sign-off run, schematic).
+     - Row ``unit_sigma`` on the unit bench, 200 samples at the slow corner, 0 C, low range: 1.31%.
+       The linearity rows give a worst INL of 0.327 LSB over 400 samples, inside the 0.5 LSB
+       stretch (whole run).
    * - R7
      - The off switch carries 3e-5 to 1.2e-4 of its cell at 70 C, above the 1e-5 line of the plan.
      - minor
@@ -81,8 +82,9 @@ a row says "not run yet", the run is still owed.
      - Plain inverters cross SW and SWB at mid-swing, and a 3 ns edge then drops VS by 66 mV.
      - minor
      - Make-before-break drivers that cross within about 50 mV of VSWH.
-     - The driver bench prints ``vs_dip_mv`` on both edges (1.9 to 3.0 mV) and
-       ``cross_below_vswh_mv`` (1.5 to 12.9 mV), rows ``driver_vs_dip`` and ``driver_crossing``.
+     - The driver bench prints ``vs_dip_mv`` on both edges (2.1 to 3.0 mV) and
+       ``cross_below_vswh_mv`` (1.5 to 13.2 mV), rows ``driver_vs_dip`` and ``driver_crossing``
+       (whole run).
    * - R9
      - The unit's port D was not the node that the headroom table calls D.
      - minor
@@ -117,8 +119,8 @@ a row says "not run yet", the run is still owed.
        the extracted unit_array.
      - Built. unit_array has its layout key, and every bench of signoff/stovik.toml simulates its
        extraction; stovik_core keeps only its IOUT and VSWH wire loads. signoff/unit_array.toml
-       judges the array alone (DRC, LVS, capacitance extraction, worst DNL of its cells 0.183 LSB
-       over 30 samples at slow, signoff run of that configuration).
+       judges the array alone (DRC, LVS, capacitance extraction, worst DNL of its cells 0.203 LSB
+       over 30 samples at slow, whole run of that configuration).
    * - R13
      - The edge on which a code takes effect, and the edges lost after reset, were left open. A
        controller that raises RST_N, sets a code and gives one clock pulse leaves IOUT at code 0.
@@ -161,10 +163,10 @@ each. The findings and their repairs follow. Figures name their run. "tt run" me
      - bias_helper drives the mirror gate bus from the pin through a native follower with a
        pull-down that conducts from no current. IBIAS leaves the bus and comes from two unit
        copies on VG and VC.
-     - Locked rows ``bias_stability`` (74.8 degrees at tt, 70.5 at slow, 76.8 at fast) and
-       ``bias_startup`` (106 us at tt, 116 us at slow, low range), and row ``supply_step``
-       (48 to 54 us). The supply-step peak of 52 to 109 LSB is printed and open, see
-       doc/failures/supply_step_peak.md (schematic runs of the benches).
+     - Locked rows ``bias_stability`` (70.5 to 76.8 degrees, least at slow) and
+       ``bias_startup`` (104 us at tt, 112 us at slow, low range), and row ``supply_step``
+       (22 to 50 us), whole run. The supply-step peak of 55 to 113 LSB (whole run) is printed and
+       open, see doc/failures/supply_step_peak.md.
    * - R16
      - Settling and update were judged against their own transient's tail while VG was still
        moving, and a full-scale edge kicked VG and VC.
@@ -222,8 +224,8 @@ each. The findings and their repairs follow. Figures name their run. "tt run" me
      - serious
      - A fixed-gate lvt dump cascode in each steer_pair, its gate VCD from a replica in
        swing_bias.
-     - Row ``cell_node_step``: 0.23 to 0.39 mV at tt (cellnode, tt run), 0.03 to 0.72 mV over the
-       three corners, and 5 to 7.5 mV at 0.6 and 1.2 V (printed). Row ``vcd_headroom``: VCD sits
+     - Row ``cell_node_step``: 0.22 to 0.39 mV at tt and 0.017 to 0.70 mV over the three corners
+       (whole run), and 4.8 to 7.4 mV at 0.6 and 1.2 V (printed). Row ``vcd_headroom``: VCD sits
        0.21 V or more below VDD at slow. The rising edge at tt, low range, fell from 96.8 to
        86.6 ns on the schematic. The fault ``dump_cascode_bypassed`` is caught by
        ``cell_node_step``.

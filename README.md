@@ -123,12 +123,17 @@ in signoff/pending.
 The drawn array alone is judged by `signoff run signoff/unit_array.toml`: zero DRC errors, an LVS
 match, and a worst DNL of its cells of 0.203 LSB over 30 samples at slow. It covers 86,510 um2.
 
-On 8 cores the whole `.ci/run` took 23.6 minutes of wall time and 140 CPU-minutes (user and system
-time), of which the two `signoff run` commands took 21.4 minutes (16.5 for the rows of stovik, 4.5 for
-its four planted faults, under one for unit_array). Both are within the 30-minute and 150 CPU-minute
-targets. The verdicts were SIGNOFF OPEN for stovik (only vswh_recovery, which stands in
-signoff/pending, failed) and SIGNOFF PASS for unit_array. The four planted faults were all caught.
-CPU minutes of each bench, summed from the times of the files in its run folders (one thread per run):
+On 8 cores the whole `.ci/run` on commit 48c0ce9 took 23.6 minutes of wall time and 140 CPU-minutes
+(user and system time), of which the two `signoff run` commands took 21.4 minutes (16.5 for the rows
+of stovik, 4.5 for its four planted faults, under one for unit_array). The verdicts were SIGNOFF OPEN
+for stovik (only vswh_recovery, which stands in signoff/pending, failed) and SIGNOFF PASS for
+unit_array. The four planted faults were all caught.
+
+A second whole run, on commit 9c01975, gave the same figures and verdicts in 25.5 minutes and 159
+CPU-minutes. The wall time is within the 30-minute target on both runs; the CPU time is within the
+150 CPU-minute target only on the first, and the target stands in signoff/pending
+(doc/failures/ci_cpu_time.md). CPU minutes of each bench on 48c0ce9, summed from the times of the
+files in its run folders (one thread per run):
 
 | bench | runs | CPU minutes |
 |---|---|---|

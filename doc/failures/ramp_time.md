@@ -58,3 +58,12 @@ stays in signoff/pending with its best figure, 6.3 CPU-minutes per ramp with its
 on average over the six ramps of the whole run on commit 48c0ce9.
 
 The scratch figures are from `signoff sim` of copies of the function deck, tt, extracted array.
+
+## Fourth step, rejected
+Device bypass (`.option bypass=1`) skips the load of a device whose terminals have not moved, and
+most of the array is still between code edges. The two tt ramps with their operating-point decks
+took 370 CPU-seconds against 568, but the held values moved: DNL 0.148 LSB against 0.0030 at the
+low range, 0.083 against 0.0023 at the high range. Bypass stays off.
+
+Figures from `signoff sim` of the function bench and of a scratch copy with bypass, tt, both
+ranges, extracted array, the two commands at once on 8 cores.

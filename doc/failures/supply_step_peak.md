@@ -18,3 +18,5 @@ the capacitor was taken out again.
 
 ## Status
 Open. The settle rows are met. The peak is printed beside them and has no row.
+On the extracted array the peak is 55 to 113 LSB and full scale is back within 0.5 LSB after 22 to
+50 us (whole sign-off run of CI on commit 9c01975).

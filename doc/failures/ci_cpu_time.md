@@ -1,0 +1,41 @@
+# The whole CI run went over 150 CPU-minutes
+
+## Symptom
+Two whole `.ci/run` runs on clean clones, with the same figures and verdicts, took different CPU
+time on 8 cores:
+
+| commit | wall (min) | CPU (min) | function ramps (CPU-min) | linearity (CPU-min) |
+|---|---|---|---|---|
+| 48c0ce9 | 23.6 | 140 | 37.7 | 22.4 |
+| 9c01975 | 25.5 | 159 | 43.4 | 30.9 |
+
+The second is over the 150 CPU-minute target. The commits between the two changed no deck and no
+netlist, and the scripts that they touched gave the same output before and after (the model bench's
+figure, the Monte Carlo output and the gate netlist).
+
+## Cause
+- The CPU time of a run grows with the load of the machine. Two tt function ramps with their
+  operating-point decks, four ngspice processes at once, took 4.7 CPU-minutes a ramp; in the whole
+  run, eight at once, the six ramps averaged 6.3 and 7.2 CPU-minutes.
+- The short mismatch runs suffer most. A linearity run spends 2.0 s reading and expanding the kit's
+  mismatch models of its 853 devices and 0.7 s in its operating point with two runs at once, and took
+  3.4 s and 4.6 s a run in the two whole runs.
+- The work itself has a floor: about 1,000 simulator runs, six full ramps and one more in the model
+  bench, each ramp about 17000 time points on 7437 equations (ramp_time.md).
+
+## Attempts
+1. The ramp steps of ramp_time.md: fewer devices, KLU, digital stimulus, reltol 1e-4 and trtol 7
+   for the ramp decks. They took a ramp from 27 to about 5 CPU-minutes and the whole run under 150
+   on 48c0ce9.
+2. Device bypass in the ramp decks cut 35% of their time and moved the held values by up to
+   0.15 LSB, so it was rejected (ramp_time.md, fourth step).
+3. trtol 7 in the settling deck, as in the ramp decks: the settling figures moved 0.013 ns at most
+   and the time did not change (157 against 156 CPU-seconds for the two slow runs). The deck's
+   1 ns maximum step sets its time points, so the change was not kept.
+
+## Status
+The target stays open in signoff/pending with the figure of the last whole run, 159 CPU-minutes on
+9c01975. Cutting mismatch samples or corners would weaken the rows, so it is not done.
+
+Figures from the two whole CI runs (`/usr/bin/time` around `.ci/run`, user and system) and from
+`signoff sim` of the settling bench and a scratch copy of it at slow, extracted array.
