@@ -14,7 +14,10 @@ netlist, and the scripts that they touched gave the same output before and after
 figure, the Monte Carlo output and the gate netlist).
 
 ## Cause
-- The CPU time of a run grows with the load of the machine. Two tt function ramps with their
+- Both runs did the same work, eight simulator runs at a time, so the 14% between them is the speed
+  of the host. This machine is a KVM guest whose host we do not see, and nothing else of ours ran
+  during the second run.
+- The CPU time of a run grows with the number of runs at once. Two tt function ramps with their
   operating-point decks, four ngspice processes at once, took 4.7 CPU-minutes a ramp; in the whole
   run, eight at once, the six ramps averaged 6.3 and 7.2 CPU-minutes.
 - The short mismatch runs suffer most. A linearity run spends 2.0 s reading and expanding the kit's
@@ -25,8 +28,8 @@ figure, the Monte Carlo output and the gate netlist).
 
 ## Attempts
 1. The ramp steps of ramp_time.md: fewer devices, KLU, digital stimulus, reltol 1e-4 and trtol 7
-   for the ramp decks. They took a ramp from 27 to about 5 CPU-minutes and the whole run under 150
-   on 48c0ce9.
+   for the ramp decks. They took a ramp from 27 to 5.4 CPU-minutes at tt (6.3 on average in the
+   whole run on 48c0ce9) and the whole run under 150 on 48c0ce9.
 2. Device bypass in the ramp decks cut 35% of their time and moved the held values by up to
    0.15 LSB, so it was rejected (ramp_time.md, fourth step).
 3. trtol 7 in the settling deck, as in the ramp decks: the settling figures moved 0.013 ns at most
