@@ -80,6 +80,20 @@ def test_reset_without_asynchronous_clear_leaves_unknowns(tmp_path):
     assert figures(run_bench(project))["reset_unknowns"] > 0
 
 
+@pytest.mark.parametrize("bench, line", [
+    ("stovik_logic_tb.sv", '$display("failures = %0d", failures);'),
+    ("stovik_reset_tb.sv", '$display("reset_unknowns = %0d", unknowns);'),
+], ids=["no_failures_line", "no_reset_unknowns_line"])
+def test_bench_without_a_figure_fails(tmp_path, bench, line):
+    project = copy_project(tmp_path)
+    source = project / "tests/logic" / bench
+    text = source.read_text()
+    assert text.count(line) == 1
+    source.write_text(text.replace(line, ""))
+    run = run_bench(project)
+    assert run.returncode != 0 and "gives no" in run.stderr
+
+
 def test_missing_parameter_fails(tmp_path):
     project = copy_project(tmp_path)
     params = project / "short_params.txt"

@@ -20,9 +20,12 @@ figure() {
   awk -v name="$1" '$1 == name && $2 == "=" { value = $3 } END { if (value == "") exit 1; print value }' "$2" \
     || { echo "error: $2 gives no $1" >&2; exit 1; }
 }
+# Assign before printing: a failed substitution inside echo's arguments would not stop the script
 checks=$(figure checks "$work/stovik_logic_tb.log")
 reset_checks=$(figure reset_checks "$work/stovik_reset_tb.log")
+failures=$(figure failures "$work/stovik_logic_tb.log")
+reset_unknowns=$(figure reset_unknowns "$work/stovik_reset_tb.log")
 [ "$checks" -gt 0 ] && [ "$reset_checks" -gt 0 ] || { echo "error: a bench checked nothing" >&2; exit 1; }
-echo "failures = $(figure failures "$work/stovik_logic_tb.log")"
+echo "failures = $failures"
 echo "checks = $checks"
-echo "reset_unknowns = $(figure reset_unknowns "$work/stovik_reset_tb.log")"
+echo "reset_unknowns = $reset_unknowns"
