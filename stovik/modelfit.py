@@ -31,33 +31,17 @@ class Timing(NamedTuple):
     rms: float       # residual, share of full scale
 
 
-# STEP RESPONSE
-# s is the output's share of the step, up for the rising edge and 1 - output for the falling one,
-# from the clock edge: a pole at tau_out after the delay, the rising edge lagged by the cell nodes,
-# and each edge's gate charge as a jump of -charge/tau_out that decays with the pole. fit_lags
-# solves the same columns, weighted, for many lags at once.
-def columns(grid, delay, tau_out, tau_cell):
-    since = np.clip(grid - delay, 0, None)
-    after = (grid >= delay).astype(float)
-    pole = np.exp(-since / tau_out)
-    if abs(tau_cell - tau_out) < 1e-6 * tau_out:
-        lag = -after * since / tau_out * pole
-    else:
-        lag = -after * tau_cell * (np.exp(-since / tau_cell) - pole) / (tau_cell - tau_out)
-    kick = -after * pole / tau_out
-    base = after * (1 - pole)
-    zero = np.zeros_like(grid)
-    rising = np.column_stack([lag, kick, zero])
-    falling = np.column_stack([zero, zero, kick])
-    return np.vstack([rising, falling]), np.concatenate([base, base])
-
-
 class Weighted(NamedTuple):
     times: np.ndarray
     weight: np.ndarray
 
 
-# All lags of one delay and pole at once: the rising edge's lag column is the only one that moves.
+# STEP RESPONSE
+# s is the output's share of the step, up for the rising edge and 1 - output for the falling one,
+# from the clock edge: a pole at tau_out after the delay, the rising edge lagged by the cell nodes,
+# and each edge's gate charge as a jump of -charge/tau_out that decays with the pole. All lags of
+# one delay and pole are solved at once, each point weighted: the rising edge's lag column is the
+# only one that moves.
 def fit_lags(grid, measured, delay, tau_out, lags):
     times, weight = grid
     since = np.clip(times - delay, 0, None)

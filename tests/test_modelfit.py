@@ -9,6 +9,23 @@ FULL = 10.2e-6
 RISE_NS, FALL_NS = 60.0, 460.0
 
 
+def columns(grid, delay, tau_out, tau_cell):
+    """The fit's step response for one lag, unweighted: lag share, charge on, charge off."""
+    since = np.clip(grid - delay, 0, None)
+    after = (grid >= delay).astype(float)
+    pole = np.exp(-since / tau_out)
+    if abs(tau_cell - tau_out) < 1e-6 * tau_out:
+        lag = -after * since / tau_out * pole
+    else:
+        lag = -after * tau_cell * (np.exp(-since / tau_cell) - pole) / (tau_cell - tau_out)
+    kick = -after * pole / tau_out
+    base = after * (1 - pole)
+    zero = np.zeros_like(grid)
+    rising = np.column_stack([lag, kick, zero])
+    falling = np.column_stack([zero, zero, kick])
+    return np.vstack([rising, falling]), np.concatenate([base, base])
+
+
 def step(delay=2.5, tau_out=11.8, tau_cell=9.0, fraction=0.2, on_kick=2.6, off_kick=4.1):
     """A record of both edges drawn from the fit's own model, on an uneven time grid."""
     times = np.unique(np.round(np.concatenate([np.arange(0, 900, 0.7), RISE_NS + np.arange(0, 10, 0.05),
@@ -16,7 +33,7 @@ def step(delay=2.5, tau_out=11.8, tau_cell=9.0, fraction=0.2, on_kick=2.6, off_k
     share = np.zeros_like(times)
     for edge, rising in ((RISE_NS, True), (FALL_NS, False)):
         since = times - edge
-        matrix, base = modelfit.columns(since, delay, tau_out, tau_cell)
+        matrix, base = columns(since, delay, tau_out, tau_cell)
         rows = slice(0, len(times)) if rising else slice(len(times), None)
         value = matrix[rows] @ np.array([fraction, on_kick, off_kick]) + base[rows]
         mask = (since >= 0) & ((times < FALL_NS) if rising else True)
