@@ -29,6 +29,19 @@ def test_log_without_transient_fails():
         op_fallback((CASES / "op_no_transient.log").read_text())
 
 
+def test_log_with_unloaded_logic_fails():
+    with pytest.raises(InputError, match="did not run"):
+        op_fallback((CASES / "op_cosim_unloaded.log").read_text())
+
+
+def test_log_with_mismatched_logic_ports_fails():
+    text = (CASES / "op_converged.log").read_text().replace(
+        "Initial Transient Solution",
+        "Instance: alogic   Message: Warning: mismatched XSPICE/co-simulator output counts: 19/18.\nInitial Transient Solution")
+    with pytest.raises(InputError):
+        op_fallback(text)
+
+
 def run_cli(*arguments):
     return subprocess.run([sys.executable, "-m", "stovik.opcheck", *map(str, arguments)],
                           cwd=ROOT, capture_output=True, text=True)
@@ -45,3 +58,10 @@ def test_cli_missing_log_fails():
     assert done.returncode == 1
     assert done.stdout == ""
     assert done.stderr.startswith("error:")
+
+
+def test_cli_unloaded_logic_fails():
+    done = run_cli(CASES / "op_cosim_unloaded.log")
+    assert done.returncode == 1
+    assert done.stdout == ""
+    assert "co-simulation" in done.stderr

@@ -55,15 +55,21 @@ def devices():
 
     # VC FOLLOWER
     # The cell nodes step with IOUT through the switches' DIBL and kick VC through 263 cascode overlaps; a
-    # diode at 160 nA gives back the charge in 0.6 us, the follower in under 30 ns.
+    # diode at 160 nA gives back the charge with a time constant of 0.6 us, the follower of 13 ns at slow.
+    # MF keeps 10.24 uA at both ranges. The kick is the same in volts at both ranges and moves a
+    # subthreshold unit by the same fraction, so VC must recover as fast at low range as at high.
     found.append(("MR", "pfet_01v8_lvt", 3.2, 0.5, 1, "VFP", "VFP", "VCR", "VDD",
-                  "W=3.2: half MF's current density at low range, so VC sits about 20 mV above VCR (40 mV at high range), which raises MID", 10, 3))
+                  "W=3.2: MF runs at about 8 x its current density, so VC sits 80 to 100 mV above VCR at slow, which raises MID", 10, 3))
     found.append(("MRS", "nfet_01v8", 0.45, 20, 1, "VFP", "VCR", "VSS", "VSS",
                   "a quarter of MD: on VG it let VG latch at VDD with VCR pulled down", 10, 4))
     found.append(("MF", "pfet_01v8_lvt", 128, 0.5, 16, "VSS", "VFP", "VC", "VDD",
-                  "40 x MR at 80 x its current (160 x at high range): 1/gm of 12 kOhm at low range, 3 kOhm at high", 11, 3))
+                  "40 x MR: 1/gm of 5 kOhm at slow, both ranges", 11, 3))
     found.append(("MPF", "pfet_01v8", 64, 4, 32, "VC", "PD", "VDD", "VDD",
                   "32 x MPD: 64 unit currents into MF, 2.56 uA at low range", 11, 1))
+    found.append(("MFS", "pfet_01v8", 10, 0.15, 2, "FL", "RANGE", "VDD", "VDD",
+                  "W=10: drops 3 mV at 7.7 uA, cuts MPL off at RANGE = 1", 12, 0))
+    found.append(("MPL", "pfet_01v8", 192, 4, 96, "VC", "PD", "FL", "VDD",
+                  "96 x MPD at low range only: 192 more unit currents, 10.24 uA into MF", 12, 1))
 
     # IBIAS
     # Two unit copies on VG and VCR set IBIAS, so it follows RANGE with no switch and loads neither the pin nor the bus.

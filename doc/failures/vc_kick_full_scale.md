@@ -44,9 +44,9 @@ The product circuit (follower at 2.56 uA at low range and 10.24 uA at high, 8 pF
 vg_kick 0.021 to 0.037 LSB at the three corners, and settling of 77 to 87 ns (settling bench,
 `signoff sim signoff/stovik.toml settling --corner slow,tt,fast`, schematic).
 
-## Still open
-vswh_recovery is met at the high range (0.004 to 0.006 LSB) and missed at the low range, where the
-follower runs at a quarter of its high-range current. The error at 100 ns is the charge that
+## Low range
+vswh_recovery was then met at the high range (0.004 to 0.006 LSB) and missed at the low range, where
+the follower ran at a quarter of its high-range current. The error at 100 ns is the charge that
 recharges the units' MID nodes while VC recovers. Attempts, at slow, low range:
 
 | attempt | vswh_recovery |
@@ -56,6 +56,29 @@ recharges the units' MID nodes while VC recovers. Attempts, at slow, low range:
 | follower at 2.56 uA, units L = 11, replica sink on VG (swingbias bench, schematic) | 0.27 LSB, 0.18 at fast |
 | the same, replica sink on VCR (swingbias bench, schematic) | 0.31 LSB, 0.22 at fast |
 | follower at 5.12 uA (exploration deck) | 0.17 LSB |
+| follower at 10.24 uA at both ranges, extra leg switched by an NMOS on VC's side | 0.050 LSB |
 
-About four times the current, 10 uA and 18 uW more at typical, low range, would be needed against
-22 uW of power margin, so the row stays in signoff/pending with its best figure.
+The kick is the same in volts at both ranges, and a subthreshold unit moves by the same fraction of
+its current for the same step of VC or MID, so the follower needs the same speed at both ranges.
+
+## Fix at the low range
+- MPL, 96 copies of MPD, adds 192 unit currents at low range, so MF runs at 10.24 uA at both ranges.
+- MFS, a W=10 pfet_01v8 between VDD and MPL's source with its gate on RANGE, opens MPL at RANGE = 1.
+  An NMOS switch on VC's side, the first try above, had 0.87 V of gate drive at slow with its source
+  on VC, left MF at 5.3 uA and gave 0.050 LSB.
+- MPL's gate stays on PD at both ranges, so PD carries the same load whatever RANGE is.
+
+Scratch runs of the product circuit, schematic (`signoff sim` on a clone of commit 9c01975 with the
+change):
+
+| follower at low range | vswh_recovery, slow | power, tt |
+|---|---|---|
+| 2.56 uA (before) | 0.309 LSB | 32.4 uW |
+| 7.68 uA | 0.075 LSB | 41.2 uW |
+| 8.96 uA | 0.052 LSB | 43.3 uW |
+| 10.24 uA (product) | 0.038 LSB | 45.3 uW |
+
+We keep 10.24 uA, the high range's current, which leaves the power 4.7 uW under its limit.
+At low range the product circuit gives 0.033 LSB at tt and 0.038 at fast, and the high range stays
+at 0.005 LSB. The settling, supply-step, RANGE-change and start-up rows stay met at slow and fast
+(settling 77.6 to 84.7 ns, vg_kick 0.032 LSB at worst).
