@@ -1,5 +1,16 @@
 # Changelog
 
+## 0.1.1 (2026-12-25)
+
+### Circuits
+- bias_gen: the VC follower keeps 10.24 uA at both ranges (MPL and MFS), so IOUT is within
+  0.038 LSB 100 ns after a full-scale edge at the low range, where it was 0.31 LSB. Typical power
+  at the low range rises from 32.4 to 45.3 uW against 50.
+
+### Verification
+- stovik.opcheck fails a transient whose log shows that d_cosim did not load the logic.
+- The power bench declares its VC start figure as printed in uV.
+
 ## 0.1.0 (2026-12-24)
 
 The first cut of Stovik, an 8-bit segmented current-steering sink DAC for SKY130, with its repairs

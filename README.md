@@ -52,7 +52,7 @@ A controller that programs one code after reset must therefore give three clock 
 
 ## Results
 
-Every figure below comes from one whole `signoff run signoff/stovik.toml` on commit 48c0ce9, run by
+Every figure below comes from one whole `signoff run signoff/stovik.toml` on commit 3753c93, run by
 `.ci/run` on a clean clone with an empty HOME, unless its row names another run. unit_array is
 simulated as its extraction (capacitance only) from the Magic layout; bias_gen, bias_helper,
 swing_bias, driver, steer_pair and unit_source are schematic netlists with junction areas, and
@@ -61,22 +61,22 @@ seeds. The signoff row of each line is given with its bench.
 
 | row | bench (signoff row) | limit | worst | where | netlist | status |
 |---|---|---|---|---|---|---|
-| DNL, 100 samples | linearity (dnl) | 0.5 LSB | 0.268 LSB | slow, 0 C, low range | extracted array | met |
-| INL, 100 samples | linearity (inl) | 0.75 LSB | 0.327 LSB | slow, 0 C, low range | extracted array | met |
-| INL stretch | linearity (inl_stretch) | 0.5 LSB | 0.327 LSB | as above | extracted array | met |
+| DNL, 100 samples | linearity (dnl) | 0.5 LSB | 0.215 LSB | slow, 0 C, low range | extracted array | met |
+| INL, 100 samples | linearity (inl) | 0.75 LSB | 0.361 LSB | slow, 0 C, low range | extracted array | met |
+| INL stretch | linearity (inl_stretch) | 0.5 LSB | 0.361 LSB | as above | extracted array | met |
 | full scale, 30 samples | fullscale (fullscale) | ±5% | -1.67% | tt, high range | extracted array | met |
-| full scale at typical, no mismatch | fullscale | | 10.201 uA (+0.013%) and 40.803 uA (+0.006%) | tt, low and high range | extracted array | printed |
-| settling | settling (settling) | 150 ns | 86.5 ns | slow, low range | extracted array | met |
-| settling stretch | settling (settling_stretch) | 100 ns | 86.5 ns | slow, low range | extracted array | met |
-| update at 2.6 MS/s | update (update) | 1 LSB | 0.138 LSB | slow, low range | extracted array | met |
-| output impedance, 0.6 to 1.2 V | impedance (impedance) | 1 LSB | 0.0061 LSB | slow, 0 C, high range | extracted array | met |
-| power, typical, low range | power (power) | 50 uW | 32.4 uW | tt | extracted array | met |
-| whole circuit at typical, full ramp with its logic | function (function_typical) | 0.5 LSB | 0.0030 LSB | tt, low range | extracted array | met |
-| whole circuit at every corner, full ramp with its logic | function (function) | 0.5 LSB | 0.0036 LSB | slow, low range | extracted array | met |
+| full scale at typical, no mismatch | fullscale | | 10.201 uA (+0.015%) and 40.803 uA (+0.006%) | tt, low and high range | extracted array | printed |
+| settling | settling (settling) | 150 ns | 84.7 ns | slow, low range | extracted array | met |
+| settling stretch | settling (settling_stretch) | 100 ns | 84.7 ns | slow, low range | extracted array | met |
+| update at 2.6 MS/s | update (update) | 1 LSB | 0.143 LSB | slow, low range | extracted array | met |
+| output impedance, 0.6 to 1.2 V | impedance (impedance) | 1 LSB | 0.0063 LSB | slow, 0 C, low range | extracted array | met |
+| power, typical, low range | power (power) | 50 uW | 45.3 uW | tt | extracted array | met |
+| whole circuit at typical, full ramp with its logic | function (function_typical) | 0.5 LSB | 0.0031 LSB | tt, low range | extracted array | met |
+| whole circuit at every corner, full ramp with its logic | function (function) | 0.5 LSB | 0.0037 LSB | slow, low range | extracted array | met |
 | bias loop phase margin | stability (bias_stability) | 60 deg | 70.5 deg | slow, low range | extracted array | met |
-| start-up from no current | startup (bias_startup) | 500 us | 112 us | slow, low range | extracted array | met |
-| start-up stretch | startup (bias_startup_stretch) | 300 us | 112 us | as above | extracted array | met |
-| model agreement over a full ramp | model (model) | 0.25 LSB | 0.0048 LSB | tt, low range | model against extracted array | met |
+| start-up from no current | startup (bias_startup) | 500 us | 121 us | slow, low range | extracted array | met |
+| start-up stretch | startup (bias_startup_stretch) | 300 us | 121 us | as above | extracted array | met |
+| model agreement over a full ramp | model (model) | 0.25 LSB | 0.0049 LSB | tt, low range | model against extracted array | met |
 | logic bench around the model, reset test | logic (logic_bench, logic_reset) | 0, 0 | 0 failures in 4464 checks, 0 unknowns | | model, RTL | met |
 | flow violations and slack, 5% derate | flow (flow_violations, flow_slack_slow, flow_slack_fast) | 0, 0 ns | 0, 0.786 ns, 0.112 ns | slow and fast | routed gates | met |
 
@@ -84,30 +84,31 @@ Rows of our own in the same run:
 
 | row | bench | limit | worst | status |
 |---|---|---|---|---|
-| unit current sigma, 200 samples at slow, 0 C, low range | unit | 1.5% | 1.31% | met |
+| unit current sigma, 200 samples at slow, 0 C, low range | unit | 1.5% | 1.38% | met |
 | IREF pin current | fullscale | 40 nA ± 0.1% | 40.017 nA | met |
 | code 0 current | fullscale | 0.1 LSB | 0.0006 LSB | met |
-| cell-node step between dump and output, IOUT at 0.9 V | cellnode | 2 mV | 0.70 mV | met |
+| cell-node step between dump and output, IOUT at 0.9 V | cellnode | 2 mV | 0.71 mV | met |
 | cell node at full scale, IOUT at 0.6 V, 30 samples at slow | cellnode | 0.30 to 0.45 V | 0.314 V | met |
 | VCD below VDD | cellnode | 0.15 V | 0.213 V | met |
-| full scale within 0.5 LSB after a RANGE change | rangestep | 100 us | 49.6 us | met |
-| full scale within 0.5 LSB after a 100 mV supply step | supplystep | 100 us | 50.4 us | met |
-| VG and VC at the first transient point against the operating point (drift at the start) | settling, update, power, function (BENCH_vg_start, BENCH_vc_start) | 100 uV | 0.49 uV | met |
+| full scale within 0.5 LSB after a RANGE change | rangestep | 100 us | 49.2 us | met |
+| full scale within 0.5 LSB after a 100 mV supply step | supplystep | 100 us | 49.8 us | met |
+| VG and VC at the first transient point against the operating point (drift at the start) | settling, update, power, function (BENCH_vg_start, BENCH_vc_start) | 100 uV | 0.50 uV | met |
 | transient-op fallback | settling, update, power, function (BENCH_op) | 0 | 0 | met |
 | least swing_bias margin above saturation | swingbias | 50 mV | 127 mV | met |
 | VSWH droop on a full-scale edge | swingbias | 3 mV | 2.32 mV | met |
 | driver pull-up and pull-down overdrive | driver | 0.15 V | 0.36 V and 0.81 V | met |
 | VG kick 100 ns after a full-scale edge | settling | 0.05 LSB | 0.032 LSB | met |
-| output error 100 ns after a full-scale edge, IOUT at 0.6 V | swingbias | 0.1 LSB | 0.31 LSB (slow, low range) | missed, in signoff/pending |
-| VG capacitance | bias | 60 pF | 55.8 pF | met |
-| VC capacitance, read at 3 MHz | bias | 30 pF | 2.53 pF | met |
-| delivered top with its logic as standard cells: held value against DC, codes 0, 255, 128, 1 | top (top_held) | 1 LSB | 0.025 LSB (tt, low range) | met |
-| delivered top: VG at the first transient point, transient-op fallback | top (top_vg_start, top_op) | 100 uV, 0 | 0.25 uV, 0 | met |
+| output error 100 ns after a full-scale edge, IOUT at 0.6 V | swingbias | 0.1 LSB | 0.038 LSB (fast, low range) | met |
+| VG capacitance | bias | 60 pF | 55.5 pF | met |
+| VC capacitance, read at 3 MHz | bias | 30 pF | 2.31 pF | met |
+| delivered top with its logic as standard cells: held value against DC, codes 0, 255, 128, 1 | top (top_held) | 1 LSB | 0.027 LSB (tt, low range) | met |
+| delivered top: VG at the first transient point, transient-op fallback | top (top_vg_start, top_op) | 100 uV, 0 | 0.39 uV, 0 | met |
 | model's own DNL, INL and full scale, both ranges, fitted at each corner | modelfit (modelfit_dnl, modelfit_inl, modelfit_fullscale_low, modelfit_fullscale_high) | 0.5 LSB, 0.75 LSB, ±5% | 0.00021 LSB, 0.00020 LSB, +0.035% and +0.026% (fast) | met |
 | Magic DRC of the routed logic | flow (flow_magic_drc) | 0 | 0 | met |
 
 Outside CI, `make noise` estimates the output noise from .noise at code 255 (tt, 20 Hz to 2.6 MHz,
-commit 209eada, extracted array): 5.72 nA rms (0.143 LSB) at the low range and 19.4 nA (0.121 LSB) at the high range.
+commit 3753c93, extracted array): 5.41 nA rms (0.135 LSB) at the low range and 19.3 nA (0.121 LSB)
+at the high range.
 ngspice has no periodic noise analysis, so this is an estimate from .noise.
 
 Each transient bench (settling, update, power, function) is a command bench: benches/with_op.sh runs
@@ -116,48 +117,54 @@ settling finals, the update DC values and the start of every transient are judge
 operating points, and the transient-op fallback row stands beside them.
 
 `make crossings` ran each block's shortest bench at ss with the passives low, ff at 1.62 V and 70 C,
-and sf and fs at 1.62 V and 0 C (doc/crossings.rst, commit 192201c, the same circuits, extracted array). Every row it
-ran was met there except the output error 100 ns after a full-scale edge at the low range, which is
-in signoff/pending.
+and sf and fs at 1.62 V and 0 C (doc/crossings.rst, commit 3753c93, extracted array). Every row it
+ran was met there. The output error 100 ns after a full-scale edge has its least margin there,
+0.065 LSB at fs, 0 C, low range.
 
 The drawn array alone is judged by `signoff run signoff/unit_array.toml`: zero DRC errors, an LVS
 match, and a worst DNL of its cells of 0.203 LSB over 30 samples at slow. It covers 86,510 um2.
 
-On 8 cores the whole `.ci/run` on commit 48c0ce9 took 23.6 minutes of wall time and 140 CPU-minutes
-(user and system time), of which the two `signoff run` commands took 21.4 minutes (16.5 for the rows
-of stovik, 4.5 for its four planted faults, under one for unit_array). The verdicts were SIGNOFF OPEN
-for stovik (only vswh_recovery, which stands in signoff/pending, failed) and SIGNOFF PASS for
-unit_array. The four planted faults were all caught.
+On 8 cores the whole `.ci/run` on commit 3753c93 took 49.5 minutes of wall time and 307 CPU-minutes
+(user and system time), of which the two `signoff run` commands took 46.2 minutes (36.3 for the rows
+of stovik, 9.3 for its four planted faults, under one for unit_array). The verdicts were SIGNOFF FAIL
+for stovik and SIGNOFF PASS for unit_array, and the four planted faults were all caught. Every row's
+figure was measured. The one failure was power_vc_start, a figure of 0.0227 uV that signoff judged
+too small to be in uV. The figure is right, and commit eb7cac5 declares it as printed
+(`as_printed`).
 
-A second whole run, on commit 9c01975, gave the same figures and verdicts in 25.5 minutes and 159
-CPU-minutes. The wall time is within the 30-minute target on both runs; the CPU time is within the
-150 CPU-minute target only on the first, and the target stands in signoff/pending
-(doc/failures/ci_cpu_time.md). CPU minutes of each bench on 48c0ce9, summed from the times of the
-files in its run folders (one thread per run):
+The wall time is over the 30-minute aim and the CPU time over the 150 CPU-minute target. The host ran
+slower than for the earlier whole runs (23.6 minutes and 140 CPU-minutes on commit 48c0ce9, 25.5 and
+159 on 9c01975). On it the unit bench of commit 58e5944, whose circuits those runs judged, took 4.1
+CPU-minutes against 2.3 in the run on 48c0ce9, and the benches took 2.0 to 2.6 times their earlier
+CPU time.
+Both targets stand in signoff/pending (doc/failures/ci_cpu_time.md). CPU minutes of each bench on
+3753c93, summed from the times of the files in its run folders (one thread per run):
 
 | bench | runs | CPU minutes |
 |---|---|---|
-| function | 6 | 37.7 |
-| linearity | 400 | 22.4 |
-| update | 6 | 9.3 |
-| cellnode | 66 | 8.7 |
-| settling | 6 | 8.3 |
-| fullscale | 66 | 8.2 |
-| model | 1 | 6.8 |
-| swingbias | 6 | 5.2 |
-| startup | 6 | 2.8 |
-| modelfit | 3 | 2.8 |
-| unit | 200 | 2.3 |
-| driver | 6 | 1.8 |
-| top | 1 | 1.5 |
-| flow, logic | 2 | 1.3 |
-| power, supplystep, rangestep | 9 | 3.5 |
-| stability, impedance, bias | 9 | 0.9 |
-| planted faults | 4 | 7.2 |
-| total | | 131 |
+| function | 6 | 80.9 |
+| linearity | 400 | 49.7 |
+| cellnode | 66 | 22.5 |
+| fullscale | 66 | 21.3 |
+| update | 6 | 18.7 |
+| settling | 6 | 18.2 |
+| model | 1 | 15.6 |
+| swingbias | 6 | 11.2 |
+| startup | 6 | 6.0 |
+| driver | 6 | 5.6 |
+| modelfit | 3 | 5.2 |
+| unit | 200 | 5.2 |
+| flow, logic | 2 | 2.7 |
+| top | 1 | 2.7 |
+| power, supplystep, rangestep | 9 | 7.7 |
+| stability, impedance, bias | 9 | 2.1 |
+| total of the rows | | 275 |
 
-A function ramp, with its operating-point deck, takes 6.3 CPU-minutes on average against the plan's 5;
-it stands in signoff/pending (doc/failures/ramp_time.md).
+The build, the tests, the planted faults and unit_array took the other 32 CPU-minutes.
+
+A function ramp, with its operating-point deck, took 13.5 CPU-minutes on average in that run, and
+6.3 in the run on 48c0ce9, against the plan's 5; it stands in signoff/pending
+(doc/failures/ramp_time.md).
 
 ## Commands
 

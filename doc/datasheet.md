@@ -56,7 +56,7 @@ the first that loads D. A controller that programs one code after reset must giv
 | code period | 384.6 (min) | ns | 2.6 MS/s |
 | latency | 1 | clock edge | D sampled and loaded on the same rising edge |
 | edges ignored after RST_N rises | 2 | | the third rising edge loads D |
-| full-scale settling to 0.5 LSB, from the clock edge | 86.5 (max) | ns | Run A, slow, low range |
+| full-scale settling to 0.5 LSB, from the clock edge | 84.7 (max) | ns | Run A, slow, low range |
 | worst setup and hold slack of the routed logic, 5% derate | 359.7 and 0.112 (min) | ns | Run A, setup at slow, hold at fast |
 | clock to cell driver input, routed logic | 1.96 (max) | ns | Run A, slow |
 | highest clock at which the routed logic closes | 40.1 | MHz | Run A, slow |
@@ -67,10 +67,10 @@ the first that loads D. A controller that programs one code after reset must giv
 
 | run | command | configuration | netlist |
 |---|---|---|---|
-| A | `.ci/run` on a clean clone of commit 48c0ce9 (whole `signoff run`) | signoff/stovik.toml | unit_array extracted (capacitance only), other blocks schematic with junction areas; the flow, logic and model benches as in their rows |
+| A | `.ci/run` on a clean clone of commit 3753c93 (whole `signoff run`) | signoff/stovik.toml | unit_array extracted (capacitance only), other blocks schematic with junction areas; the flow, logic and model benches as in their rows |
 | B | the same `.ci/run` | signoff/unit_array.toml | unit_array extracted |
-| C | `signoff sim signoff/stovik.toml top --corner tt -j 1`, commit 6b50647, both ranges | signoff/stovik.toml | as A |
-| D | `make noise`, commit 209eada | signoff/stovik.toml | as A |
+| C | `signoff sim signoff/stovik.toml top --corner tt --at range=0,1 -j 2`, commit 3753c93 | signoff/stovik.toml | as A |
+| D | `make noise`, commit 3753c93 | signoff/stovik.toml | as A |
 
 ### Specification rows
 
@@ -78,21 +78,21 @@ Each row's worst figure over its corners, ranges and samples. Limits are the spe
 
 | row | bench | limit | worst | where | netlist | run | status |
 |---|---|---|---|---|---|---|---|
-| DNL, 100 samples at 1.62 V, slow, 0 and 70 C | linearity | 0.5 LSB | 0.268 LSB | slow, 0 C, low range, sample 75 | extracted array | A | met |
-| INL, same samples | linearity | 0.75 LSB | 0.327 LSB | slow, 0 C, low range, sample 22 | extracted array | A | met |
-| INL stretch | linearity | 0.5 LSB | 0.327 LSB | as above | extracted array | A | met |
+| DNL, 100 samples at 1.62 V, slow, 0 and 70 C | linearity | 0.5 LSB | 0.215 LSB | slow, 0 C, low range, sample 22 | extracted array | A | met |
+| INL, same samples | linearity | 0.75 LSB | 0.361 LSB | slow, 0 C, low range, sample 7 | extracted array | A | met |
+| INL stretch | linearity | 0.5 LSB | 0.361 LSB | as above | extracted array | A | met |
 | full scale, 30 samples | fullscale | ±5% | -1.67% | tt, high range, sample 25 | extracted array | A | met |
-| settling | settling | 150 ns | 86.5 ns | slow, low range | extracted array | A | met |
-| settling stretch | settling | 100 ns | 86.5 ns | slow, low range | extracted array | A | met |
-| update at 2.6 MS/s | update | 1 LSB | 0.138 LSB | slow, low range | extracted array | A | met |
-| output impedance, 0.6 to 1.2 V, slow, 0 C | impedance | 1 LSB | 0.0061 LSB | slow, high range | extracted array | A | met |
-| power, typical, low range | power | 50 uW | 32.4 uW | tt | extracted array | A | met |
-| function at typical, full ramp | function (row function_typical) | 0.5 LSB | 0.0030 LSB | tt, low range | extracted array | A | met |
-| function at every corner, full ramp | function (row function) | 0.5 LSB | 0.0036 LSB | slow, low range | extracted array | A | met |
+| settling | settling | 150 ns | 84.7 ns | slow, low range | extracted array | A | met |
+| settling stretch | settling | 100 ns | 84.7 ns | slow, low range | extracted array | A | met |
+| update at 2.6 MS/s | update | 1 LSB | 0.143 LSB | slow, low range | extracted array | A | met |
+| output impedance, 0.6 to 1.2 V, slow, 0 C | impedance | 1 LSB | 0.0063 LSB | slow, low range | extracted array | A | met |
+| power, typical, low range | power | 50 uW | 45.3 uW | tt | extracted array | A | met |
+| function at typical, full ramp | function (row function_typical) | 0.5 LSB | 0.0031 LSB | tt, low range | extracted array | A | met |
+| function at every corner, full ramp | function (row function) | 0.5 LSB | 0.0037 LSB | slow, low range | extracted array | A | met |
 | bias loop phase margin | stability | 60 deg | 70.5 deg | slow, low range | extracted array | A | met |
-| start-up from no current | startup | 500 us | 112 us | slow, low range | extracted array | A | met |
-| start-up stretch | startup | 300 us | 112 us | slow, low range | extracted array | A | met |
-| model agreement over a ramp at typical | model | 0.25 LSB | 0.0048 LSB | tt, low range, code 240 | model against extracted array | A | met |
+| start-up from no current | startup | 500 us | 121 us | slow, low range | extracted array | A | met |
+| start-up stretch | startup | 300 us | 121 us | slow, low range | extracted array | A | met |
+| model agreement over a ramp at typical | model | 0.25 LSB | 0.0049 LSB | tt, low range, code 240 | model against extracted array | A | met |
 | logic bench around the model | logic | 0 failures | 0 of 4464 checks | both ranges | model | A | met |
 | logic reset in Icarus | logic | 0 unknowns | 0 | | RTL | A | met |
 | flow violations | flow | 0 | 0 | | routed gates | A | met |
@@ -103,35 +103,36 @@ Each row's worst figure over its corners, ranges and samples. Limits are the spe
 
 | row | bench | limit | worst | where | netlist | run | status |
 |---|---|---|---|---|---|---|---|
-| unit current sigma, 200 samples | unit | 1.5% | 1.31% | slow, 0 C, low range | schematic | A | met |
+| unit current sigma, 200 samples | unit | 1.5% | 1.38% | slow, 0 C, low range | schematic | A | met |
 | IREF pin current | fullscale | 40 nA ± 0.1% | 40.017 nA | fast, high range | extracted array | A | met |
 | code 0 current | fullscale | 0.1 LSB | 0.0006 LSB | fast, low range | extracted array | A | met |
-| VG at the first transient point against the operating point | settling, update, power, function | 100 uV | 0.49 uV | slow | extracted array | A | met |
+| VG at the first transient point against the operating point | settling, update, power, function | 100 uV | 0.41 uV | slow | extracted array | A | met |
+| VC at the first transient point against the operating point | settling, update, power, function | 100 uV | 0.50 uV | slow, high range | extracted array | A | met |
 | transient-op fallback | settling, update, power, function | 0 | 0 | every run | extracted array | A | met |
 | VG kick 100 ns after a full-scale edge | settling | 0.05 LSB | 0.032 LSB | slow, high range | extracted array | A | met |
 | driver pull-up and pull-down overdrive | driver | 0.15 V | 0.36 and 0.81 V | slow | schematic | A | met |
 | driver crossing below VSWH | driver | 50 mV | 13.2 mV | fast, low range | schematic | A | met |
-| cell node dip while switching | driver | 30 mV | 3.0 mV | fast, low range | schematic | A | met |
+| cell node dip while switching | driver | 30 mV | 2.9 mV | fast, low range | schematic | A | met |
 | least swing_bias margin above saturation | swingbias | 50 mV | 127 mV | slow, high range | schematic | A | met |
 | VSWH droop on a full-scale edge | swingbias | 3 mV | 2.32 mV | fast, high range | schematic | A | met |
-| output error 100 ns after a full-scale edge, IOUT at 0.6 V | swingbias | 0.1 LSB | 0.31 LSB | slow, low range | schematic | A | missed, pending |
+| output error 100 ns after a full-scale edge, IOUT at 0.6 V | swingbias | 0.1 LSB | 0.038 LSB | fast, low range | schematic | A | met |
 | off-switch current at code 0 | swingbias | 100 ppm | 1.85 ppm | fast, low range | schematic | A | met |
-| full scale within 0.5 LSB after a RANGE change | rangestep | 100 us | 49.6 us | fast | extracted array | A | met |
-| full scale within 0.5 LSB after a 100 mV supply step | supplystep | 100 us | 50.4 us | fast, low range | extracted array | A | met |
-| VG capacitance | bias | 60 pF | 55.8 pF | slow | extracted array | A | met |
-| VC capacitance | bias | 30 pF | 2.53 pF | slow | extracted array | A | met |
-| cell-node step between dump and output, IOUT at 0.9 V | cellnode | 2 mV | 0.70 mV | fast, low range | extracted array | A | met |
-| cell node at full scale, IOUT at 0.6 V, 30 samples | cellnode | 0.30 to 0.45 V | 0.314 V | slow, high range, sample 17 | extracted array | A | met |
+| full scale within 0.5 LSB after a RANGE change | rangestep | 100 us | 49.2 us | fast | extracted array | A | met |
+| full scale within 0.5 LSB after a 100 mV supply step | supplystep | 100 us | 49.8 us | fast, low range | extracted array | A | met |
+| VG capacitance | bias | 60 pF | 55.5 pF | slow | extracted array | A | met |
+| VC capacitance | bias | 30 pF | 2.31 pF | slow | extracted array | A | met |
+| cell-node step between dump and output, IOUT at 0.9 V | cellnode | 2 mV | 0.71 mV | fast, low range | extracted array | A | met |
+| cell node at full scale, IOUT at 0.6 V, 30 samples | cellnode | 0.30 to 0.45 V | 0.314 V | slow, high range, sample 16 | extracted array | A | met |
 | VDD less the dump cascode gate | cellnode | 0.15 V | 0.213 V | slow, high range | extracted array | A | met |
-| delivered top, held value against DC, codes 0, 255, 128, 1 | top | 1 LSB | 0.025 LSB | tt, low range | extracted array, routed gates | A | met |
-| delivered top, VG at the first transient point | top | 100 uV | 0.25 uV | tt, low range | extracted array, routed gates | A | met |
+| delivered top, held value against DC, codes 0, 255, 128, 1 | top | 1 LSB | 0.027 LSB | tt, low range | extracted array, routed gates | A | met |
+| delivered top, VG at the first transient point | top | 100 uV | 0.39 uV | tt, low range | extracted array, routed gates | A | met |
 | delivered top, transient-op fallback | top | 0 | 0 | tt, low range | extracted array, routed gates | A | met |
 
 The top bench runs stovik_top with its routed logic as transistors of the kit's standard cells. Its
 inputs come through 1 ns edges behind 2 kOhm, and its held values are read 2 ns before each edge and
 compared with operating points of the core at the same codes. The whole run takes the top at the
 low range only. Run C took both ranges on the same circuit: 0.008 LSB and a VG step of 0.37 uV at the
-high range. A run takes about 1.5 CPU-minutes.
+high range. A run took 2.7 CPU-minutes in Run A, on a host about half as fast as for the earlier runs.
 
 ### Full scale and the IREF pin
 
@@ -140,9 +141,9 @@ pin sits near VDD less one PMOS VSG, so the reference must stay in compliance do
 
 | corner | range | full-scale error | full scale | IREF pin voltage | IREF pin current |
 |---|---|---|---|---|---|
-| tt | 0 | +0.013% | 10.201 uA | 0.610 V | 40.012 nA |
+| tt | 0 | +0.015% | 10.201 uA | 0.610 V | 40.012 nA |
 | tt | 1 | +0.006% | 40.803 uA | 0.610 V | 40.012 nA |
-| slow | 0 | -0.007% | 10.199 uA | 0.380 V | 40.008 nA |
+| slow | 0 | -0.005% | 10.200 uA | 0.380 V | 40.008 nA |
 | slow | 1 | -0.013% | 40.795 uA | 0.380 V | 40.008 nA |
 | fast | 0 | +0.035% | 10.204 uA | 0.840 V | 40.017 nA |
 | fast | 1 | +0.026% | 40.810 uA | 0.840 V | 40.017 nA |
@@ -157,12 +158,12 @@ is the worse of the two changes.
 
 | corner | range | start-up | RANGE change | supply step |
 |---|---|---|---|---|
-| tt | 0 | 104 us | | |
+| tt | 0 | 114 us | | |
 | tt | 1 | 53 us | | |
-| slow | 0 | 112 us | 42.3 us | 44.3 us |
-| slow | 1 | 61 us | 42.3 us | 22.0 us |
-| fast | 0 | 98 us | 49.6 us | 50.4 us |
-| fast | 1 | 51 us | 49.6 us | 27.1 us |
+| slow | 0 | 121 us | 42.5 us | 43.7 us |
+| slow | 1 | 61 us | 41.6 us | 22.0 us |
+| fast | 0 | 110 us | 49.2 us | 49.8 us |
+| fast | 1 | 51 us | 49.2 us | 27.0 us |
 
 RANGE and supply steps are taken only at the slow and fast corners, where the bias is slowest and
 leaks most.
@@ -176,10 +177,10 @@ reference's own noise is not included.
 
 | range | rms noise | in LSB | shot noise of full scale, same band |
 |---|---|---|---|
-| 0 | 5.72 nA | 0.143 LSB | 2.92 nA |
-| 1 | 19.4 nA | 0.121 LSB | 5.83 nA |
+| 0 | 5.41 nA | 0.135 LSB | 2.92 nA |
+| 1 | 19.3 nA | 0.121 LSB | 5.83 nA |
 
-The white floor at 2.5 MHz reads 2.77 pA/rtHz at low range, about 1.5 times the shot noise of
+The white floor at 2.5 MHz reads 2.54 pA/rtHz at low range, about 1.4 times the shot noise of
 10.2 uA, and flicker noise of the units and the bias mirrors rises below a few kHz.
 
 ### Area

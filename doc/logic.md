@@ -96,7 +96,7 @@ down to 0.1 MHz, timed once more at that period, where setup and recovery must s
 
 Figures from `signoff sim signoff/stovik.toml logic flow -j 2 --out build/sim_logicflow` on commit
 388c9a6. The logic figures are from the model in Icarus. The flow figures are from the routed
-design with its RCX parasitics. The whole `signoff run` on commit 48c0ce9 gave the same figures.
+design with its RCX parasitics. The whole `signoff run` on commits 48c0ce9 and 3753c93 gave the same figures.
 
 | figure | value | row |
 |---|---|---|

@@ -102,20 +102,21 @@ ramp.txt (code, transistors' current, model's current at each read time) and pri
 
 ## Results
 
-The whole `signoff run signoff/stovik.toml` on commit 48c0ce9 (`.ci/run` on a clean clone,
+The whole `signoff run signoff/stovik.toml` on commit 3753c93 (`.ci/run` on a clean clone,
 unit_array extracted from the Magic layout, the other blocks schematic netlists with junction areas)
 runs modelfit once a corner. Each run fits the cell currents at both ranges and the timing at the
 low range:
 
 | corner | DNL, worse range (LSB) | INL, worse range (LSB) | full scale, low and high | clock to output | pin capacitance | cell node tau, share | fit residual (LSB rms) |
 |---|---|---|---|---|---|---|---|
-| tt | 0.00013 | 0.00012 | +0.014%, +0.006% | 2.41 ns | 352 fF | 9.83 ns, 0.184 | 1.06 |
-| slow | 0.00006 | 0.00006 | -0.007%, -0.013% | 2.94 ns | 362 fF | 10.06 ns, 0.211 | 1.36 |
-| fast | 0.00021 | 0.00020 | +0.035%, +0.026% | 2.10 ns | 357 fF | 10.35 ns, 0.127 | 0.94 |
+| tt | 0.00013 | 0.00012 | +0.015%, +0.006% | 2.41 ns | 352 fF | 9.91 ns, 0.185 | 1.06 |
+| slow | 0.00006 | 0.00006 | -0.005%, -0.013% | 2.96 ns | 362 fF | 10.20 ns, 0.211 | 1.36 |
+| fast | 0.00021 | 0.00020 | +0.035%, +0.026% | 2.16 ns | 357 fF | 10.43 ns, 0.127 | 0.94 |
 
 The table below, with the timing at both ranges, is from `signoff sim signoff/stovik.toml modelfit
 --corner tt,slow,fast --at range=0,1 -j 2` on the tree of commit f5fe3b7, when each run took one
-range. Its low-range figures are those of the whole run above.
+range, before the VC follower of bias_gen took 10.24 uA at the low range. Its low-range figures
+are within 3% of those of the whole run above.
 
 | corner, range | DNL (LSB) | INL (LSB) | full scale | clock to output | pin capacitance | cell node tau, share | fit residual (LSB rms) |
 |---|---|---|---|---|---|---|---|
@@ -144,10 +145,10 @@ These settling times are read from the fit's own record against its last point (
 by the settling bench.
 
 The model bench (low range) gave model.error_lsb of 0.0048 LSB, worst at code 240, against the
-0.25 LSB limit, both in `signoff sim signoff/stovik.toml model --corner tt -j 2` on f5fe3b7 and in the
-whole run on 48c0ce9. The transistors' ramp in the whole run has a DNL of
-0.0030 LSB. The model sits below the transistors by an amount that grows with the unary cells that
-are on, -0.0048 LSB at code 240 and -0.0037 at code 192.
+0.25 LSB limit, in `signoff sim signoff/stovik.toml model --corner tt -j 2` on f5fe3b7, and
+0.0049 LSB, also at code 240, in the whole run on 3753c93. The transistors' ramp in that run has a
+DNL of 0.0031 LSB. The model sits below the transistors by an amount that grows with the unary cells
+that are on, -0.0049 LSB at code 240 and -0.0038 at code 192.
 
 ## Run time
 
@@ -156,6 +157,7 @@ are on, -0.0048 LSB at code 240 and -0.0037 at code 192.
 | modelfit | one corner and range | 1.1 (op deck 0.45, transient 0.6, fit and Icarus 0.08) |
 | modelfit | three, one a corner, as the whole run on 48c0ce9 ran them | 2.8 |
 | model | tt, the whole run on 48c0ce9 | 6.8 (fit about 1.1, transistors' ramp the rest) |
+| modelfit, model | the same in the whole run on 3753c93, on a host about half as fast | 5.2, 15.6 |
 | fault vg_legs_short | three modelfit runs at the high range | about 3.4 |
 
 Most of a modelfit run is the kit's load, about 20 s for each of its two ngspice processes.

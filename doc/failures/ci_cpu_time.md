@@ -1,15 +1,17 @@
-# The whole CI run went over 150 CPU-minutes
+# The whole CI run went over 150 CPU-minutes and 30 minutes
 
 ## Symptom
-Two whole `.ci/run` runs on clean clones, with the same figures and verdicts, took different CPU
-time on 8 cores:
+Three whole `.ci/run` runs on clean clones took different CPU time on 8 cores. The first two gave
+the same figures and verdicts:
 
 | commit | wall (min) | CPU (min) | function ramps (CPU-min) | linearity (CPU-min) |
 |---|---|---|---|---|
 | 48c0ce9 | 23.6 | 140 | 37.7 | 22.4 |
 | 9c01975 | 25.5 | 159 | 43.4 | 30.9 |
+| 3753c93 | 49.5 | 307 | 80.9 | 49.7 |
 
-The second is over the 150 CPU-minute target. The commits between the two changed no deck and no
+The second is over the 150 CPU-minute target. The third, after the VC follower of bias_gen took
+10.24 uA at the low range, is over both the 150 CPU-minute target and the 30-minute aim. The commits between the two changed no deck and no
 netlist, and the scripts that they touched gave the same output before and after (the model bench's
 figure, the Monte Carlo output and the gate netlist).
 
@@ -17,6 +19,10 @@ figure, the Monte Carlo output and the gate netlist).
 - Both runs did the same work, eight simulator runs at a time, so the 14% between them is the speed
   of the host. This machine is a KVM guest whose host we do not see, and nothing else of ours ran
   during the second run.
+- The third run met a host about half as fast. There the unit bench of commit 58e5944, whose
+  circuits the first two runs judged, took 4.1 CPU-minutes for its 200 runs at slow, eight at once,
+  against 2.3 in the run on 48c0ce9. The same bench of 3753c93 took 4.6, so the new follower costs
+  about 10% and the host the rest.
 - The CPU time of a run grows with the number of runs at once. Two tt function ramps with their
   operating-point decks, four ngspice processes at once, took 4.7 CPU-minutes a ramp; in the whole
   run, eight at once, the six ramps averaged 6.3 and 7.2 CPU-minutes.
@@ -37,8 +43,10 @@ figure, the Monte Carlo output and the gate netlist).
    1 ns maximum step sets its time points, so the change was not kept.
 
 ## Status
-The target stays open in signoff/pending with the figure of the last whole run, 159 CPU-minutes on
-9c01975. Cutting mismatch samples or corners would weaken the rows, so it is not done.
+The targets stay open in signoff/pending with the figures of the last whole run, 307 CPU-minutes and
+49.5 minutes on 3753c93, beside the best, 140 CPU-minutes and 23.6 minutes on 48c0ce9. Cutting mismatch samples or corners would weaken the rows, so it is not done.
 
 Figures from the two whole CI runs (`/usr/bin/time` around `.ci/run`, user and system) and from
-`signoff sim` of the settling bench and a scratch copy of it at slow, extracted array.
+`signoff sim` of the settling bench and a scratch copy of it at slow, extracted array. The unit
+bench figures are from `signoff sim signoff/stovik.toml unit --corner slow -j 8` on clean builds of
+58e5944 and 3753c93, one after the other on the same host.

@@ -63,7 +63,7 @@ its current for the same step of VC or MID, so the follower needs the same speed
 
 ## Fix at the low range
 - MPL, 96 copies of MPD, adds 192 unit currents at low range, so MF runs at 10.24 uA at both ranges.
-- MFS, a W=10 pfet_01v8 between VDD and MPL's source with its gate on RANGE, opens MPL at RANGE = 1.
+- MFS, a W=10 pfet_01v8 between VDD and MPL's source with its gate on RANGE, cuts MPL off at RANGE = 1.
   An NMOS switch on VC's side, the first try above, had 0.87 V of gate drive at slow with its source
   on VC, left MF at 5.3 uA and gave 0.050 LSB.
 - MPL's gate stays on PD at both ranges, so PD carries the same load whatever RANGE is.
@@ -82,3 +82,7 @@ We keep 10.24 uA, the high range's current, which leaves the power 4.7 uW under 
 At low range the product circuit gives 0.033 LSB at tt and 0.038 at fast, and the high range stays
 at 0.005 LSB. The settling, supply-step, RANGE-change and start-up rows stay met at slow and fast
 (settling 77.6 to 84.7 ns, vg_kick 0.032 LSB at worst).
+
+The whole run on commit 3753c93 (`.ci/run`, extracted array, schematic bias blocks) gives
+vswh_recovery 0.0325, 0.0375 and 0.0378 LSB at tt, slow and fast at the low range, 0.005 LSB or less
+at the high range, power 45.3 uW, settling 84.7 ns and start-up 121 us at worst.
