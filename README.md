@@ -130,7 +130,9 @@ of stovik, 9.3 for its four planted faults, under one for unit_array). The verdi
 for stovik and SIGNOFF PASS for unit_array, and the four planted faults were all caught. Every row's
 figure was measured. The one failure was power_vc_start, a figure of 0.0227 uV that signoff judged
 too small to be in uV. The figure is right, and commit eb7cac5 declares it as printed
-(`as_printed`).
+(`as_printed`). A second whole `.ci/run`, on commit 188b524, gave the same figures and SIGNOFF PASS
+for both stovik and unit_array, with the four planted faults caught, in 51.6 minutes and 317
+CPU-minutes.
 
 The wall time is over the 30-minute aim and the CPU time over the 150 CPU-minute target. The host ran
 slower than for the earlier whole runs (23.6 minutes and 140 CPU-minutes on commit 48c0ce9, 25.5 and

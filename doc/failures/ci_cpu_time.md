@@ -1,25 +1,27 @@
 # The whole CI run went over 150 CPU-minutes and 30 minutes
 
 ## Symptom
-Three whole `.ci/run` runs on clean clones took different CPU time on 8 cores. The first two gave
-the same figures and verdicts:
+Four whole `.ci/run` runs on clean clones took different CPU time on 8 cores. The first two gave
+the same figures and verdicts, and so did the last two:
 
 | commit | wall (min) | CPU (min) | function ramps (CPU-min) | linearity (CPU-min) |
 |---|---|---|---|---|
 | 48c0ce9 | 23.6 | 140 | 37.7 | 22.4 |
 | 9c01975 | 25.5 | 159 | 43.4 | 30.9 |
 | 3753c93 | 49.5 | 307 | 80.9 | 49.7 |
+| 188b524 | 51.6 | 317 | 78.1 | 56.3 |
 
-The second is over the 150 CPU-minute target. The third, after the VC follower of bias_gen took
-10.24 uA at the low range, is over both the 150 CPU-minute target and the 30-minute aim. The commits between the two changed no deck and no
-netlist, and the scripts that they touched gave the same output before and after (the model bench's
-figure, the Monte Carlo output and the gate netlist).
+The second is over the 150 CPU-minute target. The last two, after the VC follower of bias_gen took
+10.24 uA at the low range, are over both the 150 CPU-minute target and the 30-minute aim. The
+commits between the first two changed no deck and no netlist, and the scripts that they touched
+gave the same output before and after (the model bench's figure, the Monte Carlo output and the gate
+netlist).
 
 ## Cause
-- Both runs did the same work, eight simulator runs at a time, so the 14% between them is the speed
-  of the host. This machine is a KVM guest whose host we do not see, and nothing else of ours ran
+- The first two runs did the same work, eight simulator runs at a time, so the 14% between them is
+  the speed of the host. This machine is a KVM guest whose host we do not see, and nothing else of ours ran
   during the second run.
-- The third run met a host about half as fast. There the unit bench of commit 58e5944, whose
+- The last two runs met a host about half as fast. There the unit bench of commit 58e5944, whose
   circuits the first two runs judged, took 4.1 CPU-minutes for its 200 runs at slow, eight at once,
   against 2.3 in the run on 48c0ce9. The same bench of 3753c93 took 4.6, so the new follower costs
   about 10% and the host the rest.
