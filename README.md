@@ -138,9 +138,8 @@ The wall time is over the 30-minute aim and the CPU time over the 150 CPU-minute
 slower than for the earlier whole runs (23.6 minutes and 140 CPU-minutes on commit 48c0ce9, 25.5 and
 159 on 9c01975). On it the unit bench of commit 58e5944, whose circuits those runs judged, took 4.1
 CPU-minutes against 2.3 in the run on 48c0ce9, and the benches took 2.0 to 2.6 times their earlier
-CPU time.
-Both targets stand in signoff/pending (doc/failures/ci_cpu_time.md). CPU minutes of each bench on
-3753c93, summed from the times of the files in its run folders (one thread per run):
+CPU time. Both targets stand in signoff/pending (doc/failures/ci_cpu_time.md). CPU minutes of each
+bench on 3753c93, summed from the times of the files in its run folders (one thread per run):
 
 | bench | runs | CPU minutes |
 |---|---|---|
