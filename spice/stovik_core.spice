@@ -49,9 +49,40 @@ xdrv18 U14 sw18 swb18 vswh vswl VDD VSS driver weight=16
 xpair18 vs18 sw18 swb18 IOUT VDD vcd VSS steer_pair weight=16
 
 * ESTIMATED WIRE LOADS
-* The cell nodes, VG and VC carry the drawn array's extracted wiring.
+* From the floorplan in doc/floorplan.md at 0.1 fF/um of minimum-width metal with neighbours and
+* 0.2 fF/um shielded. Inside the array, the cell nodes, VG and VC carry its extracted wiring.
 cw_iout IOUT VSS 300f
 cw_vswh vswh VSS 200f
 cw_vcd vcd VSS 100f
+cw_vg vg VSS 20f
+cw_vc vc VSS 20f
+cw_bus bus VSS 10f
+cw_iref IREF VSS 10f
+xw0 vs0 sw0 swb0 VSS cell_wires
+xw1 vs1 sw1 swb1 VSS cell_wires
+xw2 vs2 sw2 swb2 VSS cell_wires
+xw3 vs3 sw3 swb3 VSS cell_wires
+xw4 vs4 sw4 swb4 VSS cell_wires
+xw5 vs5 sw5 swb5 VSS cell_wires
+xw6 vs6 sw6 swb6 VSS cell_wires
+xw7 vs7 sw7 swb7 VSS cell_wires
+xw8 vs8 sw8 swb8 VSS cell_wires
+xw9 vs9 sw9 swb9 VSS cell_wires
+xw10 vs10 sw10 swb10 VSS cell_wires
+xw11 vs11 sw11 swb11 VSS cell_wires
+xw12 vs12 sw12 swb12 VSS cell_wires
+xw13 vs13 sw13 swb13 VSS cell_wires
+xw14 vs14 sw14 swb14 VSS cell_wires
+xw15 vs15 sw15 swb15 VSS cell_wires
+xw16 vs16 sw16 swb16 VSS cell_wires
+xw17 vs17 sw17 swb17 VSS cell_wires
+xw18 vs18 sw18 swb18 VSS cell_wires
 
 .ends stovik_core
+
+* Driver to pair, 30 um each for SW and SWB with the gate strap; array edge to pair, 20 um for VS
+.subckt cell_wires VS SW SWB VSS
+cw_sw SW VSS 3f
+cw_swb SWB VSS 3f
+cw_vs VS VSS 2f
+.ends cell_wires
