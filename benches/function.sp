@@ -14,11 +14,12 @@ VGZERO vgzero 0 {dc_vg_zero}
 VCZERO vczero 0 {dc_vc_zero}
 
 * SOLVER
-* Take reltol 1e-4 for the ramp alone: it reads held values, where 1e-4 of full scale is 0.026 LSB,
-* and the sign-off options' 1e-5 took 18.5 CPU-minutes a ramp against 9.8 (tt, extracted array).
+* Take reltol 1e-3 for the ramp alone: the row resolves 0.5 LSB, 0.2% of full scale, in values held
+* to the end of each period. Against 1e-4 every held value moved 0.0005 LSB at most and the
+* transient took 379 against 745 CPU-seconds (tt, low range, extracted array).
 * Put trtol back at ngspice's usual 7, which it drops to 1 wherever XSPICE devices are: the held
 * values moved 0.0001 LSB at most and the transient took 5.2 CPU-minutes against 9.0 (tt, low range).
-.option reltol=1e-4
+.option reltol=1e-3
 
 .control
 set num_threads=1
