@@ -45,6 +45,11 @@ xpair17 vs17 vswh vswl iout vdd vcd 0 steer_pair weight=16
 * OUTPUT
 VIOUT iout 0 0.9
 
+* MISMATCH FLAG
+* The kit's mismatch switch as a node: a mismatch sample takes only the point that the sampled
+* window row reads
+VMISMATCH mismatch 0 {MC_MM_SWITCH}
+
 .control
 set num_threads=1
 
@@ -58,58 +63,71 @@ alter vin = $vdd_v
 op
 set vs_out_a = "$&v(vs18)"
 set turned_on_a = "$&v(sw)"
+set vswh_a = "$&v(vswh)"
+set sampled = "$&v(mismatch)"
 
-* IOUT AT 1.2 V
-alter viout = 1.2
-alter vin = 0
-op
-set vs_dump_c = "$&v(vs18)"
-alter vin = $vdd_v
-op
-set vs_out_c = "$&v(vs18)"
-set turned_on_c = "$&v(sw)"
-
-* IOUT AT 0.9 V
-alter viout = 0.9
-alter vin = 0
-op
-set vs_dump_b = "$&v(vs18)"
-set dd_dump = "$&v(xpair18.dd)"
-alter vin = $vdd_v
-op
-set vs_out_b = "$&v(vs18)"
-set turned_on_b = "$&v(sw)"
-set vcd_v = "$&v(vcd)"
-set vswh_v = "$&v(vswh)"
-set vswl_v = "$&v(vswl)"
-
-* CHECK THE STATES
-* The cell is on only if its driver put SW at VSWH; a lost driver state would read as no step.
-let failed = 0
-foreach turned_on $turned_on_a $turned_on_b $turned_on_c
-  if $turned_on < $vswh_v - 0.01
-    echo "ERROR: the cell under test did not turn on"
-    let failed = failed + 1
+if $sampled > 0.5
+  if $turned_on_a < $vswh_a - 0.01
+    echo "ERROR: the cell under test did not turn on, no figures printed"
+    let stop = state_failed + 1
+  else
+    let vs_v = $vs_out_a
+    print vs_v
   end
-end
-
-* FIGURES
-let step_mv = 1000 * abs($vs_dump_b - $vs_out_b)
-let step_0v6_mv = 1000 * ($vs_dump_a - $vs_out_a)
-let step_1v2_mv = 1000 * ($vs_dump_c - $vs_out_c)
-let vs_v = $vs_out_a
-let vs_0v9_v = $vs_out_b
-let vswh_v = $vswh_v
-let vcd_v = $vcd_v
-let dd_v = $dd_dump
-let vcd_margin_v = $vdd_v - $vcd_v
-
-if failed > 0
-  echo "ERROR: $&failed states failed, no figures printed"
-  let stop = state_failed + 1
 else
-  print step_mv step_0v6_mv step_1v2_mv
-  print vs_v vs_0v9_v vswh_v vcd_v dd_v vcd_margin_v
+
+  * IOUT AT 1.2 V
+  alter viout = 1.2
+  alter vin = 0
+  op
+  set vs_dump_c = "$&v(vs18)"
+  alter vin = $vdd_v
+  op
+  set vs_out_c = "$&v(vs18)"
+  set turned_on_c = "$&v(sw)"
+
+  * IOUT AT 0.9 V
+  alter viout = 0.9
+  alter vin = 0
+  op
+  set vs_dump_b = "$&v(vs18)"
+  set dd_dump = "$&v(xpair18.dd)"
+  alter vin = $vdd_v
+  op
+  set vs_out_b = "$&v(vs18)"
+  set turned_on_b = "$&v(sw)"
+  set vcd_v = "$&v(vcd)"
+  set vswh_v = "$&v(vswh)"
+  set vswl_v = "$&v(vswl)"
+
+  * CHECK THE STATES
+  * The cell is on only if its driver put SW at VSWH; a lost driver state would read as no step.
+  let failed = 0
+  foreach turned_on $turned_on_a $turned_on_b $turned_on_c
+    if $turned_on < $vswh_v - 0.01
+      echo "ERROR: the cell under test did not turn on"
+      let failed = failed + 1
+    end
+  end
+
+  * FIGURES
+  let step_mv = 1000 * abs($vs_dump_b - $vs_out_b)
+  let step_0v6_mv = 1000 * ($vs_dump_a - $vs_out_a)
+  let step_1v2_mv = 1000 * ($vs_dump_c - $vs_out_c)
+  let vs_v = $vs_out_a
+  let vs_0v9_v = $vs_out_b
+  let vswh_v = $vswh_v
+  let vcd_v = $vcd_v
+  let dd_v = $dd_dump
+  let vcd_margin_v = $vdd_v - $vcd_v
+
+  if failed > 0
+    echo "ERROR: $&failed states failed, no figures printed"
+    let stop = state_failed + 1
+  else
+    print step_mv step_0v6_mv step_1v2_mv
+    print vs_v vs_0v9_v vswh_v vcd_v dd_v vcd_margin_v
+  end
 end
 .endc
 .end

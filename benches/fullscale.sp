@@ -3,6 +3,11 @@ Stovik full scale: code 255 and code 0 with the output held at 0.9 V
 .include static_top.spice
 .param range=0 vout=0.9
 
+* MISMATCH FLAG
+* The kit's mismatch switch as a node, so that a mismatch sample skips the code 0 point, which no
+* sampled row reads
+VMISMATCH mismatch 0 {MC_MM_SWITCH}
+
 .control
 op
 let ifs = -i(vout)
@@ -13,9 +18,11 @@ let iref_pin_v = v(iref)
 print error_pct
 print iref_pin_na
 print iref_pin_v
-alter vcode dc=0
-op
-let code0_lsb = -i(vout)/op1.lsb
-print code0_lsb
+if v(mismatch) < 0.5
+  alter vcode dc=0
+  op
+  let code0_lsb = -i(vout)/op1.lsb
+  print code0_lsb
+end
 .endc
 .end
