@@ -12,8 +12,8 @@ RREF irefpin 0 50G
 CREF irefpin 0 1p
 
 * BIAS AND ARRAY
-xbias iref range vg vc ibias bus vddb 0 bias_gen
-xhelper iref bus vddb 0 bias_helper
+xbias iref range vg vc ibias bus in vddb 0 bias_gen
+xhelper in bus vddb 0 bias_helper
 VDIODE vg vdiode 0
 xarray vs vs vs vs vs vs vs vs vs vs vs vs vs vs vs vs vs vs vs vdiode vg vc 0 unit_array
 * Cell nodes inside their 0.30 to 0.45 V window

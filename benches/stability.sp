@@ -1,19 +1,26 @@
-Stovik bias stability: loop gain of the helper loop, IREF pin to follower to bus to input device, by Tian's method
-.param range=0
+Stovik bias stability: loop gain of the helper loop, inner node to follower to bus to input device, by Tian's method
+.param range=0 cref=1p
 
 * SUPPLY, RANGE AND REFERENCE
 VDD vdd 0 {vdd}
 VRANGE range 0 {range*vdd}
 IREF iref 0 40n
 RREF iref 0 50G
-CREF iref 0 1p
+* The reference's own capacitance, a parameter so that each row can name it
+CREF iref 0 {cref}
 
 * BIAS, BROKEN AT THE BUS
 * VPROBE and IPROBE carry no DC; the two AC runs give the return ratio with both loading sides in place.
-xhelper iref bush vdd 0 bias_helper
+xhelper in bush vdd 0 bias_helper
 VPROBE bush busg dc 0 ac 0
 IPROBE 0 bush dc 0 ac 0
-xbias iref range vg vc ibias busg vdd 0 bias_gen
+xbias iref range vg vc ibias busg in vdd 0 bias_gen
+
+* WIRE LOADS
+* As in stovik_core
+cw_in in 0 10f
+cw_bus bush 0 10f
+cw_iref iref 0 10f
 
 * LOADS
 xarray vs vs vs vs vs vs vs vs vs vs vs vs vs vs vs vs vs vs vs vg vg vc 0 unit_array
@@ -22,7 +29,7 @@ xswing ibias vswh vswl vcd vdd 0 swing_bias
 
 .control
 op
-print v(iref) v(bush)
+print v(iref) v(in) v(bush)
 
 alter VPROBE ac=1
 ac dec 40 10 100meg

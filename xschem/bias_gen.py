@@ -33,9 +33,18 @@ def devices():
     found = []
 
     # INPUT
+    # The reference draws its current through MCG, a common gate on VCG, so the pin sits still when
+    # VDD moves. The loop integrates on IN instead, whose capacitance is referred to VDD.
     mirror_stack(found, "MI", 1, "VDD", "A", "BUS", 0,
                  "3 x W=1 L=20 in series: 60 um2 in strong inversion, 0.6% sigma; bus held by bias_helper", "A")
-    found.append(("MIC", "pfet_01v8_lvt", 1, 1, 1, "IREF", "VCP", "A", "VDD", "lvt W=1 L=1: input cascode, same density as the leg cascodes", 0, 3))
+    found.append(("MIC", "pfet_01v8_lvt", 1, 1, 1, "IN", "VCP", "A", "VDD", "lvt W=1 L=1: input cascode, same density as the leg cascodes", 0, 3))
+    found.append(("MCG", "nfet_01v8_lvt", 8, 0.5, 2, "IN", "VCG", "IREF", "VSS",
+                  "lvt W=8 L=0.5: deep subthreshold at 40 nA, so the pin sits 0.2 to 0.3 V below VCG", 13, 0))
+    found.append(("MBP", "pfet_01v8_lvt", 0.42, 20, 1, "VCG", "BUS", "VDD", "VDD",
+                  "lvt W=0.42 L=20 on the bus: a low gm/I keeps VCG from following the bus", 13, 1))
+    found.append(("MBD", "nfet_01v8", 1, 4, 1, "VCG", "VCG", "VSS", "VSS", "W=1 L=4: VCG diode, subthreshold", 13, 2))
+    found.append(("MCI", "pfet_01v8_lvt", 20, 20, 1, "VDD", "IN", "VDD", "VDD",
+                  "lvt W=10 L=10: about 0.9 pF from IN to VDD, inverted at every corner; sets the loop's unity gain", 13, 3))
 
     # VG LEGS
     mirror_stack(found, "MLA", 8, "VDD", "LA", "BUS", 1, "8 units: VG legs, both ranges", "LA")
@@ -85,24 +94,35 @@ def devices():
     return found
 
 
-SINK_LENGTH = 5
-
-
 def helper_devices():
-    found = [("MF", "nfet_03v3_nvt", 2, 0.9, 1, "VDD", "IREF", "BUS", "VSS",
-              "native W=2 L=0.9: VGS near zero, so the pin sits within 0.1 V of the bus", 0, 0)]
-    chain = ["BUS"] + [f"S{index}" for index in range(1, SINK_LENGTH)] + ["VSS"]
-    for index in range(SINK_LENGTH):
-        found.append((f"MS{index + 1}", "nfet_01v8", 0.5, 20, 1, chain[index], "VDD", chain[index + 1], "VSS",
-                      "5 x W=0.5 L=20 in series, gates on VDD: the sink conducts before any bias exists, which starts the mirror"
-                      if index == 0 else "", 0, index + 1))
+    # FOLLOWER
+    found = [("MF", "nfet_01v8_lvt", 40, 0.5, 4, "VDD", "IN", "BUS", "BUS",
+              "lvt W=40 L=0.5 in an isolated p-well, body on its source: a gain near 1, so IN need not outrun a supply step", 0, 0)]
+
+    # SINK
+    # HB comes from the bus, so the sink follows neither VDD nor RANGE.
+    found.append(("MHP", "pfet_01v8_lvt", 0.42, 20, 1, "HB", "BUS", "VDD", "VDD", "lvt W=0.42 L=20 on the bus: about 0.2 uA", 1, 0))
+    found.append(("MHD", "nfet_01v8", 1, 4, 1, "HB", "HB", "VSS", "VSS", "", 1, 1))
+    found.append(("MSK", "nfet_01v8", 1, 4, 1, "BUS", "HB", "VSS", "VSS", "copy of MHD: the follower's current", 1, 2))
+
+    # START
+    # With no current anywhere HB is low, so MPU lifts NB and the bus and IN are pulled to VSS.
+    # Once the legs conduct, MDET holds NB at VSS and MSTB and MPRE leak only.
+    chain = ["VDD", "U1", "U2", "NB"]
+    for index in range(3):
+        found.append((f"MPU{index + 1}", "pfet_01v8", 0.42, 20, 1, chain[index + 1], "VSS", chain[index], "VDD",
+                      "3 x W=0.42 L=20, gates on VSS: the start path from VDD" if index == 0 else "", 2, index))
+    found.append(("MDET", "nfet_01v8", 4, 1, 1, "NB", "HB", "VSS", "VSS", "W=4 L=1: outruns the pull-up tenfold", 2, 3))
+    found.append(("MSTB", "nfet_01v8", 1, 1, 1, "BUS", "NB", "VSS", "VSS", "", 3, 0))
+    found.append(("MPRE", "nfet_01v8", 0.42, 4, 1, "IN", "NB", "VSS", "VSS",
+                  "W=0.42 L=4: presets IN low, then leaks picoamperes into it", 3, 1))
     return found
 
 
 PINS = {
     "bias_gen": (devices, [("IREF", "iopin"), ("RANGE", "ipin"), ("VG", "iopin"), ("VC", "iopin"), ("IBIAS", "iopin"),
-                           ("BUS", "iopin"), ("VDD", "iopin"), ("VSS", "iopin")]),
-    "bias_helper": (helper_devices, [("IREF", "iopin"), ("BUS", "iopin"), ("VDD", "iopin"), ("VSS", "iopin")]),
+                           ("BUS", "iopin"), ("IN", "iopin"), ("VDD", "iopin"), ("VSS", "iopin")]),
+    "bias_helper": (helper_devices, [("IN", "iopin"), ("BUS", "iopin"), ("VDD", "iopin"), ("VSS", "iopin")]),
 }
 
 

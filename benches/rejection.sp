@@ -1,0 +1,73 @@
+Stovik supply rejection: VDD stepped 10 mV inward at 5 us and back at 65 us with 1 us edges, full scale at code 255 against operating points, and a 1 mV sine on VDD from .ac
+.include ../spice/stovik_core.spice
+.param range=0 vout=0.9
+* Inward: up from the low end of the supply range, down from the high end
+.param step={vdd < 1.8 ? 0.01 : -0.01}
+
+* SUPPLY, RANGE AND REFERENCE
+VSUPPLY vdda 0 {vdd}
+VSTEP vdd vdda dc 0 ac 1m pwl(0 0 5u 0 6u {step} 65u {step} 66u 0)
+VRANGE range 0 {range*vdd}
+VIREF iref irefpin 0
+IREF irefpin 0 40n
+RREF irefpin 0 50G
+CREF irefpin 0 1p
+
+* CODE 255
+* The code inputs sit at VDD through 2 kOhm, as a kit standard cell would drive them.
+rc0 vdd c0 2k
+rc1 vdd c1 2k
+rc2 vdd c2 2k
+rc3 vdd c3 2k
+rc4 vdd c4 2k
+rc5 vdd c5 2k
+rc6 vdd c6 2k
+rc7 vdd c7 2k
+rc8 vdd c8 2k
+rc9 vdd c9 2k
+rc10 vdd c10 2k
+rc11 vdd c11 2k
+rc12 vdd c12 2k
+rc13 vdd c13 2k
+rc14 vdd c14 2k
+rc15 vdd c15 2k
+rc16 vdd c16 2k
+rc17 vdd c17 2k
+rc18 vdd c18 2k
+xcore iout iref range c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 c15 c16 c17 c18 vdd 0 stovik_core
+
+* OUTPUT
+VOUT iout 0 {vout}
+
+.control
+* FINALS
+* Full scale at each state from an operating point of the same circuit
+op
+let lsb = 40e-9*(1 + 3*v(range)/v(vdd))
+let start_a = -i(vout)
+print start_a
+let stepv = 0.01 - 0.02*(v(vdd) gt 1.8)
+alter VSTEP dc=$&stepv
+op
+let stepped_a = -i(vout)
+print stepped_a
+alter VSTEP dc=0
+
+* SINE
+* Full scale's response to the 1 mV that VSTEP carries in .ac, in LSB
+ac dec 10 10k 1meg
+let ripple = mag(i(vout))/op1.lsb
+meas ac ripple_10k_lsb find ripple at=10k
+meas ac ripple_100k_lsb find ripple at=100k
+meas ac ripple_1meg_lsb find ripple at=1meg
+
+* STEP
+* Each edge gets 60 us; the peak comes within 20 us and the settling search keeps the last tenth clear.
+save i(vout)
+tran 0.1u 125u 0 0.25u
+let iout = -i(vout)
+set wr_singlescale
+set wr_vecnames
+wrdata iout.txt iout
+.endc
+.end
