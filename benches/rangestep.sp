@@ -41,6 +41,9 @@ xcore iout iref range c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 c15 c16 
 VOUT iout 0 {vout}
 
 * SOLVER
+* Gear integration: the trapezoidal rule rang point to point, at half the rate of the largest
+* step, by up to 0.4 LSB of IOUT near the final value (doc/bias_gen.md).
+.option method=gear
 * Take vntol at ngspice's default of 1 uV: the inverted RANGE gate sits at VSS with 0.1 uV of
 * solver noise, and 10 nV made every step after a change from the low range take about 40 Newton
 * iterations (24 CPU-minutes a run at slow against 20 s). VG and VC converge on reltol far above it.

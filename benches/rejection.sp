@@ -39,6 +39,11 @@ xcore iout iref range c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 c15 c16 
 * OUTPUT
 VOUT iout 0 {vout}
 
+* SOLVER
+* Gear integration: the trapezoidal rule rang point to point, at half the rate of the largest
+* step, by up to 0.4 LSB of IOUT near the final value (doc/bias_gen.md).
+.option method=gear
+
 .control
 * FINALS
 * Full scale at each state from an operating point of the same circuit

@@ -40,8 +40,9 @@ def devices():
     found.append(("MIC", "pfet_01v8_lvt", 1, 1, 1, "IN", "VCP", "A", "VDD", "lvt W=1 L=1: input cascode, same density as the leg cascodes", 0, 3))
     found.append(("MCG", "nfet_01v8_lvt", 8, 0.5, 2, "IN", "VCG", "IREF", "VSS",
                   "lvt W=8 L=0.5: deep subthreshold at 40 nA, so the pin sits 0.2 to 0.3 V below VCG", 13, 0))
-    found.append(("MBP", "pfet_01v8_lvt", 0.42, 20, 1, "VCG", "BUS", "VDD", "VDD",
-                  "lvt W=0.42 L=20 on the bus: a low gm/I keeps VCG from following the bus", 13, 1))
+    found.append(("MBP1", "pfet_01v8_lvt", 0.42, 20, 1, "CG1", "BUS", "VDD", "VDD",
+                  "2 x lvt W=0.42 L=20 on the bus, about 0.15 uA: a low gm/I keeps VCG from following the bus", 13, 1))
+    found.append(("MBP2", "pfet_01v8_lvt", 0.42, 20, 1, "VCG", "BUS", "CG1", "VDD", "", 14, 1))
     found.append(("MBD", "nfet_01v8", 1, 4, 1, "VCG", "VCG", "VSS", "VSS", "W=1 L=4: VCG diode, subthreshold", 13, 2))
     found.append(("MCI", "pfet_01v8_lvt", 20, 20, 1, "VDD", "IN", "VDD", "VDD",
                   "lvt W=10 L=10: about 0.9 pF from IN to VDD, inverted at every corner; sets the loop's unity gain", 13, 3))
@@ -94,6 +95,9 @@ def devices():
     return found
 
 
+PULL_UP_LENGTH = 6
+
+
 def helper_devices():
     # FOLLOWER
     found = [("MF", "nfet_01v8_lvt", 40, 0.5, 4, "VDD", "IN", "BUS", "BUS",
@@ -101,21 +105,22 @@ def helper_devices():
 
     # SINK
     # HB comes from the bus, so the sink follows neither VDD nor RANGE.
-    found.append(("MHP", "pfet_01v8_lvt", 0.42, 20, 1, "HB", "BUS", "VDD", "VDD", "lvt W=0.42 L=20 on the bus: about 0.2 uA", 1, 0))
-    found.append(("MHD", "nfet_01v8", 1, 4, 1, "HB", "HB", "VSS", "VSS", "", 1, 1))
-    found.append(("MSK", "nfet_01v8", 1, 4, 1, "BUS", "HB", "VSS", "VSS", "copy of MHD: the follower's current", 1, 2))
+    found.append(("MHP1", "pfet_01v8_lvt", 0.42, 20, 1, "H1", "BUS", "VDD", "VDD", "2 x lvt W=0.42 L=20 on the bus: about 0.15 uA", 1, 0))
+    found.append(("MHP2", "pfet_01v8_lvt", 0.42, 20, 1, "HB", "BUS", "H1", "VDD", "", 1, 1))
+    found.append(("MHD", "nfet_01v8", 1, 4, 1, "HB", "HB", "VSS", "VSS", "", 1, 2))
+    found.append(("MSK", "nfet_01v8", 2, 4, 1, "BUS", "HB", "VSS", "VSS", "twice MHD: about 0.3 uA, the follower's current", 1, 3))
 
     # START
     # With no current anywhere HB is low, so MPU lifts NB and the bus and IN are pulled to VSS.
     # Once the legs conduct, MDET holds NB at VSS and MSTB and MPRE leak only.
-    chain = ["VDD", "U1", "U2", "NB"]
-    for index in range(3):
+    chain = ["VDD"] + [f"U{index}" for index in range(1, PULL_UP_LENGTH)] + ["NB"]
+    for index in range(PULL_UP_LENGTH):
         found.append((f"MPU{index + 1}", "pfet_01v8", 0.42, 20, 1, chain[index + 1], "VSS", chain[index], "VDD",
-                      "3 x W=0.42 L=20, gates on VSS: the start path from VDD" if index == 0 else "", 2, index))
-    found.append(("MDET", "nfet_01v8", 4, 1, 1, "NB", "HB", "VSS", "VSS", "W=4 L=1: outruns the pull-up tenfold", 2, 3))
-    found.append(("MSTB", "nfet_01v8", 1, 1, 1, "BUS", "NB", "VSS", "VSS", "", 3, 0))
+                      "6 x W=0.42 L=20, gates on VSS: the start path from VDD, 50 to 150 nA" if index == 0 else "", 2, index))
+    found.append(("MDET", "nfet_01v8", 4, 1, 1, "NB", "HB", "VSS", "VSS", "W=4 L=1: outruns the pull-up tenfold", 3, 0))
+    found.append(("MSTB", "nfet_01v8", 1, 1, 1, "BUS", "NB", "VSS", "VSS", "", 3, 1))
     found.append(("MPRE", "nfet_01v8", 0.42, 4, 1, "IN", "NB", "VSS", "VSS",
-                  "W=0.42 L=4: presets IN low, then leaks picoamperes into it", 3, 1))
+                  "W=0.42 L=4: presets IN low, then leaks picoamperes into it", 3, 2))
     return found
 
 
