@@ -29,6 +29,7 @@ xswing ibiasload vswh vswl vcd vdd 0 swing_bias
 * Zero-current AC probes: each node's admittance gives its capacitance, Im(Y)/w.
 IPVG 0 vg dc 0 ac 0
 IPVC 0 vc dc 0 ac 0
+IPIN 0 in dc 0 ac 0
 
 .control
 op
@@ -39,11 +40,13 @@ let vref_pin_v = v(iref)
 let ibias_na = 1e9*i(vibias)
 let mid = v(xmid.mid)
 let bus = v(bus)
+let inner = v(in)
 let power_uw = 1e6*v(vdd)*i(vddb)
 print vg
 print vc
 print mid
 print bus
+print inner
 print iref_pin_na
 print vref_pin_v
 print ratio_error_pct
@@ -60,5 +63,11 @@ alter IPVC ac=1
 ac lin 1 3meg 3meg
 let vc_pf = 1e12*imag(1/v(vc))/(2*pi*3e6)
 print vc_pf
+alter IPVC ac=0
+* Read IN at 3 MHz too, where the helper loop's gain is under 0.01
+alter IPIN ac=1
+ac lin 1 3meg 3meg
+let in_pf = 1e12*imag(1/v(in))/(2*pi*3e6)
+print in_pf
 .endc
 .end
