@@ -10,10 +10,11 @@ MSBs drive 15 unary cells of 16 units and the four LSBs drive binary cells of 1,
 Each cell's current is steered to IOUT or to a dump node tied to VDD by an NMOS pair, with a
 fixed-gate cascode above the dump switch so that the cell node sits at the same voltage in both
 states. The pair's gates swing between VSS and a rail VSWH that tracks the switch threshold through
-a replica switch. The mirror gates of bias_gen are driven by bias_helper, a native follower from the
-IREF pin that also starts the bias from no current. The array's cascode gate VC is driven by a PMOS
-follower, so the cell nodes' step at full scale barely moves it. The unit array is drawn in Magic as
-a common centroid, and every bench simulates its extraction.
+a replica switch. The reference enters bias_gen through a common gate referred to VSS, and the
+mirror gates are driven by bias_helper, an lvt follower from an inner node IN that also starts the
+bias from no current. The array's cascode gate VC is driven by a PMOS follower, so the cell nodes'
+step at full scale barely moves it. The unit array is drawn in Magic as a common centroid, and every
+bench simulates its extraction.
 
 ```
  D[7:0] ──►┌──────────────┐ UNARY[14:0]  ┌─────────┐ SW/SWB ┌────────────┐ IOUT ◄── sensor (0.6 to 1.2 V)
@@ -40,7 +41,7 @@ as the kit's standard cells, on the pins below.
 | VDDD, VSSD | supply | as VDD | register and decoder, kept apart from VDD |
 | VSS | ground | 0 V | |
 | IOUT | analog sink | 0.6 to 1.2 V | 0 to 10.2 uA or 0 to 40.8 uA |
-| IREF | analog | 40 nA | drawn out of the pin by a reference of 50 GOhm or more; the pin sits near VDD less one PMOS VSG |
+| IREF | analog | 40 nA | drawn out of the pin by a reference of 50 GOhm or more and 0 to 3 pF; a common-gate input holds the pin at 0.22 to 0.28 V |
 | RANGE | digital | 0 or VDD | 0 gives a 40 nA LSB, 1 a 160 nA LSB; change it only while the DAC is idle |
 | D[7:0] | digital | 0 or VDDD | sampled on the rising edge of CLK |
 | CLK | digital | up to 2.6 MHz | |

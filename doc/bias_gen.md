@@ -2,18 +2,40 @@
 
 bias_gen copies the 40 nA reference, drawn out of IREF, into the array's 8 bias diode units (VG), the
 cascode-gate diode MD (VC) and the swing_bias input (IBIAS). Its PMOS mirror gates share one bus, which
-bias_helper drives.
+bias_helper drives. The reference enters through a common gate, and the loop that sets the bus
+integrates on an inner node IN inside the bias, so the user's pin carries no part of the loop.
 
 ## Circuit
 
-- The input device MI and every mirror leg are stacks of three W=1 L=20 pfet_01v8 units on the bus,
-  each under an lvt cascode whose gate VCP sits one unit VSG below VDD.
-- bias_helper holds the bus with a native nfet_03v3_nvt follower (W=2 L=0.9) whose gate is the IREF
-  pin, pulled down by five W=0.5 L=20 devices in series with their gates on VDD. The pull-down
-  conducts as soon as VDD rises, so the mirror starts from no current at all.
-- The loop (pin, follower, bus, MI, pin) has its dominant pole at the pin: MI's transconductance over
-  the reference's 1 pF. The bus pole, follower transconductance over about 20 pF of mirror gate,
-  lies well above it.
+The input:
+
+- The reference draws its 40 nA through MCG, an nfet_01v8_lvt common gate (W=8 L=0.5, deep
+  subthreshold) whose gate VCG is a diode voltage referred to VSS. The pin sits near VCG less one
+  VGS, 0.22 to 0.28 V over the corners, and does not move when VDD moves.
+- VCG is the diode MBD fed by two lvt PMOS devices on the bus (about 0.15 uA). It exists as soon as the
+  mirror conducts, draws nothing from the pin, and needs no accuracy. The lvt feed has a low gm/I, so
+  VCG follows the bus by about a tenth of its move (see Loop stability).
+- MCG's drain is IN. MI, a stack of three W=1 L=20 pfet_01v8 units on the bus under the lvt cascode
+  MIC, sources its current into IN, and IN integrates the difference from the reference.
+- MCI, a pfet_01v8_lvt W=20 L=20 gate capacitor with its channel on VDD, holds IN. It is inverted at
+  every corner and sets the loop's unity gain near 15 to 19 kHz.
+
+The helper:
+
+- bias_helper's MF, an nfet_01v8_lvt follower (W=40 L=0.5) with its body on its source, drives the
+  bus from IN. In the drawn block it sits in an isolated p-well in deep n-well. With no body effect its gain is
+  near 1, so IN moves with a supply step by the step itself.
+- Its sink MSK mirrors the diode MHD, fed by two lvt PMOS devices on the bus. The sink follows neither
+  VDD nor RANGE, about 0.3 uA at every corner.
+- The start path from VDD is a chain of six W=0.42 L=20 pfet_01v8 devices with their gates on VSS
+  into NB. With no current anywhere HB is low, NB rises, and MSTB and MPRE pull the bus and IN to
+  VSS. The legs then conduct, MDET holds NB within 5 mV of VSS, and MPRE leaks under 1 pA into IN at
+  fast.
+
+The legs:
+
+- Every mirror leg is a stack of three W=1 L=20 pfet_01v8 units on the bus, each under an lvt cascode
+  whose gate VCP sits one unit VSG below VDD.
 - The 24 high-range VG units and 4 high-range VC units are steered to VSS at RANGE = 0 by an NMOS
   switch pair, never opened. Their channel charge stays put when RANGE changes.
 - MD, a W=1.8 L=20 diode fed by 4 units (8 at RANGE = 1), sets VCR. A PMOS source follower MF drives
@@ -33,7 +55,8 @@ bias_helper drives.
 
 | port | cell | note |
 |---|---|---|
-| IREF | bias_gen, bias_helper | reference pin, 40 nA out of the pin; follower gate |
+| IREF | bias_gen | reference pin, 40 nA out of the pin through MCG |
+| IN | bias_gen, bias_helper | inner node: MI's output, MCG's drain, MCI, the follower's gate |
 | BUS | bias_gen, bias_helper | PMOS mirror gate bus, driven by bias_helper |
 | RANGE | bias_gen | 0 for a 40 nA LSB, VDD for 160 nA |
 | VG | bias_gen | into the 8 bias diode units: 320 nA or 1.28 uA |
@@ -41,27 +64,105 @@ bias_helper drives.
 | IBIAS | bias_gen | into swing_bias: 320 nA or 1.28 uA |
 | VDD, VSS | both | |
 
+## The reference
+
+The reference must sink 40 nA from IREF at the pin's voltage below, with 50 GOhm or more of output
+resistance, and may carry 0 to 3 pF. The pin's voltage is its compliance.
+
+| corner | IREF pin voltage | IN above the pin |
+|---|---|---|
+| tt | 0.246 V | 0.647 V |
+| slow | 0.221 V | 0.490 V |
+| fast | 0.277 V | 0.799 V |
+
+From the fullscale bench (both ranges give the same pin), commit 08ea0f5, extracted array. MCG needs
+about 0.1 V between IN and the pin. At the crossings (ss with the passives low, ff at 1.62 V and
+70 C, sf and fs at 1.62 V and 0 C, low range) the pin sat at 0.221 to 0.273 V and IN at least 0.396 V
+above it (`signoff sim crossings/stovik_crossings.toml fullscale`, same commit).
+
+## Supply rejection
+
+After a VDD step dV the bus must move by dV so that every leg keeps its VSG. The follower's gain
+from IN is 0.986 and its drain on VDD lifts the bus by another 0.010 dV (gm, gds and the sink's gds at
+slow), so IN must move by 1.0032 dV. The charge that IN takes beyond what its capacitance to VDD gives it must come
+through the loop, as a difference between MI and the reference that every leg copies. Its sum over
+time is 255 LSB x Q / 40 nA.
+
+| charge on IN for dV = 10 mV | capacitance | charge |
+|---|---|---|
+| to VSS: MCG's drain junction and overlap to VCG, MPRE, 10 fF of wire | about 14 fF | 0.14 fC |
+| to VDD through MCI, beyond the step | 2.6 pF x 0.0032 | 0.08 fC |
+| total | | 0.22 fC, or 1.4 LSB us |
+
+The rejection bench measures 2.3 LSB us of error after the step at slow, low range (2.0 at fast), so
+about a third of the charge is not itemized here. With the native follower and the loop on the pin,
+the same sum was 64 LSB us for each picofarad of the reference's capacitance alone.
+
+The remaining paths from VDD to full scale are small at low frequency: the pin and VCG are referred to
+VSS, the sink and VCG's feed are set by the bus, and VCP follows VDD through its own diode. At 1 MHz
+the largest part of the sine's 0.09 to 0.12 LSB comes through VC, which follows 61% of VDD at slow (a
+1 mV probe in .ac), and the cascodes' source capacitance carries it into IOUT. It also makes most of
+the step's peak, which lasts while the 1 us edge does.
+
+## Loop stability
+
+The loop (IN, follower, bus, MI, IN) has its dominant pole at IN, MI's transconductance over MCI. The
+bus pole, the follower's transconductance over about 20 pF of mirror gate, lies near 100 kHz. The
+pin's own pole, MCG's transconductance over the reference's capacitance (about 95 kHz with 2 pF),
+does not enter the loop's gain: MCG passes the reference's current whatever IN does.
+
+The reference's capacitance enters through VCG. When the bus rises, VCG falls by about a tenth as
+much, the pin follows it, and the reference's capacitance gives up charge that MCG no longer takes
+from IN. That path works against MI's and makes a right-half-plane zero near gm(MI) / (2 pi x C x k),
+with k near 0.1. A slow loop keeps it clear: at 3 pF the margin is still 68 degrees.
+
+## Ringing in the step curves
+
+The start-up and RANGE-change curves rang near their final values by 0.01 to 0.4 LSB. The ringing
+alternates sign from one time point to the next, at half the rate of the deck's largest step
+(500 kHz in startup at 1 us, 1 MHz in rangestep at 0.5 us), and it is the trapezoidal rule, not a
+loop:
+
+- halving startup's largest step moved it to 1 MHz;
+- Gear integration removed it: in rangestep at slow, RANGE from 1 to 0, the point-to-point part from
+  60 to 100 us fell from 0.38 to 0.0004 LSB, and the curve then decays smoothly from 0.13 LSB;
+- no loop of the bias rings near those frequencies, the helper loop's unity gain being near 18 kHz
+  with 68 degrees or more.
+
+The start-up, RANGE-change, supply-step and rejection benches now use Gear integration. The figures
+above come from copies of the startup and rangestep decks, one with Gear integration and one with the
+largest step halved, run by `signoff sim` at slow on commit dc59a9e with schematic netlists.
+
 ## Results
 
-From the whole `signoff run signoff/stovik.toml` on commit 3753c93 (`.ci/run`, extracted array,
-schematic bias blocks). The bias bench runs at slow alone there; its tt and fast columns come from
-`signoff sim signoff/stovik.toml bias --corner tt,fast -j 2` on the same commit.
+Run E is `signoff sim signoff/stovik.toml BENCH --corner slow,tt,fast -j 2` for each bench below on
+commit 08ea0f5 (the bias bench on a54ec9c, which adds its IN figures), with the extracted array and the
+bias blocks as schematics. The RANGE, supply-step and rejection benches run at slow and fast only.
 
 | figure | tt | slow | fast |
 |---|---|---|---|
-| loop phase margin (stability), both ranges | 74.8 deg | 70.5 deg | 76.8 deg |
-| loop unity gain (stability) | 34 kHz | 34 kHz | 33 kHz |
-| start-up to 0.5 LSB (startup), RANGE 0 / 1 | 114 / 53 us | 121 / 61 us | 110 / 51 us |
-| RANGE change to 0.5 LSB of 40 nA (rangestep), worse direction | | 43 us | 49 us |
-| 100 mV supply step to 0.5 LSB (supplystep), RANGE 0 / 1 | | 44 / 22 us | 50 / 27 us |
-| supply-step peak (supplystep), RANGE 0 / 1 | | 66 / 113 LSB | 55 / 101 LSB |
-| full-scale error (fullscale), RANGE 0 / 1 | +0.015 / +0.006% | -0.005 / -0.013% | +0.035 / +0.026% |
-| IREF pin current (fullscale) | 40.012 nA | 40.008 nA | 40.017 nA |
-| IREF pin voltage (fullscale) | 0.61 V | 0.38 V | 0.84 V |
+| loop phase margin (stability), reference 1 pF, both ranges | 76.1 deg | 73.8 deg | 76.6 deg |
+| loop phase margin, no reference capacitance | 79.0 deg | 77.1 deg | 79.5 deg |
+| loop phase margin, reference 3 pF | 70.8 deg | 68.2 deg | 71.5 deg |
+| loop unity gain, reference 1 pF | 16.6 kHz | 18.5 kHz | 15.1 kHz |
+| start-up to 0.5 LSB (startup), RANGE 0 / 1 | 109 / 57 us | 110 / 53 us | 114 / 60 us |
+| RANGE change to 0.5 LSB of 40 nA (rangestep), worse direction | | 41.6 us | 48.8 us |
+| 100 mV supply step to 0.5 LSB (supplystep), RANGE 0 / 1 | | 22.6 / 17.8 us | 24.0 / 19.3 us |
+| 100 mV supply-step peak (supplystep), RANGE 0 / 1 | | 2.25 / 1.83 LSB | 1.73 / 1.48 LSB |
+| 10 mV supply-step peak (rejection), RANGE 0 / 1 | | 0.227 / 0.186 LSB | 0.180 / 0.145 LSB |
+| full scale for a 1 mV sine on VDD at 10 kHz (rejection), RANGE 0 / 1 | | 0.013 / 0.014 LSB | 0.011 / 0.012 LSB |
+| the same at 100 kHz | | 0.010 / 0.006 LSB | 0.008 / 0.006 LSB |
+| the same at 1 MHz | | 0.123 / 0.102 LSB | 0.095 / 0.086 LSB |
+| full-scale error (fullscale), RANGE 0 / 1 | +0.004 / -0.004% | -0.005 / -0.013% | +0.020 / +0.014% |
+| IREF pin current (fullscale) | 40.005 nA | 40.004 nA | 40.006 nA |
+| IREF pin voltage (fullscale) | 0.246 V | 0.221 V | 0.277 V |
+| IN (fullscale) | 0.893 V | 0.711 V | 1.075 V |
 | VG capacitance, RANGE 0 (bias) | 54.7 pF | 55.5 pF | 53.7 pF |
 | VC capacitance at 3 MHz, RANGE 0 (bias) | 2.21 pF | 2.31 pF | 2.17 pF |
-| bias_gen and bias_helper supply power, RANGE 0 (bias) | 22.2 uW | 19.6 uW | 24.8 uW |
+| IN capacitance at 3 MHz, RANGE 0 (bias) | 2.92 pF | 2.70 pF | 3.00 pF |
+| bias_gen and bias_helper supply power, RANGE 0 (bias) | 22.7 uW | 20.2 uW | 25.2 uW |
 
-The VC follower takes 10.24 uA at both ranges, 18.4 uW at 1.8 V. The steered high-range legs cost
-1.12 uA at RANGE = 0. A supply step is taken inward only (1.62 to 1.72 V at slow, 1.98 to 1.88 V at
-fast), and its peak is large (see the failure note on the supply-step peak).
+Each supply-step peak is in LSB of its own range. The 100 mV step peaked at 55 to 113 LSB with the
+loop on the pin (doc/failures/supply_step_peak.md). The input, the helper and its start path take
+about 0.5 uW more than the native follower and its sink did. The VC follower takes 10.24 uA at both
+ranges, 18.4 uW at 1.8 V, and the steered high-range legs cost 1.12 uA at RANGE = 0.

@@ -22,7 +22,7 @@ by spice/gates_to_spice.py.
 | VDD | supply | 1.62 to 1.98 V | analog supply: dump path, bias, rails and drivers |
 | VSS | ground | 0 V | |
 | IOUT | analog sink | 0.6 to 1.2 V | 0 to 10.2 uA or 0 to 40.8 uA |
-| IREF | analog | 40 nA | drawn out of the pin by a reference of 50 GOhm or more |
+| IREF | analog | 40 nA | drawn out of the pin by a reference of 50 GOhm or more and 0 to 3 pF; a common-gate input holds the pin at 0.22 to 0.28 V |
 | RANGE | input | 0 or VDD | 0 gives a 40 nA LSB and 1 a 160 nA LSB, changed only while the DAC is idle |
 
 ## Operating conditions
@@ -34,6 +34,8 @@ by spice/gates_to_spice.py.
 | IOUT voltage | 0.6 | 0.9 | 1.2 | V |
 | reference current out of IREF | | 40 | | nA |
 | reference output resistance | 50 | | | GOhm |
+| reference capacitance at IREF | 0 | 1 | 3 | pF |
+| IREF pin voltage, the reference's compliance | 0.22 | 0.25 | 0.28 | V |
 | code update rate | | | 2.6 | MS/s |
 
 Every figure is taken with the specification's load on IOUT (0.9 V through 5 kOhm, 2 pF at the pin)
@@ -71,6 +73,7 @@ the first that loads D. A controller that programs one code after reset must giv
 | B | the same `.ci/run` | signoff/unit_array.toml | unit_array extracted |
 | C | `signoff sim signoff/stovik.toml top --corner tt --at range=0,1 -j 2`, commit 3753c93 | signoff/stovik.toml | as A |
 | D | `make noise`, commit 3753c93 | signoff/stovik.toml | as A |
+| E | `signoff sim signoff/stovik.toml BENCH --corner slow,tt,fast -j 2` for stability, startup, rangestep, supplystep, rejection, fullscale (`--samples 0`) and bias, commit 08ea0f5 (bias on a54ec9c) | signoff/stovik.toml | as A, with the common-gate input |
 
 ### Specification rows
 
@@ -89,9 +92,9 @@ Each row's worst figure over its corners, ranges and samples. Limits are the spe
 | power, typical, low range | power | 50 uW | 45.3 uW | tt | extracted array | A | met |
 | function at typical, full ramp | function (row function_typical) | 0.5 LSB | 0.0031 LSB | tt, low range | extracted array | A | met |
 | function at every corner, full ramp | function (row function) | 0.5 LSB | 0.0037 LSB | slow, low range | extracted array | A | met |
-| bias loop phase margin | stability | 60 deg | 70.5 deg | slow, low range | extracted array | A | met |
-| start-up from no current | startup | 500 us | 121 us | slow, low range | extracted array | A | met |
-| start-up stretch | startup | 300 us | 121 us | slow, low range | extracted array | A | met |
+| bias loop phase margin | stability | 60 deg | 73.8 deg | slow, low range | extracted array | E | met |
+| start-up from no current | startup | 500 us | 114 us | fast, low range | extracted array | E | met |
+| start-up stretch | startup | 300 us | 114 us | fast, low range | extracted array | E | met |
 | model agreement over a ramp at typical | model | 0.25 LSB | 0.0049 LSB | tt, low range, code 240 | model against extracted array | A | met |
 | logic bench around the model | logic | 0 failures | 0 of 4464 checks | both ranges | model | A | met |
 | logic reset in Icarus | logic | 0 unknowns | 0 | | RTL | A | met |
@@ -104,7 +107,7 @@ Each row's worst figure over its corners, ranges and samples. Limits are the spe
 | row | bench | limit | worst | where | netlist | run | status |
 |---|---|---|---|---|---|---|---|
 | unit current sigma, 200 samples | unit | 1.5% | 1.38% | slow, 0 C, low range | schematic | A | met |
-| IREF pin current | fullscale | 40 nA ± 0.1% | 40.017 nA | fast, high range | extracted array | A | met |
+| IREF pin current | fullscale | 40 nA ± 0.1% | 40.006 nA | fast | extracted array | E | met |
 | code 0 current | fullscale | 0.1 LSB | 0.0006 LSB | fast, low range | extracted array | A | met |
 | VG at the first transient point against the operating point | settling, update, power, function | 100 uV | 0.41 uV | slow | extracted array | A | met |
 | VC at the first transient point against the operating point | settling, update, power, function | 100 uV | 0.50 uV | slow, high range | extracted array | A | met |
@@ -117,8 +120,11 @@ Each row's worst figure over its corners, ranges and samples. Limits are the spe
 | VSWH droop on a full-scale edge | swingbias | 3 mV | 2.32 mV | fast, high range | schematic | A | met |
 | output error 100 ns after a full-scale edge, IOUT at 0.6 V | swingbias | 0.1 LSB | 0.038 LSB | fast, low range | schematic | A | met |
 | off-switch current at code 0 | swingbias | 100 ppm | 1.85 ppm | fast, low range | schematic | A | met |
-| full scale within 0.5 LSB after a RANGE change | rangestep | 100 us | 49.2 us | fast | extracted array | A | met |
-| full scale within 0.5 LSB after a 100 mV supply step | supplystep | 100 us | 49.8 us | fast, low range | extracted array | A | met |
+| full scale within 0.5 LSB after a RANGE change | rangestep | 100 us | 48.8 us | fast | extracted array | E | met |
+| full scale within 0.5 LSB after a 100 mV supply step | supplystep | 100 us | 24.0 us | fast, low range | extracted array | E | met |
+| peak of full scale after a 10 mV supply step | rejection | 1 LSB | 0.227 LSB | slow, low range | extracted array | E | met |
+| bias loop phase margin, no reference capacitance | stability | 60 deg | 77.1 deg | slow | extracted array | E | met |
+| bias loop phase margin, reference 3 pF | stability | 60 deg | 68.2 deg | slow | extracted array | E | met |
 | VG capacitance | bias | 60 pF | 55.5 pF | slow | extracted array | A | met |
 | VC capacitance | bias | 30 pF | 2.31 pF | slow | extracted array | A | met |
 | cell-node step between dump and output, IOUT at 0.9 V | cellnode | 2 mV | 0.71 mV | fast, low range | extracted array | A | met |
@@ -136,21 +142,25 @@ high range. A run took 2.7 CPU-minutes in Run A, on a host about half as fast as
 
 ### Full scale and the IREF pin
 
-Code 255 with IOUT held at 0.9 V, no mismatch (Run A, fullscale bench, extracted array). The IREF
-pin sits near VDD less one PMOS VSG, so the reference must stay in compliance down to 0.38 V.
+Code 255 with IOUT held at 0.9 V, no mismatch (Run E, fullscale bench, extracted array). The reference
+enters a common gate whose gate is a diode voltage referred to VSS, so the pin sits near 0.25 V and
+stays there when VDD moves. The reference must sink its 40 nA at the pin voltages below, and may
+carry up to 3 pF (the helper loop keeps 68 degrees of margin or more from 0 to 3 pF, stability bench).
+At the crossings of the ranges (ss with the passives low, ff at 1.62 V and 70 C, sf and fs at 1.62 V
+and 0 C) the pin sat at 0.221 to 0.273 V.
 
 | corner | range | full-scale error | full scale | IREF pin voltage | IREF pin current |
 |---|---|---|---|---|---|
-| tt | 0 | +0.015% | 10.201 uA | 0.610 V | 40.012 nA |
-| tt | 1 | +0.006% | 40.803 uA | 0.610 V | 40.012 nA |
-| slow | 0 | -0.005% | 10.200 uA | 0.380 V | 40.008 nA |
-| slow | 1 | -0.013% | 40.795 uA | 0.380 V | 40.008 nA |
-| fast | 0 | +0.035% | 10.204 uA | 0.840 V | 40.017 nA |
-| fast | 1 | +0.026% | 40.810 uA | 0.840 V | 40.017 nA |
+| tt | 0 | +0.004% | 10.200 uA | 0.246 V | 40.005 nA |
+| tt | 1 | -0.004% | 40.798 uA | 0.246 V | 40.005 nA |
+| slow | 0 | -0.005% | 10.199 uA | 0.221 V | 40.004 nA |
+| slow | 1 | -0.013% | 40.795 uA | 0.221 V | 40.004 nA |
+| fast | 0 | +0.020% | 10.202 uA | 0.277 V | 40.006 nA |
+| fast | 1 | +0.014% | 40.806 uA | 0.277 V | 40.006 nA |
 
-### Start-up, RANGE change and supply step
+### Start-up, RANGE change and supply
 
-Times until full scale is within 0.5 LSB of its operating point (Run A, extracted array). Start-up
+Times until full scale is within 0.5 LSB of its operating point (Run E, extracted array). Start-up
 begins with no current anywhere and a 5 us ramp of VDD and the reference. RANGE is changed at 10 us
 and back at 130 us, and both directions are judged against the low range's LSB. The supply step is
 100 mV inward with 1 us edges (1.62 to 1.72 V at slow, 1.98 to 1.88 V at fast) and back. Each time
@@ -158,15 +168,27 @@ is the worse of the two changes.
 
 | corner | range | start-up | RANGE change | supply step |
 |---|---|---|---|---|
-| tt | 0 | 114 us | | |
-| tt | 1 | 53 us | | |
-| slow | 0 | 121 us | 42.5 us | 43.7 us |
-| slow | 1 | 61 us | 41.6 us | 22.0 us |
-| fast | 0 | 110 us | 49.2 us | 49.8 us |
-| fast | 1 | 51 us | 49.2 us | 27.0 us |
+| tt | 0 | 109 us | | |
+| tt | 1 | 57 us | | |
+| slow | 0 | 110 us | 41.6 us | 22.6 us |
+| slow | 1 | 53 us | 41.6 us | 17.8 us |
+| fast | 0 | 114 us | 48.8 us | 24.0 us |
+| fast | 1 | 60 us | 48.8 us | 19.3 us |
 
-RANGE and supply steps are taken only at the slow and fast corners, where the bias is slowest and
-leaks most.
+Supply rejection, beside those times (Run E, rejection and supplystep benches, extracted array). A
+step goes inward from the end of the supply range with 1 us edges, and its peak is the largest move of
+full scale from its operating point, in LSB of the range. The sine is 1 mV on VDD, from .ac.
+
+| corner | range | 10 mV step peak | 100 mV step peak | 1 mV at 10 kHz | at 100 kHz | at 1 MHz |
+|---|---|---|---|---|---|---|
+| slow | 0 | 0.227 LSB | 2.25 LSB | 0.013 LSB | 0.010 LSB | 0.123 LSB |
+| slow | 1 | 0.186 LSB | 1.83 LSB | 0.014 LSB | 0.006 LSB | 0.102 LSB |
+| fast | 0 | 0.180 LSB | 1.73 LSB | 0.011 LSB | 0.008 LSB | 0.095 LSB |
+| fast | 1 | 0.145 LSB | 1.48 LSB | 0.012 LSB | 0.006 LSB | 0.086 LSB |
+
+Most of a step's peak comes while its edge lasts, through the array's cascode gate VC, which follows
+VDD at high frequency; the same path gives the 1 MHz figure. RANGE and supply steps are taken only at
+the slow and fast corners, where the bias is slowest and leaks most.
 
 ### Noise
 
@@ -194,7 +216,9 @@ are not drawn yet.
 
 ## Curves
 
-From Run A (`make plots RUN=build/signoff/stovik`), extracted array.
+From Run A (`make plots RUN=build/signoff/stovik`), extracted array. The RANGE-change and start-up
+curves predate the common-gate input of Run E and were drawn with trapezoidal integration, whose
+point-to-point ringing shows near their final values (doc/bias_gen.md).
 
 ![transfer, DNL and INL](transfer.png)
 

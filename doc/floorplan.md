@@ -32,9 +32,9 @@ device sizes of the schematics.
 | swing_bias | VSWH decoupling, 300 fingers of W=10 L=6, with its followers | 19,800 |
 | bias_gen and bias_helper | 129 W=1 L=20 PMOS units and about 13 dummies at 40 um2 each, cascodes, range switches, follower and sinks | 8,000 |
 | VC decoupling | 30 pF of MOS capacitance at 8 fF/um2 with its well and taps | 4,500 |
-| pin inner-node capacitance | 2 pF to VDD | 300 |
+| inner-node capacitance MCI | 2.6 pF to VDD, pfet_01v8_lvt W=20 L=20 | 450 |
 | straps, shields and pins | a 5 um ring of VDD and VSS, the VG and VC runs with VSS shields | 6,000 |
-| total | | 134,760 |
+| total | | 134,910 |
 
 The total is 0.135 mm2, under the 0.15 mm2 budget and over the reference paper's 0.113 mm2. The
 array and swing_bias's capacitor alone make 0.106 mm2. A MIM capacitor over swing_bias's MOS
@@ -55,5 +55,6 @@ shields. The loads sit in spice/stovik_core.spice under its wire-load section.
 | VG, VC | bias_gen to the array's straps, 100 um shielded | 20 fF each |
 | BUS | across the PMOS legs | 10 fF |
 | IREF | pin to bias_gen | 10 fF |
+| IN | inside bias_gen and bias_helper | 10 fF |
 
 VSWL is joined to VSS by a metal link inside swing_bias and carries no load of its own.

@@ -17,6 +17,13 @@ only to 44 LSB, and the slower loop (8.5 kHz) stretched the recovery to 99 us at
 the capacitor was taken out again.
 
 ## Status
-Open. The settle rows are met. The peak is printed beside them and has no row.
-On the extracted array the peak is 55 to 113 LSB and full scale is back within 0.5 LSB after 22 to
+On the extracted array the peak was 55 to 113 LSB and full scale was back within 0.5 LSB after 22 to
 50 us (whole sign-off run of CI on commit 9c01975).
+
+## Fix
+The loop no longer integrates on the pin. The reference enters a common gate referred to VSS, the
+loop integrates on an inner node IN whose capacitance is referred to VDD, and the follower has its
+body on its source, so IN moves with the step by the step itself (doc/bias_gen.md, Supply
+rejection). The same 100 mV step now peaks at 1.5 to 2.3 LSB and is back within 0.5 LSB after
+18 to 24 us, and a 10 mV step peaks at 0.15 to 0.23 LSB (supplystep and rejection benches at slow and
+fast, both ranges, commit 08ea0f5, extracted array).
