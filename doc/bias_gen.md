@@ -23,10 +23,10 @@ The input:
 The helper:
 
 - bias_helper's MF, an nfet_01v8_lvt follower (W=40 L=0.5) with its body on its source, drives the
-  bus from IN. In the drawn block it sits in an isolated p-well in deep n-well. With no body effect its gain is
-  near 1, so IN moves with a supply step by the step itself.
+  bus from IN. In the drawn block it sits in an isolated p-well in deep n-well. With no body effect
+  its gain is near 1, so IN moves with a supply step by the step itself.
 - Its sink MSK mirrors the diode MHD, fed by two lvt PMOS devices on the bus. The sink follows neither
-  VDD nor RANGE, about 0.3 uA at every corner.
+  VDD nor RANGE, 0.32 to 0.40 uA over the corners.
 - The start path from VDD is a chain of six W=0.42 L=20 pfet_01v8 devices with their gates on VSS
   into NB. With no current anywhere HB is low, NB rises, and MSTB and MPRE pull the bus and IN to
   VSS. The legs then conduct, MDET holds NB within 5 mV of VSS, and MPRE leaks under 1 pA into IN at
@@ -84,9 +84,9 @@ above it (`signoff sim crossings/stovik_crossings.toml fullscale`, same commit).
 
 After a VDD step dV the bus must move by dV so that every leg keeps its VSG. The follower's gain
 from IN is 0.986 and its drain on VDD lifts the bus by another 0.010 dV (gm, gds and the sink's gds at
-slow), so IN must move by 1.0032 dV. The charge that IN takes beyond what its capacitance to VDD gives it must come
-through the loop, as a difference between MI and the reference that every leg copies. Its sum over
-time is 255 LSB x Q / 40 nA.
+slow), so IN must move by 1.0032 dV. The charge that IN takes beyond what its capacitance to VDD
+gives it must come through the loop, as a difference between MI and the reference that every leg
+copies. Its sum over time is 255 LSB x Q / 40 nA.
 
 | charge on IN for dV = 10 mV | capacitance | charge |
 |---|---|---|
@@ -107,7 +107,8 @@ the step's peak, which lasts while the 1 us edge does.
 ## Loop stability
 
 The loop (IN, follower, bus, MI, IN) has its dominant pole at IN, MI's transconductance over MCI. The
-bus pole, the follower's transconductance over about 20 pF of mirror gate, lies near 100 kHz. The
+bus pole, the follower's transconductance over the mirror gates, lies near 80 kHz, from the 13
+degrees that it takes at the unity gain at slow with no reference capacitance. The
 pin's own pole, MCG's transconductance over the reference's capacitance (about 95 kHz with 2 pF),
 does not enter the loop's gain: MCG passes the reference's current whatever IN does.
 
