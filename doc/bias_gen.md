@@ -101,8 +101,9 @@ the same sum was 64 LSB us for each picofarad of the reference's capacitance alo
 The remaining paths from VDD to full scale are small at low frequency: the pin and VCG are referred to
 VSS, the sink and VCG's feed are set by the bus, and VCP follows VDD through its own diode. At 1 MHz
 the largest part of the sine's 0.09 to 0.12 LSB comes through VC, which follows 61% of VDD at slow (a
-1 mV probe in .ac), and the cascodes' source capacitance carries it into IOUT. It also makes most of
-the step's peak, which lasts while the 1 us edge does.
+1 mV probe in .ac), and the cascodes' source capacitance carries it into IOUT. It also makes the 10 mV
+step's peak while the 1 us edge lasts, which is the peak at every corner and range but slow, high
+range.
 
 ## Loop stability
 

@@ -186,9 +186,10 @@ full scale from its operating point, in LSB of the range. The sine is 1 mV on VD
 | fast | 0 | 0.180 LSB | 1.73 LSB | 0.011 LSB | 0.008 LSB | 0.095 LSB |
 | fast | 1 | 0.145 LSB | 1.48 LSB | 0.012 LSB | 0.006 LSB | 0.086 LSB |
 
-Most of a step's peak comes while its edge lasts, through the array's cascode gate VC, which follows
-VDD at high frequency; the same path gives the 1 MHz figure. RANGE and supply steps are taken only at
-the slow and fast corners, where the bias is slowest and leaks most.
+Except at slow, high range, the 10 mV step peaks while its edge lasts. That part comes through the
+array's cascode gate VC, which follows VDD at high frequency, and the same path gives the 1 MHz
+figure. RANGE and supply steps are taken only at the slow and fast corners, where the bias is slowest
+and leaks most.
 
 ### Noise
 
