@@ -12,8 +12,8 @@ RREF irefpin 0 50G
 CREF irefpin 0 1p
 
 * BIAS AND ARRAY
-xbias iref range vg vc ibias bus in vddb 0 bias_gen
-xhelper in bus vddb 0 bias_helper
+xbias iref range vg vc ibias bus inner vddb 0 bias_gen
+xhelper inner bus vddb 0 bias_helper
 VDIODE vg vdiode 0
 xarray vs vs vs vs vs vs vs vs vs vs vs vs vs vs vs vs vs vs vs vdiode vg vc 0 unit_array
 * Cell nodes inside their 0.30 to 0.45 V window
@@ -29,7 +29,7 @@ xswing ibiasload vswh vswl vcd vdd 0 swing_bias
 * Zero-current AC probes: each node's admittance gives its capacitance, Im(Y)/w.
 IPVG 0 vg dc 0 ac 0
 IPVC 0 vc dc 0 ac 0
-IPIN 0 in dc 0 ac 0
+IPIN 0 inner dc 0 ac 0
 
 .control
 op
@@ -40,7 +40,7 @@ let vref_pin_v = v(iref)
 let ibias_na = 1e9*i(vibias)
 let mid = v(xmid.mid)
 let bus = v(bus)
-let inner = v(in)
+let inner = v(inner)
 let power_uw = 1e6*v(vdd)*i(vddb)
 print vg
 print vc
@@ -67,7 +67,7 @@ alter IPVC ac=0
 * Read IN at 3 MHz too, where the helper loop's gain is under 0.01
 alter IPIN ac=1
 ac lin 1 3meg 3meg
-let in_pf = 1e12*imag(1/v(in))/(2*pi*3e6)
+let in_pf = 1e12*imag(1/v(inner))/(2*pi*3e6)
 print in_pf
 .endc
 .end

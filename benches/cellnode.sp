@@ -9,8 +9,8 @@ RREF iref 0 50G
 CREF iref 0 1p
 
 * BIAS, RAILS AND ARRAY
-xbias iref range vg vc ibias bus in vdd 0 bias_gen
-xhelper in bus vdd 0 bias_helper
+xbias iref range vg vc ibias bus inner vdd 0 bias_gen
+xhelper inner bus vdd 0 bias_helper
 xswing ibias vswh vswl vcd vdd 0 swing_bias
 xarray vs0 vs1 vs2 vs3 vs4 vs5 vs6 vs7 vs8 vs9 vs10 vs11 vs12 vs13 vs14 vs15 vs16 vs17 vs18 vg vg vc 0 unit_array
 

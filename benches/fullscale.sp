@@ -11,8 +11,8 @@ let error_pct = 100*(ifs/(255*lsb) - 1)
 let iref_pin_na = 1e9*i(viref)
 let iref_pin_v = v(iref)
 * The common gate MCG needs about 0.1 V from the inner node down to the pin
-let inner_v = v(xcore.in)
-let inner_above_pin_v = v(xcore.in) - v(iref)
+let inner_v = v(xcore.inner)
+let inner_above_pin_v = v(xcore.inner) - v(iref)
 print error_pct
 print iref_pin_na
 print iref_pin_v

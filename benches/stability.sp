@@ -11,14 +11,14 @@ CREF iref 0 {cref}
 
 * BIAS, BROKEN AT THE BUS
 * VPROBE and IPROBE carry no DC; the two AC runs give the return ratio with both loading sides in place.
-xhelper in bush vdd 0 bias_helper
+xhelper inner bush vdd 0 bias_helper
 VPROBE bush busg dc 0 ac 0
 IPROBE 0 bush dc 0 ac 0
-xbias iref range vg vc ibias busg in vdd 0 bias_gen
+xbias iref range vg vc ibias busg inner vdd 0 bias_gen
 
 * WIRE LOADS
 * As in stovik_core
-cw_in in 0 10f
+cw_in inner 0 10f
 cw_bus bush 0 10f
 cw_iref iref 0 10f
 
@@ -29,7 +29,7 @@ xswing ibias vswh vswl vcd vdd 0 swing_bias
 
 .control
 op
-print v(iref) v(in) v(bush)
+print v(iref) v(inner) v(bush)
 
 alter VPROBE ac=1
 ac dec 40 10 100meg

@@ -18,8 +18,8 @@ VRANGE range 0 {range*vdd}
 IREF iref 0 40n
 RREF iref 0 50G
 CREF iref 0 1p
-XBIAS iref range vg vc ibias bus in vdd 0 bias_gen
-XHELPER in bus vdd 0 bias_helper
+XBIAS iref range vg vc ibias bus inner vdd 0 bias_gen
+XHELPER inner bus vdd 0 bias_helper
 XD vg vg vc 0 units8
 XSB ibias vswh vswl vcd vddsb 0 swing_bias
 

@@ -10,8 +10,8 @@ CREF iref 0 1p
 
 * CASCODE GATE
 * bias_gen makes VC as in the circuit; its own legs feed a separate set of diode units.
-xbias iref range vgbias vc ibias bus in vdd 0 bias_gen
-xhelper in bus vdd 0 bias_helper
+xbias iref range vgbias vc ibias bus inner vdd 0 bias_gen
+xhelper inner bus vdd 0 bias_helper
 xbias0 vgbias vgbias vc 0 unit_source
 xbias1 vgbias vgbias vc 0 unit_source
 xbias2 vgbias vgbias vc 0 unit_source

@@ -2,8 +2,8 @@
 
 * ARRAY AND BIAS
 xarray vs0 vs1 vs2 vs3 vs4 vs5 vs6 vs7 vs8 vs9 vs10 vs11 vs12 vs13 vs14 vs15 vs16 vs17 vs18 vg vg vc VSS unit_array
-xbias IREF RANGE vg vc ibias bus in VDD VSS bias_gen
-xhelper in bus VDD VSS bias_helper
+xbias IREF RANGE vg vc ibias bus inner VDD VSS bias_gen
+xhelper inner bus VDD VSS bias_helper
 xswing ibias vswh vswl vcd VDD VSS swing_bias
 
 * BINARY CELLS
@@ -58,7 +58,7 @@ cw_vg vg VSS 20f
 cw_vc vc VSS 20f
 cw_bus bus VSS 10f
 cw_iref IREF VSS 10f
-cw_in in VSS 10f
+cw_in inner VSS 10f
 xw0 vs0 sw0 swb0 VSS cell_wires
 xw1 vs1 sw1 swb1 VSS cell_wires
 xw2 vs2 sw2 swb2 VSS cell_wires

@@ -1,0 +1,14 @@
+# The inner node's net shorted a driver input in two benches
+
+## Symptom
+With bias_gen's new port first wired to a net named in, the cellnode bench at slow gave a cell-node
+step of 48 to 81 mV against 2 mV and VCD 0.83 V below VDD, and the driver bench printed a crossing
+and a dip under 1 mV (`signoff sim` at slow, commit 53db803, extracted array).
+
+## Cause
+Both decks already name the weight-16 driver's input in, so the inner node and that input became one
+net.
+
+## Fix
+The net is inner in every bench and in stovik_core. The stovik_core benches never held another net of
+that name, so their figures stand.
