@@ -1,5 +1,25 @@
 # Changelog
 
+## Unreleased
+
+### Circuits
+- bias_gen: the reference enters a common gate MCG on a diode voltage VCG referred to VSS, so the
+  IREF pin sits at 0.22 to 0.28 V and stays still when VDD moves. The helper loop integrates on an
+  inner node IN held by 2.6 pF of MOS capacitance to VDD, a port between bias_gen and bias_helper.
+- bias_helper: an nfet_01v8_lvt follower with its body on the bus, a sink set from the bus that
+  follows neither VDD nor RANGE, and a start path from VDD that presets the bus and IN low until the
+  legs conduct.
+- A 10 mV supply step now moves full scale by 0.23 LSB at its peak at worst (5 to 10 LSB before), and
+  the 100 mV step by 2.3 LSB (55 to 113 before). The loop keeps 68 degrees or more from 0 to 3 pF on
+  the pin.
+
+### Verification
+- The rejection bench: a 10 mV supply step inward with 1 us edges and a 1 mV sine from .ac, with a
+  row of 1 LSB on the peak.
+- The stability bench takes the reference's capacitance as a parameter, with rows at none and at 3 pF.
+- The start-up, RANGE-change, supply-step and rejection benches use Gear integration, which removes
+  the trapezoidal rule's point-to-point ringing near their final values.
+
 ## 0.1.1 (2026-12-25)
 
 ### Circuits
