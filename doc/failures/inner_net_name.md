@@ -12,3 +12,7 @@ net.
 ## Fix
 The net is inner in every bench and in stovik_core. The stovik_core benches never held another net of
 that name, so their figures stand.
+
+After the fix the cellnode bench gives a step of 0.711 mV and VCD 0.213 V below VDD, and the driver
+bench a crossing of 13.2 mV and a dip of 2.9 mV, as before the input changed (`signoff sim` at slow
+and fast, commit 73277c7, extracted array).
