@@ -43,9 +43,9 @@ def devices():
     found.append(("MBP1", "pfet_01v8_lvt", 0.42, 20, 1, "CG1", "BUS", "VDD", "VDD",
                   "2 x lvt W=0.42 L=20 on the bus, about 0.15 uA: a low gm/I keeps VCG from following the bus", 13, 1))
     found.append(("MBP2", "pfet_01v8_lvt", 0.42, 20, 1, "VCG", "BUS", "CG1", "VDD", "", 14, 1))
-    found.append(("MBD", "nfet_01v8", 1, 4, 1, "VCG", "VCG", "VSS", "VSS", "W=1 L=4: VCG diode, subthreshold", 13, 2))
+    found.append(("MBD", "nfet_01v8", 1, 4, 1, "VCG", "VCG", "VSS", "VSS", "W=1 L=4: VCG diode, 0.57 to 0.64 V", 13, 2))
     found.append(("MCI", "pfet_01v8_lvt", 20, 20, 1, "VDD", "IN", "VDD", "VDD",
-                  "lvt W=10 L=10: about 0.9 pF from IN to VDD, inverted at every corner; sets the loop's unity gain", 13, 3))
+                  "lvt W=20 L=20: about 2.6 pF from IN to VDD, inverted at every corner; puts the loop's unity gain near 17 kHz", 13, 3))
 
     # VG LEGS
     mirror_stack(found, "MLA", 8, "VDD", "LA", "BUS", 1, "8 units: VG legs, both ranges", "LA")
@@ -120,7 +120,7 @@ def helper_devices():
     found.append(("MDET", "nfet_01v8", 4, 1, 1, "NB", "HB", "VSS", "VSS", "W=4 L=1: outruns the pull-up tenfold", 3, 0))
     found.append(("MSTB", "nfet_01v8", 1, 1, 1, "BUS", "NB", "VSS", "VSS", "", 3, 1))
     found.append(("MPRE", "nfet_01v8", 0.42, 4, 1, "IN", "NB", "VSS", "VSS",
-                  "W=0.42 L=4: presets IN low, then leaks picoamperes into it", 3, 2))
+                  "W=0.42 L=4: presets IN low, then leaks under 1 pA into it", 3, 2))
     return found
 
 
