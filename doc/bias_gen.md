@@ -165,9 +165,10 @@ bias blocks as schematics. The RANGE, supply-step and rejection benches run at s
 | bias_gen and bias_helper supply power, RANGE 0 (bias) | 22.7 uW | 20.2 uW | 25.2 uW |
 
 At the crossings of the ranges (ss with the passives low, ff at 1.62 V and 70 C, sf and fs at 1.62 V
-and 0 C, low range) the loop kept 67.7 to 81.5 degrees from 0 to 3 pF on the pin, start-up took 104 to
-122 us, and the 10 mV step peaked at 0.19 to 0.25 LSB at the last three (`signoff sim crossings/stovik_crossings.toml`
-with stability, startup and rejection, commit 8e537ef, extracted array).
+and 0 C, low range) the loop kept 67.7 to 81.5 degrees from 0 to 3 pF on the pin, start-up took 104
+to 122 us, and the 10 mV step peaked at 0.19 to 0.25 LSB at the last three (`signoff sim
+crossings/stovik_crossings.toml` with stability, startup and rejection, commit 8e537ef, extracted
+array).
 
 Each supply-step peak is in LSB of its own range. The 100 mV step peaked at 55 to 113 LSB with the
 loop on the pin (doc/failures/supply_step_peak.md). The input, the helper and its start path take
