@@ -113,6 +113,39 @@ XDRV19 in19 sw19 swb19 vswh vswl vdddrv 0 driver weight=16
 XPAIR19 vs19 sw19 swb19 iout vdd vcd 0 steer_pair weight=16
 XU19 vs19 vg vc 0 units16
 
+* ESTIMATED WIRE LOADS
+* The floorplan's loads, as in stovik_core; IOUT is held by a source and needs none
+CWVSWH vswh 0 200f
+CWVCD vcd 0 100f
+CWVG vg 0 20f
+CWVC vc 0 20f
+CWBUS bus 0 10f
+CWIREF iref 0 10f
+XW1 vs1 sw1 swb1 0 cell_wires
+XW2 vs2 sw2 swb2 0 cell_wires
+XW3 vs3 sw3 swb3 0 cell_wires
+XW4 vs4 sw4 swb4 0 cell_wires
+XW5 vs5 sw5 swb5 0 cell_wires
+XW6 vs6 sw6 swb6 0 cell_wires
+XW7 vs7 sw7 swb7 0 cell_wires
+XW8 vs8 sw8 swb8 0 cell_wires
+XW9 vs9 sw9 swb9 0 cell_wires
+XW10 vs10 sw10 swb10 0 cell_wires
+XW11 vs11 sw11 swb11 0 cell_wires
+XW12 vs12 sw12 swb12 0 cell_wires
+XW13 vs13 sw13 swb13 0 cell_wires
+XW14 vs14 sw14 swb14 0 cell_wires
+XW15 vs15 sw15 swb15 0 cell_wires
+XW16 vs16 sw16 swb16 0 cell_wires
+XW17 vs17 sw17 swb17 0 cell_wires
+XW18 vs18 sw18 swb18 0 cell_wires
+XW19 vs19 sw19 swb19 0 cell_wires
+.subckt cell_wires vs sw swb vss
+CSW sw vss 3f
+CSWB swb vss 3f
+CVS vs vss 2f
+.ends
+
 * UNIT GROUPS
 * Separate instances, never m=, so every unit keeps its own mismatch draw
 .subckt units2 top vg vc vss
@@ -258,6 +291,47 @@ else
 end
 if bias_start_uv > 100
   echo "ERROR: transient did not start from the operating point"
+  let stop = bias_start_failed + 1
+end
+
+* SECOND RUN WITH IOUT AT 1.2 V
+* The cell nodes step the other way at 1.2 V, since the dump side sits near 0.8 V.
+alter VIOUT dc=1.2
+op
+set vg_op2 = "$&v(vg)"
+set vc_op2 = "$&v(vc)"
+save v(vg) v(vc) i(viout)
+tran 1n 1250n 0 1n
+let start2_vg = abs(v(vg)[0] - $vg_op2)
+let start2_vc = abs(v(vc)[0] - $vc_op2)
+let start2_uv = 5e5 * (start2_vg + start2_vc + abs(start2_vg - start2_vc))
+let sentinel = -1e30
+let iout_full = sentinel
+let iout_zero = sentinel
+let iout_100a = sentinel
+let iout_100b = sentinel
+meas tran iout_full avg i(viout) from=640n to=649n
+meas tran iout_zero avg i(viout) from=1240n to=1249n
+meas tran iout_100a avg i(viout) from=149n to=151n
+meas tran iout_100b avg i(viout) from=749n to=751n
+let failed = 0
+foreach name iout_full iout_zero iout_100a iout_100b
+  if $name < -1e29
+    echo "ERROR: measure $name at 1.2 V did not run"
+    let failed = failed + 1
+  end
+end
+let ierr1 = abs(iout_100a - iout_full)
+let ierr2 = abs(iout_100b - iout_zero)
+let iout_err_100ns_1v2_lsb = (ierr1 + ierr2 + abs(ierr1 - ierr2)) / 2 / $lsb
+if failed > 0
+  echo "ERROR: $&failed measures failed at 1.2 V, no figure printed"
+  let stop = measure_failed + 1
+else
+  print iout_err_100ns_1v2_lsb
+end
+if start2_uv > 100
+  echo "ERROR: transient at 1.2 V did not start from the operating point"
   let stop = bias_start_failed + 1
 end
 .endc

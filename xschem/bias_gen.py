@@ -54,22 +54,23 @@ def devices():
     found.append(("MNS", "nfet_01v8", 0.9, 20, 1, "VCP", "VCR", "VSS", "VSS", "half of MD: sinks the VCP diode current", 5, 4))
 
     # VC FOLLOWER
-    # The cell nodes step with IOUT through the switches' DIBL and kick VC through 263 cascode overlaps; a
-    # diode at 160 nA gives back the charge with a time constant of 0.6 us, the follower of 13 ns at slow.
-    # MF keeps 10.24 uA at both ranges. The kick is the same in volts at both ranges and moves a
-    # subthreshold unit by the same fraction, so VC must recover as fast at low range as at high.
+    # The cell nodes step with IOUT through the switches' DIBL and kick VC through 263 cascode overlaps.
+    # MCC holds VC with charge, so the kick is divided by its 25 pF and the follower only sets the DC
+    # level. MF runs at 16 unit currents, 0.64 uA at both ranges.
     found.append(("MR", "pfet_01v8_lvt", 3.2, 0.5, 1, "VFP", "VFP", "VCR", "VDD",
                   "W=3.2: MF runs at about 8 x its current density, so VC sits 80 to 100 mV above VCR at slow, which raises MID", 10, 3))
     found.append(("MRS", "nfet_01v8", 0.45, 20, 1, "VFP", "VCR", "VSS", "VSS",
                   "a quarter of MD: on VG it let VG latch at VDD with VCR pulled down", 10, 4))
-    found.append(("MF", "pfet_01v8_lvt", 128, 0.5, 16, "VSS", "VFP", "VC", "VDD",
-                  "40 x MR: 1/gm of 5 kOhm at slow, both ranges", 11, 3))
-    found.append(("MPF", "pfet_01v8", 64, 4, 32, "VC", "PD", "VDD", "VDD",
-                  "32 x MPD: 64 unit currents into MF, 2.56 uA at low range", 11, 1))
-    found.append(("MFS", "pfet_01v8", 10, 0.15, 2, "FL", "RANGE", "VDD", "VDD",
-                  "W=10: drops 3 mV at 7.7 uA, cuts MPL off at RANGE = 1", 12, 0))
-    found.append(("MPL", "pfet_01v8", 192, 4, 96, "VC", "PD", "FL", "VDD",
-                  "96 x MPD at low range only: 192 more unit currents, 10.24 uA into MF", 12, 1))
+    found.append(("MF", "pfet_01v8_lvt", 8, 0.5, 1, "VSS", "VFP", "VC", "VDD",
+                  "2.5 x MR at 16 unit currents: the density of the 10.24 uA follower, so VC sits where it did", 11, 3))
+    found.append(("MPF", "pfet_01v8", 4, 4, 2, "VC", "PD", "VDD", "VDD",
+                  "2 x MPD: 4 unit currents into MF, 0.16 uA at low range, 0.64 uA at high", 11, 1))
+    found.append(("MFS", "pfet_01v8", 1, 0.15, 1, "FL", "RANGE", "VDD", "VDD",
+                  "cuts MPL off at RANGE = 1", 12, 0))
+    found.append(("MPL", "pfet_01v8", 12, 4, 6, "VC", "PD", "FL", "VDD",
+                  "6 x MPD at low range only: 12 more unit currents, 0.64 uA into MF", 12, 1))
+    found.append(("MCC", "nfet_01v8_lvt", 330, 10, 33, "VSS", "VC", "VSS", "VSS",
+                  "lvt W=330 L=10, 3300 um2: 24.4 pF in inversion at slow, 26.7 pF on VC with the array", 13, 4))
 
     # IBIAS
     # Two unit copies on VG and VCR set IBIAS, so it follows RANGE with no switch and loads neither the pin nor the bus.

@@ -4,21 +4,21 @@ K {}
 V {}
 S {}
 E {}
-T {MIRRORS from IBIAS (8 units: 320 nA or 1.28 uA)} -60 -520 0 0 0.3 0.3 {}
+T {MIRRORS from IBIAS (8 units: 320 nA or 1.28 uA); the reference branches run at half IBIAS to save power} -60 -520 0 0 0.3 0.3 {}
 T {MB0 to MBF nfet_01v8 W=1 L=2 fingers: 80 nA a finger at low range keeps 0.28 V of margin at NA} -60 -480 0 0 0.2 0.2 {}
-T {MP0 to MP3 W=10 L=0.5: wide so MP2 keeps 0.12 V of margin under NF at ss, 1.62 V, 0 C, high range} -60 -450 0 0 0.2 0.2 {}
+T {MP0 to MP2 W=5, MP3 W=10, L=0.5: the density of the first cut's W=10 at IBIAS, so MP2 keeps 0.12 V of margin under NF at ss, 1.62 V, 0 C, high range} -60 -450 0 0 0.2 0.2 {}
 T {CELL-NODE REFERENCE} 780 -520 0 0 0.3 0.3 {}
 T {NA = VGS(MX) - VGS(MY): the lvt diode and the native follower move alike with corner, temperature and range, so NA stays at 0.34 to 0.42 V} 780 -480 0 0 0.2 0.2 {}
-T {MX lvt W=14 L=0.5 at IBIAS, MY native W=2 L=0.9 at IBIAS (MBS sinks twice IBIAS, MR takes one share)} 780 -450 0 0 0.2 0.2 {}
+T {MX lvt W=7 L=0.5 at half IBIAS, MY native W=1 L=0.9 at half IBIAS (MBS sinks IBIAS, MR takes one share)} 780 -450 0 0 0.2 0.2 {}
 T {REPLICA SWITCH AND FOLLOWER} 780 -400 0 0 0.3 0.3 {}
-T {MR: eight unit switch fingers at eight unit currents, the cells' density, so NR - NA is a cell's VGS and VS follows NA} 780 -360 0 0 0.2 0.2 {}
-T {MFR, MF lvt W=10 L=0.5 a finger, each in its own p-well (deep n-well) with the body on the source; MF is 8 fingers at 8 times IBIAS, the same density, so VSWH = NR} 780 -330 0 0 0.2 0.2 {}
+T {MR: four unit switch fingers at four unit currents, the cells' density, so NR - NA is a cell's VGS and VS follows NA} 780 -360 0 0 0.2 0.2 {}
+T {MFR lvt W=5 L=0.5 at half IBIAS, MF 4 fingers of W=10 at 4 times IBIAS, the same density, so VSWH = NR; each in its own p-well (deep n-well) with the body on the source} 780 -330 0 0 0.2 0.2 {}
 T {A native follower would fit too, but its diode keeps under 50 mV above saturation at ff, 70 C} 780 -300 0 0 0.2 0.2 {}
 T {DUMP CASCODE GATE} 780 -260 0 0 0.3 0.3 {}
 T {MCR: 16 dump cascode fingers (lvt W=2 L=0.3) at 8 unit currents, half the cells' density, body on its source; VCD = NC + VGS, so each pair's DD sits 10 to 35 mV below VSWH} 780 -220 0 0 0.2 0.2 {}
 T {Half density: 25 mV more VCD headroom, and DD moves toward 0.9 V at the corners where VSWH is high} 780 -190 0 0 0.2 0.2 {}
 T {MCV nfet_01v8 W=100 L=10 (about 8 pF): holds VCD while the cascode sources jump on an edge, since each dumping cell's node follows VCD through its switch} 780 -160 0 0 0.2 0.2 {}
-T {MFC copies MFR (IBIAS, same size, own p-well), so NC = NR = VSWH; MBC sinks its share and MCR's} 780 -130 0 0 0.2 0.2 {}
+T {MFC W=10 at IBIAS has MFR's density (own p-well), so NC = NR = VSWH; MBC sinks its share and MCR's} 780 -130 0 0 0.2 0.2 {}
 T {Keep MCR off VSWH: VCD kicks 40 to 75 mV on a full-scale edge and recovers in 0.5 us, and through MCR it dragged VSWH and every cell node with it} 780 -100 0 0 0.2 0.2 {}
 T {DECOUPLING AND LOW RAIL} 1580 -160 0 0 0.3 0.3 {}
 T {MC nfet_01v8 W=3000 L=6, 18000 um2 (about 135 pF): a full-scale edge draws up to 0.3 pC from VSWH before the falling outputs return part of it, so the rail droops under 3 mV} 1580 -120 0 0 0.2 0.2 {}
@@ -44,9 +44,9 @@ C {lab_pin.sym} -20 200 0 0 {name=l2 sig_type=std_logic lab=IBIAS}
 C {lab_pin.sym} 20 230 0 1 {name=l3 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 200 0 1 {name=l4 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 200 200 0 0 {name=MB1
-W=4
+W=2
 L=2
-nf=4
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -62,9 +62,9 @@ C {lab_pin.sym} 180 200 0 0 {name=l6 sig_type=std_logic lab=IBIAS}
 C {lab_pin.sym} 220 230 0 1 {name=l7 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 220 200 0 1 {name=l8 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 400 200 0 0 {name=MBS
-W=8
+W=4
 L=2
-nf=8
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -80,9 +80,9 @@ C {lab_pin.sym} 380 200 0 0 {name=l10 sig_type=std_logic lab=IBIAS}
 C {lab_pin.sym} 420 230 0 1 {name=l11 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 420 200 0 1 {name=l12 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 600 200 0 0 {name=MBF
-W=32
+W=16
 L=2
-nf=32
+nf=16
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -98,7 +98,7 @@ C {lab_pin.sym} 580 200 0 0 {name=l14 sig_type=std_logic lab=IBIAS}
 C {lab_pin.sym} 620 230 0 1 {name=l15 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 620 200 0 1 {name=l16 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -300 0 0 {name=MP0
-W=10
+W=5
 L=0.5
 nf=1
 mult=1
@@ -116,7 +116,7 @@ C {lab_pin.sym} -20 -300 0 0 {name=l18 sig_type=std_logic lab=PB}
 C {lab_pin.sym} 20 -270 0 1 {name=l19 sig_type=std_logic lab=PB}
 C {lab_pin.sym} 20 -300 0 1 {name=l20 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 200 -300 0 0 {name=MP1
-W=10
+W=5
 L=0.5
 nf=1
 mult=1
@@ -134,7 +134,7 @@ C {lab_pin.sym} 180 -300 0 0 {name=l22 sig_type=std_logic lab=PB}
 C {lab_pin.sym} 220 -270 0 1 {name=l23 sig_type=std_logic lab=NX}
 C {lab_pin.sym} 220 -300 0 1 {name=l24 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 400 -300 0 0 {name=MP2
-W=10
+W=5
 L=0.5
 nf=1
 mult=1
@@ -152,7 +152,7 @@ C {lab_pin.sym} 380 -300 0 0 {name=l26 sig_type=std_logic lab=PB}
 C {lab_pin.sym} 420 -270 0 1 {name=l27 sig_type=std_logic lab=NF}
 C {lab_pin.sym} 420 -300 0 1 {name=l28 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 200 0 0 {name=MX
-W=14
+W=7
 L=0.5
 nf=1
 mult=1
@@ -170,7 +170,7 @@ C {lab_pin.sym} 780 200 0 0 {name=l30 sig_type=std_logic lab=NX}
 C {lab_pin.sym} 820 230 0 1 {name=l31 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 820 200 0 1 {name=l32 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_03v3_nvt.sym} 1000 0 0 0 {name=MY
-W=2
+W=1
 L=0.9
 nf=1
 mult=1
@@ -188,9 +188,9 @@ C {lab_pin.sym} 980 0 0 0 {name=l34 sig_type=std_logic lab=NX}
 C {lab_pin.sym} 1020 30 0 1 {name=l35 sig_type=std_logic lab=NA}
 C {lab_pin.sym} 1020 0 0 1 {name=l36 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 0 0 0 {name=MR
-W=3.36
+W=1.68
 L=0.3
-nf=8
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -206,7 +206,7 @@ C {lab_pin.sym} 1180 0 0 0 {name=l38 sig_type=std_logic lab=NR}
 C {lab_pin.sym} 1220 30 0 1 {name=l39 sig_type=std_logic lab=NA}
 C {lab_pin.sym} 1220 0 0 1 {name=l40 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 -150 0 0 {name=MFR
-W=10
+W=5
 L=0.5
 nf=1
 mult=1
@@ -224,9 +224,9 @@ C {lab_pin.sym} 1180 -150 0 0 {name=l42 sig_type=std_logic lab=NF}
 C {lab_pin.sym} 1220 -120 0 1 {name=l43 sig_type=std_logic lab=NR}
 C {lab_pin.sym} 1220 -150 0 1 {name=l44 sig_type=std_logic lab=NR}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 -150 0 0 {name=MF
-W=80
+W=40
 L=0.5
-nf=8
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
