@@ -25,10 +25,12 @@ XSB ibias vswh vswl vcd vddsb 0 swing_bias
 
 * CODE
 * Full-scale step up, full-scale step down, then 0 and 255 alternating at 2.6 MS/s
-VIN inp 0 PWL(0 0 {tedge1} 0 {tedge1 + 1n} {vdd} {tedge2} {vdd} {tedge2 + 1n} 0
+VIN inp0 0 PWL(0 0 {tedge1} 0 {tedge1 + 1n} {vdd} {tedge2} {vdd} {tedge2 + 1n} 0
 + {talt} 0 {talt + 1n} {vdd} {talt + tcode} {vdd} {talt + tcode + 1n} 0
 + {talt + 2 * tcode} 0 {talt + 2 * tcode + 1n} {vdd} {talt + 3 * tcode} {vdd} {talt + 3 * tcode + 1n} 0
 + {talt + 4 * tcode} 0 {talt + 4 * tcode + 1n} {vdd} {talt + 5 * tcode} {vdd} {talt + 5 * tcode + 1n} 0)
+* VCODE holds the code at 255 for an operating point of full scale, and is zero otherwise
+VCODE inp inp0 0
 VIOUT iout 0 0.6
 VLSB lsbref 0 {iunit}
 
@@ -179,6 +181,8 @@ set vcd_op = "$&v(vcd)"
 set vs_dump = "$&v(vs19)"
 set isb_op = "$&i(vsupsb)"
 set lsb = "$&v(lsbref)"
+set iout_dc_zero = "$&i(viout)"
+set vhigh = "$&v(vdd)"
 
 * Least drain-source margin above saturation; MC is a capacitor and has no channel current
 let sat_mb0 = abs(@m.xsb.xmb0.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xsb.xmb0.msky130_fd_pr__nfet_01v8[vdsat])
@@ -205,6 +209,14 @@ foreach name sat_mb0 sat_mb1 sat_mbs sat_mbf sat_mp0 sat_mp1 sat_mp2 sat_mp3 sat
 end
 set margin_op = "$&margin"
 print sat_mb0 sat_mb1 sat_mbs sat_mbf sat_mp0 sat_mp1 sat_mp2 sat_mp3 sat_mx sat_my sat_mr sat_mfr sat_mf sat_mfc sat_mbc sat_mcr
+
+* OPERATING POINT AT CODE 255
+* The output error after an edge is judged against the operating points, because VC now recovers over
+* microseconds and a value read later in the same transient would hide its tail.
+alter VCODE dc=$vhigh
+op
+set iout_dc_full = "$&i(viout)"
+alter VCODE dc=0
 
 * TRANSIENT
 save v(vswh) v(vg) v(vc) v(vs19) v(inp) i(vsupsb) i(vsupdrv) i(viout)
@@ -268,8 +280,8 @@ let droop_mv = 500 * (droop_worst + abs(droop_worst))
 let err1 = abs(vswh_pre1 - vswh_100a)
 let err2 = abs(vswh_pre1 - vswh_100b)
 let vswh_err_100ns_mv = 500 * (err1 + err2 + abs(err1 - err2))
-let ierr1 = abs(iout_100a - iout_full)
-let ierr2 = abs(iout_100b - iout_zero)
+let ierr1 = abs(iout_100a - $iout_dc_full)
+let ierr2 = abs(iout_100b - $iout_dc_zero)
 let iout_err_100ns_lsb = (ierr1 + ierr2 + abs(ierr1 - ierr2)) / 2 / $lsb
 let off_ppm = 1e6 * abs(iout_zero / iout_full)
 let vswh = $vswh_op
@@ -295,34 +307,35 @@ if bias_start_uv > 100
 end
 
 * SECOND RUN WITH IOUT AT 1.2 V
-* The cell nodes step the other way at 1.2 V, since the dump side sits near 0.8 V.
+* The cell nodes step the other way at 1.2 V, above the dump side near 0.9 V.
 alter VIOUT dc=1.2
+alter VCODE dc=$vhigh
 op
+set iout_dc_full2 = "$&i(viout)"
+alter VCODE dc=0
+op
+set iout_dc_zero2 = "$&i(viout)"
 set vg_op2 = "$&v(vg)"
 set vc_op2 = "$&v(vc)"
 save v(vg) v(vc) i(viout)
-tran 1n 1250n 0 1n
+tran 1n 800n 0 1n
 let start2_vg = abs(v(vg)[0] - $vg_op2)
 let start2_vc = abs(v(vc)[0] - $vc_op2)
 let start2_uv = 5e5 * (start2_vg + start2_vc + abs(start2_vg - start2_vc))
 let sentinel = -1e30
-let iout_full = sentinel
-let iout_zero = sentinel
 let iout_100a = sentinel
 let iout_100b = sentinel
-meas tran iout_full avg i(viout) from=640n to=649n
-meas tran iout_zero avg i(viout) from=1240n to=1249n
 meas tran iout_100a avg i(viout) from=149n to=151n
 meas tran iout_100b avg i(viout) from=749n to=751n
 let failed = 0
-foreach name iout_full iout_zero iout_100a iout_100b
+foreach name iout_100a iout_100b
   if $name < -1e29
     echo "ERROR: measure $name at 1.2 V did not run"
     let failed = failed + 1
   end
 end
-let ierr1 = abs(iout_100a - iout_full)
-let ierr2 = abs(iout_100b - iout_zero)
+let ierr1 = abs(iout_100a - $iout_dc_full2)
+let ierr2 = abs(iout_100b - $iout_dc_zero2)
 let iout_err_100ns_1v2_lsb = (ierr1 + ierr2 + abs(ierr1 - ierr2)) / 2 / $lsb
 if failed > 0
   echo "ERROR: $&failed measures failed at 1.2 V, no figure printed"

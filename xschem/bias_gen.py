@@ -69,7 +69,7 @@ def devices():
                   "cuts MPL off at RANGE = 1", 12, 0))
     found.append(("MPL", "pfet_01v8", 12, 4, 6, "VC", "PD", "FL", "VDD",
                   "6 x MPD at low range only: 12 more unit currents, 0.64 uA into MF", 12, 1))
-    found.append(("MCC", "nfet_01v8_lvt", 330, 10, 33, "VSS", "VC", "VSS", "VSS",
+    found.append(("MCC", "nfet_01v8_lvt", 360, 10, 36, "VSS", "VC", "VSS", "VSS",
                   "lvt W=330 L=10, 3300 um2: 24.4 pF in inversion at slow, 26.7 pF on VC with the array", 13, 4))
 
     # IBIAS
