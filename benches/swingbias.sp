@@ -210,14 +210,6 @@ end
 set margin_op = "$&margin"
 print sat_mb0 sat_mb1 sat_mbs sat_mbf sat_mp0 sat_mp1 sat_mp2 sat_mp3 sat_mx sat_my sat_mr sat_mfr sat_mf sat_mfc sat_mbc sat_mcr
 
-* OPERATING POINT AT CODE 255
-* The output error after an edge is judged against the operating points, because VC now recovers over
-* microseconds and a value read later in the same transient would hide its tail.
-alter VCODE dc=$vhigh
-op
-set iout_dc_full = "$&i(viout)"
-alter VCODE dc=0
-
 * TRANSIENT
 save v(vswh) v(vg) v(vc) v(vs19) v(inp) i(vsupsb) i(vsupdrv) i(viout)
 * Stop just after the last averaging window: at fast, high range the timestep collapsed on the code edge that follows it
@@ -272,6 +264,16 @@ foreach name vswh_pre1 vswh_pre2 vswh_min1 vswh_min2 vswh_100a vswh_100b vs_full
   end
 end
 
+* OPERATING POINT AT CODE 255
+* The output error after an edge is judged against the operating points, because VC now recovers over
+* microseconds and a value read later in the same transient would hide its tail. Each operating point
+* at code 255 follows its transient, so that every transient starts from code 0.
+alter VCODE dc=$vhigh
+op
+set iout_dc_full = "$&i(viout)"
+alter VCODE dc=0
+setplot tran1
+
 * FIGURES
 let droop1 = vswh_pre1 - vswh_min1
 let droop2 = vswh_pre2 - vswh_min2
@@ -309,10 +311,6 @@ end
 * SECOND RUN WITH IOUT AT 1.2 V
 * The cell nodes step the other way at 1.2 V, above the dump side near 0.9 V.
 alter VIOUT dc=1.2
-alter VCODE dc=$vhigh
-op
-set iout_dc_full2 = "$&i(viout)"
-alter VCODE dc=0
 op
 set iout_dc_zero2 = "$&i(viout)"
 set vg_op2 = "$&v(vg)"
@@ -327,6 +325,10 @@ let iout_100a = sentinel
 let iout_100b = sentinel
 meas tran iout_100a avg i(viout) from=149n to=151n
 meas tran iout_100b avg i(viout) from=749n to=751n
+alter VCODE dc=$vhigh
+op
+set iout_dc_full2 = "$&i(viout)"
+setplot tran2
 let failed = 0
 foreach name iout_100a iout_100b
   if $name < -1e29
