@@ -24,13 +24,12 @@ XD vg vg vc 0 units8
 XSB ibias vswh vswl vcd vddsb 0 swing_bias
 
 * CODE
-* Full-scale step up, full-scale step down, then 0 and 255 alternating at 2.6 MS/s
-VIN inp0 0 PWL(0 0 {tedge1} 0 {tedge1 + 1n} {vdd} {tedge2} {vdd} {tedge2 + 1n} 0
+* Full-scale step up, full-scale step down, then 0 and 255 alternating at 2.6 MS/s. The DC value sets
+* the code of an operating point; a zero-volt source in series for that held the solver to 20 ps steps.
+VIN inp 0 DC 0 PWL(0 0 {tedge1} 0 {tedge1 + 1n} {vdd} {tedge2} {vdd} {tedge2 + 1n} 0
 + {talt} 0 {talt + 1n} {vdd} {talt + tcode} {vdd} {talt + tcode + 1n} 0
 + {talt + 2 * tcode} 0 {talt + 2 * tcode + 1n} {vdd} {talt + 3 * tcode} {vdd} {talt + 3 * tcode + 1n} 0
 + {talt + 4 * tcode} 0 {talt + 4 * tcode + 1n} {vdd} {talt + 5 * tcode} {vdd} {talt + 5 * tcode + 1n} 0)
-* VCODE holds the code at 255 for an operating point of full scale, and is zero otherwise
-VCODE inp inp0 0
 VIOUT iout 0 0.6
 VLSB lsbref 0 {iunit}
 
@@ -268,10 +267,10 @@ end
 * The output error after an edge is judged against the operating points, because VC now recovers over
 * microseconds and a value read later in the same transient would hide its tail. Each operating point
 * at code 255 follows its transient, so that every transient starts from code 0.
-alter VCODE dc=$vhigh
+alter VIN dc=$vhigh
 op
 set iout_dc_full = "$&i(viout)"
-alter VCODE dc=0
+alter VIN dc=0
 setplot tran1
 
 * FIGURES
@@ -325,7 +324,7 @@ let iout_100a = sentinel
 let iout_100b = sentinel
 meas tran iout_100a avg i(viout) from=149n to=151n
 meas tran iout_100b avg i(viout) from=749n to=751n
-alter VCODE dc=$vhigh
+alter VIN dc=$vhigh
 op
 set iout_dc_full2 = "$&i(viout)"
 setplot tran2

@@ -55,7 +55,7 @@ def devices():
 
     # VC FOLLOWER
     # The cell nodes step with IOUT through the switches' DIBL and kick VC through 263 cascode overlaps.
-    # MCC holds VC with charge, so the kick is divided by its 25 pF and the follower only sets the DC
+    # MCC holds VC with charge, so the kick is divided by its 27 pF and the follower only sets the DC
     # level. MF runs at 16 unit currents, 0.64 uA at both ranges.
     found.append(("MR", "pfet_01v8_lvt", 3.2, 0.5, 1, "VFP", "VFP", "VCR", "VDD",
                   "W=3.2: MF runs at about 8 x its current density, so VC sits 80 to 100 mV above VCR at slow, which raises MID", 10, 3))
@@ -70,7 +70,7 @@ def devices():
     found.append(("MPL", "pfet_01v8", 12, 4, 6, "VC", "PD", "FL", "VDD",
                   "6 x MPD at low range only: 12 more unit currents, 0.64 uA into MF", 12, 1))
     found.append(("MCC", "nfet_01v8_lvt", 360, 10, 36, "VSS", "VC", "VSS", "VSS",
-                  "lvt W=330 L=10, 3300 um2: 24.4 pF in inversion at slow, 26.7 pF on VC with the array", 13, 4))
+                  "lvt W=360 L=10, 3600 um2: 28.9 pF on VC at slow with the array, under its 30 pF row", 13, 4))
 
     # IBIAS
     # Two unit copies on VG and VCR set IBIAS, so it follows RANGE with no switch and loads neither the pin nor the bus.

@@ -17,13 +17,18 @@ bias_helper drives.
 - The 24 high-range VG units and 4 high-range VC units are steered to VSS at RANGE = 0 by an NMOS
   switch pair, never opened. Their channel charge stays put when RANGE changes.
 - MD, a W=1.8 L=20 diode fed by 4 units (8 at RANGE = 1), sets VCR. A PMOS source follower MF drives
-  VC from it at 10.24 uA at both ranges, mirrored from the IBIAS diode: MPF gives 64 unit currents,
-  and MPL 192 more at the low range only, cut off by MFS at RANGE = 1. Its gate VFP comes from MR, a
-  replica on VCR sunk by a quarter copy of MD, so VC tracks MD over corners and sits 80 to 100 mV
-  above VCR at slow. VC carries no decoupling.
-- A full-scale edge kicks VC by the same voltage at both ranges, and that moves a subthreshold unit
-  by the same fraction, so the follower needs the same current at both. With 2.56 uA at the low
-  range IOUT was still 0.31 LSB off 100 ns after the edge (doc/failures/vc_kick_full_scale.md).
+  VC from it at 16 unit currents (0.64 uA) at both ranges, mirrored from the IBIAS diode: MPF gives 4
+  unit currents, and MPL 12 more at the low range only, cut off by MFS at RANGE = 1. Its gate VFP comes
+  from MR, a replica on VCR sunk by a quarter copy of MD. MF runs at the current density that the
+  earlier 10.24 uA follower had, so VC sits where it did, 80 to 100 mV above VCR at slow.
+- MCC, an nfet_01v8_lvt of W=360 L=10 from VC to VSS, holds VC with charge: 28.9 pF on VC at slow
+  with the array's 2.3 pF. A full-scale edge steps the cell nodes through the switches' drain shift,
+  and the 263 cascode overlaps carry that charge to VC. MCC divides it, and the follower only sets
+  the DC level, with a time constant near 1.4 us.
+- VC's kick is the same in volts at both ranges and is held by the same capacitance, so the
+  follower keeps the same current at both. The kick still lasts microseconds, and VG follows it by
+  0.09 through the units' gate-drain capacitance, which misses the vg_kick row at the high range
+  (doc/failures/vg_kick_vc_charge.md).
 - MNS and the IBIAS cascodes take their gates from VCR, not VC, so the follower's current never
   depends on VC and start-up has no state without current.
 - IBIAS comes from two copies of the array unit on VG and VCR into a PMOS mirror of ratio 4. It follows
