@@ -281,8 +281,8 @@ let droop_mv = 500 * (droop_worst + abs(droop_worst))
 let err1 = abs(vswh_pre1 - vswh_100a)
 let err2 = abs(vswh_pre1 - vswh_100b)
 let vswh_err_100ns_mv = 500 * (err1 + err2 + abs(err1 - err2))
-let ierr1 = abs(iout_100a - $iout_dc_full)
-let ierr2 = abs(iout_100b - $iout_dc_zero)
+let ierr1 = abs(iout_100a - ($iout_dc_full))
+let ierr2 = abs(iout_100b - ($iout_dc_zero))
 let iout_err_100ns_lsb = (ierr1 + ierr2 + abs(ierr1 - ierr2)) / 2 / $lsb
 let off_ppm = 1e6 * abs(iout_zero / iout_full)
 let vswh = $vswh_op
@@ -324,10 +324,6 @@ let iout_100a = sentinel
 let iout_100b = sentinel
 meas tran iout_100a avg i(viout) from=149n to=151n
 meas tran iout_100b avg i(viout) from=749n to=751n
-alter VIN dc=$vhigh
-op
-set iout_dc_full2 = "$&i(viout)"
-setplot tran2
 let failed = 0
 foreach name iout_100a iout_100b
   if $name < -1e29
@@ -335,16 +331,25 @@ foreach name iout_100a iout_100b
     let failed = failed + 1
   end
 end
-let ierr1 = abs(iout_100a - $iout_dc_full2)
-let ierr2 = abs(iout_100b - $iout_dc_zero2)
+set failed2 = "$&failed"
+set start2 = "$&start2_uv"
+set iout_100a2 = "$&iout_100a"
+set iout_100b2 = "$&iout_100b"
+
+* The operating point opens a plot of its own, so the figure is made from shell variables there.
+alter VIN dc=$vhigh
+op
+set iout_dc_full2 = "$&i(viout)"
+let ierr1 = abs(($iout_100a2) - ($iout_dc_full2))
+let ierr2 = abs(($iout_100b2) - ($iout_dc_zero2))
 let iout_err_100ns_1v2_lsb = (ierr1 + ierr2 + abs(ierr1 - ierr2)) / 2 / $lsb
-if failed > 0
-  echo "ERROR: $&failed measures failed at 1.2 V, no figure printed"
+if $failed2 > 0
+  echo "ERROR: $failed2 measures failed at 1.2 V, no figure printed"
   let stop = measure_failed + 1
 else
   print iout_err_100ns_1v2_lsb
 end
-if start2_uv > 100
+if $start2 > 100
   echo "ERROR: transient at 1.2 V did not start from the operating point"
   let stop = bias_start_failed + 1
 end
