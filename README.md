@@ -11,8 +11,8 @@ Each cell's current is steered to IOUT or to a dump node tied to VDD by an NMOS 
 fixed-gate cascode above the dump switch so that the cell node sits at the same voltage in both
 states. The pair's gates swing between VSS and a rail VSWH that tracks the switch threshold through
 a replica switch. The mirror gates of bias_gen are driven by bias_helper, a native follower from the
-IREF pin that also starts the bias from no current. The array's cascode gate VC is driven by a PMOS
-follower, so the cell nodes' step at full scale barely moves it. The unit array is drawn in Magic as
+IREF pin that also starts the bias from no current. The array's cascode gate VC is held by 27 pF of
+MOS capacitance and set by a 0.64 uA PMOS follower. The unit array is drawn in Magic as
 a common centroid, and every bench simulates its extraction.
 
 ```
@@ -105,6 +105,13 @@ Rows of our own in the same run:
 | delivered top: VG at the first transient point, transient-op fallback | top (top_vg_start, top_op) | 100 uV, 0 | 0.39 uV, 0 | met |
 | model's own DNL, INL and full scale, both ranges, fitted at each corner | modelfit (modelfit_dnl, modelfit_inl, modelfit_fullscale_low, modelfit_fullscale_high) | 0.5 LSB, 0.75 LSB, ±5% | 0.00021 LSB, 0.00020 LSB, +0.035% and +0.026% (fast) | met |
 | Magic DRC of the routed logic | flow (flow_magic_drc) | 0 | 0 | met |
+
+Since that run, VC is held by charge and the power is cut (doc/bias_gen.md, runs of `signoff sim` on
+the circuits of commit e5bb430 with the floorplan's wire loads). The power reads 25.2 uW at tt, and the
+project's row power_budget holds it to 28 uW. The VG kick 100 ns after a full-scale edge reads
+0.058 LSB at slow, high range against its 0.05 LSB, and stands in signoff/pending
+(doc/failures/vg_kick_vc_charge.md). The swingbias bench now judges the output error 100 ns after an
+edge against operating points, at IOUT 0.6 V and, in the row vswh_recovery_1v2, at 1.2 V.
 
 Outside CI, `make noise` estimates the output noise from .noise at code 255 (tt, 20 Hz to 2.6 MHz,
 commit 3753c93, extracted array): 5.41 nA rms (0.135 LSB) at the low range and 19.3 nA (0.121 LSB)

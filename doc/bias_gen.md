@@ -48,25 +48,67 @@ bias_helper drives.
 
 ## Results
 
-From the whole `signoff run signoff/stovik.toml` on commit 3753c93 (`.ci/run`, extracted array,
-schematic bias blocks). The bias bench runs at slow alone there; its tt and fast columns come from
-`signoff sim signoff/stovik.toml bias --corner tt,fast -j 2` on the same commit.
+Two sets of runs, with the array extracted and the bias blocks as schematics. Run A is the whole
+`signoff run signoff/stovik.toml` on commit 3753c93 (`.ci/run`), before VC was held by charge; its
+bias bench ran at slow alone, and its tt and fast columns came from `signoff sim ... bias --corner
+tt,fast` on the same commit. Run V is a set of `signoff sim signoff/stovik.toml BENCH --corner
+CORNER` runs of the circuit of commit e5bb430 (751c0a4 has the same circuits), with the floorplan's
+wire loads in stovik_core and in the swingbias bench.
 
-| figure | tt | slow | fast |
+| figure | run | tt | slow | fast |
+|---|---|---|---|---|
+| loop phase margin (stability), both ranges | A | 74.8 deg | 70.5 deg | 76.8 deg |
+| loop unity gain (stability) | A | 34 kHz | 34 kHz | 33 kHz |
+| full-scale error (fullscale), RANGE 0 / 1 | A | +0.015 / +0.006% | -0.005 / -0.013% | +0.035 / +0.026% |
+| IREF pin current (fullscale) | A | 40.012 nA | 40.008 nA | 40.017 nA |
+| IREF pin voltage (fullscale) | A | 0.61 V | 0.38 V | 0.84 V |
+| start-up to 0.5 LSB (startup), RANGE 0 / 1 | V | | STARTUP_SLOW | 100.9 / 50.9 us |
+| RANGE change to 0.5 LSB of 40 nA (rangestep), worse direction | V | | 41.7 us | 48.9 us |
+| 100 mV supply step to 0.5 LSB (supplystep), RANGE 0 / 1 | V | | 43.9 / 24.7 us | 50.1 / 26.7 us |
+| supply-step peak (supplystep), RANGE 0 / 1 | V | | 67.5 / 114.0 LSB | 55.9 / 103.0 LSB |
+| VG capacitance, RANGE 0 (bias) | V | 54.7 pF | 55.5 pF | 53.7 pF |
+| VC capacitance at 3 MHz, RANGE 0 (bias) | V | 28.7 pF | 28.9 pF | 28.5 pF |
+| VC (bias) | V | 0.739 V | 0.774 V | 0.699 V |
+| bias_gen and bias_helper supply power, RANGE 0 (bias) | V | 5.82 uW | 4.87 uW | 6.79 uW |
+
+The steered high-range legs cost 1.12 uA at RANGE = 0. A supply step is taken inward only (1.62 to
+1.72 V at slow, 1.98 to 1.88 V at fast), and its peak is large (see the failure note on the
+supply-step peak).
+
+## VC held by charge
+
+A full-scale edge kicks VC by about 0.1 mV at slow, high range, and the follower gives it back with
+a time constant near 1.4 us. The output error 100 ns after the edge is judged against the operating
+point of the new code, with IOUT held at 0.6 V and at 1.2 V (swingbias bench). The settling and VG
+kick figures come from the settling bench, with the specification's load.
+
+| figure (bench) | limit | slow, RANGE 0 / 1 | fast, RANGE 0 / 1 |
 |---|---|---|---|
-| loop phase margin (stability), both ranges | 74.8 deg | 70.5 deg | 76.8 deg |
-| loop unity gain (stability) | 34 kHz | 34 kHz | 33 kHz |
-| start-up to 0.5 LSB (startup), RANGE 0 / 1 | 114 / 53 us | 121 / 61 us | 110 / 51 us |
-| RANGE change to 0.5 LSB of 40 nA (rangestep), worse direction | | 43 us | 49 us |
-| 100 mV supply step to 0.5 LSB (supplystep), RANGE 0 / 1 | | 44 / 22 us | 50 / 27 us |
-| supply-step peak (supplystep), RANGE 0 / 1 | | 66 / 113 LSB | 55 / 101 LSB |
-| full-scale error (fullscale), RANGE 0 / 1 | +0.015 / +0.006% | -0.005 / -0.013% | +0.035 / +0.026% |
-| IREF pin current (fullscale) | 40.012 nA | 40.008 nA | 40.017 nA |
-| IREF pin voltage (fullscale) | 0.61 V | 0.38 V | 0.84 V |
-| VG capacitance, RANGE 0 (bias) | 54.7 pF | 55.5 pF | 53.7 pF |
-| VC capacitance at 3 MHz, RANGE 0 (bias) | 2.21 pF | 2.31 pF | 2.17 pF |
-| bias_gen and bias_helper supply power, RANGE 0 (bias) | 22.2 uW | 19.6 uW | 24.8 uW |
+| output error 100 ns after a full-scale edge, IOUT 0.6 V (swingbias) | 0.1 LSB | 0.014 / 0.038 LSB | 0.011 / 0.028 LSB |
+| output error 100 ns after a full-scale edge, IOUT 1.2 V (swingbias) | 0.1 LSB | 0.030 / 0.0375 LSB | 0.018 / 0.023 LSB |
+| VSWH droop on a full-scale edge (swingbias) | 3 mV | 2.32 / 2.53 mV | 2.40 / 2.64 mV |
+| full-scale settling to 0.5 LSB (settling) | 150 ns | 86.1 / 81.2 ns | 83.2 / 79.2 ns |
+| VG off its operating point 100 ns after the edge (settling) | 0.05 LSB | 0.014 / 0.058 LSB | 0.016 / 0.041 LSB |
+| held value against DC at 2.6 MS/s (update) | 1 LSB | 0.142 / 0.029 LSB | |
 
-The VC follower takes 10.24 uA at both ranges, 18.4 uW at 1.8 V. The steered high-range legs cost
-1.12 uA at RANGE = 0. A supply step is taken inward only (1.62 to 1.72 V at slow, 1.98 to 1.88 V at
-fast), and its peak is large (see the failure note on the supply-step peak).
+The VG kick is missed at slow, high range, and stands in signoff/pending. Its cause, the attempts
+and the kit's drain shift of the switches at L = 0.3, 0.5 and 0.8 are in
+doc/failures/vg_kick_vc_charge.md. The switches stay at L = 0.3, because L = 0.5 removes only 14% of
+the shift at slow.
+
+## Power
+
+Supply power at tt, low range, with full-scale codes alternating at 2.6 MS/s (run V, commit
+e5bb430). The total is the power bench's; the shares come from the swingbias bench's split supplies
+over the same code pattern, the bias bench and the dump path's 5.1 uA average.
+
+| block | commit 8654812 | now | note |
+|---|---|---|---|
+| dump path | 9.2 uW | 9.2 uW | half of full scale, fixed |
+| bias_gen and bias_helper | 22.2 uW | 5.8 uW | VC follower from 10.24 to 0.64 uA |
+| swing_bias | 9.1 uW | 5.3 uW | VSWH follower at 4 times IBIAS, reference branches at half IBIAS |
+| 19 drivers | 4.8 uW | 4.8 uW | unchanged |
+| total (power bench) | 45.5 uW | 25.2 uW | row power_budget, 28 uW |
+
+The first column comes from the same benches on commit 8654812, the circuit before this change with
+the floorplan's wire loads. The shares add up to 25.1 uW against the power bench's 25.2 uW.

@@ -71,6 +71,7 @@ the first that loads D. A controller that programs one code after reset must giv
 | B | the same `.ci/run` | signoff/unit_array.toml | unit_array extracted |
 | C | `signoff sim signoff/stovik.toml top --corner tt --at range=0,1 -j 2`, commit 3753c93 | signoff/stovik.toml | as A |
 | D | `make noise`, commit 3753c93 | signoff/stovik.toml | as A |
+| V | `signoff sim signoff/stovik.toml BENCH --corner CORNER -j 1` for each bench named with V, circuits of commit e5bb430 (the same in 751c0a4) | signoff/stovik.toml | as A, with the floorplan's wire loads in stovik_core and the swingbias bench |
 
 ### Specification rows
 
@@ -82,11 +83,11 @@ Each row's worst figure over its corners, ranges and samples. Limits are the spe
 | INL, same samples | linearity | 0.75 LSB | 0.361 LSB | slow, 0 C, low range, sample 7 | extracted array | A | met |
 | INL stretch | linearity | 0.5 LSB | 0.361 LSB | as above | extracted array | A | met |
 | full scale, 30 samples | fullscale | ±5% | -1.67% | tt, high range, sample 25 | extracted array | A | met |
-| settling | settling | 150 ns | 84.7 ns | slow, low range | extracted array | A | met |
-| settling stretch | settling | 100 ns | 84.7 ns | slow, low range | extracted array | A | met |
-| update at 2.6 MS/s | update | 1 LSB | 0.143 LSB | slow, low range | extracted array | A | met |
+| settling | settling | 150 ns | 86.1 ns | slow, low range (slow and fast run) | extracted array | V | met |
+| settling stretch | settling | 100 ns | 86.1 ns | slow, low range (slow and fast run) | extracted array | V | met |
+| update at 2.6 MS/s | update | 1 LSB | 0.142 LSB | slow, low range (slow run) | extracted array | V | met |
 | output impedance, 0.6 to 1.2 V, slow, 0 C | impedance | 1 LSB | 0.0063 LSB | slow, low range | extracted array | A | met |
-| power, typical, low range | power | 50 uW | 45.3 uW | tt | extracted array | A | met |
+| power, typical, low range | power | 50 uW | 25.2 uW | tt | extracted array | V | met |
 | function at typical, full ramp | function (row function_typical) | 0.5 LSB | 0.0031 LSB | tt, low range | extracted array | A | met |
 | function at every corner, full ramp | function (row function) | 0.5 LSB | 0.0037 LSB | slow, low range | extracted array | A | met |
 | bias loop phase margin | stability | 60 deg | 70.5 deg | slow, low range | extracted array | A | met |
@@ -109,18 +110,20 @@ Each row's worst figure over its corners, ranges and samples. Limits are the spe
 | VG at the first transient point against the operating point | settling, update, power, function | 100 uV | 0.41 uV | slow | extracted array | A | met |
 | VC at the first transient point against the operating point | settling, update, power, function | 100 uV | 0.50 uV | slow, high range | extracted array | A | met |
 | transient-op fallback | settling, update, power, function | 0 | 0 | every run | extracted array | A | met |
-| VG kick 100 ns after a full-scale edge | settling | 0.05 LSB | 0.032 LSB | slow, high range | extracted array | A | met |
+| VG kick 100 ns after a full-scale edge | settling | 0.05 LSB | 0.058 LSB | slow, high range | extracted array | V | not met, pending |
 | driver pull-up and pull-down overdrive | driver | 0.15 V | 0.36 and 0.81 V | slow | schematic | A | met |
-| driver crossing below VSWH | driver | 50 mV | 13.2 mV | fast, low range | schematic | A | met |
-| cell node dip while switching | driver | 30 mV | 2.9 mV | fast, low range | schematic | A | met |
-| least swing_bias margin above saturation | swingbias | 50 mV | 127 mV | slow, high range | schematic | A | met |
-| VSWH droop on a full-scale edge | swingbias | 3 mV | 2.32 mV | fast, high range | schematic | A | met |
-| output error 100 ns after a full-scale edge, IOUT at 0.6 V | swingbias | 0.1 LSB | 0.038 LSB | fast, low range | schematic | A | met |
+| driver crossing below VSWH | driver | 50 mV | 12.3 mV | fast, low range | schematic | V | met |
+| cell node dip while switching | driver | 30 mV | 2.9 mV | fast, low range | schematic | V | met |
+| least swing_bias margin above saturation | swingbias | 50 mV | 126 mV | slow, high range (slow and fast run) | schematic | V | met |
+| VSWH droop on a full-scale edge | swingbias | 3 mV | 2.64 mV | fast, high range (slow and fast run) | schematic | V | met |
+| output error 100 ns after a full-scale edge against DC, IOUT at 0.6 V | swingbias | 0.1 LSB | 0.038 LSB | slow, high range (slow and fast run) | schematic | V | met |
+| output error 100 ns after a full-scale edge against DC, IOUT at 1.2 V | swingbias | 0.1 LSB | 0.0375 LSB | slow, high range (slow and fast run) | schematic | V | met |
 | off-switch current at code 0 | swingbias | 100 ppm | 1.85 ppm | fast, low range | schematic | A | met |
-| full scale within 0.5 LSB after a RANGE change | rangestep | 100 us | 49.2 us | fast | extracted array | A | met |
-| full scale within 0.5 LSB after a 100 mV supply step | supplystep | 100 us | 49.8 us | fast, low range | extracted array | A | met |
+| full scale within 0.5 LSB after a RANGE change | rangestep | 100 us | 48.9 us | fast | extracted array | V | met |
+| full scale within 0.5 LSB after a 100 mV supply step | supplystep | 100 us | 50.1 us | fast, low range | extracted array | V | met |
 | VG capacitance | bias | 60 pF | 55.5 pF | slow | extracted array | A | met |
-| VC capacitance | bias | 30 pF | 2.31 pF | slow | extracted array | A | met |
+| VC capacitance | bias | 30 pF | 28.9 pF | slow | extracted array | V | met |
+| power budget with the floorplan's wire loads | power | 28 uW | 25.2 uW | tt, low range | extracted array | V | met |
 | cell-node step between dump and output, IOUT at 0.9 V | cellnode | 2 mV | 0.71 mV | fast, low range | extracted array | A | met |
 | cell node at full scale, IOUT at 0.6 V, 30 samples | cellnode | 0.30 to 0.45 V | 0.314 V | slow, high range, sample 16 | extracted array | A | met |
 | VDD less the dump cascode gate | cellnode | 0.15 V | 0.213 V | slow, high range | extracted array | A | met |
@@ -150,23 +153,39 @@ pin sits near VDD less one PMOS VSG, so the reference must stay in compliance do
 
 ### Start-up, RANGE change and supply step
 
-Times until full scale is within 0.5 LSB of its operating point (Run A, extracted array). Start-up
+Times until full scale is within 0.5 LSB of its operating point (extracted array). Start-up
 begins with no current anywhere and a 5 us ramp of VDD and the reference. RANGE is changed at 10 us
 and back at 130 us, and both directions are judged against the low range's LSB. The supply step is
 100 mV inward with 1 us edges (1.62 to 1.72 V at slow, 1.98 to 1.88 V at fast) and back. Each time
-is the worse of the two changes.
+is the worse of the two changes. The tt rows come from Run A, the slow and fast rows from Run V.
 
-| corner | range | start-up | RANGE change | supply step |
-|---|---|---|---|---|
-| tt | 0 | 114 us | | |
-| tt | 1 | 53 us | | |
-| slow | 0 | 121 us | 42.5 us | 43.7 us |
-| slow | 1 | 61 us | 41.6 us | 22.0 us |
-| fast | 0 | 110 us | 49.2 us | 49.8 us |
-| fast | 1 | 51 us | 49.2 us | 27.0 us |
+| corner | range | start-up | RANGE change | supply step | supply-step peak |
+|---|---|---|---|---|---|
+| tt | 0 | 114 us | | | |
+| tt | 1 | 53 us | | | |
+| slow | 0 | STARTUP_SLOW0 | 41.7 us | 43.9 us | 67.5 LSB |
+| slow | 1 | STARTUP_SLOW1 | 41.7 us | 24.7 us | 114.0 LSB |
+| fast | 0 | 100.9 us | 48.9 us | 50.1 us | 55.9 LSB |
+| fast | 1 | 50.9 us | 48.9 us | 26.7 us | 103.0 LSB |
 
 RANGE and supply steps are taken only at the slow and fast corners, where the bias is slowest and
 leaks most.
+
+### Power
+
+Supply power on VDD at tt, low range, with full-scale codes alternating at 2.6 MS/s (Run V, power
+bench, extracted array). The shares come from the swingbias bench's split supplies over the same
+codes, the bias bench and the dump path's average current.
+
+| block | power | share |
+|---|---|---|
+| dump path, 5.1 uA on average | 9.2 uW | 37% |
+| bias_gen and bias_helper, with the 0.64 uA VC follower | 5.8 uW | 23% |
+| swing_bias | 5.3 uW | 21% |
+| 19 drivers | 4.8 uW | 19% |
+| total | 25.2 uW | |
+
+The specification allows 50 uW, and the project holds 28 uW so that the drawn wiring fits.
 
 ### Noise
 
