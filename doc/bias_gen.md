@@ -62,7 +62,7 @@ wire loads in stovik_core and in the swingbias bench.
 | full-scale error (fullscale), RANGE 0 / 1 | A | +0.015 / +0.006% | -0.005 / -0.013% | +0.035 / +0.026% |
 | IREF pin current (fullscale) | A | 40.012 nA | 40.008 nA | 40.017 nA |
 | IREF pin voltage (fullscale) | A | 0.61 V | 0.38 V | 0.84 V |
-| start-up to 0.5 LSB (startup), RANGE 0 / 1 | V | | STARTUP_SLOW | 100.9 / 50.9 us |
+| start-up to 0.5 LSB (startup), RANGE 0 / 1 | V | | 112.3 / 60.9 us | 100.9 / 50.9 us |
 | RANGE change to 0.5 LSB of 40 nA (rangestep), worse direction | V | | 41.7 us | 48.9 us |
 | 100 mV supply step to 0.5 LSB (supplystep), RANGE 0 / 1 | V | | 43.9 / 24.7 us | 50.1 / 26.7 us |
 | supply-step peak (supplystep), RANGE 0 / 1 | V | | 67.5 / 114.0 LSB | 55.9 / 103.0 LSB |

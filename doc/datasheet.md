@@ -91,8 +91,8 @@ Each row's worst figure over its corners, ranges and samples. Limits are the spe
 | function at typical, full ramp | function (row function_typical) | 0.5 LSB | 0.0031 LSB | tt, low range | extracted array | A | met |
 | function at every corner, full ramp | function (row function) | 0.5 LSB | 0.0037 LSB | slow, low range | extracted array | A | met |
 | bias loop phase margin | stability | 60 deg | 70.5 deg | slow, low range | extracted array | A | met |
-| start-up from no current | startup | 500 us | 121 us | slow, low range | extracted array | A | met |
-| start-up stretch | startup | 300 us | 121 us | slow, low range | extracted array | A | met |
+| start-up from no current | startup | 500 us | 112.3 us | slow, low range (slow and fast run) | extracted array | V | met |
+| start-up stretch | startup | 300 us | 112.3 us | slow, low range (slow and fast run) | extracted array | V | met |
 | model agreement over a ramp at typical | model | 0.25 LSB | 0.0049 LSB | tt, low range, code 240 | model against extracted array | A | met |
 | logic bench around the model | logic | 0 failures | 0 of 4464 checks | both ranges | model | A | met |
 | logic reset in Icarus | logic | 0 unknowns | 0 | | RTL | A | met |
@@ -163,8 +163,8 @@ is the worse of the two changes. The tt rows come from Run A, the slow and fast 
 |---|---|---|---|---|---|
 | tt | 0 | 114 us | | | |
 | tt | 1 | 53 us | | | |
-| slow | 0 | STARTUP_SLOW0 | 41.7 us | 43.9 us | 67.5 LSB |
-| slow | 1 | STARTUP_SLOW1 | 41.7 us | 24.7 us | 114.0 LSB |
+| slow | 0 | 112.3 us | 41.7 us | 43.9 us | 67.5 LSB |
+| slow | 1 | 60.9 us | 41.7 us | 24.7 us | 114.0 LSB |
 | fast | 0 | 100.9 us | 48.9 us | 50.1 us | 55.9 LSB |
 | fast | 1 | 50.9 us | 48.9 us | 26.7 us | 103.0 LSB |
 

@@ -29,6 +29,7 @@ schematic blocks, extracted array):
 | follower at 2.56 uA at high range (MPF four times wider) | VG 9.9 uV off at 100 ns against 10.4 uV, about 0.057 LSB | scratch copy of the tran deck |
 | swing_bias's VSWH follower back at 8 times IBIAS | 0.0604 LSB | scratch copy of the tran deck |
 | 28.9 pF on VC (MCC W=360), under the 30 pF row | 0.0581 LSB | commit e5bb430 |
+| 28.9 pF, follower at 10.24 uA at high range (MPF 64 unit currents, MF W=128) | 0.0470 LSB | clone of commit df504c8 with the change |
 | reference: the 10.24 uA follower, no decoupling | 0.0326 LSB | commit 8654812 |
 
 The scratch decks kept the operating points of the product circuit, so their figure is read from VG
@@ -54,6 +55,7 @@ L = 0.3. L = 0.8 halves it, which would bring vg_kick near 0.04 LSB, but it mult
 gate charge by 2.7 and VSWH's decoupling with it, about 30,000 um2 more than the floorplan holds.
 
 ## Status
-The row stands in signoff/pending with its best figure, 0.0581 LSB. Ways out that this work did not
-take: L = 0.8 switches with the VSWH decoupling grown to match (area), or a follower of about 10 uA
-at high range only, where the power row does not apply (against the 1 uA budget for the follower).
+The row stands in signoff/pending with its best figure within the 1 uA follower budget, 0.0581 LSB.
+A follower of 10.24 uA at high range only meets it by 6% and leaves the low range's power as it is,
+but it spends the current that the charge was meant to replace, so we did not keep it. The other way
+out is L = 0.8 switches with the VSWH decoupling grown to match, which costs area.
