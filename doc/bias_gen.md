@@ -22,7 +22,7 @@ bias_helper drives.
   from MR, a replica on VCR sunk by a quarter copy of MD. MF runs at the current density that the
   earlier 10.24 uA follower had, so VC sits where it did, 80 to 100 mV above VCR at slow.
 - MCC, an nfet_01v8_lvt of W=360 L=10 from VC to VSS, holds VC with charge: 28.9 pF on VC at slow
-  with the array's 2.3 pF. A full-scale edge steps the cell nodes through the switches' drain shift,
+  with the array's 2.3 pF, close to the 30 pF row, because the VG kick row asks for all it can get. A full-scale edge steps the cell nodes through the switches' drain shift,
   and the 263 cascode overlaps carry that charge to VC. MCC divides it, and the follower only sets
   the DC level, with a time constant near 1.4 us.
 - VC's kick is the same in volts at both ranges and is held by the same capacitance, so the
