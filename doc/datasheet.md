@@ -124,9 +124,9 @@ Each row's worst figure over its corners, ranges and samples. Limits are the spe
 | VG capacitance | bias | 60 pF | 55.5 pF | slow | extracted array | A | met |
 | VC capacitance | bias | 30 pF | 28.9 pF | slow | extracted array | V | met |
 | power budget with the floorplan's wire loads | power | 28 uW | 25.2 uW | tt, low range | extracted array | V | met |
-| cell-node step between dump and output, IOUT at 0.9 V | cellnode | 2 mV | 0.71 mV | fast, low range | extracted array | A | met |
+| cell-node step between dump and output, IOUT at 0.9 V | cellnode | 2 mV | 0.79 mV | fast, low range (slow and fast run) | extracted array | V | met |
 | cell node at full scale, IOUT at 0.6 V, 30 samples | cellnode | 0.30 to 0.45 V | 0.314 V | slow, high range, sample 16 | extracted array | A | met |
-| VDD less the dump cascode gate | cellnode | 0.15 V | 0.213 V | slow, high range | extracted array | A | met |
+| VDD less the dump cascode gate | cellnode | 0.15 V | 0.222 V | slow, high range (slow and fast run) | extracted array | V | met |
 | delivered top, held value against DC, codes 0, 255, 128, 1 | top | 1 LSB | 0.027 LSB | tt, low range | extracted array, routed gates | A | met |
 | delivered top, VG at the first transient point | top | 100 uV | 0.39 uV | tt, low range | extracted array, routed gates | A | met |
 | delivered top, transient-op fallback | top | 0 | 0 | tt, low range | extracted array, routed gates | A | met |
