@@ -52,7 +52,7 @@ Two sets of runs, with the array extracted and the bias blocks as schematics. Ru
 `signoff run signoff/stovik.toml` on commit 3753c93 (`.ci/run`), before VC was held by charge; its
 bias bench ran at slow alone, and its tt and fast columns came from `signoff sim ... bias --corner
 tt,fast` on the same commit. Run V is a set of `signoff sim signoff/stovik.toml BENCH --corner
-CORNER` runs of the circuit of commit e5bb430 (751c0a4 has the same circuits), with the floorplan's
+CORNER` runs of the circuits of commit e5bb430, unchanged since, with the floorplan's
 wire loads in stovik_core and in the swingbias bench.
 
 | figure | run | tt | slow | fast |

@@ -71,7 +71,7 @@ the first that loads D. A controller that programs one code after reset must giv
 | B | the same `.ci/run` | signoff/unit_array.toml | unit_array extracted |
 | C | `signoff sim signoff/stovik.toml top --corner tt --at range=0,1 -j 2`, commit 3753c93 | signoff/stovik.toml | as A |
 | D | `make noise`, commit 3753c93 | signoff/stovik.toml | as A |
-| V | `signoff sim signoff/stovik.toml BENCH --corner CORNER -j 1` for each bench named with V, circuits of commit e5bb430 (the same in 751c0a4) | signoff/stovik.toml | as A, with the floorplan's wire loads in stovik_core and the swingbias bench |
+| V | `signoff sim signoff/stovik.toml BENCH --corner CORNER -j 1` for each bench named with V, circuits of commit e5bb430, unchanged since | signoff/stovik.toml | as A, with the floorplan's wire loads in stovik_core and the swingbias bench |
 
 ### Specification rows
 
