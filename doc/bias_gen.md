@@ -89,7 +89,7 @@ kick figures come from the settling bench, with the specification's load.
 | VSWH droop on a full-scale edge (swingbias) | 3 mV | 2.32 / 2.53 mV | 2.40 / 2.64 mV |
 | full-scale settling to 0.5 LSB (settling) | 150 ns | 86.1 / 81.2 ns | 83.2 / 79.2 ns |
 | VG off its operating point 100 ns after the edge (settling) | 0.05 LSB | 0.014 / 0.058 LSB | 0.016 / 0.041 LSB |
-| held value against DC at 2.6 MS/s (update) | 1 LSB | 0.142 / 0.029 LSB | |
+| held value against DC at 2.6 MS/s (update) | 1 LSB | 0.142 / 0.029 LSB | 0.109 / 0.029 LSB |
 
 The VG kick is missed at slow, high range, and stands in signoff/pending. Its cause, the attempts
 and the kit's drain shift of the switches at L = 0.3, 0.5 and 0.8 are in

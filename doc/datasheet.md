@@ -85,7 +85,7 @@ Each row's worst figure over its corners, ranges and samples. Limits are the spe
 | full scale, 30 samples | fullscale | ±5% | -1.67% | tt, high range, sample 25 | extracted array | A | met |
 | settling | settling | 150 ns | 86.1 ns | slow, low range (slow and fast run) | extracted array | V | met |
 | settling stretch | settling | 100 ns | 86.1 ns | slow, low range (slow and fast run) | extracted array | V | met |
-| update at 2.6 MS/s | update | 1 LSB | 0.142 LSB | slow, low range (slow run) | extracted array | V | met |
+| update at 2.6 MS/s | update | 1 LSB | 0.142 LSB | slow, low range (slow and fast run) | extracted array | V | met |
 | output impedance, 0.6 to 1.2 V, slow, 0 C | impedance | 1 LSB | 0.0063 LSB | slow, low range | extracted array | A | met |
 | power, typical, low range | power | 50 uW | 25.2 uW | tt | extracted array | V | met |
 | function at typical, full ramp | function (row function_typical) | 0.5 LSB | 0.0031 LSB | tt, low range | extracted array | A | met |
