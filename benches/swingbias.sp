@@ -24,8 +24,9 @@ XD vg vg vc 0 units8
 XSB ibias vswh vswl vcd vddsb 0 swing_bias
 
 * CODE
-* Full-scale step up, full-scale step down, then 0 and 255 alternating at 2.6 MS/s
-VIN inp 0 PWL(0 0 {tedge1} 0 {tedge1 + 1n} {vdd} {tedge2} {vdd} {tedge2 + 1n} 0
+* Full-scale step up, full-scale step down, then 0 and 255 alternating at 2.6 MS/s. The DC value sets
+* the code of an operating point; a zero-volt source in series for that held the solver to 20 ps steps.
+VIN inp 0 DC 0 PWL(0 0 {tedge1} 0 {tedge1 + 1n} {vdd} {tedge2} {vdd} {tedge2 + 1n} 0
 + {talt} 0 {talt + 1n} {vdd} {talt + tcode} {vdd} {talt + tcode + 1n} 0
 + {talt + 2 * tcode} 0 {talt + 2 * tcode + 1n} {vdd} {talt + 3 * tcode} {vdd} {talt + 3 * tcode + 1n} 0
 + {talt + 4 * tcode} 0 {talt + 4 * tcode + 1n} {vdd} {talt + 5 * tcode} {vdd} {talt + 5 * tcode + 1n} 0)
@@ -113,6 +114,39 @@ XDRV19 in19 sw19 swb19 vswh vswl vdddrv 0 driver weight=16
 XPAIR19 vs19 sw19 swb19 iout vdd vcd 0 steer_pair weight=16
 XU19 vs19 vg vc 0 units16
 
+* ESTIMATED WIRE LOADS
+* The floorplan's loads, as in stovik_core; IOUT is held by a source and needs none
+CWVSWH vswh 0 200f
+CWVCD vcd 0 100f
+CWVG vg 0 20f
+CWVC vc 0 20f
+CWBUS bus 0 10f
+CWIREF iref 0 10f
+XW1 vs1 sw1 swb1 0 cell_wires
+XW2 vs2 sw2 swb2 0 cell_wires
+XW3 vs3 sw3 swb3 0 cell_wires
+XW4 vs4 sw4 swb4 0 cell_wires
+XW5 vs5 sw5 swb5 0 cell_wires
+XW6 vs6 sw6 swb6 0 cell_wires
+XW7 vs7 sw7 swb7 0 cell_wires
+XW8 vs8 sw8 swb8 0 cell_wires
+XW9 vs9 sw9 swb9 0 cell_wires
+XW10 vs10 sw10 swb10 0 cell_wires
+XW11 vs11 sw11 swb11 0 cell_wires
+XW12 vs12 sw12 swb12 0 cell_wires
+XW13 vs13 sw13 swb13 0 cell_wires
+XW14 vs14 sw14 swb14 0 cell_wires
+XW15 vs15 sw15 swb15 0 cell_wires
+XW16 vs16 sw16 swb16 0 cell_wires
+XW17 vs17 sw17 swb17 0 cell_wires
+XW18 vs18 sw18 swb18 0 cell_wires
+XW19 vs19 sw19 swb19 0 cell_wires
+.subckt cell_wires vs sw swb vss
+CSW sw vss 3f
+CSWB swb vss 3f
+CVS vs vss 2f
+.ends
+
 * UNIT GROUPS
 * Separate instances, never m=, so every unit keeps its own mismatch draw
 .subckt units2 top vg vc vss
@@ -146,6 +180,8 @@ set vcd_op = "$&v(vcd)"
 set vs_dump = "$&v(vs19)"
 set isb_op = "$&i(vsupsb)"
 set lsb = "$&v(lsbref)"
+set iout_dc_zero = "$&i(viout)"
+set vhigh = "$&v(vdd)"
 
 * Least drain-source margin above saturation; MC is a capacitor and has no channel current
 let sat_mb0 = abs(@m.xsb.xmb0.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xsb.xmb0.msky130_fd_pr__nfet_01v8[vdsat])
@@ -227,6 +263,16 @@ foreach name vswh_pre1 vswh_pre2 vswh_min1 vswh_min2 vswh_100a vswh_100b vs_full
   end
 end
 
+* OPERATING POINT AT CODE 255
+* The output error after an edge is judged against the operating points, because VC now recovers over
+* microseconds and a value read later in the same transient would hide its tail. Each operating point
+* at code 255 follows its transient, so that every transient starts from code 0.
+alter VIN dc=$vhigh
+op
+set iout_dc_full = "$&i(viout)"
+alter VIN dc=0
+setplot tran1
+
 * FIGURES
 let droop1 = vswh_pre1 - vswh_min1
 let droop2 = vswh_pre2 - vswh_min2
@@ -235,8 +281,8 @@ let droop_mv = 500 * (droop_worst + abs(droop_worst))
 let err1 = abs(vswh_pre1 - vswh_100a)
 let err2 = abs(vswh_pre1 - vswh_100b)
 let vswh_err_100ns_mv = 500 * (err1 + err2 + abs(err1 - err2))
-let ierr1 = abs(iout_100a - iout_full)
-let ierr2 = abs(iout_100b - iout_zero)
+let ierr1 = abs(iout_100a - ($iout_dc_full))
+let ierr2 = abs(iout_100b - ($iout_dc_zero))
 let iout_err_100ns_lsb = (ierr1 + ierr2 + abs(ierr1 - ierr2)) / 2 / $lsb
 let off_ppm = 1e6 * abs(iout_zero / iout_full)
 let vswh = $vswh_op
@@ -258,6 +304,53 @@ else
 end
 if bias_start_uv > 100
   echo "ERROR: transient did not start from the operating point"
+  let stop = bias_start_failed + 1
+end
+
+* SECOND RUN WITH IOUT AT 1.2 V
+* The cell nodes step the other way at 1.2 V, above the dump side near 0.9 V.
+alter VIOUT dc=1.2
+op
+set iout_dc_zero2 = "$&i(viout)"
+set vg_op2 = "$&v(vg)"
+set vc_op2 = "$&v(vc)"
+save v(vg) v(vc) i(viout)
+tran 1n 800n 0 1n
+let start2_vg = abs(v(vg)[0] - $vg_op2)
+let start2_vc = abs(v(vc)[0] - $vc_op2)
+let start2_uv = 5e5 * (start2_vg + start2_vc + abs(start2_vg - start2_vc))
+let sentinel = -1e30
+let iout_100a = sentinel
+let iout_100b = sentinel
+meas tran iout_100a avg i(viout) from=149n to=151n
+meas tran iout_100b avg i(viout) from=749n to=751n
+let failed = 0
+foreach name iout_100a iout_100b
+  if $name < -1e29
+    echo "ERROR: measure $name at 1.2 V did not run"
+    let failed = failed + 1
+  end
+end
+set failed2 = "$&failed"
+set start2 = "$&start2_uv"
+set iout_100a2 = "$&iout_100a"
+set iout_100b2 = "$&iout_100b"
+
+* The operating point opens a plot of its own, so the figure is made from shell variables there.
+alter VIN dc=$vhigh
+op
+set iout_dc_full2 = "$&i(viout)"
+let ierr1 = abs(($iout_100a2) - ($iout_dc_full2))
+let ierr2 = abs(($iout_100b2) - ($iout_dc_zero2))
+let iout_err_100ns_1v2_lsb = (ierr1 + ierr2 + abs(ierr1 - ierr2)) / 2 / $lsb
+if $failed2 > 0
+  echo "ERROR: $failed2 measures failed at 1.2 V, no figure printed"
+  let stop = measure_failed + 1
+else
+  print iout_err_100ns_1v2_lsb
+end
+if $start2 > 100
+  echo "ERROR: transient at 1.2 V did not start from the operating point"
   let stop = bias_start_failed + 1
 end
 .endc

@@ -39,13 +39,18 @@ The legs:
 - The 24 high-range VG units and 4 high-range VC units are steered to VSS at RANGE = 0 by an NMOS
   switch pair, never opened. Their channel charge stays put when RANGE changes.
 - MD, a W=1.8 L=20 diode fed by 4 units (8 at RANGE = 1), sets VCR. A PMOS source follower MF drives
-  VC from it at 10.24 uA at both ranges, mirrored from the IBIAS diode: MPF gives 64 unit currents,
-  and MPL 192 more at the low range only, cut off by MFS at RANGE = 1. Its gate VFP comes from MR, a
-  replica on VCR sunk by a quarter copy of MD, so VC tracks MD over corners and sits 80 to 100 mV
-  above VCR at slow. VC carries no decoupling.
-- A full-scale edge kicks VC by the same voltage at both ranges, and that moves a subthreshold unit
-  by the same fraction, so the follower needs the same current at both. With 2.56 uA at the low
-  range IOUT was still 0.31 LSB off 100 ns after the edge (doc/failures/vc_kick_full_scale.md).
+  VC from it at 16 unit currents (0.64 uA) at both ranges, mirrored from the IBIAS diode: MPF gives 4
+  unit currents, and MPL 12 more at the low range only, cut off by MFS at RANGE = 1. Its gate VFP comes
+  from MR, a replica on VCR sunk by a quarter copy of MD. MF runs at the current density that the
+  earlier 10.24 uA follower had, so VC sits where it did, 80 to 100 mV above VCR at slow.
+- MCC, an nfet_01v8_lvt of W=360 L=10 from VC to VSS, holds VC with charge: 28.9 pF on VC at slow
+  with the array's 2.3 pF, close to the 30 pF row, because the VG kick row asks for all it can get. A full-scale edge steps the cell nodes through the switches' drain shift,
+  and the 263 cascode overlaps carry that charge to VC. MCC divides it, and the follower only sets
+  the DC level, with a time constant near 1.4 us.
+- VC's kick is the same in volts at both ranges and is held by the same capacitance, so the
+  follower keeps the same current at both. The kick still lasts microseconds, and VG follows it by
+  0.09 through the units' gate-drain capacitance, which misses the vg_kick row at the high range
+  (doc/failures/vg_kick_vc_charge.md).
 - MNS and the IBIAS cascodes take their gates from VCR, not VC, so the follower's current never
   depends on VC and start-up has no state without current.
 - IBIAS comes from two copies of the array unit on VG and VCR into a PMOS mirror of ratio 4. It follows
@@ -160,9 +165,7 @@ bias blocks as schematics. The RANGE, supply-step and rejection benches run at s
 | IREF pin voltage (fullscale) | 0.246 V | 0.221 V | 0.277 V |
 | IN (fullscale) | 0.893 V | 0.711 V | 1.075 V |
 | VG capacitance, RANGE 0 (bias) | 54.7 pF | 55.5 pF | 53.7 pF |
-| VC capacitance at 3 MHz, RANGE 0 (bias) | 2.21 pF | 2.31 pF | 2.17 pF |
 | IN capacitance at 3 MHz, RANGE 0 (bias) | 2.92 pF | 2.70 pF | 3.00 pF |
-| bias_gen and bias_helper supply power, RANGE 0 (bias) | 22.7 uW | 20.2 uW | 25.2 uW |
 
 At the crossings of the ranges (ss with the passives low, ff at 1.62 V and 70 C, sf and fs at 1.62 V
 and 0 C, low range) the loop kept 67.7 to 81.5 degrees from 0 to 3 pF on the pin, start-up took 104
@@ -172,5 +175,47 @@ array).
 
 Each supply-step peak is in LSB of its own range. The 100 mV step peaked at 55 to 113 LSB with the
 loop on the pin (doc/failures/supply_step_peak.md). The input, the helper and its start path take
-about 0.5 uW more than the native follower and its sink did. The VC follower takes 10.24 uA at both
-ranges, 18.4 uW at 1.8 V, and the steered high-range legs cost 1.12 uA at RANGE = 0.
+about 0.5 uW more than the native follower and its sink did. The steered high-range legs cost 1.12 uA at RANGE = 0.
+
+## VC held by charge
+
+Run V is a set of `signoff sim signoff/stovik.toml BENCH --corner CORNER` runs of the circuits of
+commit e5bb430, with the floorplan's wire loads in stovik_core and in the swingbias bench. Run E was
+made before VC was held by charge, and run V before the common-gate input; the two changes touch
+different devices of bias_gen.
+
+A full-scale edge kicks VC by about 0.1 mV at slow, high range, and the follower gives it back with
+a time constant near 1.4 us. The output error 100 ns after the edge is judged against the operating
+point of the new code, with IOUT held at 0.6 V and at 1.2 V (swingbias bench). The settling and VG
+kick figures come from the settling bench, with the specification's load.
+
+| figure (bench) | limit | slow, RANGE 0 / 1 | fast, RANGE 0 / 1 |
+|---|---|---|---|
+| output error 100 ns after a full-scale edge, IOUT 0.6 V (swingbias) | 0.1 LSB | 0.014 / 0.038 LSB | 0.011 / 0.028 LSB |
+| output error 100 ns after a full-scale edge, IOUT 1.2 V (swingbias) | 0.1 LSB | 0.030 / 0.0375 LSB | 0.018 / 0.023 LSB |
+| VSWH droop on a full-scale edge (swingbias) | 3 mV | 2.32 / 2.53 mV | 2.40 / 2.64 mV |
+| full-scale settling to 0.5 LSB (settling) | 150 ns | 86.1 / 81.2 ns | 83.2 / 79.2 ns |
+| VG off its operating point 100 ns after the edge (settling) | 0.05 LSB | 0.014 / 0.058 LSB | 0.016 / 0.041 LSB |
+| held value against DC at 2.6 MS/s (update) | 1 LSB | 0.142 / 0.029 LSB | 0.109 / 0.029 LSB |
+
+The VG kick is missed at slow, high range, and stands in signoff/pending. Its cause, the attempts
+and the kit's drain shift of the switches at L = 0.3, 0.5 and 0.8 are in
+doc/failures/vg_kick_vc_charge.md. The switches stay at L = 0.3, because L = 0.5 removes only 14% of
+the shift at slow.
+
+## Power
+
+Supply power at tt, low range, with full-scale codes alternating at 2.6 MS/s (run V, commit
+e5bb430). The total is the power bench's; the shares come from the swingbias bench's split supplies
+over the same code pattern, the bias bench and the dump path's 5.1 uA average.
+
+| block | commit 8654812 | now | note |
+|---|---|---|---|
+| dump path | 9.2 uW | 9.2 uW | half of full scale, fixed |
+| bias_gen and bias_helper | 22.2 uW | 5.8 uW | VC follower from 10.24 to 0.64 uA |
+| swing_bias | 9.1 uW | 5.3 uW | VSWH follower at 4 times IBIAS, reference branches at half IBIAS |
+| 19 drivers | 4.8 uW | 4.8 uW | unchanged |
+| total (power bench) | 45.5 uW | 25.2 uW | row power_budget, 28 uW |
+
+The first column comes from the same benches on commit 8654812, the circuit before this change with
+the floorplan's wire loads. The shares add up to 25.1 uW against the power bench's 25.2 uW.
