@@ -93,7 +93,7 @@ Each row's worst figure over its corners, ranges and samples. Limits are the spe
 | bias loop phase margin | stability | 60 deg | 70.5 deg | slow, low range | extracted array | A | met |
 | start-up from no current | startup | 500 us | 112.3 us | slow, low range (slow and fast run) | extracted array | V | met |
 | start-up stretch | startup | 300 us | 112.3 us | slow, low range (slow and fast run) | extracted array | V | met |
-| model agreement over a ramp at typical | model | 0.25 LSB | 0.0049 LSB | tt, low range, code 240 | model against extracted array | A | met |
+| model agreement over a ramp at typical | model | 0.25 LSB | 0.0087 LSB | tt, low range, code 240 | model against extracted array | V | met |
 | logic bench around the model | logic | 0 failures | 0 of 4464 checks | both ranges | model | A | met |
 | logic reset in Icarus | logic | 0 unknowns | 0 | | RTL | A | met |
 | flow violations | flow | 0 | 0 | | routed gates | A | met |
