@@ -6,14 +6,16 @@ VDD vdd 0 {vdd}
 * VDDB reads the supply current of bias_gen and bias_helper alone.
 VDDB vdd vddb 0
 VRANGE range 0 {range*vdd}
+VEN enpin 0 {vdd}
+REN enpin en 2k
 VIREF iref irefpin 0
 IREF irefpin 0 40n
 RREF irefpin 0 50G
 CREF irefpin 0 1p
 
 * BIAS AND ARRAY
-xbias iref range vg vc ibias bus vddb 0 bias_gen
-xhelper iref bus vddb 0 bias_helper
+xbias iref range vg vc ibias bus en vddb 0 bias_gen
+xhelper iref bus en vddb 0 bias_helper
 VDIODE vg vdiode 0
 xarray vs vs vs vs vs vs vs vs vs vs vs vs vs vs vs vs vs vs vs vdiode vg vc 0 unit_array
 * Cell nodes inside their 0.30 to 0.45 V window
@@ -23,7 +25,7 @@ xmid vs vg vc 0 unit_source
 
 * DRIVER RAILS AS LOAD
 VIBIAS ibias ibiasload 0
-xswing ibiasload vswh vswl vcd vdd 0 swing_bias
+xswing ibiasload vswh vswl vcd en vdd 0 swing_bias
 
 * CAPACITANCE PROBES
 * Zero-current AC probes: each node's admittance gives its capacitance, Im(Y)/w.

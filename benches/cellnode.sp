@@ -4,14 +4,16 @@ Stovik cellnode: a 16-unit cell node in its output and dump states, the other 18
 * SUPPLY, RANGE AND REFERENCE
 VDD vdd 0 {vdd}
 VRANGE range 0 {range*vdd}
+VEN enpin 0 {vdd}
+REN enpin en 2k
 IREF iref 0 40n
 RREF iref 0 50G
 CREF iref 0 1p
 
 * BIAS, RAILS AND ARRAY
-xbias iref range vg vc ibias bus vdd 0 bias_gen
-xhelper iref bus vdd 0 bias_helper
-xswing ibias vswh vswl vcd vdd 0 swing_bias
+xbias iref range vg vc ibias bus en vdd 0 bias_gen
+xhelper iref bus en vdd 0 bias_helper
+xswing ibias vswh vswl vcd en vdd 0 swing_bias
 xarray vs0 vs1 vs2 vs3 vs4 vs5 vs6 vs7 vs8 vs9 vs10 vs11 vs12 vs13 vs14 vs15 vs16 vs17 vs18 vg vg vc 0 unit_array
 
 * CELL UNDER TEST
@@ -19,7 +21,7 @@ xarray vs0 vs1 vs2 vs3 vs4 vs5 vs6 vs7 vs8 vs9 vs10 vs11 vs12 vs13 vs14 vs15 vs1
 * and one mismatch draw.
 VIN inp 0 0
 RIN inp in 2k
-xdrv in sw swb vswh vswl vdd 0 driver weight=16
+xdrv in sw swb vswh vswl en vdd 0 driver weight=16
 xpair18 vs18 sw swb iout vdd vcd 0 steer_pair weight=16
 
 * OTHER CELLS, ON

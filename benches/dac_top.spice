@@ -30,7 +30,7 @@ rdb2 ob2 b2 2k
 rdb3 ob3 b3 2k
 
 * CORE
-xcore iout iref range u0 u1 u2 u3 u4 u5 u6 u7 u8 u9 u10 u11 u12 u13 u14 b0 b1 b2 b3 vdd 0 stovik_core
+xcore iout iref range en u0 u1 u2 u3 u4 u5 u6 u7 u8 u9 u10 u11 u12 u13 u14 b0 b1 b2 b3 vdd 0 stovik_core
 
 * LOAD
 * The specification's sensor: 0.9 V through 5 kOhm, 2 pF at the pin.

@@ -5,13 +5,15 @@
 
 VDD vdd 0 {vdd}
 VRANGE range 0 {range*vdd}
+VEN enpin 0 {vdd}
+REN enpin en 2k
 
 * REFERENCE AND BIAS
 IREF iref 0 40n
 RREF iref 0 50G
 CREF iref 0 1p
-XBIAS iref range vg vc ibias bus vdd 0 bias_gen
-XHELPER iref bus vdd 0 bias_helper
+XBIAS iref range vg vc ibias bus en vdd 0 bias_gen
+XHELPER iref bus en vdd 0 bias_helper
 XD1 vg vg vc 0 unit_source
 XD2 vg vg vc 0 unit_source
 XD3 vg vg vc 0 unit_source
@@ -20,7 +22,7 @@ XD5 vg vg vc 0 unit_source
 XD6 vg vg vc 0 unit_source
 XD7 vg vg vc 0 unit_source
 XD8 vg vg vc 0 unit_source
-XSB ibias vswh vswl vcd vdd 0 swing_bias
+XSB ibias vswh vswl vcd en vdd 0 swing_bias
 
 * REST OF THE ARRAY
 * The other 239 units as 239/263 of the extracted array's load: 63 pF on VG and 2.6 pF on VC at tt,
@@ -31,7 +33,7 @@ CVC vc 0 2.3p
 * CELL
 VIN inp 0 PULSE(0 {vdd} 20n 1n 1n 99n 200n)
 RIN inp in 2k
-XDRV in sw swb vswh vswl vdd 0 driver weight=16
+XDRV in sw swb vswh vswl en vdd 0 driver weight=16
 XPAIR vs sw swb iout vdd vcd 0 steer_pair weight=16
 VIOUT iout 0 0.6
 XU1 vs vg vc 0 unit_source

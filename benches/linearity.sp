@@ -4,17 +4,19 @@ Stovik linearity: cell currents of unit_array biased by bias_gen, each read thro
 * SUPPLY, RANGE AND REFERENCE
 VDD vdd 0 {vdd}
 VRANGE range 0 {range*vdd}
+VEN enpin 0 {vdd}
+REN enpin en 2k
 IREF iref 0 40n
 RREF iref 0 50G
 CREF iref 0 1p
 
 * BIAS AND ARRAY
-xbias iref range vg vc ibias bus vdd 0 bias_gen
-xhelper iref bus vdd 0 bias_helper
+xbias iref range vg vc ibias bus en vdd 0 bias_gen
+xhelper iref bus en vdd 0 bias_helper
 xarray vs0 vs1 vs2 vs3 vs4 vs5 vs6 vs7 vs8 vs9 vs10 vs11 vs12 vs13 vs14 vs15 vs16 vs17 vs18 vg vg vc 0 unit_array
 
 * SWITCH RAILS AND DUMP CASCODE GATE
-xswing ibias vswh vswl vcd vdd 0 swing_bias
+xswing ibias vswh vswl vcd en vdd 0 swing_bias
 
 * PAIRS, ON
 xpair0 vs0 vswh vswl iout0 vdd vcd 0 steer_pair weight=1

@@ -9,10 +9,10 @@ VCRANGE crange 0 {range*vdd}
 ICREF ciref 0 40n
 RCREF ciref 0 50G
 CCREF ciref 0 1p
-xcbias ciref crange cvg cvc cibias cbus vdd 0 bias_gen
-xchelper ciref cbus vdd 0 bias_helper
+xcbias ciref crange cvg cvc cibias cbus en vdd 0 bias_gen
+xchelper ciref cbus en vdd 0 bias_helper
 xcarray cvs0 cvs1 cvs2 cvs3 cvs4 cvs5 cvs6 cvs7 cvs8 cvs9 cvs10 cvs11 cvs12 cvs13 cvs14 cvs15 cvs16 cvs17 cvs18 cvg cvg cvc 0 unit_array
-xcswing cibias cvswh cvswl cvcd vdd 0 swing_bias
+xcswing cibias cvswh cvswl cvcd en vdd 0 swing_bias
 xcpair0 cvs0 cvswh cvswl ciout0 vdd cvcd 0 steer_pair weight=1
 xcpair1 cvs1 cvswh cvswl ciout1 vdd cvcd 0 steer_pair weight=2
 xcpair2 cvs2 cvswh cvswl ciout2 vdd cvcd 0 steer_pair weight=4

@@ -5,7 +5,7 @@ Stovik output noise: current noise of IOUT at code 255 from .noise, 20 Hz to 2.6
 * CODE
 * Every cell input is held at VCODE; a static input draws no current, so no source resistance is needed.
 VCODE code 0 {vdd}
-xcore iout iref range code code code code code code code code code code code code code code code code code code code vdd 0 stovik_core
+xcore iout iref range en code code code code code code code code code code code code code code code code code code code vdd 0 stovik_core
 
 * OUTPUT
 * Sink into a noiseless 1 kOhm from 0.9 V, so the voltage noise across it is the core's own current

@@ -15,7 +15,7 @@ RREF irefpin 0 50G
 CREF irefpin 0 1p
 
 * CODE 255
-* The code inputs sit at VDD through 2 kOhm, as a kit standard cell would drive them.
+* The code inputs and EN sit at VDD through 2 kOhm, as a kit standard cell would drive them.
 rc0 vdd c0 2k
 rc1 vdd c1 2k
 rc2 vdd c2 2k
@@ -35,7 +35,8 @@ rc15 vdd c15 2k
 rc16 vdd c16 2k
 rc17 vdd c17 2k
 rc18 vdd c18 2k
-xcore iout iref range c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 c15 c16 c17 c18 vdd 0 stovik_core
+ren vdd en 2k
+xcore iout iref range en c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 c15 c16 c17 c18 vdd 0 stovik_core
 
 * OUTPUT
 VOUT iout 0 {vout}

@@ -4,21 +4,23 @@ Stovik bias stability: loop gain of the helper loop, IREF pin to follower to bus
 * SUPPLY, RANGE AND REFERENCE
 VDD vdd 0 {vdd}
 VRANGE range 0 {range*vdd}
+VEN enpin 0 {vdd}
+REN enpin en 2k
 IREF iref 0 40n
 RREF iref 0 50G
 CREF iref 0 1p
 
 * BIAS, BROKEN AT THE BUS
 * VPROBE and IPROBE carry no DC; the two AC runs give the return ratio with both loading sides in place.
-xhelper iref bush vdd 0 bias_helper
+xhelper iref bush en vdd 0 bias_helper
 VPROBE bush busg dc 0 ac 0
 IPROBE 0 bush dc 0 ac 0
-xbias iref range vg vc ibias busg vdd 0 bias_gen
+xbias iref range vg vc ibias busg en vdd 0 bias_gen
 
 * LOADS
 xarray vs vs vs vs vs vs vs vs vs vs vs vs vs vs vs vs vs vs vs vg vg vc 0 unit_array
 VS vs 0 0.35
-xswing ibias vswh vswl vcd vdd 0 swing_bias
+xswing ibias vswh vswl vcd en vdd 0 swing_bias
 
 .control
 op

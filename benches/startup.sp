@@ -10,6 +10,9 @@ VIREF iref irefpin 0
 IREF irefpin 0 dc 40n pwl(0 0 {ramp} 40n)
 RREF irefpin 0 50G
 CREF irefpin 0 1p
+* EN rises with the supply behind 2 kOhm, as the code inputs do.
+VEN enpin 0 dc {vdd} pwl(0 0 {ramp} {vdd})
+REN enpin en 2k
 
 * CODE 255
 * The code inputs rise with the supply through 2 kOhm, as a kit standard cell would drive them.
@@ -33,7 +36,7 @@ rc15 code c15 2k
 rc16 code c16 2k
 rc17 code c17 2k
 rc18 code c18 2k
-xcore iout iref range c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 c15 c16 c17 c18 vdd 0 stovik_core
+xcore iout iref range en c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 c15 c16 c17 c18 vdd 0 stovik_core
 
 * OUTPUT
 VOUT iout 0 {vout}

@@ -15,13 +15,15 @@ VSUPDRV vdd vdddrv 0
 
 * REFERENCE AND BIAS
 VRANGE range 0 {range*vdd}
+VEN enpin 0 {vdd}
+REN enpin en 2k
 IREF iref 0 40n
 RREF iref 0 50G
 CREF iref 0 1p
-XBIAS iref range vg vc ibias bus vdd 0 bias_gen
-XHELPER iref bus vdd 0 bias_helper
+XBIAS iref range vg vc ibias bus en vdd 0 bias_gen
+XHELPER iref bus en vdd 0 bias_helper
 XD vg vg vc 0 units8
-XSB ibias vswh vswl vcd vddsb 0 swing_bias
+XSB ibias vswh vswl vcd en vddsb 0 swing_bias
 
 * CODE
 * Full-scale step up, full-scale step down, then 0 and 255 alternating at 2.6 MS/s
@@ -35,81 +37,81 @@ VLSB lsbref 0 {iunit}
 * CELLS
 * Binary cells 1, 2, 4, 8
 R1 inp in1 2k
-XDRV1 in1 sw1 swb1 vswh vswl vdddrv 0 driver weight=1
+XDRV1 in1 sw1 swb1 vswh vswl en vdddrv 0 driver weight=1
 XPAIR1 vs1 sw1 swb1 iout vdd vcd 0 steer_pair weight=1
 XU1 vs1 vg vc 0 unit_source
 R2 inp in2 2k
-XDRV2 in2 sw2 swb2 vswh vswl vdddrv 0 driver weight=2
+XDRV2 in2 sw2 swb2 vswh vswl en vdddrv 0 driver weight=2
 XPAIR2 vs2 sw2 swb2 iout vdd vcd 0 steer_pair weight=2
 XU2 vs2 vg vc 0 units2
 R3 inp in3 2k
-XDRV3 in3 sw3 swb3 vswh vswl vdddrv 0 driver weight=4
+XDRV3 in3 sw3 swb3 vswh vswl en vdddrv 0 driver weight=4
 XPAIR3 vs3 sw3 swb3 iout vdd vcd 0 steer_pair weight=4
 XU3 vs3 vg vc 0 units4
 R4 inp in4 2k
-XDRV4 in4 sw4 swb4 vswh vswl vdddrv 0 driver weight=8
+XDRV4 in4 sw4 swb4 vswh vswl en vdddrv 0 driver weight=8
 XPAIR4 vs4 sw4 swb4 iout vdd vcd 0 steer_pair weight=8
 XU4 vs4 vg vc 0 units8
 
 * Unary cells of 16
 R5 inp in5 2k
-XDRV5 in5 sw5 swb5 vswh vswl vdddrv 0 driver weight=16
+XDRV5 in5 sw5 swb5 vswh vswl en vdddrv 0 driver weight=16
 XPAIR5 vs5 sw5 swb5 iout vdd vcd 0 steer_pair weight=16
 XU5 vs5 vg vc 0 units16
 R6 inp in6 2k
-XDRV6 in6 sw6 swb6 vswh vswl vdddrv 0 driver weight=16
+XDRV6 in6 sw6 swb6 vswh vswl en vdddrv 0 driver weight=16
 XPAIR6 vs6 sw6 swb6 iout vdd vcd 0 steer_pair weight=16
 XU6 vs6 vg vc 0 units16
 R7 inp in7 2k
-XDRV7 in7 sw7 swb7 vswh vswl vdddrv 0 driver weight=16
+XDRV7 in7 sw7 swb7 vswh vswl en vdddrv 0 driver weight=16
 XPAIR7 vs7 sw7 swb7 iout vdd vcd 0 steer_pair weight=16
 XU7 vs7 vg vc 0 units16
 R8 inp in8 2k
-XDRV8 in8 sw8 swb8 vswh vswl vdddrv 0 driver weight=16
+XDRV8 in8 sw8 swb8 vswh vswl en vdddrv 0 driver weight=16
 XPAIR8 vs8 sw8 swb8 iout vdd vcd 0 steer_pair weight=16
 XU8 vs8 vg vc 0 units16
 R9 inp in9 2k
-XDRV9 in9 sw9 swb9 vswh vswl vdddrv 0 driver weight=16
+XDRV9 in9 sw9 swb9 vswh vswl en vdddrv 0 driver weight=16
 XPAIR9 vs9 sw9 swb9 iout vdd vcd 0 steer_pair weight=16
 XU9 vs9 vg vc 0 units16
 R10 inp in10 2k
-XDRV10 in10 sw10 swb10 vswh vswl vdddrv 0 driver weight=16
+XDRV10 in10 sw10 swb10 vswh vswl en vdddrv 0 driver weight=16
 XPAIR10 vs10 sw10 swb10 iout vdd vcd 0 steer_pair weight=16
 XU10 vs10 vg vc 0 units16
 R11 inp in11 2k
-XDRV11 in11 sw11 swb11 vswh vswl vdddrv 0 driver weight=16
+XDRV11 in11 sw11 swb11 vswh vswl en vdddrv 0 driver weight=16
 XPAIR11 vs11 sw11 swb11 iout vdd vcd 0 steer_pair weight=16
 XU11 vs11 vg vc 0 units16
 R12 inp in12 2k
-XDRV12 in12 sw12 swb12 vswh vswl vdddrv 0 driver weight=16
+XDRV12 in12 sw12 swb12 vswh vswl en vdddrv 0 driver weight=16
 XPAIR12 vs12 sw12 swb12 iout vdd vcd 0 steer_pair weight=16
 XU12 vs12 vg vc 0 units16
 R13 inp in13 2k
-XDRV13 in13 sw13 swb13 vswh vswl vdddrv 0 driver weight=16
+XDRV13 in13 sw13 swb13 vswh vswl en vdddrv 0 driver weight=16
 XPAIR13 vs13 sw13 swb13 iout vdd vcd 0 steer_pair weight=16
 XU13 vs13 vg vc 0 units16
 R14 inp in14 2k
-XDRV14 in14 sw14 swb14 vswh vswl vdddrv 0 driver weight=16
+XDRV14 in14 sw14 swb14 vswh vswl en vdddrv 0 driver weight=16
 XPAIR14 vs14 sw14 swb14 iout vdd vcd 0 steer_pair weight=16
 XU14 vs14 vg vc 0 units16
 R15 inp in15 2k
-XDRV15 in15 sw15 swb15 vswh vswl vdddrv 0 driver weight=16
+XDRV15 in15 sw15 swb15 vswh vswl en vdddrv 0 driver weight=16
 XPAIR15 vs15 sw15 swb15 iout vdd vcd 0 steer_pair weight=16
 XU15 vs15 vg vc 0 units16
 R16 inp in16 2k
-XDRV16 in16 sw16 swb16 vswh vswl vdddrv 0 driver weight=16
+XDRV16 in16 sw16 swb16 vswh vswl en vdddrv 0 driver weight=16
 XPAIR16 vs16 sw16 swb16 iout vdd vcd 0 steer_pair weight=16
 XU16 vs16 vg vc 0 units16
 R17 inp in17 2k
-XDRV17 in17 sw17 swb17 vswh vswl vdddrv 0 driver weight=16
+XDRV17 in17 sw17 swb17 vswh vswl en vdddrv 0 driver weight=16
 XPAIR17 vs17 sw17 swb17 iout vdd vcd 0 steer_pair weight=16
 XU17 vs17 vg vc 0 units16
 R18 inp in18 2k
-XDRV18 in18 sw18 swb18 vswh vswl vdddrv 0 driver weight=16
+XDRV18 in18 sw18 swb18 vswh vswl en vdddrv 0 driver weight=16
 XPAIR18 vs18 sw18 swb18 iout vdd vcd 0 steer_pair weight=16
 XU18 vs18 vg vc 0 units16
 R19 inp in19 2k
-XDRV19 in19 sw19 swb19 vswh vswl vdddrv 0 driver weight=16
+XDRV19 in19 sw19 swb19 vswh vswl en vdddrv 0 driver weight=16
 XPAIR19 vs19 sw19 swb19 iout vdd vcd 0 steer_pair weight=16
 XU19 vs19 vg vc 0 units16
 

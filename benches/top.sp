@@ -27,7 +27,7 @@ rd1 od1 d1 2k
 rd0 od0 d0 2k
 
 * TOP
-xtop d7 d6 d5 d4 d3 d2 d1 d0 clk rst_n vddd 0 vdd 0 iout iref range stovik_top
+xtop d7 d6 d5 d4 d3 d2 d1 d0 clk rst_n vddd 0 vdd 0 iout iref range en stovik_top
 
 * LOAD
 * The specification's sensor: 0.9 V through 5 kOhm, 2 pF at the pin.

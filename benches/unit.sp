@@ -4,14 +4,16 @@ Stovik unit: one array unit under the eight bias diode units, cell node at the l
 * SUPPLY, RANGE AND REFERENCE
 VDD vdd 0 {vdd}
 VRANGE range 0 {range*vdd}
+VEN enpin 0 {vdd}
+REN enpin en 2k
 IREF iref 0 40n
 RREF iref 0 50G
 CREF iref 0 1p
 
 * CASCODE GATE
 * bias_gen makes VC as in the circuit; its own legs feed a separate set of diode units.
-xbias iref range vgbias vc ibias bus vdd 0 bias_gen
-xhelper iref bus vdd 0 bias_helper
+xbias iref range vgbias vc ibias bus en vdd 0 bias_gen
+xhelper iref bus en vdd 0 bias_helper
 xbias0 vgbias vgbias vc 0 unit_source
 xbias1 vgbias vgbias vc 0 unit_source
 xbias2 vgbias vgbias vc 0 unit_source
@@ -20,7 +22,7 @@ xbias4 vgbias vgbias vc 0 unit_source
 xbias5 vgbias vgbias vc 0 unit_source
 xbias6 vgbias vgbias vc 0 unit_source
 xbias7 vgbias vgbias vc 0 unit_source
-xswing ibias vswh vswl vcd vdd 0 swing_bias
+xswing ibias vswh vswl vcd en vdd 0 swing_bias
 
 * DIODE UNITS AND THE UNIT
 * The diode units take exactly 8 LSB, so the spread of iunit is the unit's own mismatch

@@ -80,29 +80,57 @@ def devices():
     found.append(("MPD", "pfet_01v8", 2, 4, 1, "PD", "PD", "VDD", "VDD", "W=2 L=4: IBIAS needs no accuracy", 8, 1))
     found.append(("MPB[3:0]", "pfet_01v8", 2, 4, 1, "IBIAS", "PD", "VDD", "VDD", "4 x MPD: IBIAS of 8 unit currents", 8, 2))
 
-    found.append(("MRP", "pfet_01v8", 1, 0.15, 1, "RANGE_B", "RANGE", "VDD", "VDD", "RANGE inverter", 9, 0))
+    found.append(("MRP", "pfet_01v8_hvt", 1, 0.15, 1, "RANGE_B", "RANGE", "VDD", "VDD",
+                  "RANGE inverter; hvt, since a pfet_01v8 that is off leaks 25 nA at ff, 70 C", 9, 0))
     found.append(("MRN", "nfet_01v8", 0.5, 0.15, 1, "RANGE_B", "RANGE", "VSS", "VSS", "", 9, 1))
+    power_down(found)
     return found
+
+
+# POWER DOWN
+# EN low turns every leg off through its gate and pulls the outputs to VSS, so the array sinks
+# nothing; EN high releases them and the bias starts as at power-up.
+def en_inverter(found, column):
+    found.append(("MENP", "pfet_01v8_hvt", 0.42, 0.15, 1, "ENB", "EN", "VDD", "VDD", "local EN inverter", column, 0))
+    found.append(("MENN", "nfet_01v8", 0.42, 0.15, 1, "ENB", "EN", "VSS", "VSS", "6 pA at ff, 70 C while EN is low", column, 1))
+
+
+def power_down(found):
+    en_inverter(found, 14)
+    found.append(("MPDU", "pfet_01v8_hvt", 0.42, 0.5, 1, "PD", "EN", "VDD", "VDD",
+                  "PD to VDD: the IBIAS and VC follower mirrors sit at VSG = 0", 15, 0))
+    found.append(("MPG", "nfet_01v8", 0.42, 0.5, 1, "VG", "ENB", "VSS", "VSS",
+                  "VG to VSS, so no unit conducts; 2 pA against 320 nA while EN is high", 15, 1))
+    found.append(("MPC", "nfet_01v8", 0.42, 0.5, 1, "VC", "ENB", "VSS", "VSS", "VC to VSS: the cascodes are off too", 15, 2))
 
 
 SINK_LENGTH = 5
 
 
 def helper_devices():
-    found = [("MF", "nfet_03v3_nvt", 2, 0.9, 1, "VDD", "IREF", "BUS", "VSS",
+    found = [("MF", "nfet_03v3_nvt", 2, 0.9, 1, "FD", "IREF", "BUS", "VSS",
               "native W=2 L=0.9: VGS near zero, so the pin sits within 0.1 V of the bus", 0, 0)]
     chain = ["BUS"] + [f"S{index}" for index in range(1, SINK_LENGTH)] + ["VSS"]
     for index in range(SINK_LENGTH):
-        found.append((f"MS{index + 1}", "nfet_01v8", 0.5, 20, 1, chain[index], "VDD", chain[index + 1], "VSS",
-                      "5 x W=0.5 L=20 in series, gates on VDD: the sink conducts before any bias exists, which starts the mirror"
+        found.append((f"MS{index + 1}", "nfet_01v8", 0.5, 20, 1, chain[index], "EN", chain[index + 1], "VSS",
+                      "5 x W=0.5 L=20 in series, gates on EN: the sink conducts as soon as VDD and EN are up, before any bias exists, which starts the mirror"
                       if index == 0 else "", 0, index + 1))
+    helper_power_down(found)
     return found
+
+
+def helper_power_down(found):
+    en_inverter(found, 2)
+    found.append(("MFE", "pfet_01v8_hvt", 2, 0.5, 1, "FD", "ENB", "VDD", "VDD",
+                  "cuts MF's drain: the native conducts at VGS = 0", 3, 0))
+    found.append(("MBU", "pfet_01v8_hvt", 0.42, 0.5, 1, "BUS", "EN", "VDD", "VDD",
+                  "BUS to VDD, so every PMOS leg is off", 3, 1))
 
 
 PINS = {
     "bias_gen": (devices, [("IREF", "iopin"), ("RANGE", "ipin"), ("VG", "iopin"), ("VC", "iopin"), ("IBIAS", "iopin"),
-                           ("BUS", "iopin"), ("VDD", "iopin"), ("VSS", "iopin")]),
-    "bias_helper": (helper_devices, [("IREF", "iopin"), ("BUS", "iopin"), ("VDD", "iopin"), ("VSS", "iopin")]),
+                           ("BUS", "iopin"), ("EN", "ipin"), ("VDD", "iopin"), ("VSS", "iopin")]),
+    "bias_helper": (helper_devices, [("IREF", "iopin"), ("BUS", "iopin"), ("EN", "ipin"), ("VDD", "iopin"), ("VSS", "iopin")]),
 }
 
 

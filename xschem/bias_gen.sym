@@ -17,6 +17,7 @@ B 5 77.5 -32.5 82.5 -27.5 {name=VG dir=inout}
 B 5 77.5 -2.5 82.5 2.5 {name=VC dir=out}
 B 5 77.5 27.5 82.5 32.5 {name=IBIAS dir=out}
 B 5 -82.5 -52.5 -77.5 -47.5 {name=BUS dir=inout}
+B 5 -82.5 42.5 -77.5 47.5 {name=EN dir=in}
 B 5 -2.5 -62.5 2.5 -57.5 {name=VDD dir=inout}
 B 5 -2.5 57.5 2.5 62.5 {name=VSS dir=inout}
 T {@symname} -30 -5 0 0 0.2 0.2 {}
@@ -29,3 +30,4 @@ T {IBIAS} 45 23 0 0 0.15 0.15 {}
 T {BUS} -75 -57 0 0 0.15 0.15 {}
 T {VDD} -12 -55 0 0 0.15 0.15 {}
 T {VSS} -12 42 0 0 0.15 0.15 {}
+T {EN} -75 38 0 0 0.15 0.15 {}

@@ -28,7 +28,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 20 -230 0 1 {name=l1 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 20 -230 0 1 {name=l1 sig_type=std_logic lab=VDDE}
 C {lab_pin.sym} -20 -200 0 0 {name=l2 sig_type=std_logic lab=IN}
 C {lab_pin.sym} 20 -170 0 1 {name=l3 sig_type=std_logic lab=N1}
 C {lab_pin.sym} 20 -200 0 1 {name=l4 sig_type=std_logic lab=VDD}
@@ -64,7 +64,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 220 -230 0 1 {name=l9 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 220 -230 0 1 {name=l9 sig_type=std_logic lab=VDDE}
 C {lab_pin.sym} 180 -200 0 0 {name=l10 sig_type=std_logic lab=N1}
 C {lab_pin.sym} 220 -170 0 1 {name=l11 sig_type=std_logic lab=N2}
 C {lab_pin.sym} 220 -200 0 1 {name=l12 sig_type=std_logic lab=VDD}
@@ -100,7 +100,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 420 -230 0 1 {name=l17 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 420 -230 0 1 {name=l17 sig_type=std_logic lab=VDDE}
 C {lab_pin.sym} 380 -200 0 0 {name=l18 sig_type=std_logic lab=N2}
 C {lab_pin.sym} 420 -170 0 1 {name=l19 sig_type=std_logic lab=N3}
 C {lab_pin.sym} 420 -200 0 1 {name=l20 sig_type=std_logic lab=VDD}
@@ -136,7 +136,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 620 -230 0 1 {name=l25 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 620 -230 0 1 {name=l25 sig_type=std_logic lab=VDDE}
 C {lab_pin.sym} 580 -200 0 0 {name=l26 sig_type=std_logic lab=N3}
 C {lab_pin.sym} 620 -170 0 1 {name=l27 sig_type=std_logic lab=N4}
 C {lab_pin.sym} 620 -200 0 1 {name=l28 sig_type=std_logic lab=VDD}
@@ -172,7 +172,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 820 -230 0 1 {name=l33 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 820 -230 0 1 {name=l33 sig_type=std_logic lab=VDDE}
 C {lab_pin.sym} 780 -200 0 0 {name=l34 sig_type=std_logic lab=N1}
 C {lab_pin.sym} 820 -170 0 1 {name=l35 sig_type=std_logic lab=N5}
 C {lab_pin.sym} 820 -200 0 1 {name=l36 sig_type=std_logic lab=VDD}
@@ -208,7 +208,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1020 -230 0 1 {name=l41 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1020 -230 0 1 {name=l41 sig_type=std_logic lab=VDDE}
 C {lab_pin.sym} 980 -200 0 0 {name=l42 sig_type=std_logic lab=N5}
 C {lab_pin.sym} 1020 -170 0 1 {name=l43 sig_type=std_logic lab=N6}
 C {lab_pin.sym} 1020 -200 0 1 {name=l44 sig_type=std_logic lab=VDD}
@@ -244,7 +244,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1220 -330 0 1 {name=l49 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1220 -330 0 1 {name=l49 sig_type=std_logic lab=VDDE}
 C {lab_pin.sym} 1180 -300 0 0 {name=l50 sig_type=std_logic lab=N2}
 C {lab_pin.sym} 1220 -270 0 1 {name=l51 sig_type=std_logic lab=XA}
 C {lab_pin.sym} 1220 -300 0 1 {name=l52 sig_type=std_logic lab=VDD}
@@ -316,7 +316,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1620 -330 0 1 {name=l65 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1620 -330 0 1 {name=l65 sig_type=std_logic lab=VDDE}
 C {lab_pin.sym} 1580 -300 0 0 {name=l66 sig_type=std_logic lab=N1}
 C {lab_pin.sym} 1620 -270 0 1 {name=l67 sig_type=std_logic lab=XB}
 C {lab_pin.sym} 1620 -300 0 1 {name=l68 sig_type=std_logic lab=VDD}
@@ -453,3 +453,99 @@ C {iopin.sym} -200 190 0 0 {name=p4 lab=VSWH}
 C {iopin.sym} -200 220 0 0 {name=p5 lab=VSWL}
 C {iopin.sym} -200 250 0 0 {name=p6 lab=VDD}
 C {iopin.sym} -200 280 0 0 {name=p7 lab=VSS}
+C {iopin.sym} -200 310 0 0 {name=p8 lab=EN}
+T {POWER DOWN} -40 420 0 0 0.3 0.3 {}
+T {Every static gate above runs from VDDE behind the header MEH; a pfet_01v8 at L=0.15 that is off leaks 21 nA at ff, 70 C, the header 5 pA} -40 460 0 0 0.2 0.2 {}
+T {MENP hvt, MENN W=0.42 L=0.15: the local EN inverter; MENN leaks 6 pA at ff, 70 C with EN low} -40 490 0 0 0.2 0.2 {}
+T {MEH hvt W=4 L=0.5: the gates' whole supply, so it is wide enough to keep the delay chains' timing} -40 520 0 0 0.2 0.2 {}
+T {MSO, MSBO: hold SW and SWB at VSS while EN is low, since VDDE and VSWH both collapse and the outputs would float} -40 550 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 700 0 0 {name=MENP
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_hvt
+spiceprefix=X
+}
+C {lab_pin.sym} 20 670 0 1 {name=l97 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} -20 700 0 0 {name=l98 sig_type=std_logic lab=EN}
+C {lab_pin.sym} 20 730 0 1 {name=l99 sig_type=std_logic lab=ENB}
+C {lab_pin.sym} 20 700 0 1 {name=l100 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 0 850 0 0 {name=MENN
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 20 820 0 1 {name=l101 sig_type=std_logic lab=ENB}
+C {lab_pin.sym} -20 850 0 0 {name=l102 sig_type=std_logic lab=EN}
+C {lab_pin.sym} 20 880 0 1 {name=l103 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 20 850 0 1 {name=l104 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 300 700 0 0 {name=MEH
+W=4
+L=0.5
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_hvt
+spiceprefix=X
+}
+C {lab_pin.sym} 320 670 0 1 {name=l105 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 280 700 0 0 {name=l106 sig_type=std_logic lab=ENB}
+C {lab_pin.sym} 320 730 0 1 {name=l107 sig_type=std_logic lab=VDDE}
+C {lab_pin.sym} 320 700 0 1 {name=l108 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 600 850 0 0 {name=MSO
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 620 820 0 1 {name=l109 sig_type=std_logic lab=SW}
+C {lab_pin.sym} 580 850 0 0 {name=l110 sig_type=std_logic lab=ENB}
+C {lab_pin.sym} 620 880 0 1 {name=l111 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 620 850 0 1 {name=l112 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 900 850 0 0 {name=MSBO
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 920 820 0 1 {name=l113 sig_type=std_logic lab=SWB}
+C {lab_pin.sym} 880 850 0 0 {name=l114 sig_type=std_logic lab=ENB}
+C {lab_pin.sym} 920 880 0 1 {name=l115 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 920 850 0 1 {name=l116 sig_type=std_logic lab=VSS}

@@ -16,8 +16,10 @@ B 5 57.5 -22.5 62.5 -17.5 {name=SW dir=out}
 B 5 57.5 17.5 62.5 22.5 {name=SWB dir=out}
 B 5 -22.5 -62.5 -17.5 -57.5 {name=VSWH dir=inout}
 B 5 -22.5 57.5 -17.5 62.5 {name=VSWL dir=inout}
+B 5 -62.5 -42.5 -57.5 -37.5 {name=EN dir=in}
 B 5 17.5 -62.5 22.5 -57.5 {name=VDD dir=inout}
 B 5 17.5 57.5 22.5 62.5 {name=VSS dir=inout}
 T {@symname} -40 -5 0 0 0.2 0.2 {}
 T {@name} 10 -80 0 0 0.2 0.2 {}
 T {weight=@weight} -40 15 0 0 0.15 0.15 {}
+T {EN} -55 -47 0 0 0.15 0.15 {}

@@ -15,6 +15,7 @@ L 4 -80 200 -80 -200 {}
 B 5 77.5 -22.5 82.5 -17.5 {name=IOUT dir=inout}
 B 5 77.5 -2.5 82.5 2.5 {name=IREF dir=inout}
 B 5 77.5 17.5 82.5 22.5 {name=RANGE dir=in}
+B 5 77.5 37.5 82.5 42.5 {name=EN dir=in}
 B 5 -82.5 -182.5 -77.5 -177.5 {name=U0 dir=in}
 B 5 -82.5 -162.5 -77.5 -157.5 {name=U1 dir=in}
 B 5 -82.5 -142.5 -77.5 -137.5 {name=U2 dir=in}
@@ -58,6 +59,7 @@ T {B3} -75 175 0 0 0.15 0.15 {}
 T {IOUT} 75 -25 0 1 0.15 0.15 {}
 T {IREF} 75 -5 0 1 0.15 0.15 {}
 T {RANGE} 75 15 0 1 0.15 0.15 {}
+T {EN} 75 35 0 1 0.15 0.15 {}
 T {VDD} -10 -195 0 0 0.15 0.15 {}
 T {VSS} -10 185 0 0 0.15 0.15 {}
 T {@symname} -30 -10 0 0 0.25 0.25 {}

@@ -29,6 +29,7 @@ B 5 17.5 117.5 22.5 122.5 {name=VSS dir=inout}
 B 5 77.5 -22.5 82.5 -17.5 {name=IOUT dir=inout}
 B 5 77.5 -2.5 82.5 2.5 {name=IREF dir=inout}
 B 5 77.5 17.5 82.5 22.5 {name=RANGE dir=in}
+B 5 77.5 37.5 82.5 42.5 {name=EN dir=in}
 T {D7} -75 -95 0 0 0.15 0.15 {}
 T {D6} -75 -75 0 0 0.15 0.15 {}
 T {D5} -75 -55 0 0 0.15 0.15 {}
@@ -42,6 +43,7 @@ T {RST_N} -75 85 0 0 0.15 0.15 {}
 T {IOUT} 75 -25 0 1 0.15 0.15 {}
 T {IREF} 75 -5 0 1 0.15 0.15 {}
 T {RANGE} 75 15 0 1 0.15 0.15 {}
+T {EN} 75 35 0 1 0.15 0.15 {}
 T {VDDD} -30 -115 0 0 0.15 0.15 {}
 T {VDD} 10 -115 0 0 0.15 0.15 {}
 T {VSSD} -30 105 0 0 0.15 0.15 {}

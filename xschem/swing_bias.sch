@@ -183,7 +183,7 @@ sa=0 sb=0 sd=0
 model=nfet_03v3_nvt
 spiceprefix=X
 }
-C {lab_pin.sym} 1020 -30 0 1 {name=l33 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1020 -30 0 1 {name=l33 sig_type=std_logic lab=VDDF}
 C {lab_pin.sym} 980 0 0 0 {name=l34 sig_type=std_logic lab=NX}
 C {lab_pin.sym} 1020 30 0 1 {name=l35 sig_type=std_logic lab=NA}
 C {lab_pin.sym} 1020 0 0 1 {name=l36 sig_type=std_logic lab=VSS}
@@ -237,7 +237,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 1420 -180 0 1 {name=l45 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1420 -180 0 1 {name=l45 sig_type=std_logic lab=VDDF}
 C {lab_pin.sym} 1380 -150 0 0 {name=l46 sig_type=std_logic lab=NF}
 C {lab_pin.sym} 1420 -120 0 1 {name=l47 sig_type=std_logic lab=VSWH}
 C {lab_pin.sym} 1420 -150 0 1 {name=l48 sig_type=std_logic lab=VSWH}
@@ -352,7 +352,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 1620 -180 0 1 {name=l71 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1620 -180 0 1 {name=l71 sig_type=std_logic lab=VDDF}
 C {lab_pin.sym} 1580 -150 0 0 {name=l72 sig_type=std_logic lab=NF}
 C {lab_pin.sym} 1620 -120 0 1 {name=l73 sig_type=std_logic lab=NC}
 C {lab_pin.sym} 1620 -150 0 1 {name=l74 sig_type=std_logic lab=NC}
@@ -380,3 +380,135 @@ C {iopin.sym} -200 460 0 0 {name=p3 lab=VSWL}
 C {iopin.sym} -200 490 0 0 {name=p6 lab=VCD}
 C {iopin.sym} -200 520 0 0 {name=p4 lab=VDD}
 C {iopin.sym} -200 550 0 0 {name=p5 lab=VSS}
+C {iopin.sym} -200 580 0 0 {name=p7 lab=EN}
+T {POWER DOWN} -60 700 0 0 0.3 0.3 {}
+T {MHF hvt W=20 L=0.5: cuts the drains of MY, MF and MFC, since the native MY conducts at VGS = 0 and the lvt MF leaks 1.6 nA there at ff, 70 C; drops about 10 mV at 14 uA} -60 740 0 0 0.2 0.2 {}
+T {MPU hvt: PB to VDD, so MP0 to MP3 sit at VSG = 0 (7 pA each at ff, 70 C)} -60 770 0 0 0.2 0.2 {}
+T {MDH, MDF, MDC: VSWH, NF and VCD to VSS, so the rails and the dump cascodes are off and the wake starts from zero} -60 800 0 0 0.2 0.2 {}
+T {MENP, MENN: the local EN inverter} -60 830 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 1000 0 0 {name=MENP
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_hvt
+spiceprefix=X
+}
+C {lab_pin.sym} 20 970 0 1 {name=l79 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} -20 1000 0 0 {name=l80 sig_type=std_logic lab=EN}
+C {lab_pin.sym} 20 1030 0 1 {name=l81 sig_type=std_logic lab=ENB}
+C {lab_pin.sym} 20 1000 0 1 {name=l82 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1150 0 0 {name=MENN
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 20 1120 0 1 {name=l83 sig_type=std_logic lab=ENB}
+C {lab_pin.sym} -20 1150 0 0 {name=l84 sig_type=std_logic lab=EN}
+C {lab_pin.sym} 20 1180 0 1 {name=l85 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 20 1150 0 1 {name=l86 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 300 1000 0 0 {name=MHF
+W=20
+L=0.5
+nf=4
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_hvt
+spiceprefix=X
+}
+C {lab_pin.sym} 320 970 0 1 {name=l87 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 280 1000 0 0 {name=l88 sig_type=std_logic lab=ENB}
+C {lab_pin.sym} 320 1030 0 1 {name=l89 sig_type=std_logic lab=VDDF}
+C {lab_pin.sym} 320 1000 0 1 {name=l90 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 600 1000 0 0 {name=MPU
+W=0.42
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_hvt
+spiceprefix=X
+}
+C {lab_pin.sym} 620 970 0 1 {name=l91 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 580 1000 0 0 {name=l92 sig_type=std_logic lab=EN}
+C {lab_pin.sym} 620 1030 0 1 {name=l93 sig_type=std_logic lab=PB}
+C {lab_pin.sym} 620 1000 0 1 {name=l94 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 900 1150 0 0 {name=MDH
+W=0.42
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 920 1120 0 1 {name=l95 sig_type=std_logic lab=VSWH}
+C {lab_pin.sym} 880 1150 0 0 {name=l96 sig_type=std_logic lab=ENB}
+C {lab_pin.sym} 920 1180 0 1 {name=l97 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 920 1150 0 1 {name=l98 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 1150 0 0 {name=MDF
+W=0.42
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1220 1120 0 1 {name=l99 sig_type=std_logic lab=NF}
+C {lab_pin.sym} 1180 1150 0 0 {name=l100 sig_type=std_logic lab=ENB}
+C {lab_pin.sym} 1220 1180 0 1 {name=l101 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1220 1150 0 1 {name=l102 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 1150 0 0 {name=MDC
+W=0.42
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1520 1120 0 1 {name=l103 sig_type=std_logic lab=VCD}
+C {lab_pin.sym} 1480 1150 0 0 {name=l104 sig_type=std_logic lab=ENB}
+C {lab_pin.sym} 1520 1180 0 1 {name=l105 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1520 1150 0 1 {name=l106 sig_type=std_logic lab=VSS}
