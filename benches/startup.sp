@@ -44,11 +44,14 @@ VOUT iout 0 {vout}
 .control
 op
 let final_a = -i(vout)
+let lsb = 40e-9*(1 + 3*v(range)/v(vdd))
 print final_a
 
 save i(vout) v(xcore.vg) v(xcore.vc) v(iref)
 tran 0.5u 400u 0 1u
 let iout = -i(vout)
+let overshoot_lsb = (vecmax(iout) - op1.final_a)/op1.lsb
+print overshoot_lsb
 meas tran vg_end find v(xcore.vg) at=400u
 meas tran vc_end find v(xcore.vc) at=400u
 let vg_end_error_uv = 1e6*(vg_end - op1.v(xcore.vg))

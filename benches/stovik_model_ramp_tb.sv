@@ -8,11 +8,11 @@ module stovik_model_ramp_tb #(parameter real MODEL_STEP_NS = 0.5);
   localparam real PERIOD_NS = 384.615;
   localparam int  CODES = 256;
 
-  logic       CLK = 0, RST_N = 0, RANGE = 0;
+  logic       CLK = 0, RST_N = 0, RANGE = 0, EN = 1;
   logic [7:0] D = 0;
   real        IOUT;
 
-  stovik_model #(.STEP_NS(MODEL_STEP_NS)) dut (.CLK, .RST_N, .D, .RANGE, .IOUT);
+  stovik_model #(.STEP_NS(MODEL_STEP_NS)) dut (.CLK, .RST_N, .D, .RANGE, .EN, .IOUT);
 
   string stimulus, out;
   int    range_pin;

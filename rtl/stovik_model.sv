@@ -7,6 +7,7 @@ module stovik_model #(
   input  logic       CLK, RST_N,
   input  logic [7:0] D,
   input  logic       RANGE,
+  input  logic       EN,
   output real        IOUT        // sink current in amperes, positive into the pin
 );
 
@@ -25,6 +26,7 @@ module stovik_model #(
   //   cell_node_tau                  time constant of that share, s
   //   on_charge, off_charge          gate charge pushed into the pin for each unit turning on or
   //                                  pulled out for each unit turning off, C
+  //   wake_time                      EN rising edge to full scale within 0.5 LSB, from the wake bench, s
   localparam int MAX_LINES = 128;
 
   string names [0:MAX_LINES-1];
@@ -41,7 +43,7 @@ module stovik_model #(
   real unary_low [0:14], unary_high [0:14];
   real binary_low [0:3], binary_high [0:3];
   real offset_low, offset_high;
-  real delay_ns, tau_out_ns, tau_cell_ns, cell_fraction, on_charge, off_charge;
+  real delay_ns, tau_out_ns, tau_cell_ns, cell_fraction, on_charge, off_charge, wake_ns;
   bit  loaded = 0;
 
   initial begin
@@ -87,7 +89,8 @@ module stovik_model #(
     cell_fraction = lookup("cell_node_fraction");
     on_charge     = lookup("on_charge");
     off_charge    = lookup("off_charge");
-    if (delay_ns < 0 || tau_out_ns <= 0 || tau_cell_ns <= 0)
+    wake_ns       = 1e9 * lookup("wake_time");
+    if (delay_ns < 0 || tau_out_ns <= 0 || tau_cell_ns <= 0 || wake_ns < 0)
       $fatal(1, "stovik_model: %s gives a negative delay or a time constant that is not positive", file);
     loaded = 1;
   end
@@ -128,10 +131,15 @@ module stovik_model #(
 
   logic [18:0] switched, applied;
   bit started = 0;
+  bit awake = 0;
+  int wake_ticket = 0;
   always @(unary or binary) switched <= #(delay_ns) {binary, unary};
 
   real target, lag, pin_charge;
-  always @(switched) if (started) begin
+  always @(switched) if (started && !awake) begin
+    applied = switched;
+    advance();
+  end else if (started) begin
     real on_current;
     int  on_units, off_units;
     on_current = 0;
@@ -158,9 +166,32 @@ module stovik_model #(
     target = steady(applied);
   end
 
-  // target = offset + sum of the cells that are on
+  // ENABLE
+  // EN low turns the bias off, so the output falls to zero through the load's pole while the
+  // register keeps its code. The output returns wake_time after EN rises, as the bias comes up
+  // from zero; the transistors' overshoot on the way is not modelled. An unknown EN reads as low.
+  task automatic wake_after(input int ticket);
+    #(wake_ns);
+    if (ticket == wake_ticket && EN === 1'b1) begin
+      advance();
+      awake = 1;
+      target = steady(applied);
+    end
+  endtask
+
+  always @(EN) if (started) begin
+    wake_ticket++;
+    advance();
+    awake = 0;
+    lag = 0;
+    target = steady(applied);
+    if (EN === 1'b1) fork wake_after(wake_ticket); join_none
+  end
+
+  // target = offset + sum of the cells that are on, zero while the bias is off
   function automatic real steady(input logic [18:0] on);
     real sum;
+    if (!awake) return 0.0;
     sum = offset_current;
     for (int index = 0; index < 19; index++) if (on[index] === 1'b1) sum += cell_current[index];
     return sum;
@@ -192,6 +223,7 @@ module stovik_model #(
     wait (loaded);
     take_range();
     applied = '0;
+    awake = EN === 1'b1;
     last_ns = $realtime;
     target = steady(applied);
     lag = 0;

@@ -170,7 +170,7 @@ def cell_names(range_name):
             + [f"binary_{range_name}_{cell}" for cell in range(linearity.BINARY_CELLS)])
 
 
-def parameters(cells, offsets, timing, full, zero, load_resistance, load_capacitance):
+def parameters(cells, offsets, timing, full, zero, load_resistance, load_capacitance, wake_time):
     pin_capacitance = 1e-9 * timing.tau_out_ns / load_resistance - load_capacitance
     if pin_capacitance <= 0:
         raise InputError(f"the output pole of {timing.tau_out_ns:g} ns leaves no pin capacitance "
@@ -188,6 +188,7 @@ def parameters(cells, offsets, timing, full, zero, load_resistance, load_capacit
         ("cell_node_tau", 1e-9 * timing.tau_cell_ns),
         ("on_charge", timing.on_kick * charge_per_ns),
         ("off_charge", timing.off_kick * charge_per_ns),
+        ("wake_time", wake_time),
     ]
     return "".join(f"{name} {value:.10e}\n" for name, value in lines), pin_capacitance
 
@@ -203,6 +204,8 @@ def main(argv):
     parser.add_argument("--window", type=positive, default=400e-9, metavar="S", help="record fitted after each edge")
     parser.add_argument("--load-resistance", type=positive, required=True, metavar="OHM")
     parser.add_argument("--load-capacitance", type=positive, required=True, metavar="F")
+    parser.add_argument("--wake-time", type=positive, required=True, metavar="S",
+                        help="EN rising edge to full scale within 0.5 LSB, from the wake deck")
     parser.add_argument("--out", required=True, help="parameter file to write")
     arguments = parser.parse_args(argv)
     if len(arguments.edges) != 2:
@@ -215,7 +218,7 @@ def main(argv):
     rise_ns, fall_ns = (1e9 * edge for edge in arguments.edges)
     timing = fit_timing(times_ns, current, rise_ns, fall_ns, 1e9 * arguments.window, zero, full)
     text, pin_capacitance = parameters(cells, offsets, timing, full, zero,
-                                       arguments.load_resistance, arguments.load_capacitance)
+                                       arguments.load_resistance, arguments.load_capacitance, arguments.wake_time)
     with open(arguments.out, "w", encoding="utf-8") as out:
         out.write(text)
     return {

@@ -20,9 +20,10 @@ def program(tmp_path_factory):
     return path
 
 
-def simulate(program, params, code=255, range_pin=0):
-    done = subprocess.run(["vvp", "-n", program, f"+stovik_params={params}", f"+code={code}", f"+range={range_pin}"],
-                          capture_output=True, text=True, timeout=60)
+def simulate(program, params, code=255, range_pin=0, en_low=None, en_high=None):
+    enable = [f"+en_low={en_low}"] * (en_low is not None) + [f"+en_high={en_high}"] * (en_high is not None)
+    done = subprocess.run(["vvp", "-n", program, f"+stovik_params={params}", f"+code={code}", f"+range={range_pin}",
+                           *enable], capture_output=True, text=True, timeout=60)
     return done
 
 
@@ -88,6 +89,60 @@ def test_gate_charge_and_cell_node_lag(program):
     assert at(times, lagged, switch + 0.001) - at(times, plain, switch + 0.001) == pytest.approx(jump, rel=0.01)
     assert at(times, lagged, 590) == pytest.approx(full, rel=1e-6)
     assert at(times, lagged, switch + 20) < at(times, plain, switch + 20)
+
+
+# ENABLE
+# model_params_wake.txt sets a wake time of 100 ns
+def test_code_loaded_while_en_is_low_appears_wake_time_after_en_rises(program):
+    unary, binary, offset = cells()
+    full = offset + sum(unary) + sum(binary)
+    times, current = trace(program, "model_params_wake.txt", en_low=1, en_high=400)
+    assert abs(at(times, current, 300)) < 1e-15
+    assert abs(at(times, current, 450)) < 1e-15
+    assert abs(at(times, current, 499)) < 1e-15
+    assert at(times, current, 500 + TAU_OUT_NS) == pytest.approx((1 - math.exp(-1)) * full, rel=2e-3)
+    assert at(times, current, 595) == pytest.approx(full, rel=1e-3)
+
+
+def test_en_falling_turns_the_output_off(program):
+    unary, binary, offset = cells()
+    full = offset + sum(unary) + sum(binary)
+    times, current = trace(program, "model_params_wake.txt", en_low=450)
+    assert at(times, current, 449) == pytest.approx(full, rel=1e-3)
+    assert at(times, current, 450 + TAU_OUT_NS) == pytest.approx(math.exp(-1) * full, rel=2e-3)
+    assert at(times, current, 595) < 1e-3 * full
+
+
+def test_wake_cut_short_restarts_from_the_next_rise(program):
+    # EN rises at 400 ns, falls at 450 and rises at 480: the output stays off until 580 ns
+    times, current = trace(program, "model_params_wake.txt", en_low=1, en_high=400)
+    assert at(times, current, 520) > 1e-6
+    _, cut = trace_cut(program)
+    assert abs(at(times, cut, 520)) < 1e-15 and abs(at(times, cut, 579)) < 1e-15
+    assert at(times, cut, 599) > 1e-6
+
+
+def trace_cut(program):
+    path = Path(program).parent / "model_tb_cut.vvp"
+    source = (ROOT / "tests/model/model_tb.sv").read_text()
+    cut = source.replace("endmodule", "  initial begin #450 EN = 0; #30 EN = 1; end\nendmodule")
+    bench = Path(program).parent / "model_tb_cut.sv"
+    bench.write_text(cut)
+    subprocess.run(["iverilog", "-g2012", "-o", path, ROOT / "rtl/stovik_logic.sv", ROOT / "rtl/stovik_model.sv", bench],
+                   check=True)
+    done = simulate(path, CASES / "model_params_wake.txt", en_low=1, en_high=400)
+    assert done.returncode == 0, done.stdout + done.stderr
+    table = np.array([line.split() for line in done.stdout.splitlines() if line[:1].isdigit()], dtype=float)
+    return table[:, 0], table[:, 1]
+
+
+def test_missing_wake_time_is_fatal(program, tmp_path):
+    params = tmp_path / "no_wake.txt"
+    params.write_text("".join(line + "\n" for line in (CASES / "model_params.txt").read_text().splitlines()
+                              if not line.startswith("wake_time")))
+    done = simulate(program, params)
+    assert done.returncode != 0 or "FATAL" in done.stdout + done.stderr
+    assert "no wake_time in the parameter file" in done.stdout + done.stderr
 
 
 # PARAMETER FILE

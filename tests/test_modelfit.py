@@ -76,7 +76,7 @@ def test_no_lag_gives_no_fraction():
 def test_parameter_file_names_and_units():
     cells = {"low": np.arange(1, 20) * 1e-8, "high": np.arange(1, 20) * 4e-8}
     timing = modelfit.Timing(2.0, 12.0, 9.0, 0.2, 2.55, 5.1, 0.0)
-    text, pin = modelfit.parameters(cells, np.array([1e-11, 2e-11]), timing, FULL, ZERO, 5e3, 2e-12)
+    text, pin = modelfit.parameters(cells, np.array([1e-11, 2e-11]), timing, FULL, ZERO, 5e3, 2e-12, 1.5e-4)
     values = dict((name, float(value)) for name, value in (line.split() for line in text.splitlines()))
     assert pin == pytest.approx(0.4e-12, rel=1e-9)
     assert values["unary_low_0"] == pytest.approx(1e-8) and values["unary_high_14"] == pytest.approx(60e-8)
@@ -87,7 +87,8 @@ def test_parameter_file_names_and_units():
     # 2.55 ns of full-scale current spread over 255 units
     assert values["on_charge"] == pytest.approx(2.55e-9 * (FULL - ZERO) / 255, rel=1e-9)
     assert values["off_charge"] == pytest.approx(2 * values["on_charge"], rel=1e-9)
-    assert len(values) == 48
+    assert values["wake_time"] == pytest.approx(1.5e-4)
+    assert len(values) == 49
 
 
 # BAD INPUT
@@ -114,7 +115,7 @@ def test_pole_below_the_load_fails():
     timing = modelfit.Timing(2.0, 9.0, 9.0, 0.2, 2.5, 4.0, 0.0)
     cells = {"low": np.ones(19) * 1e-8, "high": np.ones(19) * 4e-8}
     with pytest.raises(InputError, match="leaves no pin capacitance"):
-        modelfit.parameters(cells, np.zeros(2), timing, FULL, ZERO, 5e3, 2e-12)
+        modelfit.parameters(cells, np.zeros(2), timing, FULL, ZERO, 5e3, 2e-12, 1.5e-4)
 
 
 @pytest.mark.parametrize("name, message", [
@@ -138,15 +139,25 @@ def test_cli_writes_the_file(command, case, tmp_path, write_table):
     out = tmp_path / "stovik_model.params"
     figures = command("modelfit", "--cells", case("modelfit_cells.txt"), "--offsets", case("modelfit_offsets.txt"),
                       "--finals", case("modelfit_finals.txt"), "--step", record, "--edges", "60e-9,460e-9",
-                      "--load-resistance", "5e3", "--load-capacitance", "2e-12", "--out", out).figures
+                      "--load-resistance", "5e3", "--load-capacitance", "2e-12", "--wake-time", "1.5e-4", "--out", out).figures
     assert figures["clock_to_output_ns"] == pytest.approx(2.5, abs=0.1)
     assert figures["pin_capacitance_ff"] == pytest.approx(360, abs=5)
-    assert out.read_text().count("\n") == 48
+    assert out.read_text().count("\n") == 49
+
+
+def test_cli_zero_wake_time_fails(command, case, tmp_path, write_table):
+    times, current = step()
+    record = write_table("iout.txt", time=1e-9 * times, iout=current)
+    error = command("modelfit", "--cells", case("modelfit_cells.txt"), "--offsets", case("modelfit_offsets.txt"),
+                    "--finals", case("modelfit_finals.txt"), "--step", record, "--edges", "60e-9,460e-9",
+                    "--load-resistance", "5e3", "--load-capacitance", "2e-12", "--wake-time", "0",
+                    "--out", tmp_path / "p.txt").error()
+    assert "--wake-time" in error
 
 
 def test_cli_missing_step_fails(command, case, tmp_path):
     error = command("modelfit", "--cells", case("modelfit_cells.txt"), "--offsets", case("modelfit_offsets.txt"),
                     "--finals", case("modelfit_finals.txt"), "--step", tmp_path / "absent.txt", "--edges",
-                    "60e-9,460e-9", "--load-resistance", "5e3", "--load-capacitance", "2e-12",
+                    "60e-9,460e-9", "--load-resistance", "5e3", "--load-capacitance", "2e-12", "--wake-time", "1.5e-4",
                     "--out", tmp_path / "p.txt").error()
     assert "absent.txt: No such file or directory" in error

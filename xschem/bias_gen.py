@@ -125,6 +125,8 @@ def helper_power_down(found):
                   "cuts MF's drain: the native conducts at VGS = 0", 3, 0))
     found.append(("MBU", "pfet_01v8_hvt", 0.42, 0.5, 1, "BUS", "EN", "VDD", "VDD",
                   "BUS to VDD, so every PMOS leg is off", 3, 1))
+    found.append(("MRC", "nfet_01v8", 0.42, 1, 1, "IREF", "ENB", "VSS", "VSS",
+                  "holds the pin at VSS: with MI off the reference's current comes from VSS, and the wake starts from the pin of a power-up", 3, 2))
 
 
 PINS = {

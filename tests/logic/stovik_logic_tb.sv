@@ -8,14 +8,16 @@ module stovik_logic_tb;
   localparam real HOST_DELAY = 20.0;     // D changes this long after each edge
   localparam real TOLERANCE_LSB = 0.1;
   localparam int  RANDOM_CODES = 400;
+  localparam real WAKE_GUARD = 100.0;    // reads this close to an EN edge or to the wake are skipped
 
   logic       clk = 0;
   logic       rst_n = 1;
   logic [7:0] d = 0;
   logic       range = 0;
+  logic       en = 1;
   real        iout;
 
-  stovik_model dut (.CLK(clk), .RST_N(rst_n), .D(d), .RANGE(range), .IOUT(iout));
+  stovik_model dut (.CLK(clk), .RST_N(rst_n), .D(d), .RANGE(range), .EN(en), .IOUT(iout));
 
   // ACCOUNT OF THE CODE IN EFFECT
   // Kept from the reset rule alone: the third rising edge after RST_N rises loads D.
@@ -41,15 +43,29 @@ module stovik_logic_tb;
     return sum / 255.0;
   endfunction
 
+  // ENABLE ACCOUNT
+  // The output is zero from EN's fall until wake_time after its last rise.
+  realtime fall_at = 0, wake_at = 0;
+  int      skipped = 0;
+
   task automatic expect_loaded(input string when);
-    real error_lsb;
-    error_lsb = (iout - expected_current(loaded)) / lsb();
+    real error_lsb, expected;
+    if (en !== 1'b1 && $realtime < fall_at + WAKE_GUARD) begin
+      skipped++;
+      return;
+    end
+    if (en === 1'b1 && $realtime >= wake_at - WAKE_GUARD && $realtime < wake_at + WAKE_GUARD) begin
+      skipped++;
+      return;
+    end
+    expected = (en === 1'b1 && $realtime >= wake_at) ? expected_current(loaded) : 0.0;
+    error_lsb = (iout - expected) / lsb();
     checks++;
     if (!(error_lsb <= TOLERANCE_LSB && error_lsb >= -TOLERANCE_LSB)) begin
       failures++;
       if (failures <= 20)
-        $display("FAIL at %0.3f ns, %s: code %0d, range %0d, IOUT off by %0.3f LSB",
-                 $realtime, when, loaded, range, error_lsb);
+        $display("FAIL at %0.3f ns, %s: code %0d, range %0d, EN %b, IOUT off by %0.3f LSB",
+                 $realtime, when, loaded, range, en, error_lsb);
     end
   endtask
 
@@ -83,6 +99,16 @@ module stovik_logic_tb;
       begin #(high) clk = 0; end
     join
     #(edge_time + high + low - READ_BEFORE - $realtime);
+  endtask
+
+  task automatic sleep();
+    en = 0;
+    fall_at = $realtime;
+  endtask
+
+  task automatic wake();
+    en = 1;
+    wake_at = $realtime + dut.wake_ns;
   endtask
 
   // STIMULUS
@@ -139,12 +165,32 @@ module stovik_logic_tb;
         end
       end
 
-      // RANGE CHANGE
+      // SLEEP AND WAKE
+      // A code loaded while EN is low appears wake_time after EN rises and not before, and a wake
+      // cut short by EN falling again restarts from the next rise.
+      period(8'd77);
+      sleep();
+      period(8'd77);
+      period(8'd200);
+      period(8'd200);
+      period(8'd200);
+      wake();
+      period(8'd200);
+      sleep();
+      period(8'd200);
+      wake();
+      repeat (int'(dut.wake_ns / PERIOD) + 2) period(8'd200);
+      period(8'd0);
+
       period(8'd0, , , 40.0, 260.0, range_order[pass]);
       period(8'd255);
       period(8'd255);
     end
 
+    if (skipped > 20) begin
+      failures++;
+      $display("FAIL: %0d reads skipped near EN edges", skipped);
+    end
     $display("checks = %0d", checks);
     $display("failures = %0d", failures);
     $finish;

@@ -8,11 +8,12 @@ module stovik_reset_tb;
   logic       rst_n = 1'bx;
   logic [7:0] d = 'x;
   logic       range = 0;
+  logic       en = 1;
   real        iout;
   int         unknowns = 0;
   int         checks = 0;
 
-  stovik_model dut (.CLK(clk), .RST_N(rst_n), .D(d), .RANGE(range), .IOUT(iout));
+  stovik_model dut (.CLK(clk), .RST_N(rst_n), .D(d), .RANGE(range), .EN(en), .IOUT(iout));
 
   task automatic count_unknowns(input string when);
     int found;
