@@ -28,6 +28,10 @@ bias_helper drives.
   depends on VC and start-up has no state without current.
 - IBIAS comes from two copies of the array unit on VG and VCR into a PMOS mirror of ratio 4. It follows
   RANGE with no switch and loads neither the pin nor the bus.
+- EN low powers both cells down (doc/enable.md): BUS and PD go to VDD, so every PMOS leg sits at
+  VSG = 0; VG, VC and the IREF pin go to VSS; the native follower's drain is cut; the sink's gates
+  sit on EN, so it stops with EN low and starts the mirror again as soon as EN rises. The RANGE
+  inverter's PMOS is hvt, since a pfet_01v8 that is off leaks 25 nA at ff, 70 C.
 
 ## Ports
 
@@ -35,6 +39,7 @@ bias_helper drives.
 |---|---|---|
 | IREF | bias_gen, bias_helper | reference pin, 40 nA out of the pin; follower gate |
 | BUS | bias_gen, bias_helper | PMOS mirror gate bus, driven by bias_helper |
+| EN | bias_gen, bias_helper | high to run; low pulls BUS and PD to VDD and VG, VC and IREF to VSS |
 | RANGE | bias_gen | 0 for a 40 nA LSB, VDD for 160 nA |
 | VG | bias_gen | into the 8 bias diode units: 320 nA or 1.28 uA |
 | VC | bias_gen | cascode gate of the array, driven by the follower |
