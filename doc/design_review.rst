@@ -231,6 +231,14 @@ each. The findings and their repairs follow. Figures name their run. "tt run" me
        0.21 V or more below VDD at slow. The rising edge at tt, low range, fell from 96.8 to
        86.6 ns on the schematic. The fault ``dump_cascode_bypassed`` is caught by
        ``cell_node_step``.
+   * - R30
+     - Start-up overshoots to several times full scale: at code 255 the output peaks hundreds to
+       thousands of LSB over full scale while the bias comes up, and a wake from EN does the same.
+     - minor
+     - The datasheet tells the controller to hold RST_N low, or code 0, through power-up and wake.
+       The startup and wake benches print the peak.
+     - ``startup.overshoot_lsb``: 622 and 1849 LSB at slow, low and high range. ``wake.overshoot_lsb``:
+       614 to 2877 LSB over the corners, at most at fast, high range (signoff sim, commit 2c20842).
 
 Review of the repair plan
 -------------------------
@@ -261,6 +269,15 @@ Review of the repair plan
    * - P5
      - The order of work would not converge.
      - The array was drawn first and every bench then ran on its extraction.
+   * - P7
+     - With EN low the drivers' static gates leak 250 times the standby budget: a pfet_01v8 at
+       L = 0.15 that is off leaks tens of nA at ff, 70 C, and the natives conduct at VGS = 0.
+     - Every static gate on VDD runs behind an hvt header or has an hvt PMOS; the native and lvt
+       followers' drains are cut; SW, SWB, VG, VC, VSWH, VCD and the IREF pin go to VSS
+       (doc/enable.md). Rows ``standby_current`` (1.51 nA at fast against 10, each block's share
+       printed), ``standby_iout_leakage`` (0.0079 LSB), ``standby_iref_pin`` and ``wake`` (127 us
+       against 300 at slow, low range), signoff sim on commit 2c20842. The fault
+       ``iref_clamp_missing`` is caught by ``standby_iref_pin``.
    * - P minor
      - The logic bench must compare against the model's own cell sum, the model fault must aim at a
        block that the fitting bench simulates, and the noise run must set its own solver.

@@ -1,5 +1,21 @@
 # Changelog
 
+## Unreleased
+
+### Circuits
+- EN, an input on the VDD domain, through driver, swing_bias, bias_gen, bias_helper, stovik_core
+  (port order IOUT IREF RANGE EN U0 to U14 B0 to B3 VDD VSS) and stovik_top. EN low turns the bias,
+  rails and followers off behind hvt headers and cut drains, pulls VG, VC, VSWH, VCD, SW, SWB and the
+  IREF pin to VSS, and leaves the logic alone. The RANGE inverter's PMOS is hvt.
+
+### Verification
+- The standby bench (current from VDD with each block's share, IOUT leakage, the IREF pin) and the
+  wake bench (full scale within 0.5 LSB after EN rises, with its overshoot), with rows of our own.
+- The startup bench prints its overshoot over full scale.
+- A planted fault, iref_clamp_missing, caught by the standby IREF row.
+- stovik_model follows EN with a wake time that modelfit takes from the wake deck; the logic bench
+  loads a code while EN is low and checks that it appears after the wake time.
+
 ## 0.1.1 (2026-12-25)
 
 ### Circuits

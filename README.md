@@ -40,8 +40,9 @@ as the kit's standard cells, on the pins below.
 | VDDD, VSSD | supply | as VDD | register and decoder, kept apart from VDD |
 | VSS | ground | 0 V | |
 | IOUT | analog sink | 0.6 to 1.2 V | 0 to 10.2 uA or 0 to 40.8 uA |
-| IREF | analog | 40 nA | drawn out of the pin by a reference of 50 GOhm or more; the pin sits near VDD less one PMOS VSG |
+| IREF | analog | 40 nA | drawn out of the pin by a reference of 50 GOhm or more; the pin sits near VDD less one PMOS VSG, and at VSS while EN is low |
 | RANGE | digital | 0 or VDD | 0 gives a 40 nA LSB, 1 a 160 nA LSB; change it only while the DAC is idle |
+| EN | digital | 0 or VDD | 1 runs the DAC; 0 is standby, with the bias, rails and drivers off and the logic's code kept |
 | D[7:0] | digital | 0 or VDDD | sampled on the rising edge of CLK |
 | CLK | digital | up to 2.6 MHz | |
 | RST_N | digital | 0 or VDDD | asserts at once, releases through a two-stage synchroniser |
@@ -105,6 +106,19 @@ Rows of our own in the same run:
 | delivered top: VG at the first transient point, transient-op fallback | top (top_vg_start, top_op) | 100 uV, 0 | 0.39 uV, 0 | met |
 | model's own DNL, INL and full scale, both ranges, fitted at each corner | modelfit (modelfit_dnl, modelfit_inl, modelfit_fullscale_low, modelfit_fullscale_high) | 0.5 LSB, 0.75 LSB, ±5% | 0.00021 LSB, 0.00020 LSB, +0.035% and +0.026% (fast) | met |
 | Magic DRC of the routed logic | flow (flow_magic_drc) | 0 | 0 | met |
+
+The enable pin's rows are newer than that run. Their figures come from `signoff sim` of the
+standby bench at tt and fast and of the wake bench at every corner, both ranges, on commit 2c20842
+(extracted array, schematic blocks). doc/enable.md gives each block's share and every corner.
+
+| row | bench | limit | worst | status |
+|---|---|---|---|---|
+| current from VDD with EN low, the worse of codes 255 and 0 (tt and fast) | standby (standby_current) | 10 nA | 1.51 nA (fast, high range) | met |
+| IOUT leakage at 1.2 V with EN low (fast) | standby (standby_iout_leakage) | 0.1 LSB | 0.0079 LSB | met |
+| IREF pin with EN low | standby (standby_iref_pin) | ±50 mV | -0.43 mV | met |
+| standby operating points without the transient-op fallback | standby (standby_op) | 0 | 0 | met |
+| full scale within 0.5 LSB after EN rises, code 255 | wake (wake) | 300 us | 127 us (slow, low range) | met |
+| wake transient without the transient-op fallback | wake (wake_op) | 0 | 0 | met |
 
 Outside CI, `make noise` estimates the output noise from .noise at code 255 (tt, 20 Hz to 2.6 MHz,
 commit 3753c93, extracted array): 5.41 nA rms (0.135 LSB) at the low range and 19.3 nA (0.121 LSB)
@@ -227,7 +241,7 @@ ngspice run; pass fewer with `make typical JOBS=2`, which hands signoff `-j 2`.
 | spice/ | unit_array (typed out by unit_array.py); stovik_core and stovik_top, hand-written; gates_to_spice.py, which types the logic's gate netlist out as the kit's cells |
 | rtl/ | stovik_logic and its d_cosim wrapper; stovik_model, the timed real-number model |
 | flow/ | the script and settings of the stock OpenROAD flow on stovik_logic |
-| benches/ | ngspice decks; with_op.sh runs a transient bench after its operating-point deck |
+| benches/ | ngspice decks; with_op.sh runs a transient bench after its operating-point deck; standby.sh runs the standby deck on a copy of stovik_core with each block on a supply of its own |
 | crossings/ | the configuration of the crossing corners and the script of doc/crossings.rst |
 | stovik/ | measurement code: DNL and INL, settling search, held-value comparison, operating-point check, the model's fit, its agreement with the transistors and the Monte Carlo yields |
 | tests/ | tests of the measurement code and of the logic; the logic bench and reset test (tests/logic); planted faults (tests/faults) |

@@ -22,8 +22,9 @@ by spice/gates_to_spice.py.
 | VDD | supply | 1.62 to 1.98 V | analog supply: dump path, bias, rails and drivers |
 | VSS | ground | 0 V | |
 | IOUT | analog sink | 0.6 to 1.2 V | 0 to 10.2 uA or 0 to 40.8 uA |
-| IREF | analog | 40 nA | drawn out of the pin by a reference of 50 GOhm or more |
+| IREF | analog | 40 nA | drawn out of the pin by a reference of 50 GOhm or more; held at VSS while EN is low |
 | RANGE | input | 0 or VDD | 0 gives a 40 nA LSB and 1 a 160 nA LSB, changed only while the DAC is idle |
+| EN | input | 0 or VDD | 1 runs the DAC, 0 is standby; the register keeps its code |
 
 ## Operating conditions
 
@@ -35,6 +36,7 @@ by spice/gates_to_spice.py.
 | reference current out of IREF | | 40 | | nA |
 | reference output resistance | 50 | | | GOhm |
 | code update rate | | | 2.6 | MS/s |
+| current from VDD with EN low, fast (70 C) | | 0.7 (tt) | 10 | nA |
 
 Every figure is taken with the specification's load on IOUT (0.9 V through 5 kOhm, 2 pF at the pin)
 or with IOUT held at 0.9 V, as each bench says, and with the bench reference of 40 nA, 50 GOhm and
@@ -61,6 +63,35 @@ the first that loads D. A controller that programs one code after reset must giv
 | clock to cell driver input, routed logic | 1.96 (max) | ns | Run A, slow |
 | highest clock at which the routed logic closes | 40.1 | MHz | Run A, slow |
 
+## Enable, power-up and wake
+
+EN low puts the DAC in standby (doc/enable.md). The bias, the rails and their followers are off, VG
+and VC are pulled to VSS so IOUT sinks nothing, SW and SWB are held low, and the IREF pin is held at
+VSS, so the reference's current then flows from VSS and the reference must tolerate its pin there.
+The register and decoder on VDDD are not touched and keep their code. EN high starts the bias as a
+power-up does.
+
+| quantity | value | unit | note |
+|---|---|---|---|
+| current from VDD, EN low | 0.68 (tt), 1.51 (fast, 70 C) | nA | Run E; the worse of codes 255 and 0 |
+| IOUT leakage at 1.2 V, EN low | 0.008 (fast, 70 C) | LSB | Run E, low range |
+| full scale within 0.5 LSB after EN rises | 127 (max) | us | Run F, slow, low range |
+| full scale within 0.5 LSB after power-up | 135 (max) | us | Run G, slow, low range |
+| peak over full scale at code 255, after EN rises | 2877 (max) | LSB | Run F, fast, high range |
+| peak over full scale at code 255, after power-up | 1849 | LSB | Run G, slow, high range |
+
+The kit's junction models carry almost no leakage from the n-wells and the deep n-well to the
+substrate, so the standby current leaves the wells out.
+
+While the bias comes up, every cell that is on sinks several times its final current: at code 255
+the output peaks at hundreds to thousands of LSB over full scale before it settles. To keep IOUT at
+zero through a power-up or a wake, hold RST_N low, or load code 0, until the times above have
+passed; with every cell steered to the dump, the bias comes up without reaching the pin. The wake
+deck run once with its code inputs on VSS (fast, high range, commit 2c20842, outside CI) kept IOUT
+within 46 nA (0.29 LSB) of zero throughout, the most while VSWH comes up, beside a 0.06 fC spike at
+the EN edge. A code loaded while EN is low appears at the output once EN has been high for the wake
+time.
+
 ## Results
 
 ### Runs
@@ -71,6 +102,9 @@ the first that loads D. A controller that programs one code after reset must giv
 | B | the same `.ci/run` | signoff/unit_array.toml | unit_array extracted |
 | C | `signoff sim signoff/stovik.toml top --corner tt --at range=0,1 -j 2`, commit 3753c93 | signoff/stovik.toml | as A |
 | D | `make noise`, commit 3753c93 | signoff/stovik.toml | as A |
+| E | `signoff sim signoff/stovik.toml standby --corner tt,fast -j 2`, commit 2c20842 | signoff/stovik.toml | as A |
+| F | `signoff sim signoff/stovik.toml wake --corner slow,tt,fast -j 2`, commit 2c20842 | signoff/stovik.toml | as A |
+| G | `signoff sim signoff/stovik.toml startup --corner slow -j 1`, commit 2c20842 | signoff/stovik.toml | as A |
 
 ### Specification rows
 
@@ -121,6 +155,12 @@ Each row's worst figure over its corners, ranges and samples. Limits are the spe
 | full scale within 0.5 LSB after a 100 mV supply step | supplystep | 100 us | 49.8 us | fast, low range | extracted array | A | met |
 | VG capacitance | bias | 60 pF | 55.5 pF | slow | extracted array | A | met |
 | VC capacitance | bias | 30 pF | 2.31 pF | slow | extracted array | A | met |
+| current from VDD with EN low, worse of codes 255 and 0 | standby | 10 nA | 1.51 nA | fast, high range | extracted array | E | met |
+| IOUT leakage at 1.2 V with EN low | standby | 0.1 LSB | 0.0079 LSB | fast, low range | extracted array | E | met |
+| IREF pin with EN low | standby | ±50 mV | -0.43 mV | tt | extracted array | E | met |
+| standby operating points without the transient-op fallback | standby | 0 | 0 | tt and fast | extracted array | E | met |
+| full scale within 0.5 LSB after EN rises | wake | 300 us | 127 us | slow, low range | extracted array | F | met |
+| wake transient without the transient-op fallback | wake | 0 | 0 | every corner | extracted array | F | met |
 | cell-node step between dump and output, IOUT at 0.9 V | cellnode | 2 mV | 0.71 mV | fast, low range | extracted array | A | met |
 | cell node at full scale, IOUT at 0.6 V, 30 samples | cellnode | 0.30 to 0.45 V | 0.314 V | slow, high range, sample 16 | extracted array | A | met |
 | VDD less the dump cascode gate | cellnode | 0.15 V | 0.213 V | slow, high range | extracted array | A | met |

@@ -13,6 +13,7 @@ amperes, as the load of the specification sees it: the current drawn from the 0.
 | CLK, RST_N | input | logic | as stovik_logic |
 | D[7:0] | input | logic | code, sampled on the rising edge |
 | RANGE | input | logic | 0 low range, 1 high range; unknown reads as low |
+| EN | input | logic | 1 runs the DAC, 0 turns the output off; unknown reads as low |
 | IOUT | output | real | sink current in A, positive into the pin |
 
 | parameter | default | note |
@@ -47,6 +48,12 @@ Between events:
 The model integrates both exactly for a steady target, so the output step affects only when IOUT is
 written, not its value.
 
+EN low sets the target to zero at once, so IOUT falls through the load's pole, while the register
+keeps running and holds its code. When EN rises the target stays at zero for `wake_time`, then
+takes the code in effect; an EN that falls again within that time restarts the wait at its next
+rise. The transistors' overshoot during the wake (hundreds to thousands of LSB at code 255) is not
+modelled.
+
 ## Parameters
 
 One `name value` line each, SI units. A missing file, a missing name or a line that is not one name
@@ -66,6 +73,7 @@ and one number stops the simulation with $fatal. The values below are the fit at
 | cell_node_tau | s | time constant of that share | 9.83 ns |
 | on_charge | C | gate charge pushed into the pin by each unit turning on | 0.099 fC |
 | off_charge | C | gate charge pulled out of the pin by each unit turning off | 0.159 fC |
+| wake_time | s | EN rising edge to full scale within 0.5 LSB, code 255, low range | 115 us (wake bench, commit 2c20842) |
 
 The offset is the same at both ranges to 1e-6: at code 0 the pin's junctions leak more than the off
 switches. The file holds one set of timing terms, fitted on a step at the low range. A cell node
@@ -94,6 +102,9 @@ name no range:
    the same stimulus and read times), and `stovik.modelramp` prints the worse DNL and INL of the two
    ramps against their end-point lines and each range's full-scale error against 255 nominal LSB, as
    the fullscale bench judges the transistors.
+5. Between steps 2 and 3, the wake bench's deck (benches/wake.sp) runs at the low range in a folder of its
+   own, and `stovik.settling` gives the time from EN's rising edge until full scale stays within
+   0.5 LSB. It goes into the file as wake_time.
 
 The agreement bench `model` (benches/model.sh) repeats the fit in its own folder at the low range,
 runs the transistors over the same ramp (benches/function.sp through benches/with_op.sh), writes
