@@ -1,5 +1,8 @@
 * swingbias: swing_bias and bias_gen loaded by all 19 drivers, their steer_pairs and the 255 unit sources
 
+* Sparse solver: with KLU the deck stalls on its first time point since the enable devices were added
+.option sparse
+
 .param lsbscale = {range}
 .param iunit = {40n * (1 + 3 * lsbscale)}
 .param tedge1 = 50n

@@ -36,7 +36,6 @@ by spice/gates_to_spice.py.
 | reference current out of IREF | | 40 | | nA |
 | reference output resistance | 50 | | | GOhm |
 | code update rate | | | 2.6 | MS/s |
-| current from VDD with EN low, fast (70 C) | | 0.7 (tt) | 10 | nA |
 
 Every figure is taken with the specification's load on IOUT (0.9 V through 5 kOhm, 2 pF at the pin)
 or with IOUT held at 0.9 V, as each bench says, and with the bench reference of 40 nA, 50 GOhm and

@@ -55,5 +55,6 @@ shields. The loads sit in spice/stovik_core.spice under its wire-load section.
 | VG, VC | bias_gen to the array's straps, 100 um shielded | 20 fF each |
 | BUS | across the PMOS legs | 10 fF |
 | IREF | pin to bias_gen | 10 fF |
+| EN | pin along the switch row to the 19 drivers and the bias blocks, 450 um | 45 fF |
 
 VSWL is joined to VSS by a metal link inside swing_bias and carries no load of its own.

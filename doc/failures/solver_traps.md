@@ -29,3 +29,13 @@ high range, on the code edge that follows the last averaging window, with every 
 it. The transient now stops at 2788.5 ns, just after that window, so no row reads past it.
 
 Figures from `signoff sim signoff/stovik.toml swingbias --corner slow,fast`, schematic.
+
+## KLU stalls on the first time point
+With the enable devices in the drivers and swing_bias, KLU could not solve the deck's first time
+point at slow, low range ("Timestep too small; initial timepoint: trouble with node xbias.a1"), and
+with the 1 ns step it cut the step for over 20 CPU-minutes without stopping. A 0.2 ns step or an
+abstol of 1e-14 did not help; the sparse solver ran the first 300 ns in 53 s. The deck sets the
+sparse solver again, as the driver deck does, and keeps Gear.
+
+Figures from the swingbias deck of `signoff sim signoff/stovik.toml swingbias --corner slow`, run by
+hand to 300 ns, schematic.
