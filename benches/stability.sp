@@ -4,6 +4,8 @@ Stovik bias stability: loop gain of the helper loop, inner node to follower to b
 * SUPPLY, RANGE AND REFERENCE
 VDD vdd 0 {vdd}
 VRANGE range 0 {range*vdd}
+VEN enpin 0 {vdd}
+REN enpin en 2k
 IREF iref 0 40n
 RREF iref 0 50G
 * The reference's own capacitance, a parameter so that each row can name it
@@ -11,10 +13,10 @@ CREF iref 0 {cref}
 
 * BIAS, BROKEN AT THE BUS
 * VPROBE and IPROBE carry no DC; the two AC runs give the return ratio with both loading sides in place.
-xhelper inner bush vdd 0 bias_helper
+xhelper inner bush en vdd 0 bias_helper
 VPROBE bush busg dc 0 ac 0
 IPROBE 0 bush dc 0 ac 0
-xbias iref range vg vc ibias busg inner vdd 0 bias_gen
+xbias iref range vg vc ibias busg inner en vdd 0 bias_gen
 
 * WIRE LOADS
 * As in stovik_core
@@ -25,7 +27,7 @@ cw_iref iref 0 10f
 * LOADS
 xarray vs vs vs vs vs vs vs vs vs vs vs vs vs vs vs vs vs vs vs vg vg vc 0 unit_array
 VS vs 0 0.35
-xswing ibias vswh vswl vcd vdd 0 swing_bias
+xswing ibias vswh vswl vcd en vdd 0 swing_bias
 
 .control
 op

@@ -91,9 +91,30 @@ def devices():
     found.append(("MPD", "pfet_01v8", 2, 4, 1, "PD", "PD", "VDD", "VDD", "W=2 L=4: IBIAS needs no accuracy", 8, 1))
     found.append(("MPB[3:0]", "pfet_01v8", 2, 4, 1, "IBIAS", "PD", "VDD", "VDD", "4 x MPD: IBIAS of 8 unit currents", 8, 2))
 
-    found.append(("MRP", "pfet_01v8", 1, 0.15, 1, "RANGE_B", "RANGE", "VDD", "VDD", "RANGE inverter", 9, 0))
+    found.append(("MRP", "pfet_01v8_hvt", 1, 0.15, 1, "RANGE_B", "RANGE", "VDD", "VDD",
+                  "RANGE inverter; hvt, since a pfet_01v8 that is off leaks 25 nA at ff, 70 C", 9, 0))
     found.append(("MRN", "nfet_01v8", 0.5, 0.15, 1, "RANGE_B", "RANGE", "VSS", "VSS", "", 9, 1))
+    power_down(found)
     return found
+
+
+# POWER DOWN
+# EN low turns every leg off through its gate and pulls the outputs to VSS, so the array sinks
+# nothing; EN high releases them and the bias starts as at power-up.
+def en_inverter(found, column):
+    found.append(("MENP", "pfet_01v8_hvt", 0.42, 0.15, 1, "ENB", "EN", "VDD", "VDD", "local EN inverter", column, 0))
+    found.append(("MENN", "nfet_01v8", 0.42, 0.15, 1, "ENB", "EN", "VSS", "VSS", "6 pA at ff, 70 C while EN is low", column, 1))
+
+
+def power_down(found):
+    en_inverter(found, 16)
+    found.append(("MPDU", "pfet_01v8_hvt", 0.42, 0.5, 1, "PD", "EN", "VDD", "VDD",
+                  "PD to VDD: the IBIAS and VC follower mirrors sit at VSG = 0", 17, 0))
+    found.append(("MPG", "nfet_01v8", 0.42, 0.5, 1, "VG", "ENB", "VSS", "VSS",
+                  "VG to VSS, so no unit conducts; 2 pA against 320 nA while EN is high", 17, 1))
+    found.append(("MPC", "nfet_01v8", 0.42, 0.5, 1, "VC", "ENB", "VSS", "VSS", "VC to VSS: the cascodes are off too", 17, 2))
+    found.append(("MRC", "nfet_01v8", 0.42, 1, 1, "IREF", "ENB", "VSS", "VSS",
+                  "holds the pin at VSS: with MCG off the reference's current comes from VSS, and the wake starts from the pin of a power-up", 17, 3))
 
 
 PULL_UP_LENGTH = 6
@@ -116,19 +137,30 @@ def helper_devices():
     # Once the legs conduct, MDET holds NB at VSS and MSTB and MPRE leak only.
     chain = ["VDD"] + [f"U{index}" for index in range(1, PULL_UP_LENGTH)] + ["NB"]
     for index in range(PULL_UP_LENGTH):
-        found.append((f"MPU{index + 1}", "pfet_01v8", 0.42, 20, 1, chain[index + 1], "VSS", chain[index], "VDD",
-                      "6 x W=0.42 L=20, gates on VSS: the start path from VDD, 50 to 150 nA" if index == 0 else "", 2, index))
+        found.append((f"MPU{index + 1}", "pfet_01v8", 0.42, 20, 1, chain[index + 1], "ENB", chain[index], "VDD",
+                      "6 x W=0.42 L=20, gates on ENB: the start path from VDD, 50 to 150 nA while EN is high" if index == 0 else "", 2, index))
     found.append(("MDET", "nfet_01v8", 4, 1, 1, "NB", "HB", "VSS", "VSS", "W=4 L=1: outruns the pull-up tenfold", 3, 0))
     found.append(("MSTB", "nfet_01v8", 1, 1, 1, "BUS", "NB", "VSS", "VSS", "", 3, 1))
     found.append(("MPRE", "nfet_01v8", 0.42, 4, 1, "IN", "NB", "VSS", "VSS",
                   "W=0.42 L=4: presets IN low, then leaks under 1 pA into it", 3, 2))
+    helper_power_down(found)
     return found
+
+
+def helper_power_down(found):
+    en_inverter(found, 4)
+    found.append(("MBU", "pfet_01v8_hvt", 0.42, 0.5, 1, "BUS", "EN", "VDD", "VDD",
+                  "BUS to VDD, so every PMOS leg and the sink's feed are off", 5, 0))
+    found.append(("MNB", "nfet_01v8", 0.42, 0.5, 1, "NB", "ENB", "VSS", "VSS",
+                  "NB to VSS, so MSTB does not fight MBU", 5, 1))
+    found.append(("MINL", "nfet_01v8", 0.42, 0.5, 1, "IN", "ENB", "VSS", "VSS",
+                  "IN to VSS: the wake starts from the preset state of a power-up", 5, 2))
 
 
 PINS = {
     "bias_gen": (devices, [("IREF", "iopin"), ("RANGE", "ipin"), ("VG", "iopin"), ("VC", "iopin"), ("IBIAS", "iopin"),
-                           ("BUS", "iopin"), ("IN", "iopin"), ("VDD", "iopin"), ("VSS", "iopin")]),
-    "bias_helper": (helper_devices, [("IN", "iopin"), ("BUS", "iopin"), ("VDD", "iopin"), ("VSS", "iopin")]),
+                           ("BUS", "iopin"), ("IN", "iopin"), ("EN", "ipin"), ("VDD", "iopin"), ("VSS", "iopin")]),
+    "bias_helper": (helper_devices, [("IN", "iopin"), ("BUS", "iopin"), ("EN", "ipin"), ("VDD", "iopin"), ("VSS", "iopin")]),
 }
 
 
@@ -140,6 +172,13 @@ def schematic(cell):
         nonlocal labels
         labels += 1
         parts.append(f"C {{lab_pin.sym}} {x} {y} 0 {int(right)} {{name=l{labels} sig_type=std_logic lab={net}}}")
+
+    # Pins that meet on the grid join their nets, so two devices may never share a place
+    places = {}
+    for name, *_, column, row in listed():
+        if (column, row) in places:
+            raise SystemExit(f"error: {name} and {places[column, row]} of {cell} share column {column}, row {row}")
+        places[column, row] = name
 
     for name, model, width, length, fingers, drain, gate, source, body, note, column, row in listed():
         x, y = column * 700 + 100, row * 200

@@ -12,6 +12,11 @@
 - A 10 mV supply step now moves full scale by 0.23 LSB at its peak at worst (5 to 10 LSB before), and
   the 100 mV step by 2.3 LSB (55 to 113 before). The loop keeps 68 degrees or more from 0 to 3 pF on
   the pin.
+- EN, an input on the VDD domain, through driver, swing_bias, bias_gen, bias_helper, stovik_core
+  (port order IOUT IREF RANGE EN U0 to U14 B0 to B3 VDD VSS) and stovik_top. EN low turns the bias,
+  rails and followers off behind hvt headers and cut drains, pulls VG, VC, VSWH, VCD, SW, SWB and the
+  IREF pin to VSS, and leaves the logic alone. The RANGE inverter's PMOS is hvt.
+
 
 ### Verification
 - The rejection bench: a 10 mV supply step inward with 1 us edges and a 1 mV sine from .ac, with a
@@ -19,6 +24,12 @@
 - The stability bench takes the reference's capacitance as a parameter, with rows at none and at 3 pF.
 - The start-up, RANGE-change, supply-step and rejection benches use Gear integration, which removes
   the trapezoidal rule's point-to-point ringing near their final values.
+- The standby bench (current from VDD with each block's share, IOUT leakage, the IREF pin) and the
+  wake bench (full scale within 0.5 LSB after EN rises, with its overshoot), with rows of our own.
+- The startup bench prints its overshoot over full scale.
+- A planted fault, iref_clamp_missing, caught by the standby IREF row.
+- stovik_model follows EN with a wake time that modelfit takes from the wake deck; the logic bench
+  loads a code while EN is low and checks that it appears after the wake time.
 
 ## 0.1.1 (2026-12-25)
 
