@@ -35,7 +35,9 @@ With the enable devices in the drivers and swing_bias, KLU could not solve the d
 point at slow, low range ("Timestep too small; initial timepoint: trouble with node xbias.a1"), and
 with the 1 ns step it cut the step for over 20 CPU-minutes without stopping. A 0.2 ns step or an
 abstol of 1e-14 did not help; the sparse solver ran the first 300 ns in 53 s. The deck sets the
-sparse solver again, as the driver deck does, and keeps Gear.
+sparse solver again, as the driver deck does, and keeps Gear. A whole run of the deck at slow now
+takes 210 s against 139 s with KLU before the change, and every row it holds is met at slow and
+fast: the least margin 127 mV, the droop 2.46 mV at fast, high range, the recovery error 0.039 LSB.
 
 Figures from the swingbias deck of `signoff sim signoff/stovik.toml swingbias --corner slow`, run by
 hand to 300 ns, schematic.
