@@ -231,6 +231,53 @@ each. The findings and their repairs follow. Figures name their run. "tt run" me
        0.21 V or more below VDD at slow. The rising edge at tt, low range, fell from 96.8 to
        86.6 ns on the schematic. The fault ``dump_cascode_bypassed`` is caught by
        ``cell_node_step``.
+   * - R24
+     - VC was held by current: its follower took 10.24 uA at both ranges, 18.4 uW of 45.3 uW at
+       typical, to give back the kick of the cell nodes' step within 100 ns.
+     - serious
+     - VC is held by 28.9 pF of MOS capacitance (MCC) and set by a lean follower (doc/bias_gen.md,
+       "VC held by charge"). swing_bias's VSWH follower runs at 4 times IBIAS. The switches stay at
+       L = 0.3, since the kit's drain shift at slow falls only 14% at L = 0.5.
+     - Rows ``power_budget`` (28 uW, tt, low range: 25.2 uW), ``vswh_recovery`` and
+       ``vswh_recovery_1v2`` (output error 100 ns after a full-scale edge at IOUT 0.6 and 1.2 V,
+       0.038 LSB at worst against 0.1), ``bias_vc_cap`` (28.9 pF against 30) and ``vg_kick``
+       (doc/failures/vg_kick_vc_charge.md), signoff sim runs named in doc/bias_gen.md.
+   * - R25
+     - The helper loop was stable only because the bench reference carries 1 pF: 18 degrees at
+       0.1 pF and -26 degrees at 0.02 pF.
+     - serious
+     - The reference enters a common gate MCG referred to VSS, and the loop integrates on an inner
+       node IN held by 2.6 pF to VDD, so the reference's capacitance only adds a far pole.
+     - Rows ``bias_stability_no_cref`` and ``bias_stability_max_cref`` (60 degrees with none and
+       with 3 pF on the pin, slow and fast, both ranges): 77.1 and 68.2 degrees at worst; the locked
+       ``bias_stability`` at 1 pF: 73.8 degrees (signoff sim, commit 08ea0f5).
+   * - R26
+     - A millivolt on VDD moved full scale by about an LSB, because the mirror bus was held to VSS
+       by the pin's capacitance.
+     - serious
+     - The pin leaves the loop (R25). IN is referred to VDD, and an lvt follower with its body on
+       the bus moves the bus with the supply at a gain near 1. The helper's sink is set from the bus
+       and follows neither VDD nor RANGE.
+     - The rejection bench, row ``supply_rejection`` (10 mV step with 1 us edges, 1 LSB): 0.23 LSB
+       at worst, with the 1 mV sine at 10 kHz, 100 kHz and 1 MHz printed. The 100 mV step of
+       supplystep peaks at 2.3 LSB at worst (55 to 113 before) and settles in 24 us.
+   * - R27
+     - VDD and VDDD have independent ranges, but the drivers' first inverters on VDD take the
+       logic's levels.
+     - minor
+     - The datasheet ties VDDD to VDD within a stated difference.
+     - doc/datasheet.md, operating conditions.
+   * - R28
+     - The isolated p-wells need deep n-well, and no area figure carried it.
+     - minor
+     - The floorplan counts the deep n-well of the switch row; the drawn blocks will carry it.
+     - doc/floorplan.md. Not drawn yet.
+   * - R29
+     - The datasheet placed the IREF pin at VDD less one PMOS VSG.
+     - minor
+     - The pin's voltage over the corners is given as the compliance a reference must meet.
+     - The fullscale bench prints ``iref_pin_v``: 0.22 to 0.28 V over the corners and crossings
+       (datasheet, full scale and the IREF pin).
    * - R30
      - Start-up overshoots to several times full scale: at code 255 the output peaks hundreds to
        thousands of LSB over full scale while the bias comes up, and a wake from EN does the same.
@@ -239,6 +286,17 @@ each. The findings and their repairs follow. Figures name their run. "tt run" me
        The startup and wake benches print the peak.
      - ``startup.overshoot_lsb``: 622 and 1849 LSB at slow, low and high range. ``wake.overshoot_lsb``:
        614 to 2877 LSB over the corners, at most at fast, high range (signoff sim, commit 2c20842).
+   * - R31
+     - The RANGE-change and start-up curves rang near their zero crossings.
+     - minor
+     - The ringing was the trapezoidal rule alternating point to point, not a loop: it moved with
+       the largest step and vanished with Gear integration. The step benches use Gear.
+     - doc/bias_gen.md, "Ringing in the step curves": 0.38 to 0.0004 LSB in rangestep at slow.
+   * - R32
+     - The model had no slow tail after a full-scale step.
+     - minor
+     - doc/model.md states the difference and its size.
+     - doc/model.md.
 
 Review of the repair plan
 -------------------------
@@ -269,6 +327,10 @@ Review of the repair plan
    * - P5
      - The order of work would not converge.
      - The array was drawn first and every bench then ran on its extraction.
+   * - P6
+     - At the user's pin supply rejection and the 100 us supply-step row could not both hold.
+     - The common-gate input and the inner node IN (R25, R26), with the charge sum in
+       doc/bias_gen.md.
    * - P7
      - With EN low the drivers' static gates leak 250 times the standby budget: a pfet_01v8 at
        L = 0.15 that is off leaks tens of nA at ff, 70 C, and the natives conduct at VGS = 0.
@@ -278,6 +340,20 @@ Review of the repair plan
        printed), ``standby_iout_leakage`` (0.0079 LSB), ``standby_iref_pin`` and ``wake`` (127 us
        against 300 at slow, low range), signoff sim on commit 2c20842. The fault
        ``iref_clamp_missing`` is caught by ``standby_iref_pin``.
+   * - P8
+     - The whole core could not fit 0.12 mm2.
+     - A floorplan with each block's area before any capacitor was sized: 0.135 mm2 against the
+       budget of 0.15 (doc/floorplan.md).
+   * - P9
+     - A cut of the whole run by a third was below its measured floor.
+     - The function ramp takes reltol 1e-3, set by the 0.5 LSB that its row resolves (half the
+       transient's time, held values within 0.0005 LSB), mismatch samples of fullscale and cellnode
+       take only the points that their sampled rows read, and the range fault aims at the full-scale
+       row without mismatch. The CPU time of each bench is listed in the README.
+   * - P10
+     - Splitting each budget between a schematic issue and a drawn one makes a met row fail later.
+     - The floorplan's wire loads sit in stovik_core and the swingbias bench, and the power row of
+       our own is 28 uW with them.
    * - P minor
      - The logic bench must compare against the model's own cell sum, the model fault must aim at a
        block that the fitting bench simulates, and the noise run must set its own solver.
