@@ -37,12 +37,24 @@ by spice/gates_to_spice.py.
 | reference output resistance | 50 | | | GOhm |
 | reference capacitance at IREF | 0 | 1 | 3 | pF |
 | IREF pin voltage, the reference's compliance | 0.22 | 0.25 | 0.28 | V |
+| VDD less VDDD | | 0 | 0.1 | V |
 | code update rate | | | 2.6 | MS/s |
 
 Every figure is taken with the specification's load on IOUT (0.9 V through 5 kOhm, 2 pF at the pin)
 or with IOUT held at 0.9 V, as each bench says, and with the bench reference of 40 nA, 50 GOhm and
 1 pF. The analog blocks are corner-simulated at tt (1.8 V, 27 C), slow (ss, 1.62 V, 0 C, passives
 high) and fast (ff, 1.98 V, 70 C, passives low).
+
+The code reaches the drivers' first inverters on VDD at the logic's levels, so VDDD must not sit
+more than 0.1 V below VDD. The domains bench (code 255, `signoff sim signoff/stovik.toml domains
+--corner slow,tt,fast`, commit of this text, schematic blocks, extracted array) gives the extra
+current from VDD:
+
+| VDDD against VDD | corner | extra current from VDD | full-scale shift |
+|---|---|---|---|
+| 0.1 V below | fast (VDD 1.98 V, 70 C) | 0.99 uA | under 1e-7 LSB |
+| 0.36 V below (1.62 V) | fast | 31.8 uA | under 1e-7 LSB |
+| 0.36 V above (1.98 V) | slow (VDD 1.62 V, 0 C) | under 1 pA | under 1e-7 LSB |
 
 ## Timing
 
