@@ -47,7 +47,7 @@ high) and fast (ff, 1.98 V, 70 C, passives low).
 
 The code reaches the drivers' first inverters on VDD at the logic's levels, so VDDD must not sit
 more than 0.1 V below VDD. The domains bench (code 255, `signoff sim signoff/stovik.toml domains
---corner slow,tt,fast`, commit of this text, schematic blocks, extracted array) gives the extra
+--corner slow,tt,fast` on the circuits of commit ed86097, schematic blocks, extracted array) gives the extra
 current from VDD:
 
 | VDDD against VDD | corner | extra current from VDD | full-scale shift |
