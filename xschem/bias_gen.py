@@ -65,20 +65,27 @@ def devices():
 
     # VC FOLLOWER
     # The cell nodes step with IOUT through the switches' DIBL and kick VC through 263 cascode overlaps.
-    # MCC holds VC with charge, so the kick is divided by its 27 pF and the follower only sets the DC
-    # level. MF runs at 16 unit currents, 0.64 uA at both ranges.
+    # MCC holds VC with charge, and a flipped follower returns the kick: MFA holds MF's current, so a
+    # move of VC lands on FY, whose only load is MF's output conductance, and MFN returns it to VC.
+    # FY's pole, MF's gds over about 10 fF, sits above the loop's unity gain.
     found.append(("MR", "pfet_01v8_lvt", 3.2, 0.5, 1, "VFP", "VFP", "VCR", "VDD",
-                  "W=3.2: MF runs at about 8 x its current density, so VC sits 80 to 100 mV above VCR at slow, which raises MID", 10, 3))
+                  "W=3.2: MF runs at about 6 x its current density, so VC sits 80 to 100 mV above VCR at slow, which raises MID", 10, 3))
     found.append(("MRS", "nfet_01v8", 0.45, 20, 1, "VFP", "VCR", "VSS", "VSS",
                   "a quarter of MD: on VG it let VG latch at VDD with VCR pulled down", 10, 4))
-    found.append(("MF", "pfet_01v8_lvt", 8, 0.5, 1, "VSS", "VFP", "VC", "VDD",
-                  "2.5 x MR at 16 unit currents: the density of the 10.24 uA follower, so VC sits where it did", 11, 3))
-    found.append(("MPF", "pfet_01v8", 4, 4, 2, "VC", "PD", "VDD", "VDD",
-                  "2 x MPD: 4 unit currents into MF, 0.16 uA at low range, 0.64 uA at high", 11, 1))
-    found.append(("MFS", "pfet_01v8", 1, 0.15, 1, "FL", "RANGE", "VDD", "VDD",
-                  "cuts MPL off at RANGE = 1", 12, 0))
-    found.append(("MPL", "pfet_01v8", 12, 4, 6, "VC", "PD", "FL", "VDD",
-                  "6 x MPD at low range only: 12 more unit currents, 0.64 uA into MF", 12, 1))
+    found.append(("MF", "pfet_01v8_lvt", 5, 0.5, 2, "FY", "VFP", "VC", "VDD",
+                  "W=5 at 0.4 uA: the density of the earlier followers, so VC sits where it did", 11, 3))
+    found.append(("MF2", "pfet_01v8_lvt", 5, 0.5, 2, "FH", "VFP", "VC", "VDD",
+                  "a second MF at RANGE = 1, where MFA's current doubles", 12, 3))
+    found.append(("MFW", "nfet_01v8", 1, 0.15, 1, "FH", "RANGE", "FY", "VSS", "", 12, 2))
+    found.append(("MFA0", "nfet_01v8", 2.5, 20, 1, "FY", "VCR", "VSS", "VSS",
+                  "1.4 x MD: 0.2 uA at low range, 0.4 uA at high", 11, 4))
+    found.append(("MFA1", "nfet_01v8", 2.5, 20, 1, "FY", "VCR", "VSS", "VSS", "", 11, 5))
+    found.append(("MFN", "nfet_01v8_lvt", 2, 0.5, 1, "VC", "FY", "VSS", "VSS",
+                  "W=2 L=0.5: small, so FY carries little capacitance", 12, 4))
+    found.append(("MPF", "pfet_01v8", 6, 4, 3, "VC", "PD", "VDD", "VDD",
+                  "3 x MPD: 6 unit currents into VC", 11, 1))
+    found.append(("MPL", "pfet_01v8", 16, 4, 8, "VC", "PD", "VDD", "VDD",
+                  "8 x MPD: 16 more, 0.88 uA into VC at low range, 3.5 uA at high", 12, 1))
     found.append(("MCC", "nfet_01v8_lvt", 360, 10, 36, "VSS", "VC", "VSS", "VSS",
                   "lvt W=360 L=10, 3600 um2: 28.9 pF on VC at slow with the array, under its 30 pF row", 13, 4))
 
