@@ -58,10 +58,10 @@ ac lin 1 100k 100k
 let vg_pf = 1e12*imag(1/v(vg))/(2*pi*100e3)
 print vg_pf
 alter IPVG ac=0
-* Read VC at 3 MHz: below 1 MHz the follower's admittance has an inductive part, from the pole of its gate node, that cancels the capacitance
+* Read VC at 30 MHz: up to a few MHz the driver's loop gives its admittance an inductive part that cancels some of the capacitance
 alter IPVC ac=1
-ac lin 1 3meg 3meg
-let vc_pf = 1e12*imag(1/v(vc))/(2*pi*3e6)
+ac lin 1 30meg 30meg
+let vc_pf = 1e12*imag(1/v(vc))/(2*pi*30e6)
 print vc_pf
 alter IPVC ac=0
 * Read IN at 3 MHz too, where the helper loop's gain is under 0.01

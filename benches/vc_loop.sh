@@ -1,7 +1,6 @@
 #!/usr/bin/env bash
 # Usage: bash benches/vc_loop.sh, from the project's root inside a signoff command bench.
 set -euo pipefail
-root=$PWD
 dir=${SIGNOFF_DIR:?SIGNOFF_DIR is not set}
 : "${SIGNOFF_HEADER:?}" "${SIGNOFF_NETLIST:?}"
 

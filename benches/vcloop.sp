@@ -1,5 +1,4 @@
 Stovik VC driver stability: loop gain of the flipped follower, VC to MF to FY to MFN to VC, by Tian's method
-.param range=0
 
 * SUPPLY, RANGE AND REFERENCE
 VDD vdd 0 {vdd}

@@ -13,7 +13,7 @@ states. The pair's gates swing between VSS and a rail VSWH that tracks the switc
 a replica switch. The reference enters bias_gen through a common gate referred to VSS, and the
 mirror gates are driven by bias_helper, an lvt follower from an inner node IN that also starts the
 bias from no current. The array's cascode gate VC is held by 27 pF of MOS capacitance and set by a
-0.64 uA PMOS follower. The unit array is drawn in Magic as a common centroid, and every bench
+flipped voltage follower of 0.92 uA at the low range. The unit array is drawn in Magic as a common centroid, and every bench
 simulates its extraction.
 
 ```
@@ -109,9 +109,9 @@ Rows of our own in the same run:
 
 Since that run, VC is held by charge and the power is cut (doc/bias_gen.md, runs of `signoff sim` on
 the circuits of commit e5bb430 with the floorplan's wire loads). The power reads 25.2 uW at tt, and the
-project's row power_budget holds it to 28 uW. The VG kick 100 ns after a full-scale edge reads
-0.058 LSB at slow, high range against its 0.05 LSB, and stands in signoff/pending
-(doc/failures/vg_kick_vc_charge.md). The swingbias bench now judges the output error 100 ns after an
+project's row power_budget holds it to 28 uW. VC is now driven by a flipped voltage follower
+(doc/bias_gen.md), and the VG kick 100 ns after a full-scale edge reads 0.040 LSB at slow, high
+range against its 0.05 LSB (settling bench, commit 7db337c, schematic blocks, extracted array). The swingbias bench now judges the output error 100 ns after an
 edge against operating points, at IOUT 0.6 V and, in the row vswh_recovery_1v2, at 1.2 V.
 
 Outside CI, `make noise` estimates the output noise from .noise at code 255 (tt, 20 Hz to 2.6 MHz,

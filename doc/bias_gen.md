@@ -38,20 +38,28 @@ The legs:
   whose gate VCP sits one unit VSG below VDD.
 - The 24 high-range VG units and 4 high-range VC units are steered to VSS at RANGE = 0 by an NMOS
   switch pair, never opened. Their channel charge stays put when RANGE changes.
-- MD, a W=1.8 L=20 diode fed by 4 units (8 at RANGE = 1), sets VCR. A PMOS source follower MF drives
-  VC from it at 16 unit currents (0.64 uA) at both ranges, mirrored from the IBIAS diode: MPF gives 4
-  unit currents, and MPL 12 more at the low range only, cut off by MFS at RANGE = 1. Its gate VFP comes
-  from MR, a replica on VCR sunk by a quarter copy of MD. MF runs at the current density that the
-  earlier 10.24 uA follower had, so VC sits where it did, 80 to 100 mV above VCR at slow.
-- MCC, an nfet_01v8_lvt of W=360 L=10 from VC to VSS, holds VC with charge: 28.9 pF on VC at slow
-  with the array's 2.3 pF, close to the 30 pF row, because the VG kick row asks for all it can get. A full-scale edge steps the cell nodes through the switches' drain shift,
-  and the 263 cascode overlaps carry that charge to VC. MCC divides it, and the follower only sets
-  the DC level, with a time constant near 1.4 us.
-- VC's kick is the same in volts at both ranges and is held by the same capacitance, so the
-  follower keeps the same current at both. The kick still lasts microseconds, and VG follows it by
-  0.09 through the units' gate-drain capacitance, which misses the vg_kick row at the high range
-  (doc/failures/vg_kick_vc_charge.md).
-- MNS and the IBIAS cascodes take their gates from VCR, not VC, so the follower's current never
+- MD, a W=1.8 L=20 diode fed by 4 units (8 at RANGE = 1), sets VCR. MR, a replica on VCR sunk by a
+  quarter copy of MD, gives VFP, the gate of the VC driver.
+- The VC driver is a flipped voltage follower. MF, a PMOS lvt follower (W=5 L=0.5) from VC into the
+  node FY, has its current held by MFA, two W=2.5 L=20 copies of MD on VCR (0.39 uA at RANGE = 0,
+  0.78 uA at RANGE = 1, where MF2 joins MF through MFW so the density stays put). MPF and MPL source
+  22 unit currents into VC from the IBIAS diode (0.88 uA at RANGE = 0, 3.5 uA at RANGE = 1), and the
+  shunt MFN (nfet_01v8_lvt W=2 L=0.5) from VC to VSS, gated by FY, takes what MF does not.
+- A move of VC changes MF's current, which FY cannot pass to MFA, so FY moves by gm(MF)/gds(MF) of it
+  and MFN returns the charge. The loop's gain is about 350 (51 dB) at RANGE = 0. Its unity gain sits
+  near 0.9 MHz at RANGE = 0 and 3 MHz at RANGE = 1, with C_VC the dominant pole; FY's pole, MF's
+  output conductance over about 10 fF, lies above it and leaves 75 to 81 degrees of margin.
+- MF runs at the current density of the earlier followers, so VC sits where it did, 80 to 100 mV
+  above VCR at slow, which raises MID.
+- MCC, an nfet_01v8_lvt of W=360 L=10 from VC to VSS, holds VC with charge: 29.4 pF on VC at slow
+  with the array's 2.3 pF, under the 30 pF row. A full-scale edge steps the cell nodes through the
+  switches' drain shift, and the 263 cascode overlaps carry that charge to VC. MCC divides it, and the
+  driver gives it back. The old 0.64 uA follower took about 1.4 us, too slow for the vg_kick row at
+  the high range (doc/failures/vg_kick_vc_charge.md).
+- The driver takes 0.92 uA at RANGE = 0 (0.88 uA into VC and MR's 40 nA), within its 1 uA budget.
+  At RANGE = 1 MPL stays on and the driver takes about 3.6 uA, where the kick is largest in LSB and
+  the full scale is four times larger.
+- MNS and the IBIAS cascodes take their gates from VCR, not VC, so the driver's current never
   depends on VC and start-up has no state without current.
 - IBIAS comes from two copies of the array unit on VG and VCR into a PMOS mirror of ratio 4. It follows
   RANGE with no switch and loads neither the pin nor the bus.
@@ -179,29 +187,46 @@ about 0.5 uW more than the native follower and its sink did. The steered high-ra
 
 ## VC held by charge
 
-Run V is a set of `signoff sim signoff/stovik.toml BENCH --corner CORNER` runs of the circuits of
-commit e5bb430, with the floorplan's wire loads in stovik_core and in the swingbias bench. Run E was
-made before VC was held by charge, and run V before the common-gate input; the two changes touch
-different devices of bias_gen.
+Run D is a set of `signoff sim signoff/stovik.toml BENCH --corner CORNER` runs of the circuits of
+commit 7db337c (schematic blocks, extracted array), with the floorplan's wire loads in stovik_core
+and in the swingbias bench. It is the first run with the flipped follower on VC.
 
-A full-scale edge kicks VC by about 0.1 mV at slow, high range, and the follower gives it back with
-a time constant near 1.4 us. The output error 100 ns after the edge is judged against the operating
-point of the new code, with IOUT held at 0.6 V and at 1.2 V (swingbias bench). The settling and VG
-kick figures come from the settling bench, with the specification's load.
+A full-scale edge kicks VC by about 0.1 mV at slow, high range. The kick builds up for 50 to 80 ns
+while IOUT settles, and the driver returns it with the loop's unity gain, 0.8 to 0.9 MHz at RANGE = 0
+and 2.8 to 3.2 MHz at RANGE = 1. The output error 100 ns after the edge is judged against the
+operating point of the new code, with IOUT held at 0.6 V and at 1.2 V (swingbias bench). The
+settling and VG kick figures come from the settling bench, with the specification's load.
 
 | figure (bench) | limit | slow, RANGE 0 / 1 | fast, RANGE 0 / 1 |
 |---|---|---|---|
-| output error 100 ns after a full-scale edge, IOUT 0.6 V (swingbias) | 0.1 LSB | 0.014 / 0.038 LSB | 0.011 / 0.028 LSB |
-| output error 100 ns after a full-scale edge, IOUT 1.2 V (swingbias) | 0.1 LSB | 0.030 / 0.0375 LSB | 0.018 / 0.023 LSB |
+| VC driver phase margin (vcloop) | 60 deg | 81.0 / 75.4 deg | 79.4 / 74.8 deg |
+| VC driver unity gain (vcloop) | | 0.92 / 3.22 MHz | 0.78 / 2.78 MHz |
+| output error 100 ns after a full-scale edge, IOUT 0.6 V (swingbias) | 0.1 LSB | 0.004 / 0.009 LSB | 0.001 / 0.008 LSB |
+| output error 100 ns after a full-scale edge, IOUT 1.2 V (swingbias) | 0.1 LSB | 0.018 / 0.025 LSB | 0.015 / 0.016 LSB |
 | VSWH droop on a full-scale edge (swingbias) | 3 mV | 2.32 / 2.53 mV | 2.40 / 2.64 mV |
-| full-scale settling to 0.5 LSB (settling) | 150 ns | 86.1 / 81.2 ns | 83.2 / 79.2 ns |
-| VG off its operating point 100 ns after the edge (settling) | 0.05 LSB | 0.014 / 0.058 LSB | 0.016 / 0.041 LSB |
-| held value against DC at 2.6 MS/s (update) | 1 LSB | 0.142 / 0.029 LSB | 0.109 / 0.029 LSB |
+| full-scale settling to 0.5 LSB (settling) | 150 ns | 86.0 / 80.6 ns | 83.2 / 78.8 ns |
+| VG off its operating point 100 ns after the edge (settling) | 0.05 LSB | 0.015 / 0.040 LSB | 0.013 / 0.030 LSB |
+| held value against DC at 2.6 MS/s (update) | 1 LSB | 0.145 / 0.036 LSB | 0.108 / 0.032 LSB |
+| RANGE change to 0.5 LSB of 40 nA (rangestep), worse direction | 100 us | 42.8 us | 50.2 us |
+| start-up to 0.5 LSB (startup) | 500 us | 102 / 54 us | 104 / 61 us |
+| 100 mV supply step to 0.5 LSB (supplystep) | 100 us | 22.8 / 17.9 us | 24.2 / 19.3 us |
+| 10 mV supply-step peak (rejection) | 1 LSB | 0.135 / 0.187 LSB | 0.097 / 0.139 LSB |
+| full scale for a 1 mV sine on VDD at 1 MHz (rejection) | | 0.018 / 0.017 LSB | 0.011 / 0.013 LSB |
+| VC (vcloop) | | 0.771 / 0.801 V | 0.685 / 0.718 V |
 
-The VG kick is missed at slow, high range, and stands in signoff/pending. Its cause, the attempts
-and the kit's drain shift of the switches at L = 0.3, 0.5 and 0.8 are in
-doc/failures/vg_kick_vc_charge.md. The switches stay at L = 0.3, because L = 0.5 removes only 14% of
-the shift at slow.
+At tt the margin is 80.5 / 74.8 degrees, VC sits at 0.732 / 0.762 V and VG's kick reads 0.016 /
+0.031 LSB. VC sits within 3 mV of the 0.64 uA follower's level at slow, and 4 to 14 mV below it at
+tt and fast. The driver's loop also holds VC against VDD, so the 1 MHz sine, which reached full
+scale mostly through VC, now gives a seventh of its earlier 0.09 to 0.12 LSB. The VC capacitance
+row reads 29.4 pF at slow, low range (bias bench, now read at 30 MHz, above the driver's loop).
+
+The vcloop bench cuts the loop in a copy of bias_gen's netlist that benches/vc_loop.sh makes, with
+the sources of MF and MF2 on a port of their own, and probes it by Tian's method with the array,
+MCC and swing_bias in place. Its row, vc_driver_stability, runs at every corner and both ranges.
+
+The earlier 0.64 uA follower left VG 0.0547 LSB off at slow, high range (doc/failures/vg_kick_vc_charge.md,
+which also gives the kit's drain shift of the switches at L = 0.3, 0.5 and 0.8). The switches stay
+at L = 0.3.
 
 ## Power
 

@@ -1,4 +1,4 @@
-# VC held by charge leaves VG kicked 100 ns after a full-scale edge
+# VC held by charge left VG kicked 100 ns after a full-scale edge
 
 ## Symptom
 With VC decoupled by MOS capacitance and fed by a 0.64 uA follower, the vg_kick row (0.05 LSB) was
@@ -31,6 +31,9 @@ schematic blocks, extracted array):
 | 28.9 pF on VC (MCC W=360), under the 30 pF row | 0.0581 LSB | commit e5bb430 |
 | 28.9 pF, follower at 10.24 uA at high range (MPF 64 unit currents, MF W=128) | 0.0470 LSB | clone of commit df504c8 with the change |
 | reference: the 10.24 uA follower, no decoupling | 0.0326 LSB | commit 8654812 |
+| 28.9 pF, follower at 0.64 uA, on commit 812d78f | 0.0547 LSB | `signoff sim`, commit 812d78f |
+| flipped follower with MFD, 0.96 uA at both ranges, loop unity gain 0.63 MHz | 0.0542 LSB | scratch run of the work leading to commit 7db337c |
+| flipped follower, 0.88 uA at RANGE = 0 and 3.5 uA at RANGE = 1, unity gain 0.9 and 3.2 MHz | 0.0404 LSB | commit 7db337c |
 
 The scratch decks kept the operating points of the product circuit, so their figure is read from VG
 at 100 ns rather than from the row's measure.
@@ -54,8 +57,29 @@ At slow, where the row is missed, L = 0.5 removes only 14% of the shift, so the 
 L = 0.3. L = 0.8 halves it, which would bring vg_kick near 0.04 LSB, but it multiplies the switches'
 gate charge by 2.7 and VSWH's decoupling with it, about 30,000 um2 more than the floorplan holds.
 
+## Fix
+VC is now driven by a flipped voltage follower (doc/bias_gen.md, Circuit). MF's current is held by
+MFA, so a move of VC lands on the high-impedance node FY, and the shunt MFN returns the charge with
+the loop's gain. The output conductance grows by that gain only up to the loop's unity gain, and the
+unity gain cannot go far above gm(MF) gm(MFN) / (C_VC C_FY), square-rooted, while FY's pole stays
+above it.
+
+- With a diode MFD on FY setting the loop's gain near 16, and 0.96 uA at both ranges, the unity
+  gain was 0.63 MHz, and vg_kick moved only from 0.0547 to 0.0542 LSB. The kick builds up for 50 to 80 ns while IOUT settles, so a driver must answer within
+  a few tens of nanoseconds to change VC at 100 ns.
+- MFD, a diode on FY that set the loop's gain, cost FY 7 to 15 fF and was removed. FY's only load is
+  now MF's output conductance.
+- At RANGE = 1 the driver's current now follows the unit current (MPL stays on, MFA's current
+  doubles, MF2 joins MF): 3.5 uA into VC, unity gain 3.2 MHz, 75 degrees of margin at slow. At
+  RANGE = 0 it stays at 0.88 uA, where the row holds by a wide margin.
+
+Settling bench, commit 7db337c, schematic blocks, extracted array:
+
+| corner | RANGE 0 | RANGE 1 |
+|---|---|---|
+| tt | 0.0165 LSB | 0.0306 LSB |
+| slow | 0.0146 LSB | 0.0404 LSB |
+| fast | 0.0126 LSB | 0.0304 LSB |
+
 ## Status
-The row stands in signoff/pending with its best figure within the 1 uA follower budget, 0.0581 LSB.
-A follower of 10.24 uA at high range only meets it by 6% and leaves the low range's power as it is,
-but it spends the current that the charge was meant to replace, so we did not keep it. The other way
-out is L = 0.8 switches with the VSWH decoupling grown to match, which costs area.
+Met. The row has left signoff/pending. The switches stay at L = 0.3.
