@@ -6,12 +6,14 @@ VRANGE range 0 {range*vdd}
 IREF iref 0 40n
 RREF iref 0 50G
 CREF iref 0 1p
+VEN enpin 0 {vdd}
+REN enpin en 2k
 
 * BIAS, BROKEN AT THE FOLLOWER'S SOURCE
 * bias_gen_vcprobe is bias_gen with the sources of MF and MF2 on the port VCS (benches/vc_loop.sh).
 * VPROBE and IPROBE carry no DC; the two AC runs give the return ratio with both loading sides in place.
-xhelper inner bus vdd 0 bias_helper
-xbias iref range vg vc ibias bus inner vdd 0 vcs bias_gen_vcprobe
+xhelper inner bus en vdd 0 bias_helper
+xbias iref range vg vc ibias bus inner en vdd 0 vcs bias_gen_vcprobe
 VPROBE vc vcs dc 0 ac 0
 IPROBE 0 vc dc 0 ac 0
 
@@ -25,7 +27,7 @@ cw_iref iref 0 10f
 * VC's real load: the array's 263 cascode gates beside MCC
 xarray vs vs vs vs vs vs vs vs vs vs vs vs vs vs vs vs vs vs vs vg vg vc 0 unit_array
 VS vs 0 0.35
-xswing ibias vswh vswl vcd vdd 0 swing_bias
+xswing ibias vswh vswl vcd en vdd 0 swing_bias
 
 .control
 set num_threads=1
