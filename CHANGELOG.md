@@ -12,8 +12,15 @@
 - A 10 mV supply step now moves full scale by 0.23 LSB at its peak at worst (5 to 10 LSB before), and
   the 100 mV step by 2.3 LSB (55 to 113 before). The loop keeps 68 degrees or more from 0 to 3 pF on
   the pin.
+- bias_gen: VC is driven by a flipped voltage follower (MF, its current held by MFA, and the shunt
+  MFN) in place of the 0.64 uA source follower. VG's kick 100 ns after a full-scale edge falls from
+  0.055 to 0.040 LSB at slow, high range. The driver takes 0.92 uA at the low range and about 3.6 uA
+  at the high range.
 
 ### Verification
+- The vcloop bench: the VC driver's loop gain by Tian's method with the array and MCC on VC, with a
+  row of 60 degrees at every corner and both ranges. The bias bench reads VC's capacitance at 30 MHz,
+  above that loop.
 - The rejection bench: a 10 mV supply step inward with 1 us edges and a 1 mV sine from .ac, with a
   row of 1 LSB on the peak.
 - The stability bench takes the reference's capacitance as a parameter, with rows at none and at 3 pF.

@@ -108,8 +108,8 @@ Rows of our own in the same run:
 | Magic DRC of the routed logic | flow (flow_magic_drc) | 0 | 0 | met |
 
 Since that run, VC is held by charge and the power is cut (doc/bias_gen.md, runs of `signoff sim` on
-the circuits of commit e5bb430 with the floorplan's wire loads). The power reads 25.2 uW at tt, and the
-project's row power_budget holds it to 28 uW. VC is now driven by a flipped voltage follower
+the circuits of commit e5bb430 with the floorplan's wire loads). The power reads 26.2 uW at tt on
+commit 7db337c, and the project's row power_budget holds it to 28 uW. VC is now driven by a flipped voltage follower
 (doc/bias_gen.md), and the VG kick 100 ns after a full-scale edge reads 0.040 LSB at slow, high
 range against its 0.05 LSB (settling bench, commit 7db337c, schematic blocks, extracted array). The swingbias bench now judges the output error 100 ns after an
 edge against operating points, at IOUT 0.6 V and, in the row vswh_recovery_1v2, at 1.2 V.

@@ -244,3 +244,10 @@ over the same code pattern, the bias bench and the dump path's 5.1 uA average.
 
 The first column comes from the same benches on commit 8654812, the circuit before this change with
 the floorplan's wire loads. The shares add up to 25.1 uW against the power bench's 25.2 uW.
+
+Run D (commit 7db337c) reads 26.2 uW on the power bench against the 28 uW row. The flipped follower
+takes 0.26 uA more from the bias supply than the 0.64 uA follower at tt, low range, about 0.46 uW,
+and 2.85 uA more at RANGE = 1, where no power row applies. These two figures come from an operating
+point of bias_gen, bias_helper, swing_bias and the array at tt, with the bias supply read alone
+(3.75 against 3.50 uA at RANGE = 0, 7.61 against 4.76 uA at RANGE = 1, circuits of commits 7db337c
+and 812d78f). The rest of the rise from run V's 25.2 uW matches the common-gate input's 0.5 uW.
