@@ -87,7 +87,7 @@ def devices():
     found.append(("MPL", "pfet_01v8", 16, 4, 8, "VC", "PD", "VDD", "VDD",
                   "8 x MPD: 16 more, 0.88 uA into VC at low range, 3.5 uA at high", 12, 1))
     found.append(("MCC", "nfet_01v8_lvt", 360, 10, 36, "VSS", "VC", "VSS", "VSS",
-                  "lvt W=360 L=10, 3600 um2: 28.9 pF on VC at slow with the array, under its 30 pF row", 13, 4))
+                  "lvt W=360 L=10, 3600 um2: 29.4 pF on VC at slow with the array and the driver, under its 30 pF row", 13, 4))
 
     # IBIAS
     # Two unit copies on VG and VCR set IBIAS, so it follows RANGE with no switch and loads neither the pin nor the bus.
