@@ -215,7 +215,8 @@ settling and VG kick figures come from the settling bench, with the specificatio
 | VC (vcloop) | | 0.771 / 0.801 V | 0.685 / 0.718 V |
 
 At tt the margin is 80.5 / 74.8 degrees, VC sits at 0.732 / 0.762 V and VG's kick reads 0.016 /
-0.031 LSB. VC sits within 3 mV of the 0.64 uA follower's level at slow, and 4 to 14 mV below it at
+0.031 LSB, and the model bench agrees with the transistors within 0.0088 LSB. VC sits within 3 mV of the
+0.64 uA follower's level at slow, and 4 to 14 mV below it at
 tt and fast. The driver's loop also holds VC against VDD, so the 1 MHz sine, which reached full
 scale mostly through VC, now gives a seventh of its earlier 0.09 to 0.12 LSB. The VC capacitance
 row reads 29.4 pF at slow, low range (bias bench, now read at 30 MHz, above the driver's loop).
