@@ -41,14 +41,16 @@ VOUT iout 0 {vout}
 
 .control
 set num_threads=1
-* Raise the op's step counts and shunt every node to ground by 1 POhm: with EN low many nodes are
-* held only by picoamperes of leakage, and the default stepping falls back to a transient op at the
-* fast corner. The shunts carry 2 fA a node at most, about 3 pA in all.
-option itl1=1000 gminsteps=100 srcsteps=100 rshunt=1e15
 op
 let final_a = -i(vout)
 let lsb = 40e-9*(1 + 3*v(range)/v(vdd))
 print final_a
+
+* Raise the op's step counts and shunt every node to ground by 1 POhm for the standby start: with EN
+* low many nodes are held only by picoamperes of leakage, and the default stepping falls back to a
+* transient op at the fast corner. The shunts carry 2 fA a node at most, about 3 pA in all. Set them
+* after the operating point of EN high, whose stepping they break at fast, high range.
+option itl1=1000 gminsteps=100 srcsteps=100 rshunt=1e15
 
 save i(vout) v(xcore.vg) v(xcore.vc)
 tran 0.5u 410u 0 1u

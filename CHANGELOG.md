@@ -16,9 +16,16 @@
   (port order IOUT IREF RANGE EN U0 to U14 B0 to B3 VDD VSS) and stovik_top. EN low turns the bias,
   rails and followers off behind hvt headers and cut drains, pulls VG, VC, VSWH, VCD, SW, SWB and the
   IREF pin to VSS, and leaves the logic alone. The RANGE inverter's PMOS is hvt.
+- bias_gen: VC is driven by a flipped voltage follower (MF, its current held by MFA, and the shunt
+  MFN) in place of the 0.64 uA source follower. VG's kick 100 ns after a full-scale edge falls from
+  0.055 to 0.040 LSB at slow, high range. The driver takes 0.92 uA at the low range and about 3.6 uA
+  at the high range.
 
 
 ### Verification
+- The vcloop bench: the VC driver's loop gain by Tian's method with the array and MCC on VC, with a
+  row of 60 degrees at every corner and both ranges. The bias bench reads VC's capacitance at 30 MHz,
+  above that loop.
 - The rejection bench: a 10 mV supply step inward with 1 us edges and a 1 mV sine from .ac, with a
   row of 1 LSB on the peak.
 - The stability bench takes the reference's capacitance as a parameter, with rows at none and at 3 pF.

@@ -220,7 +220,8 @@ settling and VG kick figures come from the settling bench, with the specificatio
 | VC (vcloop) | | 0.771 / 0.801 V | 0.685 / 0.718 V |
 
 At tt the margin is 80.5 / 74.8 degrees, VC sits at 0.732 / 0.762 V and VG's kick reads 0.016 /
-0.031 LSB. VC sits within 3 mV of the 0.64 uA follower's level at slow, and 4 to 14 mV below it at
+0.031 LSB, and the model bench agrees with the transistors within 0.0088 LSB. VC sits within 3 mV of the
+0.64 uA follower's level at slow, and 4 to 14 mV below it at
 tt and fast. The driver's loop also holds VC against VDD, so the 1 MHz sine, which reached full
 scale mostly through VC, now gives a seventh of its earlier 0.09 to 0.12 LSB. The VC capacitance
 row reads 29.4 pF at slow, low range (bias bench, now read at 30 MHz, above the driver's loop).
@@ -249,3 +250,10 @@ over the same code pattern, the bias bench and the dump path's 5.1 uA average.
 
 The first column comes from the same benches on commit 8654812, the circuit before this change with
 the floorplan's wire loads. The shares add up to 25.1 uW against the power bench's 25.2 uW.
+
+Run D (commit 7db337c) reads 26.2 uW on the power bench against the 28 uW row. The flipped follower
+takes 0.26 uA more from the bias supply than the 0.64 uA follower at tt, low range, about 0.46 uW,
+and 2.85 uA more at RANGE = 1, where no power row applies. These two figures come from an operating
+point of bias_gen, bias_helper, swing_bias and the array at tt, with the bias supply read alone
+(3.75 against 3.50 uA at RANGE = 0, 7.61 against 4.76 uA at RANGE = 1, circuits of commits 7db337c
+and 812d78f). The rest of the rise from run V's 25.2 uW matches the common-gate input's 0.5 uW.
