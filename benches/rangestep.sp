@@ -49,6 +49,10 @@ VOUT iout 0 {vout}
 * solver noise, and 10 nV made every step after a change from the low range take about 40 Newton
 * iterations (24 CPU-minutes a run at slow against 20 s). VG and VC converge on reltol far above it.
 .option vntol=1e-6
+* Factor with Sparse, ngspice's own solver, in place of KLU: after a change from an operating
+* point at the low range, KLU left 1 to 3 uV of noise on the inverted RANGE gate at VSS, and every
+* step took about 33 Newton iterations (over 30 minutes a run at slow against 1 with Sparse).
+.option sparse
 
 .control
 * FINALS

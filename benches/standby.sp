@@ -12,6 +12,9 @@ VIREF iref irefpin 0
 IREF irefpin 0 40n
 RREF irefpin 0 50G
 CREF irefpin 0 1p
+* Start the op's search with the pin at VSS, where the core holds it. A pin that the core leaves
+* floating then still reaches its true point below VSS: without the nodeset the op diverged at fast.
+.nodeset v(iref)=0 v(irefpin)=0
 * EN low behind 2 kOhm, as a kit standard cell would hold it
 VEN enpin 0 0
 REN enpin en 2k

@@ -18,3 +18,21 @@ at slow and 57305.6 ns at fast, and the run at slow, low range took 25 s.
 
 Figures from `signoff sim signoff/stovik.toml rangestep --corner slow` and `--corner fast`,
 extracted array.
+
+## Second occurrence
+The whole run on commit 47eb229, with the enable pin and the VC driver, met it again: rangestep at
+slow, low range had not finished after signoff's 30 minutes, and the row range_step had no value.
+Its other three runs took about a minute. Saving every node over 0.03 us after the change showed
+RANGE_B alone alternating point to point, by 1 to 3 uV, now above the 1 uV vntol. The rest of the
+circuit had the same state as a run that reaches the low range by a transient, within 2 uV, apart
+from the dump cascodes' sources.
+
+The noise came from the solver. Over 0.4 us after the change the same deck took 11161 Newton
+iterations with KLU and 456 with Sparse, ngspice's own solver. Loosening vntol to 10 uV, abstol to
+1 pA or reltol to 1e-4 left 2471 to 3509, and changing the inverter's devices gave 448 to 28892 in
+no order, so the circuit was not the cause.
+
+The rangestep deck now factors with Sparse. Every run took about a minute, and the figures of the
+three runs that had finished with KLU did not move (42801.4 ns at slow, 50205 ns at fast).
+
+Figures from copies of the rangestep decks of that run, at slow and fast, extracted array.
