@@ -235,22 +235,25 @@ each. The findings and their repairs follow. Figures name their run. "tt run" me
      - VC was held by current: its follower took 10.24 uA at both ranges, 18.4 uW of 45.3 uW at
        typical, to give back the kick of the cell nodes' step within 100 ns.
      - serious
-     - VC is held by 28.9 pF of MOS capacitance (MCC) and set by a lean follower (doc/bias_gen.md,
-       "VC held by charge"). swing_bias's VSWH follower runs at 4 times IBIAS. The switches stay at
-       L = 0.3, since the kit's drain shift at slow falls only 14% at L = 0.5.
-     - Rows ``power_budget`` (28 uW, tt, low range: 25.2 uW), ``vswh_recovery`` and
+     - VC is held by 29.4 pF of MOS capacitance (MCC) and set by a flipped voltage follower of
+       0.92 uA at RANGE = 0 (doc/bias_gen.md, "VC held by charge"). At RANGE = 1 it takes about
+       3.6 uA, above the plan's 1 uA, because the kick in LSB is largest there and no power row
+       applies. swing_bias's VSWH follower runs at 4 times IBIAS. The switches stay at L = 0.3, since
+       the kit's drain shift at slow falls only 14% at L = 0.5.
+     - Rows ``power_budget`` (28 uW, tt, low range: 26.1 uW), ``vswh_recovery`` and
        ``vswh_recovery_1v2`` (output error 100 ns after a full-scale edge at IOUT 0.6 and 1.2 V,
-       0.038 LSB at worst against 0.1), ``bias_vc_cap`` (28.9 pF against 30) and ``vg_kick``
-       (doc/failures/vg_kick_vc_charge.md), signoff sim runs named in doc/bias_gen.md.
+       0.025 LSB at worst against 0.1), ``bias_vc_cap`` (29.4 pF against 30), ``vg_kick``
+       (0.040 LSB against 0.05) and ``vc_driver_stability`` (74.6 degrees against 60), whole run on
+       commit 9f97f4f.
    * - R25
      - The helper loop was stable only because the bench reference carries 1 pF: 18 degrees at
        0.1 pF and -26 degrees at 0.02 pF.
      - serious
      - The reference enters a common gate MCG referred to VSS, and the loop integrates on an inner
        node IN held by 2.6 pF to VDD, so the reference's capacitance only adds a far pole.
-     - Rows ``bias_stability_no_cref`` and ``bias_stability_max_cref`` (60 degrees with none and
+     - Rows ``bias_stability_open`` and ``bias_stability_cref_max`` (60 degrees with none and
        with 3 pF on the pin, slow and fast, both ranges): 77.1 and 68.2 degrees at worst; the locked
-       ``bias_stability`` at 1 pF: 73.8 degrees (signoff sim, commit 08ea0f5).
+       ``bias_stability`` at 1 pF: 73.9 degrees (whole run on commit 9f97f4f).
    * - R26
      - A millivolt on VDD moved full scale by about an LSB, because the mirror bus was held to VSS
        by the pin's capacitance.
@@ -258,15 +261,17 @@ each. The findings and their repairs follow. Figures name their run. "tt run" me
      - The pin leaves the loop (R25). IN is referred to VDD, and an lvt follower with its body on
        the bus moves the bus with the supply at a gain near 1. The helper's sink is set from the bus
        and follows neither VDD nor RANGE.
-     - The rejection bench, row ``supply_rejection`` (10 mV step with 1 us edges, 1 LSB): 0.23 LSB
-       at worst, with the 1 mV sine at 10 kHz, 100 kHz and 1 MHz printed. The 100 mV step of
-       supplystep peaks at 2.3 LSB at worst (55 to 113 before) and settles in 24 us.
+     - The rejection bench, row ``supply_rejection`` (10 mV step with 1 us edges, 1 LSB): 0.19 LSB
+       at worst, with the 1 mV sine at 10 kHz, 100 kHz and 1 MHz printed (0.018 LSB at most). The
+       100 mV step of supplystep peaks at 1.85 LSB at worst (55 to 113 before) and settles in 24 us
+       (whole run on commit 9f97f4f).
    * - R27
      - VDD and VDDD have independent ranges, but the drivers' first inverters on VDD take the
        logic's levels.
      - minor
-     - The datasheet ties VDDD to VDD within a stated difference.
-     - doc/datasheet.md, operating conditions.
+     - The datasheet ties VDDD to VDD within 0.1 V.
+     - The domains bench, outside the whole run: 0.99 uA more from VDD at fast with VDDD 0.1 V
+       below VDD, 31.8 uA at 0.36 V below (doc/datasheet.md, operating conditions).
    * - R28
      - The isolated p-wells need deep n-well, and no area figure carried it.
      - minor
@@ -284,8 +289,8 @@ each. The findings and their repairs follow. Figures name their run. "tt run" me
      - minor
      - The datasheet tells the controller to hold RST_N low, or code 0, through power-up and wake.
        The startup and wake benches print the peak.
-     - ``startup.overshoot_lsb``: 622 and 1849 LSB at slow, low and high range. ``wake.overshoot_lsb``:
-       614 to 2877 LSB over the corners, at most at fast, high range (signoff sim, commit 2c20842).
+     - ``startup.overshoot_lsb``: 420 to 1432 LSB over the corners. ``wake.overshoot_lsb``: 1237 to
+       4070 LSB, at most at fast, high range (whole run on commit 9f97f4f).
    * - R31
      - The RANGE-change and start-up curves rang near their zero crossings.
      - minor
@@ -295,8 +300,10 @@ each. The findings and their repairs follow. Figures name their run. "tt run" me
    * - R32
      - The model had no slow tail after a full-scale step.
      - minor
-     - doc/model.md states the difference and its size.
-     - doc/model.md.
+     - doc/model.md states the difference and its size, and the model keeps no second term.
+     - doc/model.md, "Slow tail": after a full-scale rise the transistors sit up to 0.018 LSB off
+       their operating point from 200 ns to 1.5 us, from the settling bench of the whole run on
+       commit 9f97f4f.
 
 Review of the repair plan
 -------------------------
@@ -336,9 +343,9 @@ Review of the repair plan
        L = 0.15 that is off leaks tens of nA at ff, 70 C, and the natives conduct at VGS = 0.
      - Every static gate on VDD runs behind an hvt header or has an hvt PMOS; the native and lvt
        followers' drains are cut; SW, SWB, VG, VC, VSWH, VCD and the IREF pin go to VSS
-       (doc/enable.md). Rows ``standby_current`` (1.51 nA at fast against 10, each block's share
-       printed), ``standby_iout_leakage`` (0.0079 LSB), ``standby_iref_pin`` and ``wake`` (127 us
-       against 300 at slow, low range), signoff sim on commit 2c20842. The fault
+       (doc/enable.md). Rows ``standby_current`` (1.40 nA at fast against 10, each block's share
+       printed), ``standby_iout_leakage`` (0.0079 LSB), ``standby_iref_pin`` and ``wake`` (81.9 us
+       against 300 at fast, low range), whole run on commit 9f97f4f. The fault
        ``iref_clamp_missing`` is caught by ``standby_iref_pin``.
    * - P8
      - The whole core could not fit 0.12 mm2.
@@ -349,7 +356,10 @@ Review of the repair plan
      - The function ramp takes reltol 1e-3, set by the 0.5 LSB that its row resolves (half the
        transient's time, held values within 0.0005 LSB), mismatch samples of fullscale and cellnode
        take only the points that their sampled rows read, and the range fault aims at the full-scale
-       row without mismatch. The CPU time of each bench is listed in the README.
+       row without mismatch. The CPU time of each bench is listed in the README beside the run on
+       commit 1980a33: 292 against 304 CPU-minutes for the whole run on one host. A 2-core runner
+       would still take about 148 minutes, and the target stays in signoff/pending
+       (doc/failures/ci_two_core_time.md).
    * - P10
      - Splitting each budget between a schematic issue and a drawn one makes a met row fail later.
      - The floorplan's wire loads sit in stovik_core and the swingbias bench, and the power row of

@@ -9,8 +9,8 @@
 - bias_helper: an nfet_01v8_lvt follower with its body on the bus, a sink set from the bus that
   follows neither VDD nor RANGE, and a start path from VDD that presets the bus and IN low until the
   legs conduct.
-- A 10 mV supply step now moves full scale by 0.23 LSB at its peak at worst (5 to 10 LSB before), and
-  the 100 mV step by 2.3 LSB (55 to 113 before). The loop keeps 68 degrees or more from 0 to 3 pF on
+- A 10 mV supply step now moves full scale by 0.19 LSB at its peak at worst (5 to 10 LSB before), and
+  the 100 mV step by 1.85 LSB (55 to 113 before). The loop keeps 68 degrees or more from 0 to 3 pF on
   the pin.
 - EN, an input on the VDD domain, through driver, swing_bias, bias_gen, bias_helper, stovik_core
   (port order IOUT IREF RANGE EN U0 to U14 B0 to B3 VDD VSS) and stovik_top. EN low turns the bias,
@@ -37,6 +37,13 @@
 - A planted fault, iref_clamp_missing, caught by the standby IREF row.
 - stovik_model follows EN with a wake time that modelfit takes from the wake deck; the logic bench
   loads a code while EN is low and checks that it appears after the wake time.
+- The rangestep deck factors with Sparse: KLU's noise on the inverted RANGE gate kept one run at
+  slow past signoff's 30 minutes. The standby deck nodesets the IREF pin at VSS, and the planted
+  fault dump_cascode_bypassed takes the cascode's gate to DUMP, so that both faults give figures.
+- The function ramp takes reltol 1e-3, which the 0.5 LSB of its row allows, and mismatch samples of
+  fullscale and cellnode take only the points that their rows read.
+- doc/model.md states the slow tail of a full-scale step that the model leaves out, at most
+  0.018 LSB.
 
 ## 0.1.1 (2026-12-25)
 

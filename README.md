@@ -12,9 +12,10 @@ fixed-gate cascode above the dump switch so that the cell node sits at the same 
 states. The pair's gates swing between VSS and a rail VSWH that tracks the switch threshold through
 a replica switch. The reference enters bias_gen through a common gate referred to VSS, and the
 mirror gates are driven by bias_helper, an lvt follower from an inner node IN that also starts the
-bias from no current. The array's cascode gate VC is held by 27 pF of MOS capacitance and set by a
-flipped voltage follower of 0.92 uA at the low range. The unit array is drawn in Magic as a common centroid, and every bench
-simulates its extraction.
+bias from no current. The array's cascode gate VC is held by 29 pF of MOS capacitance and set by a
+flipped voltage follower of 0.92 uA at the low range. EN low puts the core in standby, with the
+bias, rails and drivers off and the logic's code kept. The unit array is drawn in Magic as a common
+centroid, and every bench simulates its extraction.
 
 ```
  D[7:0] ──►┌──────────────┐ UNARY[14:0]  ┌─────────┐ SW/SWB ┌────────────┐ IOUT ◄── sensor (0.6 to 1.2 V)
@@ -54,140 +55,110 @@ A controller that programs one code after reset must therefore give three clock 
 
 ## Results
 
-Every figure below comes from one whole `signoff run signoff/stovik.toml` on commit 3753c93, run by
-`.ci/run` on a clean clone with an empty HOME, unless its row names another run. unit_array is
-simulated as its extraction (capacitance only) from the Magic layout; bias_gen, bias_helper,
+Every figure below comes from one whole `.ci/run` on a clean clone of commit 9f97f4f with an empty
+HOME: SIGNOFF PASS for stovik and for unit_array, and all five planted faults caught. unit_array is
+simulated as its extraction (capacitance only) from the Magic layout. bias_gen, bias_helper,
 swing_bias, driver, steer_pair and unit_source are schematic netlists with junction areas, and
-stovik_core keeps estimated wire loads on IOUT, VSWH and VCD only. Mismatch rows use signoff's fixed
-seeds. The signoff row of each line is given with its bench.
+stovik_core carries the floorplan's estimated wire loads (doc/floorplan.md). Mismatch rows use
+signoff's fixed seeds. doc/datasheet.md gives every row with its corner and sample (Run A there).
 
-| row | bench (signoff row) | limit | worst | where | netlist | status |
-|---|---|---|---|---|---|---|
-| DNL, 100 samples | linearity (dnl) | 0.5 LSB | 0.215 LSB | slow, 0 C, low range | extracted array | met |
-| INL, 100 samples | linearity (inl) | 0.75 LSB | 0.361 LSB | slow, 0 C, low range | extracted array | met |
-| INL stretch | linearity (inl_stretch) | 0.5 LSB | 0.361 LSB | as above | extracted array | met |
-| full scale, 30 samples | fullscale (fullscale) | ±5% | -1.67% | tt, high range | extracted array | met |
-| full scale at typical, no mismatch | fullscale | | 10.201 uA (+0.015%) and 40.803 uA (+0.006%) | tt, low and high range | extracted array | printed |
-| settling | settling (settling) | 150 ns | 84.7 ns | slow, low range | extracted array | met |
-| settling stretch | settling (settling_stretch) | 100 ns | 84.7 ns | slow, low range | extracted array | met |
-| update at 2.6 MS/s | update (update) | 1 LSB | 0.143 LSB | slow, low range | extracted array | met |
-| output impedance, 0.6 to 1.2 V | impedance (impedance) | 1 LSB | 0.0063 LSB | slow, 0 C, low range | extracted array | met |
-| power, typical, low range | power (power) | 50 uW | 45.3 uW | tt | extracted array | met |
-| whole circuit at typical, full ramp with its logic | function (function_typical) | 0.5 LSB | 0.0031 LSB | tt, low range | extracted array | met |
-| whole circuit at every corner, full ramp with its logic | function (function) | 0.5 LSB | 0.0037 LSB | slow, low range | extracted array | met |
-| bias loop phase margin | stability (bias_stability) | 60 deg | 70.5 deg | slow, low range | extracted array | met |
-| start-up from no current | startup (bias_startup) | 500 us | 121 us | slow, low range | extracted array | met |
-| start-up stretch | startup (bias_startup_stretch) | 300 us | 121 us | as above | extracted array | met |
-| model agreement over a full ramp | model (model) | 0.25 LSB | 0.0049 LSB | tt, low range | model against extracted array | met |
-| logic bench around the model, reset test | logic (logic_bench, logic_reset) | 0, 0 | 0 failures in 4464 checks, 0 unknowns | | model, RTL | met |
-| flow violations and slack, 5% derate | flow (flow_violations, flow_slack_slow, flow_slack_fast) | 0, 0 ns | 0, 0.786 ns, 0.112 ns | slow and fast | routed gates | met |
+| row | bench (signoff row) | limit | worst | where | status |
+|---|---|---|---|---|---|
+| DNL, 100 samples | linearity (dnl) | 0.5 LSB | 0.207 LSB | slow, 0 C, low range | met |
+| INL, 100 samples | linearity (inl, inl_stretch) | 0.75 and 0.5 LSB | 0.342 LSB | slow, 0 C, low range | met |
+| full scale, 30 samples | fullscale (fullscale) | ±5% | -1.71% | tt, high range | met |
+| settling | settling (settling, settling_stretch) | 150 and 100 ns | 86.2 ns | slow, low range | met |
+| update at 2.6 MS/s | update (update) | 1 LSB | 0.144 LSB | slow, low range | met |
+| output impedance, 0.6 to 1.2 V | impedance (impedance) | 1 LSB | 0.0062 LSB | slow, 0 C, low range | met |
+| power, typical, low range | power (power) | 50 uW | 26.1 uW | tt | met |
+| whole circuit, full ramp with its logic, tt and every corner | function (function_typical, function) | 0.5 LSB | 0.0021 and 0.0028 LSB | tt and slow, low range | met |
+| bias loop phase margin, reference 1 pF | stability (bias_stability) | 60 deg | 73.9 deg | slow | met |
+| start-up from no current | startup (bias_startup, bias_startup_stretch) | 500 and 300 us | 104 us | fast, low range | met |
+| model agreement over a full ramp | model (model) | 0.25 LSB | 0.0097 LSB | tt, low range | met |
+| logic bench around the model, reset test | logic (logic_bench, logic_reset) | 0, 0 | 0 failures in 6852 checks, 0 unknowns | | met |
+| flow violations and slack, 5% derate | flow (flow_violations, flow_slack_slow, flow_slack_fast) | 0, 0 ns | 0, 0.786 ns, 0.112 ns | slow and fast | met |
 
 Rows of our own in the same run:
 
 | row | bench | limit | worst | status |
 |---|---|---|---|---|
-| unit current sigma, 200 samples at slow, 0 C, low range | unit | 1.5% | 1.38% | met |
-| IREF pin current | fullscale | 40 nA ± 0.1% | 40.017 nA | met |
-| code 0 current | fullscale | 0.1 LSB | 0.0006 LSB | met |
-| cell-node step between dump and output, IOUT at 0.9 V | cellnode | 2 mV | 0.71 mV | met |
-| cell node at full scale, IOUT at 0.6 V, 30 samples at slow | cellnode | 0.30 to 0.45 V | 0.314 V | met |
-| VCD below VDD | cellnode | 0.15 V | 0.213 V | met |
-| full scale within 0.5 LSB after a RANGE change | rangestep | 100 us | 49.2 us | met |
-| full scale within 0.5 LSB after a 100 mV supply step | supplystep | 100 us | 49.8 us | met |
-| VG and VC at the first transient point against the operating point (drift at the start) | settling, update, power, function (BENCH_vg_start, BENCH_vc_start) | 100 uV | 0.50 uV | met |
-| transient-op fallback | settling, update, power, function (BENCH_op) | 0 | 0 | met |
-| least swing_bias margin above saturation | swingbias | 50 mV | 127 mV | met |
-| VSWH droop on a full-scale edge | swingbias | 3 mV | 2.32 mV | met |
-| driver pull-up and pull-down overdrive | driver | 0.15 V | 0.36 V and 0.81 V | met |
-| VG kick 100 ns after a full-scale edge | settling | 0.05 LSB | 0.032 LSB | met |
-| output error 100 ns after a full-scale edge, IOUT at 0.6 V | swingbias | 0.1 LSB | 0.038 LSB (fast, low range) | met |
-| VG capacitance | bias | 60 pF | 55.5 pF | met |
-| VC capacitance, read at 3 MHz | bias | 30 pF | 2.31 pF | met |
-| delivered top with its logic as standard cells: held value against DC, codes 0, 255, 128, 1 | top (top_held) | 1 LSB | 0.027 LSB (tt, low range) | met |
-| delivered top: VG at the first transient point, transient-op fallback | top (top_vg_start, top_op) | 100 uV, 0 | 0.39 uV, 0 | met |
-| model's own DNL, INL and full scale, both ranges, fitted at each corner | modelfit (modelfit_dnl, modelfit_inl, modelfit_fullscale_low, modelfit_fullscale_high) | 0.5 LSB, 0.75 LSB, ±5% | 0.00021 LSB, 0.00020 LSB, +0.035% and +0.026% (fast) | met |
-| Magic DRC of the routed logic | flow (flow_magic_drc) | 0 | 0 | met |
-
-Since that run, VC is held by charge and the power is cut (doc/bias_gen.md, runs of `signoff sim` on
-the circuits of commit e5bb430 with the floorplan's wire loads). The power reads 26.2 uW at tt on
-commit 7db337c, and the project's row power_budget holds it to 28 uW. VC is now driven by a flipped voltage follower
-(doc/bias_gen.md), and the VG kick 100 ns after a full-scale edge reads 0.040 LSB at slow, high
-range against its 0.05 LSB (settling bench, commit 7db337c, schematic blocks, extracted array). The swingbias bench now judges the output error 100 ns after an
-edge against operating points, at IOUT 0.6 V and, in the row vswh_recovery_1v2, at 1.2 V.
-
-The enable pin's rows are newer than that run. Their figures come from `signoff sim` of the
-standby bench at tt and fast and of the wake bench at every corner, both ranges, on commit 2c20842
-(extracted array, schematic blocks). doc/enable.md gives each block's share and every corner.
-
-| row | bench | limit | worst | status |
-|---|---|---|---|---|
-| current from VDD with EN low, the worse of codes 255 and 0 (tt and fast) | standby (standby_current) | 10 nA | 1.51 nA (fast, high range) | met |
-| IOUT leakage at 1.2 V with EN low (fast) | standby (standby_iout_leakage) | 0.1 LSB | 0.0079 LSB | met |
-| IREF pin with EN low | standby (standby_iref_pin) | ±50 mV | -0.43 mV | met |
-| standby operating points without the transient-op fallback | standby (standby_op) | 0 | 0 | met |
-| full scale within 0.5 LSB after EN rises, code 255 | wake (wake) | 300 us | 127 us (slow, low range) | met |
-| wake transient without the transient-op fallback | wake (wake_op) | 0 | 0 | met |
+| unit current sigma, 200 samples at slow, 0 C | unit | 1.5% | 1.35% | met |
+| IREF pin current, full scale without mismatch, code 0 | fullscale | 40 nA ± 0.1%, ±5%, 0.1 LSB | 40.006 nA, +0.033%, 0.0006 LSB | met |
+| cell-node step, IOUT at 0.9 V | cellnode | 2 mV | 0.79 mV | met |
+| cell node at full scale, IOUT at 0.6 V, 30 samples and no mismatch | cellnode | 0.30 to 0.45 V | 0.321 and 0.426 V | met |
+| VCD below VDD | cellnode | 0.15 V | 0.223 V | met |
+| full scale within 0.5 LSB after a RANGE change, after a 100 mV supply step | rangestep, supplystep | 100 us | 50.2 and 24.2 us | met |
+| peak of full scale after a 10 mV supply step | rejection | 1 LSB | 0.189 LSB | met |
+| bias loop phase margin with no reference capacitance and with 3 pF | stability | 60 deg | 77.1 and 68.2 deg | met |
+| VC driver phase margin | vcloop | 60 deg | 74.6 deg | met |
+| VG capacitance, VC capacitance | bias | 60 pF, 30 pF | 55.6 pF, 29.4 pF | met |
+| power with the floorplan's wire loads, tt, low range | power | 28 uW | 26.1 uW | met |
+| VG kick 100 ns after a full-scale edge | settling | 0.05 LSB | 0.040 LSB | met |
+| output error 100 ns after a full-scale edge, IOUT at 0.6 and 1.2 V | swingbias | 0.1 LSB | 0.009 and 0.025 LSB | met |
+| VSWH droop on a full-scale edge | swingbias | 3 mV | 2.80 mV | met |
+| least swing_bias margin above saturation | swingbias | 50 mV | 126 mV | met |
+| driver pull-up and pull-down overdrive | driver | 0.15 V | 0.36 and 0.81 V | met |
+| VG and VC at the first transient point against the operating point, transient-op fallback | settling, update, power, function, top, driver, swingbias, modelfit | 100 uV, 0 | 0.47 uV, 0 | met |
+| current from VDD with EN low, tt and fast | standby | 10 nA | 1.40 nA | met |
+| IOUT leakage at 1.2 V with EN low | standby | 0.1 LSB | 0.0079 LSB | met |
+| IREF pin with EN low, standby operating points | standby | ±50 mV, 0 | -0.43 mV, 0 | met |
+| full scale within 0.5 LSB after EN rises | wake | 300 us | 81.9 us | met |
+| delivered top with its logic as standard cells: held value against DC | top | 1 LSB | 0.015 LSB | met |
+| model's own DNL, INL and full scale, fitted at each corner | modelfit | 0.5 LSB, 0.75 LSB, ±5% | 0.00021, 0.00019 LSB, +0.033% | met |
+| Magic DRC of the routed logic | flow | 0 | 0 | met |
 
 Outside CI, `make noise` estimates the output noise from .noise at code 255 (tt, 20 Hz to 2.6 MHz,
-commit 3753c93, extracted array): 5.41 nA rms (0.135 LSB) at the low range and 19.3 nA (0.121 LSB)
-at the high range.
+commit 9f97f4f): 5.51 nA rms (0.138 LSB) at the low range and 20.9 nA (0.131 LSB) at the high range.
 ngspice has no periodic noise analysis, so this is an estimate from .noise.
 
-Each transient bench (settling, update, power, function) is a command bench: benches/with_op.sh runs
-an operating-point deck of the same core, load and codes first, then the transient deck. The
-settling finals, the update DC values and the start of every transient are judged against those
-operating points, and the transient-op fallback row stands beside them.
-
-`make crossings` ran each block's shortest bench at ss with the passives low, ff at 1.62 V and 70 C,
-and sf and fs at 1.62 V and 0 C (doc/crossings.rst, commit 3753c93, extracted array). Every row it
-ran was met there. The output error 100 ns after a full-scale edge has its least margin there,
-0.065 LSB at fs, 0 C, low range.
+`make crossings` last ran every block's shortest bench at the crossings of the ranges on commit
+3753c93 (doc/crossings.rst), and stability, startup and rejection alone on commit 8e537ef, before the
+VC driver. It has not been run on the circuits of this run.
 
 The drawn array alone is judged by `signoff run signoff/unit_array.toml`: zero DRC errors, an LVS
-match, and a worst DNL of its cells of 0.203 LSB over 30 samples at slow. It covers 86,510 um2.
+match, and a worst DNL of its cells of 0.203 LSB over 30 samples at slow. It covers 86,510 um2, and
+the floorplan puts the whole core at about 0.135 mm2 against its budget of 0.15.
 
-On 8 cores the whole `.ci/run` on commit 3753c93 took 49.5 minutes of wall time and 307 CPU-minutes
-(user and system time), of which the two `signoff run` commands took 46.2 minutes (36.3 for the rows
-of stovik, 9.3 for its four planted faults, under one for unit_array). The verdicts were SIGNOFF FAIL
-for stovik and SIGNOFF PASS for unit_array, and the four planted faults were all caught. Every row's
-figure was measured. The one failure was power_vc_start, a figure of 0.0227 uV that signoff judged
-too small to be in uV. The figure is right, and commit eb7cac5 declares it as printed
-(`as_printed`). A second whole `.ci/run`, on commit 188b524, gave the same figures and SIGNOFF PASS
-for both stovik and unit_array, with the four planted faults caught, in 51.6 minutes and 317
-CPU-minutes.
+### Run time
 
-The wall time is over the 30-minute aim and the CPU time over the 150 CPU-minute target. The host ran
-slower than for the earlier whole runs (23.6 minutes and 140 CPU-minutes on commit 48c0ce9, 25.5 and
-159 on 9c01975). On it the unit bench of commit 58e5944, whose circuits those runs judged, took 4.1
-CPU-minutes against 2.3 in the run on 48c0ce9, and the benches took 2.0 to 2.6 times their earlier
-CPU time. Both targets stand in signoff/pending (doc/failures/ci_cpu_time.md). CPU minutes of each
-bench on 3753c93, summed from the times of the files in its run folders (one thread per run):
+On 8 cores the whole `.ci/run` on commit 9f97f4f took 46.9 minutes of wall time and 292
+CPU-minutes (user and system), of which the two `signoff run` commands took 42.9 minutes. The run
+on commit 1980a33, the last of the previous version, took 49.2 minutes and 304 CPU-minutes on the
+same host the same day. A run of commit 47eb229 came between the two. Its benches took within 17%
+of the times below (linearity 17% more, function 11% less), apart from one rangestep run that did
+not finish (doc/failures/rangestep_vntol.md) and the benches that shared the host with other work at
+its end.
 
-| bench | runs | CPU minutes |
-|---|---|---|
-| function | 6 | 80.9 |
-| linearity | 400 | 49.7 |
-| cellnode | 66 | 22.5 |
-| fullscale | 66 | 21.3 |
-| update | 6 | 18.7 |
-| settling | 6 | 18.2 |
-| model | 1 | 15.6 |
-| swingbias | 6 | 11.2 |
-| startup | 6 | 6.0 |
-| driver | 6 | 5.6 |
-| modelfit | 3 | 5.2 |
-| unit | 200 | 5.2 |
-| flow, logic | 2 | 2.7 |
-| top | 1 | 2.7 |
-| power, supplystep, rangestep | 9 | 7.7 |
-| stability, impedance, bias | 9 | 2.1 |
-| total of the rows | | 275 |
+CPU-minutes of each bench, summed from the times of the files in its run folders (one thread per
+ngspice run). The runs are what the rows force: their corners, ranges and mismatch samples.
 
-The build, the tests, the planted faults and unit_array took the other 32 CPU-minutes.
+| bench | runs | what the rows force | CPU-minutes | on 1980a33 | ratio |
+|---|---|---|---|---|---|
+| function | 6 | 3 corners, 2 ranges, a 256-code ramp each | 47.7 | 78.4 | 0.61 |
+| linearity | 400 | 100 samples, 2 temperatures, 2 ranges, one operating point each | 46.9 | 47.1 | 1.00 |
+| swingbias | 6 | 3 corners, 2 ranges, edges at IOUT 0.6 and 1.2 V | 29.9 | 12.1 | 2.47 |
+| update | 6 | 3 corners, 2 ranges | 23.3 | 20.7 | 1.13 |
+| settling | 6 | 3 corners, 2 ranges | 19.9 | 19.6 | 1.02 |
+| fullscale | 66 | 30 samples at tt, 2 ranges, and 3 corners without mismatch | 18.1 | 19.1 | 0.95 |
+| cellnode | 66 | 30 samples at slow, 2 ranges, and 3 corners without mismatch | 11.1 | 22.8 | 0.49 |
+| model | 1 | tt, a fit and a transistor ramp | 10.6 | 15.3 | 0.69 |
+| startup | 6 | 3 corners, 2 ranges | 9.2 | 6.1 | 1.51 |
+| modelfit | 3 | 3 corners, with a wake run each | 8.8 | 5.4 | 1.63 |
+| driver | 6 | 3 corners, 2 ranges | 6.8 | 5.4 | 1.26 |
+| wake | 6 | 3 corners, 2 ranges | 6.8 | | new |
+| unit | 200 | 200 samples at slow, 0 C | 6.1 | 5.5 | 1.11 |
+| rangestep, supplystep, rejection | 12 | slow and fast, 2 ranges, each | 10.9 | 5.3 | 2.06 |
+| stability, vcloop, bias | 21 | 3 corners, 2 ranges, 3 reference capacitances | 4.4 | 1.4 | 3.14 |
+| power, top, impedance, standby | 8 | tt, slow and fast as each row names | 8.5 | 6.0 | 1.42 |
+| flow, logic | 2 | one run each | 2.8 | 2.5 | 1.12 |
+| rows in all | | | 272 | 273 | 1.00 |
 
-A function ramp, with its operating-point deck, took 13.5 CPU-minutes on average in that run, and
-6.3 in the run on 48c0ce9, against the plan's 5; it stands in signoff/pending
-(doc/failures/ramp_time.md).
+The build, the tests, the five planted faults and unit_array took the other 20 CPU-minutes. The
+ramps' reltol of 1e-3 and the trimmed mismatch samples paid for the new benches and the swingbias
+runs at 1.2 V. On 2 cores of this host, which took the run on 1980a33 as slowly as the slowest host
+seen, the whole run would take about 148 minutes, over the 100-minute aim
+(doc/failures/ci_two_core_time.md). That target, the 150 CPU-minute target, the 30-minute aim and the
+5-minute ramp stand in signoff/pending.
 
 ## Commands
 
@@ -212,6 +183,16 @@ signoff/, and prints signoff/pending.
 
 ## Set-up
 
+A new user runs two commands first, from the project's root:
+
+| command | what it does | time on 8 cores |
+|---|---|---|
+| `make typical` | builds everything and runs the system benches at the typical corner, with their table | 9.9 minutes, 35 CPU-minutes (commit 9f97f4f) |
+| `bash .ci/run` | installs what it uses, builds, runs the tests and the whole sign-off, and prints signoff/pending | 46.9 minutes, 292 CPU-minutes (commit 9f97f4f) |
+
+Both were timed on clean clones with an empty HOME, the routed logic's flow included. signoff gives
+every core one ngspice run; pass fewer with `make typical JOBS=2`, which hands signoff `-j 2`.
+
 signoff is a tool the project needs: it judges what the project builds and runs the benches. Only
 `SIGNOFF PASS`, its last line, is signed off. The project needs these tools on the PATH, at the
 versions of the machine where the figures above were made:
@@ -235,10 +216,6 @@ The device models and standard cells are the SKY130 kit's under `$PDK_ROOT` (sky
 /opt/pdk, reported by Magic as version 1.0.493); signoff loads the models for each corner. `.ci/run`
 installs make, gawk, numpy and pytest where it can; matplotlib is needed only by `make plots` and
 `make montecarlo` (`python3 -m pip install matplotlib`).
-
-`make typical` took 7.5 minutes of wall time and 20.5 CPU-minutes on 8 cores, from a clean clone of
-commit d5f959d with an empty HOME, the routed logic's flow included. signoff gives every core one
-ngspice run; pass fewer with `make typical JOBS=2`, which hands signoff `-j 2`.
 
 ## Layout of the repository
 

@@ -71,7 +71,7 @@ the first that loads D. A controller that programs one code after reset must giv
 | code period | 384.6 (min) | ns | 2.6 MS/s |
 | latency | 1 | clock edge | D sampled and loaded on the same rising edge |
 | edges ignored after RST_N rises | 2 | | the third rising edge loads D |
-| full-scale settling to 0.5 LSB, from the clock edge | 84.7 (max) | ns | Run A, slow, low range |
+| full-scale settling to 0.5 LSB, from the clock edge | 86.2 (max) | ns | Run A, slow, low range |
 | worst setup and hold slack of the routed logic, 5% derate | 359.7 and 0.112 (min) | ns | Run A, setup at slow, hold at fast |
 | clock to cell driver input, routed logic | 1.96 (max) | ns | Run A, slow |
 | highest clock at which the routed logic closes | 40.1 | MHz | Run A, slow |
@@ -86,12 +86,12 @@ power-up does.
 
 | quantity | value | unit | note |
 |---|---|---|---|
-| current from VDD, EN low | 0.68 (tt), 1.51 (fast, 70 C) | nA | Run W; the worse of codes 255 and 0 |
-| IOUT leakage at 1.2 V, EN low | 0.008 (fast, 70 C) | LSB | Run W, low range |
-| full scale within 0.5 LSB after EN rises | 127 (max) | us | Run X, slow, low range |
-| full scale within 0.5 LSB after power-up | 135 (max) | us | Run Y, slow, low range |
-| peak over full scale at code 255, after EN rises | 2877 (max) | LSB | Run X, fast, high range |
-| peak over full scale at code 255, after power-up | 1849 | LSB | Run Y, slow, high range |
+| current from VDD, EN low | 0.64 (tt), 1.40 (fast, 70 C) | nA | Run A, the worse of codes 255 and 0, high range |
+| IOUT leakage at 1.2 V, EN low | 0.008 (fast, 70 C) | LSB | Run A, low range |
+| full scale within 0.5 LSB after EN rises | 81.9 (max) | us | Run A, fast, low range |
+| full scale within 0.5 LSB after power-up | 104 (max) | us | Run A, fast, low range |
+| peak over full scale at code 255, after EN rises | 4070 (max) | LSB | Run A, fast, high range |
+| peak over full scale at code 255, after power-up | 1432 (max) | LSB | Run A, slow, high range |
 
 The kit's junction models carry almost no leakage from the n-wells and the deep n-well to the
 substrate, so the standby current leaves the wells out.
@@ -111,15 +111,10 @@ time.
 
 | run | command | configuration | netlist |
 |---|---|---|---|
-| A | `.ci/run` on a clean clone of commit 3753c93 (whole `signoff run`) | signoff/stovik.toml | unit_array extracted (capacitance only), other blocks schematic with junction areas; the flow, logic and model benches as in their rows |
+| A | `.ci/run` on a clean clone of commit 9f97f4f (whole `signoff run`) | signoff/stovik.toml | unit_array extracted from the Magic layout (capacitance only), the other blocks schematic netlists with junction areas, the floorplan's wire loads in stovik_core; the flow, logic and model benches as in their rows |
 | B | the same `.ci/run` | signoff/unit_array.toml | unit_array extracted |
-| C | `signoff sim signoff/stovik.toml top --corner tt --at range=0,1 -j 2`, commit 3753c93 | signoff/stovik.toml | as A |
-| D | `make noise`, commit 3753c93 | signoff/stovik.toml | as A |
-| E | `signoff sim signoff/stovik.toml BENCH --corner slow,tt,fast -j 2` for stability, startup, rangestep, supplystep, rejection, fullscale (`--samples 0`) and bias, commit 08ea0f5 (bias on a54ec9c) | signoff/stovik.toml | as A, with the common-gate input |
-| V | `signoff sim signoff/stovik.toml BENCH --corner CORNER -j 1` for each bench named with V, circuits of commit e5bb430, unchanged since | signoff/stovik.toml | as A, with the floorplan's wire loads in stovik_core and the swingbias bench |
-| W | `signoff sim signoff/stovik.toml standby --corner tt,fast -j 2`, commit 2c20842 | signoff/stovik.toml | as A |
-| X | `signoff sim signoff/stovik.toml wake --corner slow,tt,fast -j 2`, commit 2c20842 | signoff/stovik.toml | as A |
-| Y | `signoff sim signoff/stovik.toml startup --corner slow -j 1`, commit 2c20842 | signoff/stovik.toml | as A |
+| C | `signoff sim signoff/stovik.toml top --corner tt --at range=0,1 -j 2`, commit 3753c93 | signoff/stovik.toml | as A, before the common-gate input, the VC driver and the enable pin |
+| D | `make noise`, commit 9f97f4f | signoff/stovik.toml | as A |
 
 ### Specification rows
 
@@ -127,22 +122,22 @@ Each row's worst figure over its corners, ranges and samples. Limits are the spe
 
 | row | bench | limit | worst | where | netlist | run | status |
 |---|---|---|---|---|---|---|---|
-| DNL, 100 samples at 1.62 V, slow, 0 and 70 C | linearity | 0.5 LSB | 0.215 LSB | slow, 0 C, low range, sample 22 | extracted array | A | met |
-| INL, same samples | linearity | 0.75 LSB | 0.361 LSB | slow, 0 C, low range, sample 7 | extracted array | A | met |
-| INL stretch | linearity | 0.5 LSB | 0.361 LSB | as above | extracted array | A | met |
-| full scale, 30 samples | fullscale | ±5% | -1.67% | tt, high range, sample 25 | extracted array | A | met |
-| settling | settling | 150 ns | 86.1 ns | slow, low range (slow and fast run) | extracted array | V | met |
-| settling stretch | settling | 100 ns | 86.1 ns | slow, low range (slow and fast run) | extracted array | V | met |
-| update at 2.6 MS/s | update | 1 LSB | 0.142 LSB | slow, low range (slow and fast run) | extracted array | V | met |
-| output impedance, 0.6 to 1.2 V, slow, 0 C | impedance | 1 LSB | 0.0063 LSB | slow, low range | extracted array | A | met |
-| power, typical, low range | power | 50 uW | 25.2 uW | tt | extracted array | V | met |
-| function at typical, full ramp | function (row function_typical) | 0.5 LSB | 0.0031 LSB | tt, low range | extracted array | A | met |
-| function at every corner, full ramp | function (row function) | 0.5 LSB | 0.0037 LSB | slow, low range | extracted array | A | met |
-| bias loop phase margin | stability | 60 deg | 73.8 deg | slow, low range | extracted array | E | met |
-| start-up from no current | startup | 500 us | 114 us | fast, low range | extracted array | E | met |
-| start-up stretch | startup | 300 us | 114 us | fast, low range | extracted array | E | met |
-| model agreement over a ramp at typical | model | 0.25 LSB | 0.0087 LSB | tt, low range, code 240 | model against extracted array | V | met |
-| logic bench around the model | logic | 0 failures | 0 of 4464 checks | both ranges | model | A | met |
+| DNL, 100 samples at 1.62 V, slow, 0 and 70 C | linearity | 0.5 LSB | 0.207 LSB | slow, 0 C, low range, sample 8 | extracted array | A | met |
+| INL, same samples | linearity | 0.75 LSB | 0.342 LSB | slow, 0 C, low range, sample 61 | extracted array | A | met |
+| INL stretch | linearity | 0.5 LSB | 0.342 LSB | as above | extracted array | A | met |
+| full scale, 30 samples | fullscale | ±5% | -1.71% | tt, high range, sample 25 | extracted array | A | met |
+| settling | settling | 150 ns | 86.2 ns | slow, low range | extracted array | A | met |
+| settling stretch | settling | 100 ns | 86.2 ns | slow, low range | extracted array | A | met |
+| update at 2.6 MS/s | update | 1 LSB | 0.144 LSB | slow, low range | extracted array | A | met |
+| output impedance, 0.6 to 1.2 V, slow, 0 C | impedance | 1 LSB | 0.0062 LSB | slow, low range | extracted array | A | met |
+| power, typical, low range | power | 50 uW | 26.1 uW | tt | extracted array | A | met |
+| function at typical, full ramp | function (row function_typical) | 0.5 LSB | 0.0021 LSB | tt, low range | extracted array | A | met |
+| function at every corner, full ramp | function (row function) | 0.5 LSB | 0.0028 LSB | slow, low range | extracted array | A | met |
+| bias loop phase margin, reference 1 pF | stability | 60 deg | 73.9 deg | slow, low range | extracted array | A | met |
+| start-up from no current | startup | 500 us | 104 us | fast, low range | extracted array | A | met |
+| start-up stretch | startup | 300 us | 104 us | fast, low range | extracted array | A | met |
+| model agreement over a ramp at typical | model | 0.25 LSB | 0.0097 LSB | tt, low range, code 240 | model against extracted array | A | met |
+| logic bench around the model | logic | 0 failures | 0 of 6852 checks | both ranges | model | A | met |
 | logic reset in Icarus | logic | 0 unknowns | 0 | | RTL | A | met |
 | flow violations | flow | 0 | 0 | | routed gates | A | met |
 | flow slack, slow corner, 5% derate | flow | 0 ns | 0.786 ns (hold) | slow | routed gates | A | met |
@@ -152,69 +147,71 @@ Each row's worst figure over its corners, ranges and samples. Limits are the spe
 
 | row | bench | limit | worst | where | netlist | run | status |
 |---|---|---|---|---|---|---|---|
-| unit current sigma, 200 samples | unit | 1.5% | 1.38% | slow, 0 C, low range | schematic | A | met |
-| IREF pin current | fullscale | 40 nA ± 0.1% | 40.006 nA | fast | extracted array | E | met |
+| unit current sigma, 200 samples | unit | 1.5% | 1.35% | slow, 0 C, low range | schematic | A | met |
+| IREF pin current | fullscale | 40 nA ± 0.1% | 40.006 nA | fast | extracted array | A | met |
+| full scale without mismatch | fullscale (fullscale_nominal) | ±5% | +0.033% | fast, low range | extracted array | A | met |
 | code 0 current | fullscale | 0.1 LSB | 0.0006 LSB | fast, low range | extracted array | A | met |
-| VG at the first transient point against the operating point | settling, update, power, function | 100 uV | 0.41 uV | slow | extracted array | A | met |
-| VC at the first transient point against the operating point | settling, update, power, function | 100 uV | 0.50 uV | slow, high range | extracted array | A | met |
+| VG at the first transient point against the operating point | settling, update, power, function | 100 uV | 0.41 uV | fast, high range | extracted array | A | met |
+| VC at the first transient point against the operating point | settling, update, power, function | 100 uV | 0.47 uV | tt, low range | extracted array | A | met |
 | transient-op fallback | settling, update, power, function | 0 | 0 | every run | extracted array | A | met |
-| VG kick 100 ns after a full-scale edge | settling | 0.05 LSB | 0.058 LSB | slow, high range | extracted array | V | not met, pending |
+| VG kick 100 ns after a full-scale edge | settling | 0.05 LSB | 0.040 LSB | slow, high range | extracted array | A | met |
 | driver pull-up and pull-down overdrive | driver | 0.15 V | 0.36 and 0.81 V | slow | schematic | A | met |
-| driver crossing below VSWH | driver | 50 mV | 12.3 mV | fast, low range | schematic | V | met |
-| cell node dip while switching | driver | 30 mV | 2.9 mV | fast, low range | schematic | V | met |
-| least swing_bias margin above saturation | swingbias | 50 mV | 126 mV | slow, high range (slow and fast run) | schematic | V | met |
-| VSWH droop on a full-scale edge | swingbias | 3 mV | 2.64 mV | fast, high range (slow and fast run) | schematic | V | met |
-| output error 100 ns after a full-scale edge against DC, IOUT at 0.6 V | swingbias | 0.1 LSB | 0.038 LSB | slow, high range (slow and fast run) | schematic | V | met |
-| output error 100 ns after a full-scale edge against DC, IOUT at 1.2 V | swingbias | 0.1 LSB | 0.0375 LSB | slow, high range (slow and fast run) | schematic | V | met |
+| driver crossing below VSWH | driver | 50 mV | 5.1 mV | fast, low range | schematic | A | met |
+| cell node dip while switching | driver | 30 mV | 2.7 mV | fast, low range | schematic | A | met |
+| least swing_bias margin above saturation | swingbias | 50 mV | 126 mV | slow, high range | schematic | A | met |
+| VSWH droop on a full-scale edge | swingbias | 3 mV | 2.80 mV | fast, high range | schematic | A | met |
+| output error 100 ns after a full-scale edge against its operating point, IOUT at 0.6 V | swingbias | 0.1 LSB | 0.009 LSB | slow, high range | schematic | A | met |
+| the same with IOUT at 1.2 V | swingbias | 0.1 LSB | 0.025 LSB | slow, high range | schematic | A | met |
 | off-switch current at code 0 | swingbias | 100 ppm | 1.85 ppm | fast, low range | schematic | A | met |
-| full scale within 0.5 LSB after a RANGE change | rangestep | 100 us | 48.8 us | fast | extracted array | E | met |
-| full scale within 0.5 LSB after a 100 mV supply step | supplystep | 100 us | 24.0 us | fast, low range | extracted array | E | met |
-| peak of full scale after a 10 mV supply step | rejection | 1 LSB | 0.227 LSB | slow, low range | extracted array | E | met |
-| bias loop phase margin, no reference capacitance | stability | 60 deg | 77.1 deg | slow | extracted array | E | met |
-| bias loop phase margin, reference 3 pF | stability | 60 deg | 68.2 deg | slow | extracted array | E | met |
-| VG capacitance | bias | 60 pF | 55.5 pF | slow | extracted array | A | met |
-| VC capacitance | bias | 30 pF | 28.9 pF | slow | extracted array | V | met |
-| power budget with the floorplan's wire loads | power | 28 uW | 25.2 uW | tt, low range | extracted array | V | met |
-| cell-node step between dump and output, IOUT at 0.9 V | cellnode | 2 mV | 0.79 mV | fast, low range (slow and fast run) | extracted array | V | met |
-| current from VDD with EN low, worse of codes 255 and 0 | standby | 10 nA | 1.51 nA | fast, high range | extracted array | W | met |
-| IOUT leakage at 1.2 V with EN low | standby | 0.1 LSB | 0.0079 LSB | fast, low range | extracted array | W | met |
-| IREF pin with EN low | standby | ±50 mV | -0.43 mV | tt | extracted array | W | met |
-| standby operating points without the transient-op fallback | standby | 0 | 0 | tt and fast | extracted array | W | met |
-| full scale within 0.5 LSB after EN rises | wake | 300 us | 127 us | slow, low range | extracted array | X | met |
-| wake transient without the transient-op fallback | wake | 0 | 0 | every corner | extracted array | X | met |
-| cell node at full scale, IOUT at 0.6 V, 30 samples | cellnode | 0.30 to 0.45 V | 0.314 V | slow, high range, sample 16 | extracted array | A | met |
-| VDD less the dump cascode gate | cellnode | 0.15 V | 0.222 V | slow, high range (slow and fast run) | extracted array | V | met |
-| delivered top, held value against DC, codes 0, 255, 128, 1 | top | 1 LSB | 0.027 LSB | tt, low range | extracted array, routed gates | A | met |
-| delivered top, VG at the first transient point | top | 100 uV | 0.39 uV | tt, low range | extracted array, routed gates | A | met |
+| full scale within 0.5 LSB after a RANGE change | rangestep | 100 us | 50.2 us | fast | extracted array | A | met |
+| full scale within 0.5 LSB after a 100 mV supply step | supplystep | 100 us | 24.2 us | fast, low range | extracted array | A | met |
+| peak of full scale after a 10 mV supply step | rejection | 1 LSB | 0.189 LSB | slow, high range | extracted array | A | met |
+| bias loop phase margin, no reference capacitance | stability | 60 deg | 77.1 deg | slow | extracted array | A | met |
+| bias loop phase margin, reference 3 pF | stability | 60 deg | 68.2 deg | slow | extracted array | A | met |
+| VC driver phase margin | vcloop | 60 deg | 74.6 deg | tt, high range | extracted array | A | met |
+| VG capacitance | bias | 60 pF | 55.6 pF | slow | extracted array | A | met |
+| VC capacitance, read at 30 MHz | bias | 30 pF | 29.4 pF | slow | extracted array | A | met |
+| power budget with the floorplan's wire loads | power | 28 uW | 26.1 uW | tt, low range | extracted array | A | met |
+| cell-node step between dump and output, IOUT at 0.9 V | cellnode | 2 mV | 0.79 mV | fast, low range | extracted array | A | met |
+| cell node at full scale, IOUT at 0.6 V, 30 samples | cellnode | 0.30 to 0.45 V | 0.321 V | slow, high range, sample 3 | extracted array | A | met |
+| cell node at full scale, no mismatch | cellnode (cell_node_corners) | 0.30 to 0.45 V | 0.426 V | fast, low range | extracted array | A | met |
+| VDD less the dump cascode gate | cellnode | 0.15 V | 0.223 V | slow, high range | extracted array | A | met |
+| current from VDD with EN low, worse of codes 255 and 0 | standby | 10 nA | 1.40 nA | fast, high range | extracted array | A | met |
+| IOUT leakage at 1.2 V with EN low | standby | 0.1 LSB | 0.0079 LSB | fast, low range | extracted array | A | met |
+| IREF pin with EN low | standby | ±50 mV | -0.43 mV | tt | extracted array | A | met |
+| standby operating points without the transient-op fallback | standby | 0 | 0 | tt and fast | extracted array | A | met |
+| full scale within 0.5 LSB after EN rises | wake | 300 us | 81.9 us | fast, low range | extracted array | A | met |
+| wake transient without the transient-op fallback | wake | 0 | 0 | every corner | extracted array | A | met |
+| delivered top, held value against DC, codes 0, 255, 128, 1 | top | 1 LSB | 0.015 LSB | tt, low range | extracted array, routed gates | A | met |
+| delivered top, VG at the first transient point | top | 100 uV | 0.034 uV | tt, low range | extracted array, routed gates | A | met |
 | delivered top, transient-op fallback | top | 0 | 0 | tt, low range | extracted array, routed gates | A | met |
 
 The top bench runs stovik_top with its routed logic as transistors of the kit's standard cells. Its
 inputs come through 1 ns edges behind 2 kOhm, and its held values are read 2 ns before each edge and
 compared with operating points of the core at the same codes. The whole run takes the top at the
-low range only. Run C took both ranges on the same circuit: 0.008 LSB and a VG step of 0.37 uV at the
-high range. A run took 2.7 CPU-minutes in Run A, on a host about half as fast as for the earlier runs.
+low range only. Run C took both ranges on an earlier circuit: 0.008 LSB at the high range.
 
 ### Full scale and the IREF pin
 
-Code 255 with IOUT held at 0.9 V, no mismatch (Run E, fullscale bench, extracted array). The reference
+Code 255 with IOUT held at 0.9 V, no mismatch (Run A, fullscale bench, extracted array). The reference
 enters a common gate whose gate is a diode voltage referred to VSS, so the pin sits near 0.25 V and
 stays there when VDD moves. The reference must sink its 40 nA at the pin voltages below, and may
 carry up to 3 pF (the helper loop keeps 68 degrees of margin or more from 0 to 3 pF, stability bench).
 At the crossings of the ranges (ss with the passives low, ff at 1.62 V and 70 C, sf and fs at 1.62 V
-and 0 C) the pin sat at 0.221 to 0.273 V.
+and 0 C) the pin sat at 0.221 to 0.273 V on commit 8e537ef, before the VC driver.
 
 | corner | range | full-scale error | full scale | IREF pin voltage | IREF pin current |
 |---|---|---|---|---|---|
-| tt | 0 | +0.004% | 10.200 uA | 0.246 V | 40.005 nA |
-| tt | 1 | -0.004% | 40.798 uA | 0.246 V | 40.005 nA |
-| slow | 0 | -0.005% | 10.199 uA | 0.221 V | 40.004 nA |
-| slow | 1 | -0.013% | 40.795 uA | 0.221 V | 40.004 nA |
-| fast | 0 | +0.020% | 10.202 uA | 0.277 V | 40.006 nA |
-| fast | 1 | +0.014% | 40.806 uA | 0.277 V | 40.006 nA |
+| tt | 0 | +0.008% | 10.201 uA | 0.246 V | 40.005 nA |
+| tt | 1 | -0.001% | 40.800 uA | 0.246 V | 40.005 nA |
+| slow | 0 | -0.003% | 10.200 uA | 0.221 V | 40.004 nA |
+| slow | 1 | -0.011% | 40.796 uA | 0.221 V | 40.004 nA |
+| fast | 0 | +0.033% | 10.203 uA | 0.277 V | 40.006 nA |
+| fast | 1 | +0.026% | 40.811 uA | 0.277 V | 40.006 nA |
 
 ### Start-up, RANGE change and supply
 
-Times until full scale is within 0.5 LSB of its operating point (Run E, extracted array). Start-up
+Times until full scale is within 0.5 LSB of its operating point (Run A, extracted array). Start-up
 begins with no current anywhere and a 5 us ramp of VDD and the reference. RANGE is changed at 10 us
 and back at 130 us, and both directions are judged against the low range's LSB. The supply step is
 100 mV inward with 1 us edges (1.62 to 1.72 V at slow, 1.98 to 1.88 V at fast) and back. Each time
@@ -222,42 +219,42 @@ is the worse of the two changes.
 
 | corner | range | start-up | RANGE change | supply step |
 |---|---|---|---|---|
-| tt | 0 | 109 us | | |
-| tt | 1 | 57 us | | |
-| slow | 0 | 110 us | 41.6 us | 22.6 us |
-| slow | 1 | 53 us | 41.6 us | 17.8 us |
-| fast | 0 | 114 us | 48.8 us | 24.0 us |
-| fast | 1 | 60 us | 48.8 us | 19.3 us |
+| tt | 0 | 101 us | | |
+| tt | 1 | 58 us | | |
+| slow | 0 | 102 us | 42.8 us | 22.9 us |
+| slow | 1 | 54 us | 42.8 us | 17.9 us |
+| fast | 0 | 104 us | 50.2 us | 24.2 us |
+| fast | 1 | 61 us | 50.2 us | 19.4 us |
 
-Supply rejection, beside those times (Run E, rejection and supplystep benches, extracted array). A
+Supply rejection, beside those times (Run A, rejection and supplystep benches, extracted array). A
 step goes inward from the end of the supply range with 1 us edges, and its peak is the largest move of
 full scale from its operating point, in LSB of the range. The sine is 1 mV on VDD, from .ac.
 
 | corner | range | 10 mV step peak | 100 mV step peak | 1 mV at 10 kHz | at 100 kHz | at 1 MHz |
 |---|---|---|---|---|---|---|
-| slow | 0 | 0.227 LSB | 2.25 LSB | 0.013 LSB | 0.010 LSB | 0.123 LSB |
-| slow | 1 | 0.186 LSB | 1.83 LSB | 0.014 LSB | 0.006 LSB | 0.102 LSB |
-| fast | 0 | 0.180 LSB | 1.73 LSB | 0.011 LSB | 0.008 LSB | 0.095 LSB |
-| fast | 1 | 0.145 LSB | 1.48 LSB | 0.012 LSB | 0.006 LSB | 0.086 LSB |
+| slow | 0 | 0.136 LSB | 1.34 LSB | 0.014 LSB | 0.001 LSB | 0.018 LSB |
+| slow | 1 | 0.189 LSB | 1.85 LSB | 0.014 LSB | 0.008 LSB | 0.017 LSB |
+| fast | 0 | 0.098 LSB | 1.00 LSB | 0.011 LSB | 0.001 LSB | 0.011 LSB |
+| fast | 1 | 0.140 LSB | 1.42 LSB | 0.012 LSB | 0.005 LSB | 0.013 LSB |
 
-Except at slow, high range, the 10 mV step peaks while its edge lasts. That part comes through the
-array's cascode gate VC, which follows VDD at high frequency, and the same path gives the 1 MHz
-figure. RANGE and supply steps are taken only at the slow and fast corners, where the bias is slowest
-and leaks most.
+The VC driver holds VC against VDD, so the 1 MHz sine, which reached full scale mostly through VC
+before it, now gives under a fifth of its earlier 0.09 to 0.12 LSB. RANGE and supply steps are taken
+only at the slow and fast corners, where the bias is slowest and leaks most.
 
 ### Power
 
-Supply power on VDD at tt, low range, with full-scale codes alternating at 2.6 MS/s (Run V, power
-bench, extracted array). The shares come from the swingbias bench's split supplies over the same
-codes, the bias bench and the dump path's average current.
+Supply power on VDD at tt, low range, with full-scale codes alternating at 2.6 MS/s: 26.1 uW in Run A
+(power bench, extracted array). The shares come from the swingbias bench's split supplies over the
+same codes, the bias bench and the dump path's average current on commit e5bb430, with what the
+common-gate input (0.5 uW) and the VC driver (0.46 uW) added since (doc/bias_gen.md, "Power").
 
 | block | power | share |
 |---|---|---|
-| dump path, 5.1 uA on average | 9.2 uW | 37% |
-| bias_gen and bias_helper, with the 0.64 uA VC follower | 5.8 uW | 23% |
-| swing_bias | 5.3 uW | 21% |
-| 19 drivers | 4.8 uW | 19% |
-| total | 25.2 uW | |
+| dump path, 5.1 uA on average | 9.2 uW | 35% |
+| bias_gen and bias_helper, with the common-gate input and the VC driver | 6.8 uW | 26% |
+| swing_bias | 5.3 uW | 20% |
+| 19 drivers | 4.8 uW | 18% |
+| total (power bench, Run A) | 26.1 uW | |
 
 The specification allows 50 uW, and the project holds 28 uW so that the drawn wiring fits.
 
@@ -270,26 +267,26 @@ reference's own noise is not included.
 
 | range | rms noise | in LSB | shot noise of full scale, same band |
 |---|---|---|---|
-| 0 | 5.41 nA | 0.135 LSB | 2.92 nA |
-| 1 | 19.3 nA | 0.121 LSB | 5.83 nA |
+| 0 | 5.51 nA | 0.138 LSB | 2.92 nA |
+| 1 | 20.9 nA | 0.131 LSB | 5.83 nA |
 
-The white floor at 2.5 MHz reads 2.54 pA/rtHz at low range, about 1.4 times the shot noise of
-10.2 uA, and flicker noise of the units and the bias mirrors rises below a few kHz.
+On commit 3753c93, before the common-gate input and the VC driver, the same run gave 5.41 and
+19.3 nA, and its white floor at 2.5 MHz read 2.54 pA/rtHz at low range, about 1.4 times the shot
+noise of 10.2 uA, with flicker noise of the units and the bias mirrors rising below a few kHz.
 
 ### Area
 
 The drawn unit array (255 units, 8 bias diode units and a dummy ring, common centroid) covers
 86,510 um2 (Run B). Run B also gives zero DRC errors, an LVS match and a worst DNL of its cells of
 0.203 LSB over 30 samples at slow. The steering pairs, drivers and bias sit outside the array and
-are not drawn yet.
+are not drawn yet. The floorplan (doc/floorplan.md) estimates the whole core at about 0.135 mm2.
 
 ![unit array](unit_array_layout.png)
 
 ## Curves
 
 From Run A (`make plots RUN=build/signoff/stovik`), extracted array. The RANGE-change and start-up
-curves predate the common-gate input of Run E and were drawn with trapezoidal integration, whose
-point-to-point ringing shows near their final values (doc/bias_gen.md).
+curves come from the step benches with Gear integration.
 
 ![transfer, DNL and INL](transfer.png)
 

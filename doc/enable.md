@@ -57,24 +57,24 @@ path) is left on VDD. Both decks raise ngspice's op iterations and shunt every n
 because with EN low many nodes are held only by leakage and the default op falls back to a
 transient one at the fast corner (about 3 pA of shunt current in all).
 
-On this host a standby run took 36 to 49 s and a wake run 60 to 82 s, one thread each. The whole
-run gains about 18 CPU-minutes: 4 standby and 6 wake runs, a wake run inside each of the 4 fits
-(modelfit at three corners and the model bench), and 4 standby runs for the planted fault.
+In the whole run on commit 9f97f4f the 4 standby runs took 2.7 CPU-minutes and the 6 wake runs
+7.0, one thread each. A wake run also sits inside each of the 4 fits (modelfit at three corners and
+the model bench), and the planted fault adds 4 standby runs.
 
 ## Results
 
-From `signoff sim signoff/stovik.toml standby --corner tt,fast -j 2` and
-`signoff sim signoff/stovik.toml wake --corner slow,tt,fast -j 2` on commit 2c20842. unit_array
-is its extraction; the other blocks are schematics with junction areas.
+From the whole run on commit 9f97f4f (`.ci/run` on a clean clone). unit_array is its extraction;
+the other blocks are schematics with junction areas, with the floorplan's wire loads in
+stovik_core.
 
 Standby, the worse of codes 255 and 0 (rows: 10 nA, 0.1 LSB):
 
 | corner | range | from VDD | bias_gen | bias_helper | swing_bias | 19 drivers | dump path | IOUT at 1.2 V |
 |---|---|---|---|---|---|---|---|---|
-| tt | 0 | 0.684 nA | 0.125 nA | 0.006 nA | 0.025 nA | 0.503 nA | 0.023 nA | 0.0010 LSB |
-| tt | 1 | 0.686 nA | 0.127 nA | 0.006 nA | 0.025 nA | 0.503 nA | 0.023 nA | 0.0003 LSB |
-| fast | 0 | 1.485 nA | 0.270 nA | 0.014 nA | 0.054 nA | 0.964 nA | 0.183 nA | 0.0079 LSB |
-| fast | 1 | 1.508 nA | 0.294 nA | 0.014 nA | 0.054 nA | 0.964 nA | 0.183 nA | 0.0020 LSB |
+| tt | 0 | 0.640 nA | 0.082 nA | 0.014 nA | 0.018 nA | 0.503 nA | 0.023 nA | 0.0010 LSB |
+| tt | 1 | 0.643 nA | 0.084 nA | 0.014 nA | 0.018 nA | 0.503 nA | 0.023 nA | 0.0003 LSB |
+| fast | 0 | 1.372 nA | 0.136 nA | 0.052 nA | 0.037 nA | 0.964 nA | 0.183 nA | 0.0079 LSB |
+| fast | 1 | 1.396 nA | 0.160 nA | 0.052 nA | 0.037 nA | 0.964 nA | 0.183 nA | 0.0020 LSB |
 
 The IREF pin sits at -0.41 to -0.43 mV with EN low. The kit's junction models carry almost no
 leakage from the n-wells and the deep n-well to the substrate, so these figures leave the wells
@@ -84,12 +84,15 @@ Wake at code 255, from the EN edge (row: 300 us):
 
 | corner | range | full scale within 0.5 LSB | overshoot |
 |---|---|---|---|
-| slow | 0 | 127.0 us | 642 LSB |
-| slow | 1 | 52.5 us | 1843 LSB |
-| tt | 0 | 115.2 us | 642 LSB |
-| tt | 1 | 47.8 us | 2524 LSB |
-| fast | 0 | 109.2 us | 614 LSB |
-| fast | 1 | 46.8 us | 2877 LSB |
+| slow | 0 | 78.1 us | 1237 LSB |
+| slow | 1 | 59.8 us | 1874 LSB |
+| tt | 0 | 76.7 us | 2112 LSB |
+| tt | 1 | 61.6 us | 3372 LSB |
+| fast | 0 | 81.9 us | 3277 LSB |
+| fast | 1 | 65.7 us | 4070 LSB |
+
+The wake is faster and peaks higher than on commit 2c20842 (127 us and 2877 LSB at worst), the
+enable pin's circuits before they were merged with the VC driver.
 
 The overshoot is the bias coming up with every cell on, the same as at power-up, where the startup
 bench prints it too. A controller keeps the output at zero through both by holding RST_N low or code

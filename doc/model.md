@@ -57,23 +57,23 @@ modelled.
 ## Parameters
 
 One `name value` line each, SI units. A missing file, a missing name or a line that is not one name
-and one number stops the simulation with $fatal. The values below are the fit at tt, low range
-(run below).
+and one number stops the simulation with $fatal. The values below are the fit at tt, low range,
+in the whole run on commit 9f97f4f.
 
 | name | unit | meaning | tt, low range |
 |---|---|---|---|
-| unary_low_U, unary_high_U | A | unary cell U (0 to 14), 16 units | 640.085 nA, 2560.16 nA |
-| binary_low_B, binary_high_B | A | binary cell B (0 to 3), 2^B units | 40.007 to 320.044 nA, 160.011 to 1280.08 nA |
+| unary_low_U, unary_high_U | A | unary cell U (0 to 14), 16 units | 640.049 nA, 2559.99 nA (cell 0) |
+| binary_low_B, binary_high_B | A | binary cell B (0 to 3), 2^B units | 40.005 to 320.025 nA, 160.001 to 1279.99 nA |
 | offset_low, offset_high | A | output at code 0 | 17.17 pA, 17.17 pA |
-| clock_to_output | s | CLK edge to the cells' current step | 2.41 ns |
+| clock_to_output | s | CLK edge to the cells' current step | 2.60 ns |
 | load_resistance | ohm | sensor source resistance | 5 kOhm |
 | load_capacitance | F | external load at the pin | 2 pF |
-| pin_capacitance | F | IOUT's own capacitance | 352 fF |
-| cell_node_fraction | | share of a turning-on cell's current that first recharges its node | 0.184 |
-| cell_node_tau | s | time constant of that share | 9.83 ns |
-| on_charge | C | gate charge pushed into the pin by each unit turning on | 0.099 fC |
-| off_charge | C | gate charge pulled out of the pin by each unit turning off | 0.159 fC |
-| wake_time | s | EN rising edge to full scale within 0.5 LSB, code 255, low range | 115 us (wake bench, commit 2c20842) |
+| pin_capacitance | F | IOUT's own capacitance | 350 fF |
+| cell_node_fraction | | share of a turning-on cell's current that first recharges its node | 0.154 |
+| cell_node_tau | s | time constant of that share | 10.04 ns |
+| on_charge | C | gate charge pushed into the pin by each unit turning on | 0.095 fC |
+| off_charge | C | gate charge pulled out of the pin by each unit turning off | 0.144 fC |
+| wake_time | s | EN rising edge to full scale within 0.5 LSB, code 255, low range | 76.7 us |
 
 The offset is the same at both ranges to 1e-6: at code 0 the pin's junctions leak more than the off
 switches. The file holds one set of timing terms, fitted on a step at the low range. A cell node
@@ -113,21 +113,21 @@ ramp.txt (code, transistors' current, model's current at each read time) and pri
 
 ## Results
 
-The whole `signoff run signoff/stovik.toml` on commit 3753c93 (`.ci/run` on a clean clone,
-unit_array extracted from the Magic layout, the other blocks schematic netlists with junction areas)
-runs modelfit once a corner. Each run fits the cell currents at both ranges and the timing at the
-low range:
+The whole `signoff run signoff/stovik.toml` on commit 9f97f4f (`.ci/run` on a clean clone,
+unit_array extracted from the Magic layout, the other blocks schematic netlists with junction areas
+and the floorplan's wire loads) runs modelfit once a corner. Each run fits the cell currents at both
+ranges and the timing at the low range:
 
-| corner | DNL, worse range (LSB) | INL, worse range (LSB) | full scale, low and high | clock to output | pin capacitance | cell node tau, share | fit residual (LSB rms) |
-|---|---|---|---|---|---|---|---|
-| tt | 0.00013 | 0.00012 | +0.015%, +0.006% | 2.41 ns | 352 fF | 9.91 ns, 0.185 | 1.06 |
-| slow | 0.00006 | 0.00006 | -0.005%, -0.013% | 2.96 ns | 362 fF | 10.20 ns, 0.211 | 1.36 |
-| fast | 0.00021 | 0.00020 | +0.035%, +0.026% | 2.16 ns | 357 fF | 10.43 ns, 0.127 | 0.94 |
+| corner | DNL, worse range (LSB) | INL, worse range (LSB) | full scale, low and high | clock to output | pin capacitance | cell node tau, share | fit residual (LSB rms) | wake time |
+|---|---|---|---|---|---|---|---|---|
+| tt | 0.00013 | 0.00012 | +0.008%, -0.000% | 2.60 ns | 350 fF | 10.04 ns, 0.154 | 1.25 | 76.7 us |
+| slow | 0.00006 | 0.00005 | -0.003%, -0.011% | 3.25 ns | 362 fF | 10.28 ns, 0.179 | 1.52 | 78.1 us |
+| fast | 0.00021 | 0.00019 | +0.033%, +0.026% | 2.30 ns | 346 fF | 10.78 ns, 0.110 | 1.12 | 81.9 us |
 
 The table below, with the timing at both ranges, is from `signoff sim signoff/stovik.toml modelfit
 --corner tt,slow,fast --at range=0,1 -j 2` on the tree of commit f5fe3b7, when each run took one
-range, before the VC follower of bias_gen took 10.24 uA at the low range. Its low-range figures
-are within 3% of those of the whole run above.
+range, before the common-gate input, the VC driver and the enable pin. It is kept for the
+high-range timing, which the whole run does not fit.
 
 | corner, range | DNL (LSB) | INL (LSB) | full scale | clock to output | pin capacitance | cell node tau, share | fit residual (LSB rms) |
 |---|---|---|---|---|---|---|---|
@@ -155,11 +155,35 @@ model is within 0.33 LSB of the transistors at low range and 0.65 LSB at high ra
 These settling times are read from the fit's own record against its last point (commit f5fe3b7), not
 by the settling bench.
 
-The model bench (low range) gave model.error_lsb of 0.0048 LSB, worst at code 240, against the
-0.25 LSB limit, in `signoff sim signoff/stovik.toml model --corner tt -j 2` on f5fe3b7, and
-0.0049 LSB, also at code 240, in the whole run on 3753c93. The transistors' ramp in that run has a
-DNL of 0.0031 LSB. The model sits below the transistors by an amount that grows with the unary cells
-that are on, -0.0049 LSB at code 240 and -0.0038 at code 192.
+The model bench (low range) gave model.error_lsb of 0.0097 LSB, worst at code 240, against the
+0.25 LSB limit, in the whole run on commit 9f97f4f (0.0049 LSB, also at code 240, on 3753c93,
+before the common-gate input and the VC driver). The transistors' ramp in that run has a DNL of
+0.0021 LSB. The model sits below the transistors by an amount that grows with the unary cells that
+are on.
+
+## Slow tail
+
+The model has no term for the slow tail of a full-scale step. After the rising edge from code 0 to
+255 the transistors reach 0.5 LSB within 86 ns, and then stay a hundredth of an LSB off their
+operating point for microseconds while VG and VC recover from the edge's kick. The model reaches its
+target within 100 ns and stays there, so the difference is the tail itself. After the falling edge
+to code 0 every cell is in the dump and no tail shows.
+
+| corner, range | 200 ns | 300 ns | 500 ns | 1 us | 1.5 us |
+|---|---|---|---|---|---|
+| tt, low | +0.015 | +0.015 | +0.014 | +0.013 | +0.012 |
+| tt, high | -0.005 | -0.006 | -0.006 | -0.006 | -0.005 |
+| slow, low | +0.018 | +0.017 | +0.016 | +0.014 | +0.013 |
+| slow, high | -0.008 | -0.009 | -0.009 | -0.009 | -0.008 |
+| fast, low | +0.014 | +0.014 | +0.013 | +0.012 | +0.011 |
+| fast, high | -0.006 | -0.007 | -0.007 | -0.006 | -0.005 |
+
+Output less its operating point at code 255, in LSB of the range, at each time after the clock edge.
+The figures are read from the settling bench's iout.txt against its dc.txt in the whole run on
+commit 9f97f4f (extracted array, schematic blocks). The tail decays with a time constant of a few
+microseconds, so at 2.6 MS/s a code that follows a full-scale rise carries up to 0.018 LSB of it.
+That is under a tenth of the model row's 0.25 LSB, and the model bench's ramp, whose steps are one
+LSB, reads 0.0097 LSB, so we keep the model without a second term.
 
 ## Run time
 

@@ -10,6 +10,8 @@ the same figures and verdicts, and so did the last two:
 | 9c01975 | 25.5 | 159 | 43.4 | 30.9 |
 | 3753c93 | 49.5 | 307 | 80.9 | 49.7 |
 | 188b524 | 51.6 | 317 | 78.1 | 56.3 |
+| 1980a33 | 49.2 | 304 | 78.4 | 47.1 |
+| 9f97f4f | 46.9 | 292 | 47.7 | 46.9 |
 
 The second is over the 150 CPU-minute target. The last two, after the VC follower of bias_gen took
 10.24 uA at the low range, are over both the 150 CPU-minute target and the 30-minute aim. The
@@ -45,8 +47,10 @@ netlist).
    1 ns maximum step sets its time points, so the change was not kept.
 
 ## Status
-The targets stay open in signoff/pending with the figures of the last whole run, 307 CPU-minutes and
-49.5 minutes on 3753c93, beside the best, 140 CPU-minutes and 23.6 minutes on 48c0ce9. Cutting mismatch samples or corners would weaken the rows, so it is not done.
+The targets stay open in signoff/pending with the figures of the last whole run, 292 CPU-minutes and
+46.9 minutes on 9f97f4f, beside the best, 140 CPU-minutes and 23.6 minutes on 48c0ce9. The runs on
+1980a33 and 9f97f4f were made one after the other on one host, and the slower host of the later rows
+has stayed; doc/failures/ci_two_core_time.md gives what a 2-core runner would take. Cutting mismatch samples or corners would weaken the rows, so it is not done.
 
 Figures from the two whole CI runs (`/usr/bin/time` around `.ci/run`, user and system) and from
 `signoff sim` of the settling bench and a scratch copy of it at slow, extracted array. The unit

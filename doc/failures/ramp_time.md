@@ -67,3 +67,10 @@ low range, 0.083 against 0.0023 at the high range. Bypass stays off.
 
 Figures from `signoff sim` of the function bench and of a scratch copy with bypass, tt, both
 ranges, extracted array, the two commands at once on 8 cores.
+
+## Fifth step
+The function deck takes reltol 1e-3 for the ramp alone, since its row resolves 0.5 LSB, 0.2% of full
+scale: every held value moved 0.0005 LSB at most against 1e-4, and a tt transient took 379 against
+745 CPU-seconds. In the whole run on commit 9f97f4f the six ramps took 47.7 CPU-minutes, 8.0 a ramp
+with its operating-point deck, against 78.4 for the run on 1980a33 just before it on the same host.
+That host is the slower one of ci_cpu_time.md, so the 5-minute target stays open.
