@@ -385,3 +385,9 @@ Crossings
   at ss with the passives low).
 - The last run, on commit 3753c93 with the VC follower at 10.24 uA at both ranges, met every row it
   ran. ``vswh_recovery`` reads 0.065 LSB at worst, at fs, 0 C, low range.
+- A run on commit 9f97f4f, with the common-gate input, the VC driver, the enable pin and their
+  benches added to the list (vcloop, startup, wake, standby and rejection), met every row it ran but
+  one. ``vswh_droop`` read 3.20 mV against 3 at fs, 0 C, high range, since the VSWH follower now
+  runs at 4 times IBIAS. The output error 100 ns after the edge, which the droop stands for, reads
+  0.026 LSB there against 0.1. The droop at the crossing stays open in signoff/pending until
+  swing_bias's decoupling is drawn.

@@ -111,9 +111,11 @@ Outside CI, `make noise` estimates the output noise from .noise at code 255 (tt,
 commit 9f97f4f): 5.51 nA rms (0.138 LSB) at the low range and 20.9 nA (0.131 LSB) at the high range.
 ngspice has no periodic noise analysis, so this is an estimate from .noise.
 
-`make crossings` last ran every block's shortest bench at the crossings of the ranges on commit
-3753c93 (doc/crossings.rst), and stability, startup and rejection alone on commit 8e537ef, before the
-VC driver. It has not been run on the circuits of this run.
+`make crossings`, outside CI, ran each block's shortest bench at the crossings of the ranges on
+commit 9f97f4f, with vcloop, startup, wake, standby and rejection added on its command line
+(doc/crossings.rst). Every row it ran was met but one: the VSWH droop read 3.20 mV against its
+3 mV at fs, 0 C, high range, which stands in signoff/pending. The output error 100 ns after the
+edge reads 0.026 LSB there.
 
 The drawn array alone is judged by `signoff run signoff/unit_array.toml`: zero DRC errors, an LVS
 match, and a worst DNL of its cells of 0.203 LSB over 30 samples at slow. It covers 86,510 um2, and
