@@ -270,8 +270,9 @@ each. The findings and their repairs follow. Figures name their run. "tt run" me
        logic's levels.
      - minor
      - The datasheet ties VDDD to VDD within 0.1 V.
-     - The domains bench, outside the whole run: 0.99 uA more from VDD at fast with VDDD 0.1 V
-       below VDD, 31.8 uA at 0.36 V below (doc/datasheet.md, operating conditions).
+     - The domains bench, outside the whole run (signoff sim at slow, tt and fast on the circuits of
+       commit ed86097, schematic blocks, extracted array): 0.99 uA more from VDD at fast with VDDD
+       0.1 V below VDD, 31.8 uA at 0.36 V below (doc/datasheet.md, operating conditions).
    * - R28
      - The isolated p-wells need deep n-well, and no area figure carried it.
      - minor
