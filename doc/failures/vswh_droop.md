@@ -13,3 +13,16 @@ MCF holds the follower gate, the pull-up bodies sit on VDD (a third less charge)
 shorter, and MC gives 16,200 um2 (about 120 pF) of MOS decoupling. The droop is 2.3 to 2.9 mV.
 
 Figures from the swingbias bench, run by signoff sim on the schematic netlists.
+
+## At the crossings again
+`make crossings` on commit 9f97f4f read a droop of 3.20 mV at fs, 1.62 V, 0 C, high range, against
+2.75 mV at the same crossing on commit 95f4470 after MC grew to 18,000 um2. Since then the VSWH
+follower runs at 4 times IBIAS to meet the 28 uW power row, so it returns less of the edge's charge
+while the edge lasts. The sign-off corners read 2.80 mV at worst (fast, high range), and the output
+error 100 ns after the edge reads 0.026 LSB at that crossing against 0.1.
+
+No fix is in yet. About 10% more MOS decoupling on VSWH would bring the droop under 3 mV, and it
+is to be sized when swing_bias is drawn, where that area is counted. The crossing stands in
+signoff/pending as vswh_droop_crossings.
+
+Figures from `make crossings` (signoff sim at the four crossings, schematic blocks, extracted array).
