@@ -46,14 +46,23 @@ $(STIMULI) &: benches/stimulus.py
 MAGIC ?= magic
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-layout: build/layout/unit_array.mag
+# Each script runs in build/layout and writes only cells named after its block (unit_array also
+# writes unit and unit_dummy), so the blocks' rules leave each other's cells alone.
+LAYOUT_LEAVES := unit_array
+layout: $(LAYOUT_LEAVES:%=build/layout/%.mag)
 
 build/layout/unit_array.mag: layout/unit_array.tcl spice/unit_array.py
 	@mkdir -p build/layout
 	$(PYTHON) spice/unit_array.py --tcl > build/layout/unit_array_map.tcl
-	rm -f build/layout/*.mag build/layout/unit_array.gds
-	cd build/layout && $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) ../../layout/unit_array.tcl > magic.log 2>&1 < /dev/null
-	@test -s build/layout/unit_array.gds || { tail -20 build/layout/magic.log; exit 1; }
+	rm -f build/layout/unit_array.mag build/layout/unit.mag build/layout/unit_dummy.mag build/layout/unit_array.gds
+	cd build/layout && $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) ../../layout/unit_array.tcl > unit_array.log 2>&1 < /dev/null
+	@test -s build/layout/unit_array.gds || { tail -20 build/layout/unit_array.log; exit 1; }
+
+build/layout/%.mag: layout/%.tcl
+	@mkdir -p build/layout
+	rm -f build/layout/$*.mag build/layout/$*_*.mag build/layout/$*.gds
+	cd build/layout && $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) ../../layout/$*.tcl > $*.log 2>&1 < /dev/null
+	@test -s build/layout/$*.gds || { tail -20 build/layout/$*.log; exit 1; }
 
 # Committed plot; needs the klayout module of $(PYTHON_EXE)
 doc/unit_array_layout.png: build/layout/unit_array.mag layout/unit_array_png.py
