@@ -6,13 +6,13 @@ dir=${SIGNOFF_DIR:?SIGNOFF_DIR is not set}
 
 # SPLIT SUPPLIES
 # A copy of stovik_core with each block on a supply port of its own, so that the deck reads each
-# block's share; the steering pairs' dump node stays on VDD.
+# block's share; the switch row's drivers and dump node take one port.
 sed -E \
   -e 's/^\.subckt stovik_core (.*)$/.subckt stovik_core_split \1 VDDBIAS VDDHELPER VDDSWING VDDDRIVER/' \
   -e 's/ EN VDD VSS bias_gen$/ EN VDDBIAS VSS bias_gen/' \
   -e 's/ EN VDD VSS bias_helper$/ EN VDDHELPER VSS bias_helper/' \
   -e 's/ EN VDD VSS swing_bias$/ EN VDDSWING VSS swing_bias/' \
-  -e 's/ EN VDD VSS driver weight=/ EN VDDDRIVER VSS driver weight=/' \
+  -e 's/ EN VDD VSS switch_row$/ EN VDDDRIVER VSS switch_row/' \
   -e 's/^\.ends stovik_core$/.ends stovik_core_split/' \
   spice/stovik_core.spice > "$dir/core_split.spice"
 
@@ -27,8 +27,8 @@ expect '^\.ends stovik_core_split$' 1
 expect ' VDDBIAS VSS bias_gen$' 1
 expect ' VDDHELPER VSS bias_helper$' 1
 expect ' VDDSWING VSS swing_bias$' 1
-expect ' VDDDRIVER VSS driver weight=' 19
-unsplit=$(grep -i -E '^x' "$dir/core_split.spice" | grep -w VDD | grep -v -E ' steer_pair weight=' || true)
+expect ' VDDDRIVER VSS switch_row$' 1
+unsplit=$(grep -i -E '^x' "$dir/core_split.spice" | grep -w VDD || true)
 [ -z "$unsplit" ] || { echo "error: instances still on VDD in the split core:" >&2; echo "$unsplit" >&2; exit 1; }
 
 # DECK

@@ -6,6 +6,7 @@ VDD vdd 0 {vdd}
 VBIAS vdd vddbias 0
 VHELPER vdd vddhelper 0
 VSWING vdd vddswing 0
+* The switch row's drivers and its pairs' dump node share one supply port
 VDRIVER vdd vdddriver 0
 VRANGE range 0 {range*vdd}
 VIREF iref irefpin 0
@@ -63,7 +64,7 @@ let full_driver = i(vdriver)
 let full_leak = -i(vout)
 let full_vg = v(xcore.vg)
 let full_vc = v(xcore.vc)
-let full_sw = v(xcore.sw18)
+let full_sw = v(xcore.xrow.sw18)
 let full_iref = v(iref)
 alter vcode dc=0
 op
@@ -89,12 +90,12 @@ let standby_na = 1e9*total
 let bias_gen_na = 1e9*bias
 let bias_helper_na = 1e9*helper
 let swing_bias_na = 1e9*swing
-let drivers_na = 1e9*driver
-let dump_na = 1e9*(total - bias - helper - swing - driver)
+let switch_row_na = 1e9*driver
+let rest_na = 1e9*(total - bias - helper - swing - driver)
 let iout_leak_lsb = leak/lsb
 let vg_mv = 1e3*max(full_vg, op2.v(xcore.vg))
 let vc_mv = 1e3*max(full_vc, op2.v(xcore.vc))
-let sw_mv = 1e3*max(full_sw, op2.v(xcore.sw18))
+let sw_mv = 1e3*max(full_sw, op2.v(xcore.xrow.sw18))
 * A reference sink cannot pull its pin below VSS, so the pin must sit there with no help from it.
 if abs(op2.v(iref)) > abs(full_iref)
   let iref_pin_mv = 1e3*op2.v(iref)
@@ -105,8 +106,8 @@ print standby_na
 print bias_gen_na
 print bias_helper_na
 print swing_bias_na
-print drivers_na
-print dump_na
+print switch_row_na
+print rest_na
 print iout_leak_lsb
 print vg_mv
 print vc_mv
