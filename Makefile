@@ -49,7 +49,16 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 # Each script runs in build/layout and writes only cells named after its block (unit_array also
 # writes unit and unit_dummy), so the blocks' rules leave each other's cells alone.
 LAYOUT_LEAVES := unit_array
-layout: $(LAYOUT_LEAVES:%=build/layout/%.mag)
+layout: $(LAYOUT_LEAVES:%=build/layout/%.mag) build/spice/stovik_core_lvs.spice
+
+# The core for LVS, without the estimated wire loads that its extraction replaces
+build/spice/stovik_core_lvs.spice: spice/stovik_core.spice
+	@mkdir -p build/spice
+	sed '/^cw_/d' $< > $@
+	@! grep -q -i '^c' $@ || { echo "error: an ideal capacitor is left in $@" >&2; exit 1; }
+
+# The assembled core reads its leaves' outlines and ports
+build/layout/stovik_core.mag: layout/stovik_core.tcl $(LAYOUT_LEAVES:%=build/layout/%.mag)
 
 build/layout/unit_array.mag: layout/unit_array.tcl spice/unit_array.py
 	@mkdir -p build/layout
