@@ -134,6 +134,12 @@ for {set k 0} {$k < 19} {incr k} {
     via4 $px $py
 }
 
+# DIODE UNITS
+# The 8 diode units' drains join VG at the array's left edge, where their strap runs beside the
+# left-hand VG strap
+lassign [pin unit_array VDIODE] x1 y1 x2 y2
+rect m3 [lindex [pin unit_array VG] 2] $y1 $x1 $y2
+
 # CHANNEL UNDER THE ARRAY
 # One met4 run per net between the array's VSS bar and swing_bias. The switch row's rails and
 # swing_bias's ports reach their run on met3 and drop a via3 onto it.
@@ -196,8 +202,9 @@ set vg_pin [pin bias_gen VG]
 set vc_pin [pin bias_gen VC]
 set ibias_pin [pin bias_gen IBIAS]
 set shield_pitch 3.2
-set vg_x [expr {[lindex $vg_pin 0] - 3.0}]
-set vc_x [expr {$vg_x + 2 * $shield_pitch}]
+# Both leave to the left, VC above VG, so that neither crosses the other or IBIAS
+set vc_x [expr {[lindex $vg_pin 0] - 3.0}]
+set vg_x [expr {$vc_x - 2 * $shield_pitch}]
 set vg_land 2.0
 set vc_land 5.5
 set band_low [expr {$band_top + 1.5}]
