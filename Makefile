@@ -68,6 +68,9 @@ build/layout/%.mag: layout/%.tcl
 doc/unit_array_layout.png: build/layout/unit_array.mag layout/unit_array_png.py
 	$(PYTHON_EXE) layout/unit_array_png.py build/layout/unit_array.gds $@
 
+doc/switch_row_layout.png: build/layout/switch_row.mag layout/switch_row_png.py
+	$(PYTHON_EXE) layout/switch_row_png.py build/layout/switch_row.gds $@
+
 # LOGIC
 rtl: build/rtl/stovik_logic_cosim.vvp
 build/rtl/stovik_logic_cosim.vvp: rtl/stovik_logic.sv rtl/stovik_logic_cosim.sv

@@ -84,6 +84,7 @@ end
 let step_mv = 1000 * abs($vs_dump_b - $vs_out_b)
 let step_0v6_mv = 1000 * ($vs_dump_a - $vs_out_a)
 let step_1v2_mv = 1000 * ($vs_dump_c - $vs_out_c)
+let vs_0v6_v = $vs_out_a
 let vs_0v9_v = $vs_out_b
 let vswh_v = $vswh_v
 
@@ -92,7 +93,7 @@ if failed > 0
   let stop = state_failed + 1
 else
   print step_mv step_0v6_mv step_1v2_mv
-  print vs_0v9_v vswh_v
+  print vs_0v6_v vs_0v9_v vswh_v
 end
 .endc
 .end
