@@ -48,8 +48,8 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 # Each script runs in build/layout and writes only cells named after its block (unit_array also
 # writes unit and unit_dummy), so the blocks' rules leave each other's cells alone.
-LAYOUT_LEAVES := unit_array
-layout: $(LAYOUT_LEAVES:%=build/layout/%.mag) build/spice/stovik_core_lvs.spice
+LAYOUT_LEAVES := unit_array switch_row swing_bias bias_gen bias_helper
+layout: $(LAYOUT_LEAVES:%=build/layout/%.mag) build/layout/stovik_core.mag build/spice/stovik_core_lvs.spice
 
 # The core for LVS, without the estimated wire loads that its extraction replaces
 build/spice/stovik_core_lvs.spice: spice/stovik_core.spice
@@ -76,6 +76,9 @@ build/layout/%.mag: layout/%.tcl
 # Committed plot; needs the klayout module of $(PYTHON_EXE)
 doc/unit_array_layout.png: build/layout/unit_array.mag layout/unit_array_png.py
 	$(PYTHON_EXE) layout/unit_array_png.py build/layout/unit_array.gds $@
+
+doc/switch_row_layout.png: build/layout/switch_row.mag layout/switch_row_png.py
+	$(PYTHON_EXE) layout/switch_row_png.py build/layout/switch_row.gds $@
 
 # LOGIC
 rtl: build/rtl/stovik_logic_cosim.vvp
