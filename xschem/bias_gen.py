@@ -16,9 +16,11 @@ UNIT_WIDTH = 1
 UNIT_LENGTH = 20
 
 
+# Each stack keeps its own inner nodes (a bus of nets beside the bus of instances), as the drawn
+# strips do: three gates on one diffusion strip with no contact between them.
 def mirror_stack(devices, base, units, top, bottom, gate, column, note, inner):
-    chain = [top, f"{inner}1", f"{inner}2", bottom]
     bus = f"[{units - 1}:0]" if units > 1 else ""
+    chain = [top, f"{inner}1{bus}", f"{inner}2{bus}", bottom]
     for index in range(3):
         devices.append((f"{base}{index + 1}{bus}", "pfet_01v8", UNIT_WIDTH, UNIT_LENGTH, 1,
                         chain[index + 1], gate, chain[index], "VDD", note if index == 0 else "", column, index))

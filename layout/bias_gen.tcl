@@ -1,0 +1,402 @@
+set block bias_gen
+
+proc um {value} { return [format %.3fum $value] }
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [um $x1] [um $y1] [um $x2] [um $y2]
+    paint $layer
+}
+
+proc port_label {name layer x1 y1 x2 y2 index} {
+    box values [um $x1] [um $y1] [um $x2] [um $y2]
+    label $name c $layer
+    port make $index
+}
+
+# VIAS
+# Sizes are Magic's via areas, which hold the cut and its least enclosure
+proc via1 {x y} {
+    rect m1 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+    rect m2 [expr {$x - 0.19}] [expr {$y - 0.19}] [expr {$x + 0.19}] [expr {$y + 0.19}]
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+}
+
+proc via2 {x y} {
+    rect m2 [expr {$x - 0.19}] [expr {$y - 0.19}] [expr {$x + 0.19}] [expr {$y + 0.19}]
+    rect m3 [expr {$x - 0.2}] [expr {$y - 0.17}] [expr {$x + 0.2}] [expr {$y + 0.17}]
+    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+}
+
+proc via3 {x y} {
+    rect m3 [expr {$x - 0.32}] [expr {$y - 0.2}] [expr {$x + 0.32}] [expr {$y + 0.2}]
+    rect m4 [expr {$x - 0.2}] [expr {$y - 0.32}] [expr {$x + 0.2}] [expr {$y + 0.32}]
+    rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+}
+
+drc off
+snap internal
+
+# KIT DEVICES
+# Each size is drawn once by the kit's generator in a scratch cell, renamed after the block,
+# and placed with getcell; the generator centres the device on its origin.
+set made [dict create]
+load ${block}_scratch
+proc device {model w l nf} {
+    global made block
+    set name [string map {. p} "${block}_${model}_w${w}_l${l}_n${nf}"]
+    if {[dict exists $made $name]} { return $name }
+    load ${block}_scratch
+    set before [cellname list children ${block}_scratch]
+    # the generator's w is one finger's
+    set finger [expr {double($w) / $nf}]
+    magic::gencell sky130::sky130_fd_pr__$model g[dict size $made] w $finger l $l nf $nf guard 0
+    foreach cell [cellname list children ${block}_scratch] {
+        if {[lsearch $before $cell] < 0} { cellname rename $cell $name }
+    }
+    dict set made $name 1
+    load $block
+    return $name
+}
+
+# ROUTING
+# Devices sit in rows. Every source and drain finger rises on met2 to a met3 track of its net in
+# the channel above the row, every gate finger falls on met2 to a track in the channel below.
+# The tracks run to met4 risers, one for each net, beside the rows.
+set tracks {}
+set links {}
+
+proc pitch_of {l} { return [expr {$l + 0.29}] }
+
+proc channel_nets {items which} {
+    set nets {}
+    foreach item $items {
+        lassign $item name model w l nf d g s
+        set list [expr {$which eq "sd" ? [list $d $s] : [list $g]}]
+        foreach net $list { if {[lsearch $nets $net] < 0} { lappend nets $net } }
+    }
+    return [lsort $nets]
+}
+
+proc track_y {top index} { return [expr {$top - 0.35 - 0.7 * $index}] }
+
+proc stub {x y1 y2 net ty} {
+    global tracks
+    rect m2 [expr {$x - 0.16}] [expr {min($y1, $y2) - 0.19}] [expr {$x + 0.16}] [expr {max($y1, $y2) + 0.19}]
+    via2 $x $ty
+    lappend tracks [list $net $ty $x]
+}
+
+proc tap_strip {kind net x1 x2 y} {
+    global links
+    set diff [expr {$kind eq "p" ? "nsd" : "psd"}]
+    set contact [expr {$kind eq "p" ? "nsc" : "psc"}]
+    rect $diff $x1 $y [expr {$x2}] [expr {$y + 0.41}]
+    rect $contact [expr {$x1 + 0.2}] [expr {$y + 0.12}] [expr {$x2 - 0.2}] [expr {$y + 0.29}]
+    rect li [expr {$x1 + 0.12}] [expr {$y + 0.12}] [expr {$x2 - 0.12}] [expr {$y + 0.29}]
+    rect mcon [expr {$x1 + 0.2}] [expr {$y + 0.12}] [expr {$x2 - 0.2}] [expr {$y + 0.29}]
+    rect m1 [expr {$x1 + 0.14}] [expr {$y + 0.06}] [expr {$x2 - 0.14}] [expr {$y + 0.35}]
+    lappend links [list $net [expr {$y + 0.205}] $x2 m1]
+}
+
+# One row of kit devices, pfets in an n-well of their own or nfets on the substrate, from the
+# upper edge ytop down; returns its lower edge. Each item: name model w l nf drain gate source.
+# The tap strips above and below the devices go to tapnet, margin from the channels.
+proc row {kind items x0 ytop {tapnet ""} {margin 0.3}} {
+    global row_taps
+    global block
+    set sd [channel_nets $items sd]
+    set gates [channel_nets $items g]
+    set hw 0
+    foreach item $items {
+        lassign $item name model w l nf
+        set hw [expr {max($hw, double($w) / $nf / 2.0)}]
+    }
+    set channel_low [expr {$ytop - 0.7 * [llength $sd]}]
+    set tap_high [expr {$channel_low - $margin}]
+    set yc [expr {$tap_high - 0.41 - 0.45 - $hw - 0.39}]
+    set tap_low [expr {$yc - $hw - 0.70 - 0.45 - 0.41}]
+    set gate_top [expr {$tap_low - $margin}]
+    set x $x0
+    foreach item $items {
+        lassign $item name model w l nf d g s
+        set p [pitch_of $l]
+        set fw [expr {double($w) / $nf / 2.0}]
+        set half [expr {$nf * $p / 2.0}]
+        set xc [expr {$x + 0.46 + $half + 0.145}]
+        getcell [device $model $w $l $nf] child 0 0 parent [um $xc] [um $yc]
+        identify $name
+        # SOURCE AND DRAIN FINGERS
+        # A lone device's two columns sit 0.44 um apart at L 0.15, too close for two met2
+        # stubs, so its vias step 0.3 um outward.
+        for {set k 0} {$k <= $nf} {incr k} {
+            set cx [expr {$xc - $half + $k * $p}]
+            set net [expr {$k % 2 ? $d : $s}]
+            set vx $cx
+            if {$nf == 1} { set vx [expr {$cx + ($k ? 0.3 : -0.3)}] }
+            set vy [expr {$yc + $fw - 0.16}]
+            rect m1 [expr {min($vx - 0.16, $cx - 0.115)}] [expr {$vy - 0.16}] [expr {max($vx + 0.16, $cx + 0.115)}] [expr {$yc + $fw}]
+            via1 $vx $vy
+            stub $vx $vy [track_y $ytop [lsearch $sd $net]] $net [track_y $ytop [lsearch $sd $net]]
+        }
+        # GATE FINGERS
+        for {set k 0} {$k < $nf} {incr k} {
+            set gx [expr {$xc - $half + ($k + 0.5) * $p}]
+            set gy [expr {$yc - $fw - 0.54}]
+            rect m1 [expr {$gx - 0.16}] [expr {$gy - 0.16}] [expr {$gx + 0.16}] [expr {$yc - $fw - 0.16}]
+            via1 $gx $gy
+            set ty [track_y $gate_top [lsearch $gates $g]]
+            stub $gx $gy $ty $g $ty
+            # the generator's upper gate pad at L 0.15 is under met1's least area
+            if {$l < 0.3} {
+                rect m1 [expr {$gx - 0.145}] [expr {$yc + $fw + 0.16}] [expr {$gx + 0.145}] [expr {$yc + $fw + 0.46}]
+            }
+        }
+        set x [expr {$xc + $half + 0.145 + 1.0 + 0.315}]
+    }
+    set net [expr {$tapnet ne "" ? $tapnet : $kind eq "p" ? "VDD" : "VSS"}]
+    set row_taps [list [expr {$x0 - 0.5}] $tap_low [expr {$x + 0.5}] $tap_high]
+    tap_strip $kind $net [expr {$x0 - 0.5}] [expr {$x + 0.5}] [expr {$tap_high - 0.41}]
+    tap_strip $kind $net [expr {$x0 - 0.5}] [expr {$x + 0.5}] $tap_low
+    if {$kind eq "p"} {
+        rect nwell [expr {$x0 - 1.0}] [expr {$tap_low - 0.3}] [expr {$x + 1.0}] [expr {$tap_high + 0.3}]
+    }
+    return [expr {$gate_top - 0.7 * [llength $gates]}]
+}
+
+# RISERS
+# One met4 riser for each net, left to right in this order, 1 um apart. Tracks and tap strips
+# reach their riser through vias; risers of ports run to the edge where the port sits.
+proc risers {order x0 ports low high} {
+    global tracks links
+    set reach [dict create]
+    foreach net $order { dict set reach $net {} }
+    foreach track $tracks {
+        lassign $track net y x
+        dict lappend spans $net,$y $x
+    }
+    foreach key [dict keys $spans] {
+        lassign [split $key ,] net y
+        set rx [expr {$x0 + [lsearch $order $net] * 1.0}]
+        set xs [dict get $spans $key]
+        set x1 [expr {min([tcl::mathfunc::min {*}$xs], $rx) - 0.2}]
+        set x2 [expr {max([tcl::mathfunc::max {*}$xs], $rx) + 0.2}]
+        rect m3 $x1 [expr {$y - 0.17}] $x2 [expr {$y + 0.17}]
+        via3 $rx $y
+        dict lappend reach $net $y
+    }
+    foreach link $links {
+        lassign $link net y x layer
+        set rx [expr {$x0 + [lsearch $order $net] * 1.0}]
+        if {$layer eq "m1"} {
+            rect m1 [expr {min($x, $rx) - 0.16}] [expr {$y - 0.145}] [expr {max($x, $rx) + 0.16}] [expr {$y + 0.145}]
+            via1 $rx $y
+            via2 $rx $y
+        } else {
+            rect m3 [expr {min($x, $rx) - 0.2}] [expr {$y - 0.17}] [expr {max($x, $rx) + 0.2}] [expr {$y + 0.17}]
+        }
+        via3 $rx $y
+        dict lappend reach $net $y
+    }
+    set index 0
+    foreach net $order {
+        set rx [expr {$x0 + [lsearch $order $net] * 1.0}]
+        set ys [dict get $reach $net]
+        if {$ys eq ""} { continue }
+        set y1 [expr {[tcl::mathfunc::min {*}$ys] - 0.2}]
+        set y2 [expr {max([tcl::mathfunc::max {*}$ys] + 0.2, $y1 + 1.0)}]
+        if {[dict exists $ports $net]} {
+            lassign [dict get $ports $net] edge index
+            if {$edge eq "top" || $edge eq "both"} { set y2 $high }
+            if {$edge eq "bottom" || $edge eq "both"} { set y1 $low }
+        }
+        rect m4 [expr {$rx - 0.2}] $y1 [expr {$rx + 0.2}] $y2
+    }
+}
+
+proc label_ports {order x0 ports low high} {
+    foreach net [dict keys $ports] {
+        lassign [dict get $ports $net] edge index
+        set rx [expr {$x0 + [lsearch $order $net] * 1.0}]
+        if {$edge eq "top"} {
+            port_label $net m4 [expr {$rx - 0.2}] [expr {$high - 0.4}] [expr {$rx + 0.2}] $high $index
+        } else {
+            port_label $net m4 [expr {$rx - 0.2}] $low [expr {$rx + 0.2}] [expr {$low + 0.4}] $index
+        }
+    }
+}
+
+load $block
+box 0 0 0 0
+
+# PMOS MIRROR ARRAY
+# Every mirror device is a stack of three W 1 L 20 pfet_01v8 on one vertical diffusion strip:
+# drain contact at the bottom, the two inner nodes uncontacted, source at the top on the VDD rail.
+# The three gates join on a poly spine at the strip's right, contacted below the drain.
+# Common centroid in one dimension: the strips are mirrored about the input stack I at the
+# centre, so every leg's centroid is the centre. Each strip spans the whole array height, so
+# rows above and below would add nothing; one dummy at each end makes the ring.
+# N-tap columns split the row into five groups of nine: the inner nodes lie 20 um from the strip
+# ends, farther than LU.3's 15 um from any tap along the strip.
+#   I input MI   A MLA (VG, 8)   B MLB (VG high range, 24)   C MVA (VCR, 4)   D MVB (VCR high range, 4)
+#   P MVCP (VCP diode, 2)   - dummy, every terminal on VDD
+set half {B A B C B D A B B P B A B C B D B A B B B}
+set strips [concat - [lreverse $half] I $half -]
+set strip_nets {I {A BUS} A {LA BUS} B {LB BUS} C {VCR BUS} D {VB BUS} P {VCP VCP}}
+set strip_pitch 1.85
+set tap_after {-1 8 17 26 35 44}
+set strip_height 61.6
+set gate_spans {{0.5 20.5} {20.8 40.8} {41.1 61.1}}
+set array_low 8.0
+set array_tracks {BUS VCP A LA LB VCR VB}
+
+set x 1.0
+set strip_x {}
+set tap_x {}
+foreach strip $strips index [lsearch -all $strips *] {
+    if {[lsearch $tap_after [expr {$index - 1}]] >= 0} {
+        lappend tap_x $x
+        set x [expr {$x + 1.0}]
+    }
+    lappend strip_x $x
+    set x [expr {$x + $strip_pitch}]
+}
+lappend tap_x $x
+set array_right [expr {$x + 1.0}]
+
+set y0 $array_low
+set top [expr {$y0 + $strip_height}]
+foreach strip $strips sx $strip_x {
+    rect pdiff $sx $y0 [expr {$sx + 1.0}] $top
+    foreach span $gate_spans {
+        lassign $span a b
+        rect poly [expr {$sx - 0.13}] [expr {$y0 + $a}] [expr {$sx + 1.48}] [expr {$y0 + $b}]
+    }
+    rect poly [expr {$sx + 1.15}] [expr {$y0 - 0.75}] [expr {$sx + 1.48}] [expr {$y0 + 61.1}]
+    rect pc [expr {$sx + 1.23}] [expr {$y0 - 0.62}] [expr {$sx + 1.40}] [expr {$y0 - 0.45}]
+    rect li [expr {$sx + 1.23}] [expr {$y0 - 0.70}] [expr {$sx + 1.40}] [expr {$y0 - 0.37}]
+    rect mcon [expr {$sx + 1.23}] [expr {$y0 - 0.62}] [expr {$sx + 1.40}] [expr {$y0 - 0.45}]
+    rect m1 [expr {$sx + 1.155}] [expr {$y0 - 0.68}] [expr {$sx + 1.475}] [expr {$y0 - 0.39}]
+    set contacts [list 0.13 [expr {$strip_height - 0.37}]]
+    if {$strip eq "-"} { lappend contacts 20.565 40.865 }
+    foreach cy $contacts {
+        set h [expr {$cy == 20.565 || $cy == 40.865 ? 0.17 : 0.24}]
+        rect pdiffc [expr {$sx + 0.14}] [expr {$y0 + $cy}] [expr {$sx + 0.86}] [expr {$y0 + $cy + $h}]
+        rect li [expr {$sx + 0.06}] [expr {$y0 + $cy}] [expr {$sx + 0.94}] [expr {$y0 + $cy + $h}]
+        rect mcon [expr {$sx + 0.14}] [expr {$y0 + $cy}] [expr {$sx + 0.86}] [expr {$y0 + $cy + $h}]
+        rect m1 [expr {$sx + 0.08}] [expr {$y0 + $cy - 0.06}] [expr {$sx + 0.92}] [expr {$y0 + $cy + $h + 0.06}]
+    }
+    if {$strip eq "-"} {
+        # dummy: drain, inner nodes, source and gate on one met1 column to the VDD rail
+        rect m1 [expr {$sx + 0.08}] [expr {$y0 - 0.68}] [expr {$sx + 0.92}] [expr {$top + 0.4}]
+        rect m1 [expr {$sx + 0.08}] [expr {$y0 - 0.68}] [expr {$sx + 1.475}] [expr {$y0 - 0.39}]
+        continue
+    }
+    lassign [dict get $strip_nets $strip] drain gate
+    set dy [track_y [expr {$y0 - 0.9}] [lsearch $array_tracks $drain]]
+    set gy [track_y [expr {$y0 - 0.9}] [lsearch $array_tracks $gate]]
+    rect m1 [expr {$sx + 0.34}] [expr {$dy - 0.16}] [expr {$sx + 0.66}] [expr {$y0 + 0.3}]
+    rect m1 [expr {$sx + 1.155}] [expr {$gy - 0.16}] [expr {$sx + 1.475}] [expr {$y0 - 0.5}]
+    foreach {vx vy net} [list [expr {$sx + 0.5}] $dy $drain [expr {$sx + 1.315}] $gy $gate] {
+        via1 $vx $vy
+        via2 $vx $vy
+        lappend tracks [list $net $vy $vx]
+    }
+}
+foreach tx $tap_x {
+    rect nsd $tx $y0 [expr {$tx + 0.41}] $top
+    rect nsc [expr {$tx + 0.12}] [expr {$y0 + 0.2}] [expr {$tx + 0.29}] [expr {$top - 0.2}]
+    rect li [expr {$tx + 0.12}] [expr {$y0 + 0.12}] [expr {$tx + 0.29}] [expr {$top - 0.12}]
+    rect mcon [expr {$tx + 0.12}] [expr {$y0 + 0.2}] [expr {$tx + 0.29}] [expr {$top - 0.2}]
+    rect m1 [expr {$tx + 0.05}] [expr {$y0 + 0.14}] [expr {$tx + 0.36}] [expr {$top + 0.4}]
+}
+# VDD rail over the sources and tap columns
+rect m1 [lindex $tap_x 0] [expr {$top - 0.43}] [expr {[lindex $tap_x end] + 0.41}] [expr {$top + 0.4}]
+lappend links [list VDD [expr {$top}] [lindex $tap_x end] m1]
+rect nwell [expr {[lindex $tap_x 0] - 1.0}] [expr {$y0 - 1.0}] [expr {[lindex $tap_x end] + 1.41}] [expr {$top + 1.0}]
+set array_top [expr {$top + 1.0}]
+set next [expr {[track_y [expr {$y0 - 0.9}] [llength $array_tracks]] - 0.6}]
+
+# OTHER DEVICES
+# Cascodes, range switches and the VC driver in the rows under the array, the legs' range
+# switches in the row beside the cascodes they steer. MCI holds IN to VDD; MCC holds VC.
+set p1 {
+    {MIC pfet_01v8_lvt 1 1 1 IN VCP A}
+    {MCA pfet_01v8_lvt 8 1 8 VG VCP LA}
+    {MCB pfet_01v8_lvt 24 1 24 GB VCP LB}
+    {MR pfet_01v8_lvt 3.2 0.5 1 VFP VFP VCR}
+    {MF pfet_01v8_lvt 5 0.5 2 FY VFP VC}
+    {MF2 pfet_01v8_lvt 5 0.5 2 FH VFP VC}
+    {MPF pfet_01v8 6 4 3 VC PD VDD}
+    {MPD pfet_01v8 2 4 1 PD PD VDD}
+    {MPB0 pfet_01v8 2 4 1 IBIAS PD VDD}
+    {MPB1 pfet_01v8 2 4 1 IBIAS PD VDD}
+    {MPB2 pfet_01v8 2 4 1 IBIAS PD VDD}
+    {MPB3 pfet_01v8 2 4 1 IBIAS PD VDD}
+    {MRP pfet_01v8_hvt 1 0.15 1 RANGE_B RANGE VDD}
+    {MENP pfet_01v8_hvt 0.42 0.15 1 ENB EN VDD}
+    {MPDU pfet_01v8_hvt 0.42 0.5 1 PD EN VDD}
+}
+set n1 {
+    {MGN nfet_01v8 1 0.5 1 GB RANGE VG}
+    {MGD nfet_01v8 1 0.5 1 GB RANGE_B VSS}
+    {MVN nfet_01v8 1 0.5 1 VB RANGE VCR}
+    {MVD nfet_01v8 1 0.5 1 VB RANGE_B VSS}
+    {MCG nfet_01v8_lvt 8 0.5 2 IN VCG IREF}
+    {MBD nfet_01v8 1 4 1 VCG VCG VSS}
+    {MD nfet_01v8 1.8 20 1 VCR VCR VSS}
+    {MNS nfet_01v8 0.9 20 1 VCP VCR VSS}
+    {MRS nfet_01v8 0.45 20 1 VFP VCR VSS}
+    {MFW nfet_01v8 1 0.15 1 FH RANGE FY}
+    {MFN nfet_01v8_lvt 2 0.5 1 VC FY VSS}
+    {MRN nfet_01v8 0.5 0.15 1 RANGE_B RANGE VSS}
+    {MENN nfet_01v8 0.42 0.15 1 ENB EN VSS}
+    {MPG nfet_01v8 0.42 0.5 1 VG ENB VSS}
+    {MPC nfet_01v8 0.42 0.5 1 VC ENB VSS}
+    {MFY nfet_01v8 0.42 0.5 1 FY ENB VSS}
+    {MRC nfet_01v8 0.42 1 1 IREF ENB VSS}
+}
+set n2 {
+    {MFA0 nfet_01v8 2.5 20 1 FY VCR VSS}
+    {MFA1 nfet_01v8 2.5 20 1 FY VCR VSS}
+    {MBS0 nfet_01v8 4 11 1 BM0 VG VSS}
+    {MBC0 nfet_01v8 4 1 1 PD VCR BM0}
+    {MBS1 nfet_01v8 4 11 1 BM1 VG VSS}
+    {MBC1 nfet_01v8 4 1 1 PD VCR BM1}
+}
+set p2 {
+    {MBP1 pfet_01v8_lvt 0.42 20 1 CG1 BUS VDD}
+    {MBP2 pfet_01v8_lvt 0.42 20 1 VCG BUS CG1}
+    {MPL pfet_01v8 16 4 8 VC PD VDD}
+    {MCI pfet_01v8_lvt 20 20 1 VDD IN VDD}
+}
+# MCC, W 360 L 10 in 36 fingers of W 10, as four devices of nine fingers
+set cap {}
+foreach part {A B C D} { lappend cap [list MCC$part nfet_01v8_lvt 90 10 9 VSS VC VSS] }
+
+set next [row p $p1 1.0 $next]
+set next [row n $n1 1.0 [expr {$next - 0.6}]]
+set next [row p $p2 1.0 [expr {$next - 0.6}]]
+set next [row n $n2 1.0 [expr {$next - 0.6}]]
+foreach part $cap {
+    set next [row n [list $part] 1.0 [expr {$next - 0.6}]]
+}
+set low [expr {$next - 0.6}]
+
+# RISERS AND PORTS
+# VG, VC, IBIAS, BUS and IN leave on the top edge toward the array and bias_helper, IREF,
+# RANGE, EN, VDD and VSS on the bottom edge. BUS and IN sit at the right edge, where
+# bias_helper abuts.
+set order {VSS VDD IREF RANGE EN VG VC IBIAS A LA LB GB VCR VB VCP CG1 VCG RANGE_B ENB VFP FY FH PD BM0 BM1 BUS IN}
+set ports [dict create IREF {bottom 1} RANGE {bottom 2} VG {top 3} VC {top 4} IBIAS {top 5} BUS {top 6} IN {top 7} EN {bottom 8} VDD {bottom 9} VSS {bottom 10}]
+set content_right 0
+foreach track $tracks { set content_right [expr {max($content_right, [lindex $track 2])}] }
+foreach link $links { set content_right [expr {max($content_right, [lindex $link 2])}] }
+set riser_x [expr {$content_right + 2.0}]
+set high [expr {$array_top + 0.5}]
+risers $order $riser_x $ports $low $high
+label_ports $order $riser_x $ports $low $high
+
+cellname delete ${block}_scratch
+save $block
+writeall force
+gds write $block
