@@ -164,8 +164,9 @@ proc row {kind items x0 ytop {tapnet ""} {margin 0.3}} {
 }
 
 # RISERS
-# One met4 riser for each net, left to right in this order, 1 um apart. Tracks and tap strips
-# reach their riser through vias; risers of ports run to the edge where the port sits.
+# One met4 riser for each net that leaves its channel, left to right in this order, 0.7 um apart.
+# Tracks and tap strips reach their riser through vias; risers of ports run to the edge where the
+# port sits. A net of one channel is joined by its track alone.
 proc risers {order x0 ports low high} {
     global tracks links
     set reach [dict create]
@@ -176,7 +177,15 @@ proc risers {order x0 ports low high} {
     }
     foreach key [dict keys $spans] {
         lassign [split $key ,] net y
-        set rx [expr {$x0 + [lsearch $order $net] * 1.0}]
+        if {[lsearch $order $net] < 0 && [llength [dict keys $spans $net,*]] > 1} {
+            error "$net leaves its channel but has no riser"
+        }
+        set xs [dict get $spans $key]
+        if {[lsearch $order $net] < 0} {
+            rect m3 [expr {[tcl::mathfunc::min {*}$xs] - 0.2}] [expr {$y - 0.17}] [expr {[tcl::mathfunc::max {*}$xs] + 0.2}] [expr {$y + 0.17}]
+            continue
+        }
+        set rx [expr {$x0 + [lsearch $order $net] * 0.7}]
         set xs [dict get $spans $key]
         set x1 [expr {min([tcl::mathfunc::min {*}$xs], $rx) - 0.2}]
         set x2 [expr {max([tcl::mathfunc::max {*}$xs], $rx) + 0.2}]
@@ -186,7 +195,7 @@ proc risers {order x0 ports low high} {
     }
     foreach link $links {
         lassign $link net y x layer
-        set rx [expr {$x0 + [lsearch $order $net] * 1.0}]
+        set rx [expr {$x0 + [lsearch $order $net] * 0.7}]
         if {$layer eq "m1"} {
             rect m1 [expr {min($x, $rx) - 0.16}] [expr {$y - 0.145}] [expr {max($x, $rx) + 0.16}] [expr {$y + 0.145}]
             via1 $rx $y
@@ -199,7 +208,7 @@ proc risers {order x0 ports low high} {
     }
     set index 0
     foreach net $order {
-        set rx [expr {$x0 + [lsearch $order $net] * 1.0}]
+        set rx [expr {$x0 + [lsearch $order $net] * 0.7}]
         set ys [dict get $reach $net]
         if {$ys eq ""} { continue }
         set y1 [expr {[tcl::mathfunc::min {*}$ys] - 0.2}]
@@ -216,7 +225,7 @@ proc risers {order x0 ports low high} {
 proc label_ports {order x0 ports low high} {
     foreach net [dict keys $ports] {
         lassign [dict get $ports $net] edge index
-        set rx [expr {$x0 + [lsearch $order $net] * 1.0}]
+        set rx [expr {$x0 + [lsearch $order $net] * 0.7}]
         if {$edge eq "top"} {
             port_label $net m4 [expr {$rx - 0.2}] [expr {$high - 0.4}] [expr {$rx + 0.2}] $high $index
         } else {
@@ -318,7 +327,8 @@ set next [expr {[track_y [expr {$y0 - 0.9}] [llength $array_tracks]] - 0.6}]
 
 # OTHER DEVICES
 # Cascodes, range switches and the VC driver in the rows under the array, the legs' range
-# switches in the row beside the cascodes they steer. MCI holds IN to VDD; MCC holds VC.
+# switches in the row under the cascodes they steer. MCC holds VC under them all; MCI, which
+# holds IN to VDD, and the VCG feed sit beside the array.
 set p1 {
     {MIC pfet_01v8_lvt 1 1 1 IN VCP A}
     {MCA pfet_01v8_lvt 8 1 8 VG VCP LA}
@@ -364,15 +374,22 @@ set n2 {
     {MBC1 nfet_01v8 4 1 1 PD VCR BM1}
 }
 set p2 {
-    {MBP1 pfet_01v8_lvt 0.42 20 1 CG1 BUS VDD}
-    {MBP2 pfet_01v8_lvt 0.42 20 1 VCG BUS CG1}
     {MPL pfet_01v8 16 4 8 VC PD VDD}
-    {MCI pfet_01v8_lvt 20 20 1 VDD IN VDD}
+}
+# Beside the array, in a column of rows of their own
+set column {
+    {{MCI pfet_01v8_lvt 20 20 1 VDD IN VDD}}
+    {{MBP1 pfet_01v8_lvt 0.42 20 1 CG1 BUS VDD}}
+    {{MBP2 pfet_01v8_lvt 0.42 20 1 VCG BUS CG1}}
 }
 # MCC, W 360 L 10 in 36 fingers of W 10, as four devices of nine fingers
 set cap {}
 foreach part {A B C D} { lappend cap [list MCC$part nfet_01v8_lvt 90 10 9 VSS VC VSS] }
 
+set beside [expr {$top - 1.5}]
+foreach part $column {
+    set beside [row p $part [expr {$array_right + 3.0}] [expr {$beside - 0.6}]]
+}
 set next [row p $p1 1.0 $next]
 set next [row n $n1 1.0 [expr {$next - 0.6}]]
 set next [row p $p2 1.0 [expr {$next - 0.6}]]
@@ -386,7 +403,7 @@ set low [expr {$next - 0.6}]
 # VG, VC, IBIAS, BUS and IN leave on the top edge toward the array and bias_helper, IREF,
 # RANGE, EN, VDD and VSS on the bottom edge. BUS and IN sit at the right edge, where
 # bias_helper abuts.
-set order {VSS VDD IREF RANGE EN VG VC IBIAS A LA LB GB VCR VB VCP CG1 VCG RANGE_B ENB VFP FY FH PD BM0 BM1 BUS IN}
+set order {VSS VDD IREF RANGE EN VG VC IBIAS A LA LB GB VCR VB VCP CG1 VCG RANGE_B ENB VFP FY FH PD BUS IN}
 set ports [dict create IREF {bottom 1} RANGE {bottom 2} VG {top 3} VC {top 4} IBIAS {top 5} BUS {top 6} IN {top 7} EN {bottom 8} VDD {bottom 9} VSS {bottom 10}]
 set content_right 0
 foreach track $tracks { set content_right [expr {max($content_right, [lindex $track 2])}] }

@@ -164,8 +164,9 @@ proc row {kind items x0 ytop {tapnet ""} {margin 0.3}} {
 }
 
 # RISERS
-# One met4 riser for each net, left to right in this order, 1 um apart. Tracks and tap strips
-# reach their riser through vias; risers of ports run to the edge where the port sits.
+# One met4 riser for each net that leaves its channel, left to right in this order, 0.7 um apart.
+# Tracks and tap strips reach their riser through vias; risers of ports run to the edge where the
+# port sits. A net of one channel is joined by its track alone.
 proc risers {order x0 ports low high} {
     global tracks links
     set reach [dict create]
@@ -176,7 +177,15 @@ proc risers {order x0 ports low high} {
     }
     foreach key [dict keys $spans] {
         lassign [split $key ,] net y
-        set rx [expr {$x0 + [lsearch $order $net] * 1.0}]
+        if {[lsearch $order $net] < 0 && [llength [dict keys $spans $net,*]] > 1} {
+            error "$net leaves its channel but has no riser"
+        }
+        set xs [dict get $spans $key]
+        if {[lsearch $order $net] < 0} {
+            rect m3 [expr {[tcl::mathfunc::min {*}$xs] - 0.2}] [expr {$y - 0.17}] [expr {[tcl::mathfunc::max {*}$xs] + 0.2}] [expr {$y + 0.17}]
+            continue
+        }
+        set rx [expr {$x0 + [lsearch $order $net] * 0.7}]
         set xs [dict get $spans $key]
         set x1 [expr {min([tcl::mathfunc::min {*}$xs], $rx) - 0.2}]
         set x2 [expr {max([tcl::mathfunc::max {*}$xs], $rx) + 0.2}]
@@ -186,7 +195,7 @@ proc risers {order x0 ports low high} {
     }
     foreach link $links {
         lassign $link net y x layer
-        set rx [expr {$x0 + [lsearch $order $net] * 1.0}]
+        set rx [expr {$x0 + [lsearch $order $net] * 0.7}]
         if {$layer eq "m1"} {
             rect m1 [expr {min($x, $rx) - 0.16}] [expr {$y - 0.145}] [expr {max($x, $rx) + 0.16}] [expr {$y + 0.145}]
             via1 $rx $y
@@ -199,7 +208,7 @@ proc risers {order x0 ports low high} {
     }
     set index 0
     foreach net $order {
-        set rx [expr {$x0 + [lsearch $order $net] * 1.0}]
+        set rx [expr {$x0 + [lsearch $order $net] * 0.7}]
         set ys [dict get $reach $net]
         if {$ys eq ""} { continue }
         set y1 [expr {[tcl::mathfunc::min {*}$ys] - 0.2}]
@@ -216,7 +225,7 @@ proc risers {order x0 ports low high} {
 proc label_ports {order x0 ports low high} {
     foreach net [dict keys $ports] {
         lassign [dict get $ports $net] edge index
-        set rx [expr {$x0 + [lsearch $order $net] * 1.0}]
+        set rx [expr {$x0 + [lsearch $order $net] * 0.7}]
         if {$edge eq "top"} {
             port_label $net m4 [expr {$rx - 0.2}] [expr {$high - 0.4}] [expr {$rx + 0.2}] $high $index
         } else {
@@ -231,10 +240,10 @@ box 0 0 0 0
 # RISERS FIRST
 # bias_helper abuts bias_gen's right edge: IN and BUS rise at its left edge, beside bias_gen's
 # IN and BUS, and leave on the top edge; EN, VDD and VSS on the bottom edge.
-set order {IN BUS EN VDD VSS H1 HB U1 U2 U3 U4 U5 NB ENB}
+set order {IN BUS EN VDD VSS HB U2 NB ENB}
 set ports [dict create IN {top 1} BUS {top 2} EN {bottom 3} VDD {bottom 4} VSS {bottom 5}]
 set riser_x 0.6
-set x0 [expr {$riser_x + [llength $order] + 3.0}]
+set x0 [expr {$riser_x + 0.7 * [llength $order] + 3.0}]
 
 # DEVICES
 set p1 {
