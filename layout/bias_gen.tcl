@@ -373,18 +373,18 @@ set n2 {
     {MBS1 nfet_01v8 4 11 1 BM1 VG VSS}
     {MBC1 nfet_01v8 4 1 1 PD VCR BM1}
 }
-set p2 {
-    {MPL pfet_01v8 16 4 8 VC PD VDD}
-}
-# Beside the array, in a column of rows of their own
+# Beside the array, in a column of rows of their own; MPL as two halves of four fingers
 set column {
     {{MCI pfet_01v8_lvt 20 20 1 VDD IN VDD}}
     {{MBP1 pfet_01v8_lvt 0.42 20 1 CG1 BUS VDD}}
     {{MBP2 pfet_01v8_lvt 0.42 20 1 VCG BUS CG1}}
+    {{MPLA pfet_01v8 8 4 4 VC PD VDD}}
+    {{MPLB pfet_01v8 8 4 4 VC PD VDD}}
 }
-# MCC, W 360 L 10 in 36 fingers of W 10, as four devices of nine fingers
+# MCC, W 360 L 10 in 18 fingers of W 20, as two devices of nine fingers. A finger's middle
+# lies 10 um from the tap strips, inside LU.2's 15 um.
 set cap {}
-foreach part {A B C D} { lappend cap [list MCC$part nfet_01v8_lvt 90 10 9 VSS VC VSS] }
+foreach part {A B} { lappend cap [list MCC$part nfet_01v8_lvt 180 10 9 VSS VC VSS] }
 
 set beside [expr {$top - 1.5}]
 foreach part $column {
@@ -392,7 +392,6 @@ foreach part $column {
 }
 set next [row p $p1 1.0 $next]
 set next [row n $n1 1.0 [expr {$next - 0.6}]]
-set next [row p $p2 1.0 [expr {$next - 0.6}]]
 set next [row n $n2 1.0 [expr {$next - 0.6}]]
 foreach part $cap {
     set next [row n [list $part] 1.0 [expr {$next - 0.6}]]
