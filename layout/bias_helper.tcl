@@ -240,25 +240,19 @@ box 0 0 0 0
 # RISERS FIRST
 # bias_helper abuts bias_gen's right edge: IN and BUS rise at its left edge, beside bias_gen's
 # IN and BUS, and leave on the top edge; EN, VDD and VSS on the bottom edge.
-set order {IN BUS EN VDD VSS HB U2 NB ENB}
+set order {IN BUS EN VDD VSS HB U2 U4 NB ENB}
 set ports [dict create IN {top 1} BUS {top 2} EN {bottom 3} VDD {bottom 4} VSS {bottom 5}]
 set riser_x 0.6
 set x0 [expr {$riser_x + 0.7 * [llength $order] + 3.0}]
 
 # DEVICES
-set p1 {
-    {MHP1 pfet_01v8_lvt 0.42 20 1 H1 BUS VDD}
-    {MHP2 pfet_01v8_lvt 0.42 20 1 HB BUS H1}
-    {MPU1 pfet_01v8 0.42 20 1 U1 ENB VDD}
-    {MPU2 pfet_01v8 0.42 20 1 U2 ENB U1}
-    {MENP pfet_01v8_hvt 0.42 0.15 1 ENB EN VDD}
-    {MBU pfet_01v8_hvt 0.42 0.5 1 BUS EN VDD}
-}
-set p2 {
-    {MPU3 pfet_01v8 0.42 20 1 U3 ENB U2}
-    {MPU4 pfet_01v8 0.42 20 1 U4 ENB U3}
-    {MPU5 pfet_01v8 0.42 20 1 U5 ENB U4}
-    {MPU6 pfet_01v8 0.42 20 1 NB ENB U5}
+# The 20 um devices two to a row, so the block stays narrow
+set prows {
+    {{MHP1 pfet_01v8_lvt 0.42 20 1 H1 BUS VDD} {MHP2 pfet_01v8_lvt 0.42 20 1 HB BUS H1}
+     {MENP pfet_01v8_hvt 0.42 0.15 1 ENB EN VDD} {MBU pfet_01v8_hvt 0.42 0.5 1 BUS EN VDD}}
+    {{MPU1 pfet_01v8 0.42 20 1 U1 ENB VDD} {MPU2 pfet_01v8 0.42 20 1 U2 ENB U1}}
+    {{MPU3 pfet_01v8 0.42 20 1 U3 ENB U2} {MPU4 pfet_01v8 0.42 20 1 U4 ENB U3}}
+    {{MPU5 pfet_01v8 0.42 20 1 U5 ENB U4} {MPU6 pfet_01v8 0.42 20 1 NB ENB U5}}
 }
 set n1 {
     {MHD nfet_01v8 1 4 1 HB HB VSS}
@@ -271,8 +265,10 @@ set n1 {
     {MINL nfet_01v8 0.42 0.5 1 IN ENB VSS}
 }
 set top 0.0
-set next [row p $p1 $x0 $top]
-set next [row p $p2 $x0 [expr {$next - 0.6}]]
+set next [expr {$top + 0.6}]
+foreach part $prows {
+    set next [row p $part $x0 [expr {$next - 0.6}]]
+}
 # n-wells of the rows above stay 4.5 um from the deep n-well below (nwell.7)
 set next [row n $n1 $x0 [expr {$next - 0.6}]]
 
