@@ -64,9 +64,12 @@ build/layout/%.mag: layout/%.tcl
 	cd build/layout && $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) ../../layout/$*.tcl > $*.log 2>&1 < /dev/null
 	@test -s build/layout/$*.gds || { tail -20 build/layout/$*.log; exit 1; }
 
-# Committed plot; needs the klayout module of $(PYTHON_EXE)
+# Committed plots; need the klayout module of $(PYTHON_EXE)
 doc/unit_array_layout.png: build/layout/unit_array.mag layout/unit_array_png.py
 	$(PYTHON_EXE) layout/unit_array_png.py build/layout/unit_array.gds $@
+
+doc/bias_gen_layout.png doc/bias_helper_layout.png: doc/%_layout.png: build/layout/%.mag layout/unit_array_png.py
+	$(PYTHON_EXE) layout/unit_array_png.py build/layout/$*.gds $@
 
 # LOGIC
 rtl: build/rtl/stovik_logic_cosim.vvp

@@ -121,6 +121,13 @@ The drawn array alone is judged by `signoff run signoff/unit_array.toml`: zero D
 match, and a worst DNL of its cells of 0.203 LSB over 30 samples at slow. It covers 86,510 um2, and
 the floorplan puts the whole core at about 0.135 mm2 against its budget of 0.15.
 
+bias_gen and bias_helper are drawn too, and judged alone by `signoff run signoff/bias_gen.toml`
+(commit a0feaa4): zero DRC errors, LVS matches, and the current into the 8 diode units within
++0.021 to +0.047% of 8 or 32 times 40 nA at every corner and range, against ±0.5%. They cover
+24,192 and 4,312 um2 against the floorplan's 13,000 for the two, which would put the core near
+0.1505 mm2 (doc/failures/bias_layout_area.md). The system benches still simulate them as
+schematics.
+
 ### Run time
 
 On 8 cores the whole `.ci/run` on commit 9f97f4f took 46.9 minutes of wall time and 292
@@ -167,7 +174,7 @@ seen, the whole run would take about 148 minutes, over the 100-minute aim
 | command | what it does |
 |---|---|
 | `make typical` | netlists the schematics, draws the array, builds the logic, runs the system benches at the typical corner and prints their table; exits non-zero when a row is missed or a bench gives no value |
-| `make layout` | draws unit_array in Magic into build/layout |
+| `make layout` | draws unit_array, bias_gen and bias_helper in Magic into build/layout |
 | `make test` | runs the tests of the project's own measurement code and of the logic |
 | `make signoff` | the whole sign-off run of signoff/stovik.toml |
 | `make crossings` | outside CI: each block's shortest bench at the crossings of the ranges, table into doc/crossings.rst |
@@ -224,7 +231,7 @@ installs make, gawk, numpy and pytest where it can; matplotlib is needed only by
 | folder | contents |
 |---|---|
 | xschem/ | leaf cells: unit_source, steer_pair, driver, bias_gen and bias_helper (typed out by bias_gen.py), swing_bias; symbols of stovik_core and stovik_top |
-| layout/ | unit_array.tcl, the Magic script of the array, and the script of its picture |
+| layout/ | the Magic scripts of unit_array, bias_gen and bias_helper, and the script of their pictures |
 | spice/ | unit_array (typed out by unit_array.py); stovik_core and stovik_top, hand-written; gates_to_spice.py, which types the logic's gate netlist out as the kit's cells |
 | rtl/ | stovik_logic and its d_cosim wrapper; stovik_model, the timed real-number model |
 | flow/ | the script and settings of the stock OpenROAD flow on stovik_logic |
@@ -232,5 +239,5 @@ installs make, gawk, numpy and pytest where it can; matplotlib is needed only by
 | crossings/ | the configuration of the crossing corners and the script of doc/crossings.rst |
 | stovik/ | measurement code: DNL and INL, settling search, held-value comparison, operating-point check, the model's fit, its agreement with the transistors and the Monte Carlo yields |
 | tests/ | tests of the measurement code and of the logic; the logic bench and reset test (tests/logic); planted faults (tests/faults) |
-| signoff/ | stovik.toml (every row, kind models), unit_array.toml (the drawn array alone, kind analog), the locked limits and the pending list |
-| doc/ | the datasheet and its curves (made by plots.py), design review, bias_gen notes, design failure notes, the array's picture |
+| signoff/ | stovik.toml (every row, kind models), unit_array.toml and bias_gen.toml (the drawn array and bias alone, kind analog), the locked limits and the pending list |
+| doc/ | the datasheet and its curves (made by plots.py), design review, bias_gen notes, design failure notes, the pictures of the drawn blocks |

@@ -153,6 +153,96 @@ The start-up, RANGE-change, supply-step and rejection benches now use Gear integ
 above come from copies of the startup and rangestep decks, one with Gear integration and one with the
 largest step halved, run by `signoff sim` at slow on commit dc59a9e with schematic netlists.
 
+## Layout
+
+layout/bias_gen.tcl and layout/bias_helper.tcl draw the two cells in Magic into build/layout, each
+with the kit's device generator and plain paint. `signoff run signoff/bias_gen.toml` judges them
+alone: DRC, LVS, extraction and one row on their extraction.
+
+![bias_gen](bias_gen_layout.png) ![bias_helper](bias_helper_layout.png)
+
+The mirror array:
+
+- Every PMOS mirror stack (MI, MLA, MLB, MVA, MVB, MVCP: 43 stacks of three W=1 L=20 devices) is one
+  vertical diffusion strip with three gates, its two inner nodes uncontacted, drain contact at the
+  foot and source on the VDD rail at the head. The gates join on a poly spine beside the strip.
+- The strips form a one-dimensional common centroid of 45 strips, mirrored about the input stack MI
+  at the centre, so every leg's centroid is the array's centre. A dummy strip at each end, with
+  every terminal on VDD, completes the ring: each strip spans the array's full height, so its top
+  and bottom neighbours are the same for every strip.
+- N-tap columns split the strips into five groups of nine. The inner nodes lie 20 um from the strip
+  ends, farther than LU.3's 15 um, so the taps run beside the strips.
+
+The rest:
+
+- Each other device is a kit device in a row, PMOS rows in an n-well with n-tap strips, NMOS rows on
+  p-tap strips. Sources and drains rise on met2 to met3 tracks above their row, gates fall to tracks
+  below it, and the tracks run to met4 risers, one for each net, at the right edge.
+- The cascodes and the range switches sit in the two rows under the array, the legs' switches under
+  the cascodes that they steer. MCI, the VCG feed MBP1 and MBP2, and MPL (two halves) sit beside the
+  array. MCC is drawn as 18 fingers of W=20 L=10 in two rows under everything; LVS merges them into
+  its W=360.
+- bias_helper's follower MF sits in an isolated p-well: deep n-well under its row, an n-well ring
+  over its edge tied to VDD, and its p-taps on BUS. The 20 um devices go two to a row.
+- Met5 is free in both cells.
+
+| cell | outline, cell's own um | size | area |
+|---|---|---|---|
+| bias_gen | (0, -107.8) to (135.225, 71.1) | 135.2 x 178.9 um | 24,192 um2 |
+| bias_helper | (0.28, -69.74) to (61.67, 0.5) | 61.4 x 70.2 um | 4,312 um2 |
+
+Every port is a met4 riser 0.4 um wide, labelled in a 0.4 x 0.4 um box at the outline, in the
+schematic's order:
+
+| port | cell | edge | label box, cell's own um |
+|---|---|---|---|
+| IREF | bias_gen | bottom | (119.305, -107.8) to (119.705, -107.4) |
+| RANGE | bias_gen | bottom | (120.005, -107.8) to (120.405, -107.4) |
+| VG | bias_gen | top | (121.405, 70.7) to (121.805, 71.1) |
+| VC | bias_gen | top | (122.105, 70.7) to (122.505, 71.1) |
+| IBIAS | bias_gen | top | (122.805, 70.7) to (123.205, 71.1) |
+| BUS | bias_gen | top | (134.005, 70.7) to (134.405, 71.1) |
+| IN | bias_gen | top | (134.705, 70.7) to (135.105, 71.1) |
+| EN | bias_gen | bottom | (120.705, -107.8) to (121.105, -107.4) |
+| VDD | bias_gen | bottom | (118.605, -107.8) to (119.005, -107.4) |
+| VSS | bias_gen | bottom | (117.905, -107.8) to (118.305, -107.4) |
+| IN | bias_helper | top | (0.4, 0.1) to (0.8, 0.5) |
+| BUS | bias_helper | top | (1.1, 0.1) to (1.5, 0.5) |
+| EN | bias_helper | bottom | (1.8, -69.74) to (2.2, -69.34) |
+| VDD | bias_helper | bottom | (2.5, -69.74) to (2.9, -69.34) |
+| VSS | bias_helper | bottom | (3.2, -69.74) to (3.6, -69.34) |
+
+With bias_helper's left edge on bias_gen's right edge and the two top edges level, IN joins IN
+0.64 um away and BUS joins BUS 2.04 um away, both over the top edge. The VDD and VSS risers of both
+cells run their full height.
+
+Results of `signoff run signoff/bias_gen.toml -j 2` on commit a0feaa4 (SIGNOFF PASS), extracted
+layouts (capacitance only), no mismatch:
+
+| figure | limit | tt, RANGE 0 / 1 | slow, RANGE 0 / 1 | fast, RANGE 0 / 1 |
+|---|---|---|---|---|
+| current into the 8 diode units against 8 or 32 x 40 nA (ratio bench) | ±0.5% | +0.027 / +0.027% | +0.021 / +0.021% | +0.044 / +0.047% |
+| wiring capacitance, bias_gen / bias_helper | | 2335 / 384 fF | | |
+
+The planted fault tests/faults/bias_gen_cascode_gate.patch takes MCA's gate fingers to VDD. The row
+catches it at every corner (-99.996% at RANGE 0, -23.6% at RANGE 1); LVS refuses it too.
+
+The row's bench, benches/bias_ratio.sp, feeds the 8 diode units as unit_source schematics with
+their drains on VG through a meter, holds IBIAS at 0.6 V and takes the reference of the system
+benches. Its limit is a third of the full-scale budget's 1.5% systematic share; the rest is left to
+the array and the pin.
+
+The two cells take 28,504 um2 against the floorplan's 13,000 (doc/failures/bias_layout_area.md).
+
+### Schematic change
+
+Each PMOS mirror stack now has inner nodes of its own (LA1[7:0] and LA2[7:0] for the eight MLA
+stacks, and so on), where the copies of a leg used to share them. The drawn strips leave the inner
+nodes uncontacted, and LVS merges parallel devices but not stacks whose middles are joined only in
+the schematic. The full-scale error at tt moves from +0.004 / -0.004% to +0.008 / -0.001%
+(`signoff sim signoff/stovik.toml fullscale --corner tt --samples 0` on commit a0feaa4, schematic
+bias blocks, extracted array).
+
 ## Results
 
 Run E is `signoff sim signoff/stovik.toml BENCH --corner slow,tt,fast -j 2` for each bench below on
