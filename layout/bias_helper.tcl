@@ -79,9 +79,9 @@ proc channel_nets {items which} {
 
 proc track_y {top index} { return [expr {$top - 0.35 - 0.7 * $index}] }
 
-proc stub {x y1 y2 net ty} {
+proc stub {x y net ty} {
     global tracks
-    rect m2 [expr {$x - 0.16}] [expr {min($y1, $y2) - 0.19}] [expr {$x + 0.16}] [expr {max($y1, $y2) + 0.19}]
+    rect m2 [expr {$x - 0.16}] [expr {min($y, $ty) - 0.19}] [expr {$x + 0.16}] [expr {max($y, $ty) + 0.19}]
     via2 $x $ty
     lappend tracks [list $net $ty $x]
 }
@@ -95,7 +95,7 @@ proc tap_strip {kind net x1 x2 y} {
     rect li [expr {$x1 + 0.12}] [expr {$y + 0.12}] [expr {$x2 - 0.12}] [expr {$y + 0.29}]
     rect mcon [expr {$x1 + 0.2}] [expr {$y + 0.12}] [expr {$x2 - 0.2}] [expr {$y + 0.29}]
     rect m1 [expr {$x1 + 0.14}] [expr {$y + 0.06}] [expr {$x2 - 0.14}] [expr {$y + 0.35}]
-    lappend links [list $net [expr {$y + 0.205}] $x2 m1]
+    lappend links [list $net [expr {$y + 0.205}] $x2]
 }
 
 # One row of kit devices, pfets in an n-well of their own or nfets on the substrate, from the
@@ -103,7 +103,6 @@ proc tap_strip {kind net x1 x2 y} {
 # The tap strips above and below the devices go to tapnet, margin from the channels.
 proc row {kind items x0 ytop {tapnet ""} {margin 0.3}} {
     global row_taps
-    global block
     set sd [channel_nets $items sd]
     set gates [channel_nets $items g]
     set hw 0
@@ -136,7 +135,7 @@ proc row {kind items x0 ytop {tapnet ""} {margin 0.3}} {
             set vy [expr {$yc + $fw - 0.16}]
             rect m1 [expr {min($vx - 0.16, $cx - 0.115)}] [expr {$vy - 0.16}] [expr {max($vx + 0.16, $cx + 0.115)}] [expr {$yc + $fw}]
             via1 $vx $vy
-            stub $vx $vy [track_y $ytop [lsearch $sd $net]] $net [track_y $ytop [lsearch $sd $net]]
+            stub $vx $vy $net [track_y $ytop [lsearch $sd $net]]
         }
         # GATE FINGERS
         for {set k 0} {$k < $nf} {incr k} {
@@ -145,7 +144,7 @@ proc row {kind items x0 ytop {tapnet ""} {margin 0.3}} {
             rect m1 [expr {$gx - 0.16}] [expr {$gy - 0.16}] [expr {$gx + 0.16}] [expr {$yc - $fw - 0.16}]
             via1 $gx $gy
             set ty [track_y $gate_top [lsearch $gates $g]]
-            stub $gx $gy $ty $g $ty
+            stub $gx $gy $g $ty
             # the generator's upper gate pad at L 0.15 is under met1's least area
             if {$l < 0.3} {
                 rect m1 [expr {$gx - 0.145}] [expr {$yc + $fw + 0.16}] [expr {$gx + 0.145}] [expr {$yc + $fw + 0.46}]
@@ -194,19 +193,14 @@ proc risers {order x0 ports low high} {
         dict lappend reach $net $y
     }
     foreach link $links {
-        lassign $link net y x layer
+        lassign $link net y x
         set rx [expr {$x0 + [lsearch $order $net] * 0.7}]
-        if {$layer eq "m1"} {
-            rect m1 [expr {min($x, $rx) - 0.16}] [expr {$y - 0.145}] [expr {max($x, $rx) + 0.16}] [expr {$y + 0.145}]
-            via1 $rx $y
-            via2 $rx $y
-        } else {
-            rect m3 [expr {min($x, $rx) - 0.2}] [expr {$y - 0.17}] [expr {max($x, $rx) + 0.2}] [expr {$y + 0.17}]
-        }
+        rect m1 [expr {min($x, $rx) - 0.16}] [expr {$y - 0.145}] [expr {max($x, $rx) + 0.16}] [expr {$y + 0.145}]
+        via1 $rx $y
+        via2 $rx $y
         via3 $rx $y
         dict lappend reach $net $y
     }
-    set index 0
     foreach net $order {
         set rx [expr {$x0 + [lsearch $order $net] * 0.7}]
         set ys [dict get $reach $net]
