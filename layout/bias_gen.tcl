@@ -321,8 +321,8 @@ set next [expr {[track_y [expr {$y0 - 0.9}] [llength $array_tracks]] - 0.6}]
 
 # OTHER DEVICES
 # Cascodes, range switches and the VC driver in the rows under the array, the legs' range
-# switches in the row under the cascodes they steer. MCC holds VC under them all; MCI, which
-# holds IN to VDD, and the VCG feed sit beside the array.
+# switches under the cascodes they steer. MCC holds VC under them all. MCI, which holds IN to
+# VDD, the VCG feed and MPL sit beside the array.
 set p1 {
     {MIC pfet_01v8_lvt 1 1 1 IN VCP A}
     {MCA pfet_01v8_lvt 8 1 8 VG VCP LA}
@@ -341,12 +341,12 @@ set p1 {
     {MPDU pfet_01v8_hvt 0.42 0.5 1 PD EN VDD}
 }
 set n1 {
+    {MCG nfet_01v8_lvt 8 0.5 2 IN VCG IREF}
+    {MBD nfet_01v8 1 4 1 VCG VCG VSS}
     {MGN nfet_01v8 1 0.5 1 GB RANGE VG}
     {MGD nfet_01v8 1 0.5 1 GB RANGE_B VSS}
     {MVN nfet_01v8 1 0.5 1 VB RANGE VCR}
     {MVD nfet_01v8 1 0.5 1 VB RANGE_B VSS}
-    {MCG nfet_01v8_lvt 8 0.5 2 IN VCG IREF}
-    {MBD nfet_01v8 1 4 1 VCG VCG VSS}
     {MD nfet_01v8 1.8 20 1 VCR VCR VSS}
     {MNS nfet_01v8 0.9 20 1 VCP VCR VSS}
     {MRS nfet_01v8 0.45 20 1 VFP VCR VSS}
