@@ -122,7 +122,7 @@ match, and a worst DNL of its cells of 0.203 LSB over 30 samples at slow. It cov
 the floorplan puts the whole core at about 0.135 mm2 against its budget of 0.15.
 
 bias_gen and bias_helper are drawn too, and judged alone by `signoff run signoff/bias_gen.toml`
-(commit a0feaa4): zero DRC errors, LVS matches, and the current into the 8 diode units within
+(commit d22621b): zero DRC errors, LVS matches, and the current into the 8 diode units within
 +0.021 to +0.047% of 8 or 32 times 40 nA at every corner and range, against ±0.5%. They cover
 24,192 and 4,312 um2 against the floorplan's 13,000 for the two, which would put the core near
 0.1505 mm2 (doc/failures/bias_layout_area.md). The system benches still simulate them as

@@ -216,13 +216,13 @@ With bias_helper's left edge on bias_gen's right edge and the two top edges leve
 0.64 um away and BUS joins BUS 2.04 um away, both over the top edge. The VDD and VSS risers of both
 cells run their full height.
 
-Results of `signoff run signoff/bias_gen.toml -j 2` on commit a0feaa4 (SIGNOFF PASS), extracted
+Results of `signoff run signoff/bias_gen.toml -j 2` on commit d22621b (SIGNOFF PASS), extracted
 layouts (capacitance only), no mismatch:
 
 | figure | limit | tt, RANGE 0 / 1 | slow, RANGE 0 / 1 | fast, RANGE 0 / 1 |
 |---|---|---|---|---|
 | current into the 8 diode units against 8 or 32 x 40 nA (ratio bench) | ±0.5% | +0.027 / +0.027% | +0.021 / +0.021% | +0.044 / +0.047% |
-| wiring capacitance, bias_gen / bias_helper | | 2335 / 384 fF | | |
+| wiring capacitance, bias_gen / bias_helper | | 2333 / 384 fF | | |
 
 The planted fault tests/faults/bias_gen_cascode_gate.patch takes MCA's gate fingers to VDD. The row
 catches it at every corner (-99.996% at RANGE 0, -23.6% at RANGE 1); LVS refuses it too.
@@ -240,7 +240,7 @@ Each PMOS mirror stack now has inner nodes of its own (LA1[7:0] and LA2[7:0] for
 stacks, and so on), where the copies of a leg used to share them. The drawn strips leave the inner
 nodes uncontacted, and LVS merges parallel devices but not stacks whose middles are joined only in
 the schematic. The full-scale error at tt moves from +0.004 / -0.004% to +0.008 / -0.001%
-(`signoff sim signoff/stovik.toml fullscale --corner tt --samples 0` on commit a0feaa4, schematic
+(`signoff sim signoff/stovik.toml fullscale --corner tt --samples 0` on commit d22621b, schematic
 bias blocks, extracted array).
 
 ## Results

@@ -2,7 +2,7 @@
 
 ## Symptom
 The drawn bias_gen covers 24,192 um2 and bias_helper 4,312 um2 (`signoff run
-signoff/bias_gen.toml`, commit a0feaa4), 28,504 um2 against the floorplan's 13,000 for the two
+signoff/bias_gen.toml`, commit d22621b), 28,504 um2 against the floorplan's 13,000 for the two
 with MCC and MCI. The floorplan's core total of 134,910 um2 becomes about 150,500, over the
 0.15 mm2 budget by about 500 um2.
 
