@@ -240,7 +240,7 @@ Each PMOS mirror stack now has inner nodes of its own (LA1[7:0] and LA2[7:0] for
 stacks, and so on), where the copies of a leg used to share them. The drawn strips leave the inner
 nodes uncontacted, and LVS merges parallel devices but not stacks whose middles are joined only in
 the schematic. The full-scale error at tt moves from +0.004 / -0.004% to +0.008 / -0.001%
-(`signoff sim signoff/stovik.toml fullscale --corner tt --samples 0` on commit d22621b, schematic
+(`signoff sim signoff/stovik.toml fullscale --corner tt --samples 0` on commit a0feaa4, schematic
 bias blocks, extracted array).
 
 ## Results
