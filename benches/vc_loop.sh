@@ -5,18 +5,20 @@ dir=${SIGNOFF_DIR:?SIGNOFF_DIR is not set}
 : "${SIGNOFF_HEADER:?}" "${SIGNOFF_NETLIST:?}"
 
 # PROBE COPY OF BIAS_GEN
-# Tian's probe needs the loop cut at one wire. The copy moves the sources of MF and MF2 from VC to a
-# port VCS and changes nothing else; a netlist without exactly those two devices fails.
+# Tian's probe needs the loop cut at one wire. The copy moves the VC terminal of the follower MF and
+# its twin MF2 (gate VFP, other terminal FY or FH) to a port VCS and changes nothing else. The drawn
+# bias_gen gives each as two fingers with VC on either side; a netlist without them fails.
 awk '
   BEGIN { inside = 0; moved = 0; found = 0 }
   toupper($1) == ".SUBCKT" && $2 == "bias_gen" { inside = 1; found = 1; $2 = "bias_gen_vcprobe"; print $0 " VCS"; next }
   inside && toupper($1) == ".ENDS" { inside = 0 }
-  inside && (toupper($1) == "XMF" || toupper($1) == "XMF2") {
-    if (toupper($4) != "VC") { print "error: " $1 " has its source on " $4 ", not VC" > "/dev/stderr"; exit 1 }
-    $4 = "VCS"; moved++
+  inside && toupper($1) ~ /^X/ && toupper($3) == "VFP" {
+    d = toupper($2); s = toupper($4)
+    if (d == "VC" && (s == "FY" || s == "FH")) { $2 = "VCS"; moved++ }
+    else if (s == "VC" && (d == "FY" || d == "FH")) { $4 = "VCS"; moved++ }
   }
   { print }
-  END { if (!found || moved != 2) { print "error: bias_gen with MF and MF2 not found in the netlist" > "/dev/stderr"; exit 1 } }
+  END { if (!found || moved < 2) { print "error: bias_gen with MF and MF2 not found in the netlist" > "/dev/stderr"; exit 1 } }
 ' "$SIGNOFF_NETLIST" | sed -n '/^\.subckt bias_gen_vcprobe/,/^\.ends/p' > "$dir/bias_gen_vcprobe.spice"
 
 # DECK
