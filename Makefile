@@ -48,7 +48,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 # Each script runs in build/layout and writes only cells named after its block (unit_array also
 # writes unit and unit_dummy), so the blocks' rules leave each other's cells alone.
-LAYOUT_LEAVES := unit_array
+LAYOUT_LEAVES := unit_array swing_bias
 layout: $(LAYOUT_LEAVES:%=build/layout/%.mag)
 
 build/layout/unit_array.mag: layout/unit_array.tcl spice/unit_array.py
