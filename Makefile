@@ -68,6 +68,9 @@ build/layout/%.mag: layout/%.tcl
 doc/unit_array_layout.png: build/layout/unit_array.mag layout/unit_array_png.py
 	$(PYTHON_EXE) layout/unit_array_png.py build/layout/unit_array.gds $@
 
+doc/swing_bias_layout.png: build/layout/swing_bias.mag layout/unit_array_png.py
+	$(PYTHON_EXE) layout/unit_array_png.py build/layout/swing_bias.gds $@ 1200 700
+
 # LOGIC
 rtl: build/rtl/stovik_logic_cosim.vvp
 build/rtl/stovik_logic_cosim.vvp: rtl/stovik_logic.sv rtl/stovik_logic_cosim.sv

@@ -6,18 +6,22 @@ import klayout.lay as lay
 # LAYERS
 # GDS layer, datatype, colour; drawn bottom up
 LAYERS = [
+    (64, 18, "#f0e0c0"),   # deep n-well
+    (64, 20, "#e8d8a8"),   # n-well
     (65, 20, "#40a040"),   # diffusion
     (66, 20, "#d04040"),   # poly
     (67, 20, "#8060c0"),   # li1
     (68, 20, "#4080ff"),   # met1
     (69, 20, "#e0a020"),   # met2
     (70, 20, "#20c0c0"),   # met3
+    (89, 44, "#c04080"),   # MIM
     (71, 20, "#a0a0a0"),   # met4
 ]
 
 
 def main():
     gds, png = sys.argv[1:3]
+    width, height = (int(value) for value in sys.argv[3:5]) if len(sys.argv) > 3 else (900, 1400)
     view = lay.LayoutView()
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
@@ -33,7 +37,7 @@ def main():
         view.insert_layer(view.end_layers(), props)
     view.max_hier()
     view.zoom_fit()
-    view.save_image(png, 900, 1400)
+    view.save_image(png, width, height)
 
 
 if __name__ == "__main__":

@@ -114,8 +114,9 @@ ngspice has no periodic noise analysis, so this is an estimate from .noise.
 `make crossings`, outside CI, ran each block's shortest bench at the crossings of the ranges on
 commit 9f97f4f, with vcloop, startup, wake, standby and rejection added on its command line
 (doc/crossings.rst). Every row it ran was met but one: the VSWH droop read 3.20 mV against its
-3 mV at fs, 0 C, high range, which stands in signoff/pending. The output error 100 ns after the
-edge reads 0.026 LSB there.
+3 mV at fs, 0 C, high range. The output error 100 ns after the edge reads 0.026 LSB there. With
+the MIM capacitor CM added on VSWH (commit 8de905a), one swingbias run at that crossing reads
+2.83 mV on the schematic blocks (doc/failures/vswh_droop.md).
 
 The drawn array alone is judged by `signoff run signoff/unit_array.toml`: zero DRC errors, an LVS
 match, and a worst DNL of its cells of 0.203 LSB over 30 samples at slow. It covers 86,510 um2, and
@@ -167,7 +168,7 @@ seen, the whole run would take about 148 minutes, over the 100-minute aim
 | command | what it does |
 |---|---|
 | `make typical` | netlists the schematics, draws the array, builds the logic, runs the system benches at the typical corner and prints their table; exits non-zero when a row is missed or a bench gives no value |
-| `make layout` | draws unit_array in Magic into build/layout |
+| `make layout` | draws unit_array and swing_bias in Magic into build/layout |
 | `make test` | runs the tests of the project's own measurement code and of the logic |
 | `make signoff` | the whole sign-off run of signoff/stovik.toml |
 | `make crossings` | outside CI: each block's shortest bench at the crossings of the ranges, table into doc/crossings.rst |
@@ -224,13 +225,13 @@ installs make, gawk, numpy and pytest where it can; matplotlib is needed only by
 | folder | contents |
 |---|---|
 | xschem/ | leaf cells: unit_source, steer_pair, driver, bias_gen and bias_helper (typed out by bias_gen.py), swing_bias; symbols of stovik_core and stovik_top |
-| layout/ | unit_array.tcl, the Magic script of the array, and the script of its picture |
+| layout/ | unit_array.tcl and swing_bias.tcl, the Magic scripts of the drawn blocks, and the script of their pictures |
 | spice/ | unit_array (typed out by unit_array.py); stovik_core and stovik_top, hand-written; gates_to_spice.py, which types the logic's gate netlist out as the kit's cells |
 | rtl/ | stovik_logic and its d_cosim wrapper; stovik_model, the timed real-number model |
 | flow/ | the script and settings of the stock OpenROAD flow on stovik_logic |
-| benches/ | ngspice decks; with_op.sh runs a transient bench after its operating-point deck; standby.sh runs the standby deck on a copy of stovik_core with each block on a supply of its own |
+| benches/ | ngspice decks; with_op.sh runs a transient bench after its operating-point deck; standby.sh runs the standby deck on a copy of stovik_core with each block on a supply of its own; swing_bias.sh runs the swing_bias deck with a margin probe for every finger of the netlist it is given |
 | crossings/ | the configuration of the crossing corners and the script of doc/crossings.rst |
 | stovik/ | measurement code: DNL and INL, settling search, held-value comparison, operating-point check, the model's fit, its agreement with the transistors and the Monte Carlo yields |
 | tests/ | tests of the measurement code and of the logic; the logic bench and reset test (tests/logic); planted faults (tests/faults) |
-| signoff/ | stovik.toml (every row, kind models), unit_array.toml (the drawn array alone, kind analog), the locked limits and the pending list |
+| signoff/ | stovik.toml (every row, kind models), unit_array.toml and swing_bias.toml (each drawn block alone, kind analog), the locked limits and the pending list |
 | doc/ | the datasheet and its curves (made by plots.py), design review, bias_gen notes, design failure notes, the array's picture |

@@ -26,3 +26,17 @@ is to be sized when swing_bias is drawn, where that area is counted. The crossin
 signoff/pending as vswh_droop_crossings.
 
 Figures from `make crossings` (signoff sim at the four crossings, schematic blocks, extracted array).
+
+## Mended with a MIM capacitor
+CM, 10 MIM capacitors of 30 x 30 um (about 18 pF, met3 to met4) drawn over MC, adds 13% to VSWH
+with no area. The swingbias bench on the schematic blocks (commit 8de905a) then reads:
+
+| corner | run | droop |
+|---|---|---|
+| fs, 1.62 V, 0 C | `signoff sim crossings/stovik_crossings.toml swingbias --corner fs_cold --samples 0` | 2.83 mV |
+| tt | `signoff sim signoff/stovik.toml swingbias --corner tt` | 2.40 mV |
+| slow | the same at slow | 2.30 mV |
+| fast | the same at fast | 2.51 mV |
+
+Every other row of the bench holds at those corners. The extraction of swing_bias alone reads
+2.33 mV at slow, high range (`signoff run signoff/swing_bias.toml`).
