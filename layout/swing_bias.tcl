@@ -65,7 +65,7 @@ proc drop_to_m3 {x0 x1 y0 y1} {
 
 # via2 from the straps to the plate only beside the MIM capacitors (capm.8)
 set mim_x0 11.3
-set mim_y0 15.0
+set mim_rows {17.0 57.0}
 set mim_pitch 32.0
 set plate_vias [list [expr {$array_x0 + 0.7}] [expr {$mim_x0 - 0.3}]]
 for {set c 0} {$c < 4} {incr c} {
@@ -143,23 +143,62 @@ foreach row $rows y0 $row_y {
 }
 
 # VSS PLATE AND MIM CAPACITORS
-# CM: 10 MIM capacitors of 30 x 30 um between the VSS plate (met3) and a VSWH sheet (met4),
-# taken to the VSWH strap on the left.
+# CM: 10 MIM capacitors of 30 x 30 um between the VSS plate (met3) and a VSWH sheet (met4).
+# The sheet also feeds the MC gate bars through via stacks: a capacitance-only extraction shows
+# no series resistance, and 8 ohm between the port and MC lifted the droop from 2.3 to 6.6 mV.
+# Port to MC gates, by hand:
+#   strap, met3 and met4 2 um wide, port to the sheet, 36 um          0.43 ohm
+#   met4 sheet, 237 x 105 um, 0.047 ohm/sq, half its length           0.05 ohm
+#   via stacks, 7 on each middle pair of bars, 3 strips on the edges  0.1 ohm
+#   gate bars between stacks, 30 um of met1 0.4 um wide, fed at both
+#     ends, 4 bars in parallel                                       0.2 ohm
+#   poly fingers, 50 x 6 um at 48 ohm/sq, fed at both ends, 64        0.52 ohm
+#   sum                                                               1.3 ohm
+# Port to MC sources and drains: straps and plate 0.1 ohm, the VSS stub 8 um wide 0.22 ohm.
 set array_top [expr {[lindex $row_y 1] + $cap_h + 0.9}]
 set plate_x0 [expr {$array_x0 + 0.3}]
 set plate_x1 [expr {$array_x1 + 0.2}]
-rect m3 $plate_x0 0.2 $plate_x1 $array_top
-for {set r 0} {$r < 2} {incr r} {
+set plate_y0 2.9
+set plate_y1 [expr {$array_top - 2.3}]
+rect m3 $plate_x0 $plate_y0 $plate_x1 $plate_y1
+foreach r $mim_rows {
     for {set c 0} {$c < 5} {incr c} {
         set mx [expr {$mim_x0 + $c * $mim_pitch}]
-        set my [expr {$mim_y0 + $r * $mim_pitch}]
-        rect mimcap $mx $my [expr {$mx + 30.0}] [expr {$my + 30.0}]
-        rect mimcc [expr {$mx + 0.5}] [expr {$my + 0.5}] [expr {$mx + 29.5}] [expr {$my + 29.5}]
+        rect mimcap $mx $r [expr {$mx + 30.0}] [expr {$r + 30.0}]
+        rect mimcc [expr {$mx + 0.5}] [expr {$r + 0.5}] [expr {$mx + 29.5}] [expr {$r + 29.5}]
     }
 }
-rect m4 $mim_x0 $mim_y0 [expr {$mim_x0 + 158.0}] [expr {$mim_y0 + 62.0}]
-rect m4 [dict get $strap_x VSWH] [expr {$mim_y0 + 20.0}] [expr {$mim_x0 + 1.0}] [expr {$mim_y0 + 42.0}]
-rect via3 [expr {[dict get $strap_x VSWH] + 0.3}] [expr {$mim_y0 + 20.3}] [expr {[dict get $strap_x VSWH] + $strap_w - 0.3}] [expr {$mim_y0 + 41.7}]
+set sx [dict get $strap_x VSWH]
+rect m4 $sx 0.2 $plate_x1 [expr {$array_top + 0.3}]
+
+# VSWH down to the gate bars. Edge bars: a met3 strip along the bar, 1.2 um from the plate.
+# Middle bars (row 1 top, row 2 bottom): met3 islands in holes of the plate.
+set vss_port_x 100.0
+set vss_port_w 8.0
+set edge_bars [list [expr {[lindex $row_y 0] - 0.9}] [expr {[lindex $row_y 1] + $cap_h + 0.3}]]
+foreach by $edge_bars {
+    set pieces [list [expr {$sx + 0.2}] [expr {$vss_port_x - 1.3}] [expr {$vss_port_x + $vss_port_w + 1.3}] 213.7]
+    if {$by < 1.0} { set pieces [list [expr {$sx + 0.2}] 213.7] }
+    foreach {x0 x1} $pieces {
+        rect m2 $x0 [expr {$by + 0.05}] $x1 [expr {$by + 0.55}]
+        rect via1 [expr {$x0 + 0.1}] [expr {$by + 0.17}] [expr {$x1 - 0.1}] [expr {$by + 0.43}]
+        rect via2 [expr {$x0 + 0.1}] [expr {$by + 0.16}] [expr {$x1 - 0.1}] [expr {$by + 0.44}]
+        rect m3 $x0 [expr {$by - 0.4}] $x1 [expr {$by + 1.0}]
+        rect via3 [expr {$x0 + 0.1}] [expr {$by - 0.2}] [expr {$x1 - 0.1}] [expr {$by + 0.8}]
+    }
+}
+set mid_low [expr {[lindex $row_y 0] + $cap_h + 0.3}]
+foreach ix {12.0 42.0 72.0 132.0 162.0 192.0 212.0} {
+    box values [um [expr {$ix - 2.8}]] [um [expr {$mid_low - 1.5}]] [um [expr {$ix + 2.8}]] [um [expr {$mid_low + 3.3}]]
+    erase m3
+    rect m2 [expr {$ix - 1.5}] [expr {$mid_low + 0.05}] [expr {$ix + 1.5}] [expr {$mid_low + 1.75}]
+    foreach vy [list [expr {$mid_low + 0.17}] [expr {$mid_low + 1.37}]] {
+        rect via1 [expr {$ix - 1.3}] $vy [expr {$ix + 1.3}] [expr {$vy + 0.26}]
+    }
+    rect via2 [expr {$ix - 1.3}] [expr {$mid_low + 0.4}] [expr {$ix + 1.3}] [expr {$mid_low + 1.4}]
+    rect m3 [expr {$ix - 1.5}] [expr {$mid_low - 0.2}] [expr {$ix + 1.5}] [expr {$mid_low + 2.0}]
+    rect via3 [expr {$ix - 1.3}] [expr {$mid_low + 0.2}] [expr {$ix + 1.3}] [expr {$mid_low + 1.6}]
+}
 
 # CHANNEL
 set tracks {VSWH NF VCD VSS IBIAS PB NA NX NR NC VDDF ENB EN VDD}
@@ -343,7 +382,7 @@ rect mcon [expr {$pw_x0 + 0.8}] [expr {$ring_y + 0.215}] [expr {$pw_x1 - 0.8}] [
 # VDD rail over both taps, down to its track past the PMOS
 rect m1 [expr {$well_x0 + 0.7}] [expr {$ring_y + 0.1}] [expr {$pw_x1 + 1.5}] [expr {$ring_y + 0.5}]
 riser [expr {$pw_x1 + 1.0}] [expr {$ring_y + 0.5}] VDD
-set top [expr {$well_y1 + 3.0}]
+set top [expr {$well_y1 + 0.5}]
 
 # LOW RAIL LINK
 # RS: 1 um of met1 resistor, 2 um wide, from the VSWL port down to the VSS track
@@ -367,11 +406,15 @@ foreach net {VSWH NF VCD} {
     rect m3 $sx $bottom [expr {$sx + $strap_w}] $sy1
     m3_drop $sx [expr {$sx + $strap_w}] $net
 }
-set port_x [dict create IBIAS 20.0 VCD 150.0 EN 175.0 VDD [expr {$pw_x1 - 4.0}] VSS 100.0]
+# VSWH strap doubled on met4, joined to the sheet
+set sx [dict get $strap_x VSWH]
+rect m4 $sx $bottom [expr {$sx + $strap_w}] $top
+rect via3 [expr {$sx + 0.3}] [expr {$bottom + 0.3}] [expr {$sx + $strap_w - 0.3}] [expr {$top - 0.3}]
+set port_x [dict create IBIAS 20.0 VCD 150.0 EN 175.0 VDD [expr {$pw_x1 - 4.0}] VSS $vss_port_x]
 foreach net {IBIAS VCD EN VDD VSS} {
     set sx [dict get $port_x $net]
-    set sw [expr {$net eq "VSS" ? 4.0 : 2.0}]
-    set sy0 [expr {$net eq "VSS" ? [lindex $row_y 1] : [track $net]}]
+    set sw [expr {$net eq "VSS" ? $vss_port_w : 2.0}]
+    set sy0 [expr {$net eq "VSS" ? 80.0 : [track $net]}]
     rect m3 $sx $sy0 [expr {$sx + $sw}] $top
     m3_drop $sx [expr {$sx + $sw}] $net
 }
@@ -380,7 +423,7 @@ foreach net {IBIAS VSWH VSWL VCD EN VDD VSS} {
     switch $net {
         VSWH { set sx [dict get $strap_x VSWH]; set sw $strap_w }
         VSWL { set sx [expr {$rs_x - 0.1}]; set sw 2.2 }
-        VSS { set sx [dict get $port_x VSS]; set sw 4.0 }
+        VSS { set sx [dict get $port_x VSS]; set sw $vss_port_w }
         default { set sx [dict get $port_x $net]; set sw 2.0 }
     }
     port_label $net m3 $sx [expr {$top - 2.0}] [expr {$sx + $sw}] $top $index
