@@ -147,13 +147,13 @@ foreach row $rows y0 $row_y {
 # The sheet also feeds the MC gate bars through via stacks: a capacitance-only extraction shows
 # no series resistance, and 8 ohm between the port and MC lifted the droop from 2.3 to 6.6 mV.
 # Port to MC gates, by hand:
-#   strap, met3 and met4 2 um wide, port to the sheet, 36 um          0.43 ohm
+#   strap, met4 8 um wide over met3 2 um wide, port to the sheet      0.17 ohm
 #   met4 sheet, 237 x 105 um, 0.047 ohm/sq, half its length           0.05 ohm
 #   via stacks, 7 on each middle pair of bars, 3 strips on the edges  0.1 ohm
 #   gate bars between stacks, 30 um of met1 0.4 um wide, fed at both
 #     ends, 4 bars in parallel                                       0.2 ohm
 #   poly fingers, 50 x 6 um at 48 ohm/sq, fed at both ends, 64        0.52 ohm
-#   sum                                                               1.3 ohm
+#   sum                                                               1.04 ohm
 # Port to MC sources and drains: straps and plate 0.1 ohm, the VSS stub 8 um wide 0.22 ohm.
 set array_top [expr {[lindex $row_y 1] + $cap_h + 0.9}]
 set plate_x0 [expr {$array_x0 + 0.3}]
@@ -406,9 +406,10 @@ foreach net {VSWH NF VCD} {
     rect m3 $sx $bottom [expr {$sx + $strap_w}] $sy1
     m3_drop $sx [expr {$sx + $strap_w}] $net
 }
-# VSWH strap doubled on met4, joined to the sheet
+# VSWH strap doubled on met4, 8 um wide above the sheet, joined to it
 set sx [dict get $strap_x VSWH]
-rect m4 $sx $bottom [expr {$sx + $strap_w}] $top
+set vswh_port_w 8.0
+rect m4 $sx $bottom [expr {$sx + $vswh_port_w}] $top
 rect via3 [expr {$sx + 0.3}] [expr {$bottom + 0.3}] [expr {$sx + $strap_w - 0.3}] [expr {$top - 0.3}]
 set port_x [dict create IBIAS 20.0 VCD 150.0 EN 175.0 VDD [expr {$pw_x1 - 4.0}] VSS $vss_port_x]
 foreach net {IBIAS VCD EN VDD VSS} {
@@ -420,13 +421,14 @@ foreach net {IBIAS VCD EN VDD VSS} {
 }
 set index 1
 foreach net {IBIAS VSWH VSWL VCD EN VDD VSS} {
+    set layer m3
     switch $net {
-        VSWH { set sx [dict get $strap_x VSWH]; set sw $strap_w }
+        VSWH { set sx [dict get $strap_x VSWH]; set sw $vswh_port_w; set layer m4 }
         VSWL { set sx [expr {$rs_x - 0.1}]; set sw 2.2 }
         VSS { set sx [dict get $port_x VSS]; set sw $vss_port_w }
         default { set sx [dict get $port_x $net]; set sw 2.0 }
     }
-    port_label $net m3 $sx [expr {$top - 2.0}] [expr {$sx + $sw}] $top $index
+    port_label $net $layer $sx [expr {$top - 2.0}] [expr {$sx + $sw}] $top $index
     incr index
 }
 
