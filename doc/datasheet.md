@@ -279,7 +279,7 @@ noise of 10.2 uA, with flicker noise of the units and the bias mirrors rising be
 The drawn unit array (255 units, 8 bias diode units and a dummy ring, common centroid) covers
 86,510 um2 (Run B). Run B also gives zero DRC errors, an LVS match and a worst DNL of its cells of
 0.203 LSB over 30 samples at slow. The steering pairs, drivers and bias sit outside the array.
-swing_bias is drawn (doc/swing_bias_layout.md): 34,135 um2 with its decoupling, MIM capacitor and
+swing_bias is drawn (doc/swing_bias_layout.md): 33,522 um2 with its decoupling, MIM capacitor and
 deep n-well, zero DRC errors and an LVS match (`signoff run signoff/swing_bias.toml`). The others
 are not drawn yet. The floorplan (doc/floorplan.md) estimated the whole core at about 0.135 mm2;
 with swing_bias as drawn it comes to about 0.149 mm2.

@@ -15,16 +15,20 @@ Bottom up:
   fingers keep each N-diffusion within 15 um of a tap. Gates are contacted by poly bars above and
   below each row; sources, drains and taps go to VSS through met2 straps and a met3 plate.
 - **MIM capacitor CM.** Ten 30 x 30 um MIM capacitors sit on the VSS plate, their top plates
-  joined by one met4 sheet on VSWH. via2 under a MIM capacitor is illegal (capm.8), so the straps
-  reach the plate only beside them.
+  joined by one met4 sheet on VSWH that covers the whole array. via2 under a MIM capacitor is
+  illegal (capm.8), so the straps reach the plate only beside them.
+- **VSWH feed.** The met4 sheet also feeds the gate bars: a met3 strip with via stacks along each
+  edge bar, and seven met3 islands in holes of the plate on the two middle bars. The sum from the
+  port to MC is 1.04 ohm, and 0.32 ohm on the VSS side, written beside the plate in the script
+  (doc/failures/vswh_series_resistance.md).
 - **Channel.** 14 horizontal met2 tracks, one per net (VSWH NF VCD VSS IBIAS PB NA NX NR NC VDDF ENB
   EN VDD).
 - **Device row.** The IBIAS mirrors, MX, the enable devices, MR and the native MY on the substrate
   with P-tap columns between them; one deep n-well; the PMOS in one n-well with its tap row; RS.
   Every terminal drops by a met1 riser onto its track.
 - **Straps and ports.** VSWH, NF and VCD reach the array's gate bars by met3 straps at its sides,
-  1.2 um or more from the plate (capm.2b). Ports are met3 stubs from the top edge down to their
-  tracks.
+  1.2 um or more from the plate (capm.2b); the VSWH strap is doubled on met4. Ports are met3 stubs
+  from the top edge down to their tracks, and VSWH is met4.
 
 Mirror devices keep the schematic's W=1 fingers so that their ratios hold.
 
@@ -43,38 +47,38 @@ from the deep n-well (nwell.7).
 
 ## Outline and ports
 
-The outline runs from (0.3, 0.2) to (245.7, 139.3) um: 245.4 x 139.1 um, 34,135 um2 by LVS. met5 is
-free, and met4 lies only over the MIM capacitors (x 0.5 to 169.3, y 15 to 77). Every port is a met3
-label on the top edge, in the schematic's order.
+The outline runs from (0.3, 0.2) to (245.7, 136.8) um: 245.4 x 136.6 um, 33,522 um2 by LVS. met5 is
+free. met4 covers the array (x 0.5 to 238.1, y 0.2 to 105.1) and the VSWH strap (x 0.5 to 8.5) up
+to the top edge. Every port is a label on the top edge, in the schematic's order.
 
 | index | port | layer | rectangle (um) |
 |---|---|---|---|
-| 1 | IBIAS | met3 | (20.0, 137.3) to (22.0, 139.3) |
-| 2 | VSWH | met3 | (0.5, 137.3) to (2.5, 139.3) |
-| 3 | VSWL | met3 | (230.7, 137.3) to (232.9, 139.3) |
-| 4 | VCD | met3 | (150.0, 137.3) to (152.0, 139.3) |
-| 5 | EN | met3 | (175.0, 137.3) to (177.0, 139.3) |
-| 6 | VDD | met3 | (222.8, 137.3) to (224.8, 139.3) |
-| 7 | VSS | met3 | (100.0, 137.3) to (104.0, 139.3) |
+| 1 | IBIAS | met3 | (20.0, 134.8) to (22.0, 136.8) |
+| 2 | VSWH | met4 | (0.5, 134.8) to (8.5, 136.8) |
+| 3 | VSWL | met3 | (230.7, 134.8) to (232.9, 136.8) |
+| 4 | VCD | met3 | (150.0, 134.8) to (152.0, 136.8) |
+| 5 | EN | met3 | (175.0, 134.8) to (177.0, 136.8) |
+| 6 | VDD | met3 | (222.8, 134.8) to (224.8, 136.8) |
+| 7 | VSS | met3 | (100.0, 134.8) to (108.0, 136.8) |
 
 The VSS stub is part of the MIM bottom plate, so any other met3 of the level above keeps 1.2 um
-from it and from the plate (x 5.3 to 238.1, y 0.2 to 104.8).
+from it and from the plate (x 5.3 to 238.1, y 2.9 to 102.5).
 
 ## Area
 
 | part | area (um2) |
 |---|---|
-| decoupling array under its plate, 232.8 x 104.6 um | 24,350 |
+| decoupling array with its plate and VSWH strips, 232.8 x 104.9 um | 24,420 |
 | its gate area (MC, MCF, MCV) | 19,500 |
-| channel, device row, wells and side straps | 9,785 |
-| block | 34,135 |
+| channel, device row, wells and side straps | 9,100 |
+| block | 33,522 |
 
-The floorplan's estimate was 19,800 um2. The block is 14,300 um2 larger, which brings the
+The floorplan's estimate was 19,800 um2. The block is 13,700 um2 larger, which brings the
 floorplan's total for the core to about 0.149 mm2 against the 0.15 budget.
 
 ## Results
 
-Run `signoff run signoff/swing_bias.toml` (SIGNOFF PASS): zero DRC errors in KLayout and Magic, an
+Run `signoff run signoff/swing_bias.toml` on commit 9fef9d1 (SIGNOFF PASS): zero DRC errors in KLayout and Magic, an
 LVS match, and the swing_bias bench on the extraction (capacitance only) at slow, 1.62 V, 0 C. The
 schematic figures come from the same bench with --schematic.
 
@@ -82,11 +86,15 @@ schematic figures come from the same bench with --schematic.
 |---|---|---|---|---|
 | least margin above saturation | 0 | 209.1 mV | 226.9 mV | 50 mV or more |
 | least margin above saturation | 1 | 108.8 mV | 126.2 mV | 50 mV or more |
-| VSWH droop on a full-scale edge | 0 | 2.17 mV | 2.13 mV | 3 mV or less |
-| VSWH droop on a full-scale edge | 1 | 2.33 mV | 2.30 mV | 3 mV or less |
+| VSWH droop on a full-scale edge | 0 | 2.16 mV | 2.13 mV | 3 mV or less |
+| VSWH droop on a full-scale edge | 1 | 2.32 mV | 2.30 mV | 3 mV or less |
 
 MP2 sets the least margin in both. The extraction puts VSWH 17 mV higher at slow
-(doc/failures/nf_fingers_ss.md).
+(doc/failures/nf_fingers_ss.md). The extraction has no wire resistance: with the 1.4 ohm summed by
+hand in series with MC, the droop reads 2.73 mV at slow and 3.80 mV at fs, 1.62 V, 0 C, high range
+(doc/failures/vswh_series_resistance.md, signoff/pending).
+
+A planted fault (tests/faults/follower_body_on_vss.patch) puts MF's p-well on VSS; LVS refuses it.
 
 The bench (benches/swing_bias.sh) probes every MOS finger of the netlist it is given, because the
 extraction renames devices; the decoupling and the enable devices are left out, as in the system

@@ -39,4 +39,6 @@ with no area. The swingbias bench on the schematic blocks (commit 8de905a) then 
 | fast | the same at fast | 2.51 mV |
 
 Every other row of the bench holds at those corners. The extraction of swing_bias alone reads
-2.33 mV at slow, high range (`signoff run signoff/swing_bias.toml`).
+2.32 mV at slow, high range (`signoff run signoff/swing_bias.toml`, commit 9fef9d1). Wire
+resistance, which no extraction here carries, takes the crossing over 3 mV again
+(doc/failures/vswh_series_resistance.md).
