@@ -83,6 +83,9 @@ doc/switch_row_layout.png: build/layout/switch_row.mag layout/switch_row_png.py
 doc/bias_gen_layout.png doc/bias_helper_layout.png: doc/%_layout.png: build/layout/%.mag layout/unit_array_png.py
 	$(PYTHON_EXE) layout/unit_array_png.py build/layout/$*.gds $@
 
+doc/swing_bias_layout.png: build/layout/swing_bias.mag layout/unit_array_png.py
+	$(PYTHON_EXE) layout/unit_array_png.py build/layout/swing_bias.gds $@ 1200 700
+
 # LOGIC
 rtl: build/rtl/stovik_logic_cosim.vvp
 build/rtl/stovik_logic_cosim.vvp: rtl/stovik_logic.sv rtl/stovik_logic_cosim.sv
