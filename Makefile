@@ -8,7 +8,7 @@ CONFIG := signoff/stovik.toml
 XSCHEM_CELLS := unit_source steer_pair driver bias_gen bias_helper swing_bias
 NETLISTS := $(XSCHEM_CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists layout rtl logic flow model montecarlo top synth noise plots typical crossings test signoff clean
+.PHONY: all netlists layout antenna rtl logic flow model montecarlo top synth noise plots typical crossings test signoff clean
 # A recipe that fails leaves no target behind, so the next make does not take it as up to date
 .DELETE_ON_ERROR:
 STIMULI := $(foreach bench,function settling power update top,benches/$(bench)_stimulus.txt benches/$(bench)_ticks.spice benches/$(bench)_dc.sp)
@@ -202,7 +202,12 @@ crossings: all
 	$(CROSSING_RUN); status=$$?; \
 	  $(PYTHON) crossings/report.py build/crossings/spec/table.md $$status "$(CROSSING_RUN)" > doc/crossings.rst
 
-test:
+# Magic's antenna check on the assembled core, which signoff does not run; any marked area fails
+antenna: build/layout/stovik_core.mag
+	@result=$$(SIGNOFF_DIR=build/antenna bash layout/antenna.sh stovik_core) && echo "$$result" && \
+	  test "$$result" = "antenna_violations = 0" || { echo "error: Magic's antenna check marks the core, see build/antenna/antenna_work/antenna.log" >&2; exit 1; }
+
+test: antenna
 	$(PYTHON) -m pytest -q tests
 
 signoff: all

@@ -1,6 +1,9 @@
 #!/usr/bin/env bash
-# Usage: bash benches/swing_bias.sh, from the project's root inside a signoff command bench.
+# Usage: bash benches/swing_bias.sh [DECK], from the project's root inside a signoff command bench;
+# DECK (benches/swingbias.sp) holds a line "* SATURATION PROBES" where the probes go.
 set -euo pipefail
+deck=${1:-benches/swingbias.sp}
+grep -q '^\* SATURATION PROBES$' "$deck" || { echo "error: no SATURATION PROBES line in $deck" >&2; exit 1; }
 dir=${SIGNOFF_DIR:?SIGNOFF_DIR is not set}
 : "${SIGNOFF_HEADER:?}" "${SIGNOFF_NETLIST:?}"
 
@@ -39,10 +42,10 @@ if [ "$probes" -lt 16 ]; then
 fi
 
 {
-  head -n 1 benches/swing_bias.sp
+  head -n 1 "$deck"
   echo ".include $SIGNOFF_HEADER"
   echo ".include $SIGNOFF_NETLIST"
-  tail -n +2 benches/swing_bias.sp | sed "/^\* SATURATION PROBES$/r $dir/sat_probes.sp"
+  tail -n +2 "$deck" | sed "/^\* SATURATION PROBES$/r $dir/sat_probes.sp"
 } > "$dir/run.sp"
 
 # Any ngspice error voids the run, as it does for a plain deck

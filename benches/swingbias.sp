@@ -39,118 +39,75 @@ VIOUT iout 0 0.6
 VLSB lsbref 0 {iunit}
 
 * CELLS
-* Binary cells 1, 2, 4, 8
+* The switch row with a group of units under each cell; its drivers and its dump node share VDDDRV
 R1 inp in1 2k
-XDRV1 in1 sw1 swb1 vswh vswl en vdddrv 0 driver weight=1
-XPAIR1 vs1 sw1 swb1 iout vdd vcd 0 steer_pair weight=1
-XU1 vs1 vg vc 0 unit_source
 R2 inp in2 2k
-XDRV2 in2 sw2 swb2 vswh vswl en vdddrv 0 driver weight=2
-XPAIR2 vs2 sw2 swb2 iout vdd vcd 0 steer_pair weight=2
-XU2 vs2 vg vc 0 units2
 R3 inp in3 2k
-XDRV3 in3 sw3 swb3 vswh vswl en vdddrv 0 driver weight=4
-XPAIR3 vs3 sw3 swb3 iout vdd vcd 0 steer_pair weight=4
-XU3 vs3 vg vc 0 units4
 R4 inp in4 2k
-XDRV4 in4 sw4 swb4 vswh vswl en vdddrv 0 driver weight=8
-XPAIR4 vs4 sw4 swb4 iout vdd vcd 0 steer_pair weight=8
-XU4 vs4 vg vc 0 units8
-
-* Unary cells of 16
 R5 inp in5 2k
-XDRV5 in5 sw5 swb5 vswh vswl en vdddrv 0 driver weight=16
-XPAIR5 vs5 sw5 swb5 iout vdd vcd 0 steer_pair weight=16
-XU5 vs5 vg vc 0 units16
 R6 inp in6 2k
-XDRV6 in6 sw6 swb6 vswh vswl en vdddrv 0 driver weight=16
-XPAIR6 vs6 sw6 swb6 iout vdd vcd 0 steer_pair weight=16
-XU6 vs6 vg vc 0 units16
 R7 inp in7 2k
-XDRV7 in7 sw7 swb7 vswh vswl en vdddrv 0 driver weight=16
-XPAIR7 vs7 sw7 swb7 iout vdd vcd 0 steer_pair weight=16
-XU7 vs7 vg vc 0 units16
 R8 inp in8 2k
-XDRV8 in8 sw8 swb8 vswh vswl en vdddrv 0 driver weight=16
-XPAIR8 vs8 sw8 swb8 iout vdd vcd 0 steer_pair weight=16
-XU8 vs8 vg vc 0 units16
 R9 inp in9 2k
-XDRV9 in9 sw9 swb9 vswh vswl en vdddrv 0 driver weight=16
-XPAIR9 vs9 sw9 swb9 iout vdd vcd 0 steer_pair weight=16
-XU9 vs9 vg vc 0 units16
 R10 inp in10 2k
-XDRV10 in10 sw10 swb10 vswh vswl en vdddrv 0 driver weight=16
-XPAIR10 vs10 sw10 swb10 iout vdd vcd 0 steer_pair weight=16
-XU10 vs10 vg vc 0 units16
 R11 inp in11 2k
-XDRV11 in11 sw11 swb11 vswh vswl en vdddrv 0 driver weight=16
-XPAIR11 vs11 sw11 swb11 iout vdd vcd 0 steer_pair weight=16
-XU11 vs11 vg vc 0 units16
 R12 inp in12 2k
-XDRV12 in12 sw12 swb12 vswh vswl en vdddrv 0 driver weight=16
-XPAIR12 vs12 sw12 swb12 iout vdd vcd 0 steer_pair weight=16
-XU12 vs12 vg vc 0 units16
 R13 inp in13 2k
-XDRV13 in13 sw13 swb13 vswh vswl en vdddrv 0 driver weight=16
-XPAIR13 vs13 sw13 swb13 iout vdd vcd 0 steer_pair weight=16
-XU13 vs13 vg vc 0 units16
 R14 inp in14 2k
-XDRV14 in14 sw14 swb14 vswh vswl en vdddrv 0 driver weight=16
-XPAIR14 vs14 sw14 swb14 iout vdd vcd 0 steer_pair weight=16
-XU14 vs14 vg vc 0 units16
 R15 inp in15 2k
-XDRV15 in15 sw15 swb15 vswh vswl en vdddrv 0 driver weight=16
-XPAIR15 vs15 sw15 swb15 iout vdd vcd 0 steer_pair weight=16
-XU15 vs15 vg vc 0 units16
 R16 inp in16 2k
-XDRV16 in16 sw16 swb16 vswh vswl en vdddrv 0 driver weight=16
-XPAIR16 vs16 sw16 swb16 iout vdd vcd 0 steer_pair weight=16
-XU16 vs16 vg vc 0 units16
 R17 inp in17 2k
-XDRV17 in17 sw17 swb17 vswh vswl en vdddrv 0 driver weight=16
-XPAIR17 vs17 sw17 swb17 iout vdd vcd 0 steer_pair weight=16
-XU17 vs17 vg vc 0 units16
 R18 inp in18 2k
-XDRV18 in18 sw18 swb18 vswh vswl en vdddrv 0 driver weight=16
-XPAIR18 vs18 sw18 swb18 iout vdd vcd 0 steer_pair weight=16
-XU18 vs18 vg vc 0 units16
 R19 inp in19 2k
-XDRV19 in19 sw19 swb19 vswh vswl en vdddrv 0 driver weight=16
-XPAIR19 vs19 sw19 swb19 iout vdd vcd 0 steer_pair weight=16
+XROW vs1 vs2 vs3 vs4 vs5 vs6 vs7 vs8 vs9 vs10 vs11 vs12 vs13 vs14 vs15 vs16 vs17 vs18 vs19
++ in1 in2 in3 in4 in5 in6 in7 in8 in9 in10 in11 in12 in13 in14 in15 in16 in17 in18 in19 iout vswh vswl vcd en vdddrv 0 switch_row
+XU1 vs1 vg vc 0 unit_source
+XU2 vs2 vg vc 0 units2
+XU3 vs3 vg vc 0 units4
+XU4 vs4 vg vc 0 units8
+XU5 vs5 vg vc 0 units16
+XU6 vs6 vg vc 0 units16
+XU7 vs7 vg vc 0 units16
+XU8 vs8 vg vc 0 units16
+XU9 vs9 vg vc 0 units16
+XU10 vs10 vg vc 0 units16
+XU11 vs11 vg vc 0 units16
+XU12 vs12 vg vc 0 units16
+XU13 vs13 vg vc 0 units16
+XU14 vs14 vg vc 0 units16
+XU15 vs15 vg vc 0 units16
+XU16 vs16 vg vc 0 units16
+XU17 vs17 vg vc 0 units16
+XU18 vs18 vg vc 0 units16
 XU19 vs19 vg vc 0 units16
 
 * ESTIMATED WIRE LOADS
-* The floorplan's loads, as in stovik_core; IOUT is held by a source and needs none
-CWVSWH vswh 0 200f
-CWVCD vcd 0 100f
+* The core's runs between blocks, as in stovik_core; IOUT is held by a source and needs none
+CWVSWH vswh 0 50f
+CWVCD vcd 0 50f
 CWVG vg 0 20f
 CWVC vc 0 20f
 CWBUS bus 0 10f
 CWIREF iref 0 10f
-XW1 vs1 sw1 swb1 0 cell_wires
-XW2 vs2 sw2 swb2 0 cell_wires
-XW3 vs3 sw3 swb3 0 cell_wires
-XW4 vs4 sw4 swb4 0 cell_wires
-XW5 vs5 sw5 swb5 0 cell_wires
-XW6 vs6 sw6 swb6 0 cell_wires
-XW7 vs7 sw7 swb7 0 cell_wires
-XW8 vs8 sw8 swb8 0 cell_wires
-XW9 vs9 sw9 swb9 0 cell_wires
-XW10 vs10 sw10 swb10 0 cell_wires
-XW11 vs11 sw11 swb11 0 cell_wires
-XW12 vs12 sw12 swb12 0 cell_wires
-XW13 vs13 sw13 swb13 0 cell_wires
-XW14 vs14 sw14 swb14 0 cell_wires
-XW15 vs15 sw15 swb15 0 cell_wires
-XW16 vs16 sw16 swb16 0 cell_wires
-XW17 vs17 sw17 swb17 0 cell_wires
-XW18 vs18 sw18 swb18 0 cell_wires
-XW19 vs19 sw19 swb19 0 cell_wires
-.subckt cell_wires vs sw swb vss
-CSW sw vss 3f
-CSWB swb vss 3f
-CVS vs vss 2f
-.ends
+CWVS1 vs1 0 5f
+CWVS2 vs2 0 5f
+CWVS3 vs3 0 5f
+CWVS4 vs4 0 5f
+CWVS5 vs5 0 5f
+CWVS6 vs6 0 5f
+CWVS7 vs7 0 5f
+CWVS8 vs8 0 5f
+CWVS9 vs9 0 5f
+CWVS10 vs10 0 5f
+CWVS11 vs11 0 5f
+CWVS12 vs12 0 5f
+CWVS13 vs13 0 5f
+CWVS14 vs14 0 5f
+CWVS15 vs15 0 5f
+CWVS16 vs16 0 5f
+CWVS17 vs17 0 5f
+CWVS18 vs18 0 5f
+CWVS19 vs19 0 5f
 
 * UNIT GROUPS
 * Separate instances, never m=, so every unit keeps its own mismatch draw
@@ -188,31 +145,11 @@ set lsb = "$&v(lsbref)"
 set iout_dc_zero = "$&i(viout)"
 set vhigh = "$&v(vdd)"
 
-* Least drain-source margin above saturation; MC is a capacitor and has no channel current
-let sat_mb0 = abs(@m.xsb.xmb0.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xsb.xmb0.msky130_fd_pr__nfet_01v8[vdsat])
-let sat_mb1 = abs(@m.xsb.xmb1.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xsb.xmb1.msky130_fd_pr__nfet_01v8[vdsat])
-let sat_mbs = abs(@m.xsb.xmbs.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xsb.xmbs.msky130_fd_pr__nfet_01v8[vdsat])
-let sat_mbf = abs(@m.xsb.xmbf.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xsb.xmbf.msky130_fd_pr__nfet_01v8[vdsat])
-let sat_mp0 = abs(@m.xsb.xmp0.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xsb.xmp0.msky130_fd_pr__pfet_01v8[vdsat])
-let sat_mp1 = abs(@m.xsb.xmp1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xsb.xmp1.msky130_fd_pr__pfet_01v8[vdsat])
-let sat_mp2 = abs(@m.xsb.xmp2.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xsb.xmp2.msky130_fd_pr__pfet_01v8[vdsat])
-let sat_mx = abs(@m.xsb.xmx.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xsb.xmx.msky130_fd_pr__nfet_01v8_lvt[vdsat])
-let sat_my = abs(@m.xsb.xmy.msky130_fd_pr__nfet_03v3_nvt[vds]) - abs(@m.xsb.xmy.msky130_fd_pr__nfet_03v3_nvt[vdsat])
-let sat_mr = abs(@m.xsb.xmr.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xsb.xmr.msky130_fd_pr__nfet_01v8_lvt[vdsat])
-let sat_mfr = abs(@m.xsb.xmfr.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xsb.xmfr.msky130_fd_pr__nfet_01v8_lvt[vdsat])
-let sat_mf = abs(@m.xsb.xmf.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xsb.xmf.msky130_fd_pr__nfet_01v8_lvt[vdsat])
-let sat_mp3 = abs(@m.xsb.xmp3.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xsb.xmp3.msky130_fd_pr__pfet_01v8[vdsat])
-let sat_mfc = abs(@m.xsb.xmfc.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xsb.xmfc.msky130_fd_pr__nfet_01v8_lvt[vdsat])
-let sat_mbc = abs(@m.xsb.xmbc.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xsb.xmbc.msky130_fd_pr__nfet_01v8[vdsat])
-let sat_mcr = abs(@m.xsb.xmcr.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xsb.xmcr.msky130_fd_pr__nfet_01v8_lvt[vdsat])
-let margin = 1e3
-foreach name sat_mb0 sat_mb1 sat_mbs sat_mbf sat_mp0 sat_mp1 sat_mp2 sat_mp3 sat_mx sat_my sat_mr sat_mfr sat_mf sat_mfc sat_mbc sat_mcr
-  if $name < margin
-    let margin = $name
-  end
-end
+* Least drain-source margin above saturation over every finger of swing_bias, decoupling and enable
+* devices excluded; benches/swing_bias.sh writes the probes from the netlist, since an extraction
+* renames its devices
+* SATURATION PROBES
 set margin_op = "$&margin"
-print sat_mb0 sat_mb1 sat_mbs sat_mbf sat_mp0 sat_mp1 sat_mp2 sat_mp3 sat_mx sat_my sat_mr sat_mfr sat_mf sat_mfc sat_mbc sat_mcr
 
 * TRANSIENT
 save v(vswh) v(vg) v(vc) v(vs19) v(inp) i(vsupsb) i(vsupdrv) i(viout)
@@ -297,7 +234,7 @@ let vs_code0 = $vs_dump
 let margin_mv = 1000 * $margin_op
 let i_swing_ua = 1e6 * isb_avg
 let i_swing_dc_ua = 1e6 * $isb_op
-let i_drivers_ua = 1e6 * idrv_avg
+let i_row_ua = 1e6 * idrv_avg
 
 if failed > 0
   echo "ERROR: $&failed measures failed, no figures printed"
@@ -305,7 +242,7 @@ if failed > 0
 else
   print vswh vcd vs vs_code0 margin_mv
   print droop_mv vswh_err_100ns_mv iout_err_100ns_lsb off_ppm
-  print i_swing_ua i_swing_dc_ua i_drivers_ua bias_start_uv
+  print i_swing_ua i_swing_dc_ua i_row_ua bias_start_uv
 end
 if bias_start_uv > 100
   echo "ERROR: transient did not start from the operating point"
