@@ -44,6 +44,10 @@
   fullscale and cellnode take only the points that their rows read.
 - doc/model.md states the slow tail of a full-scale step that the model leaves out, at most
   0.018 LSB.
+- The planted faults range_dump_gate, vg_legs_short, iref_clamp_missing and dump_cascode_bypassed
+  patch the drawn layout (layout/bias_gen.tcl, layout/switch_row.tcl) as well as the schematic, so
+  they reach the extraction that the benches simulate and the leaf's LVS still matches. The two
+  that patched only netlists now rebuild the layout too.
 
 ## 0.1.1 (2026-12-25)
 

@@ -199,8 +199,9 @@ Most of a modelfit run is the kit's load, about 20 s for each of its two ngspice
 
 ## Planted fault
 
-tests/faults/vg_legs_short.patch gives the high-range VG legs (MLB in xschem/bias_gen.py) 16 units
-in place of 24. At RANGE = 1 the diode units then take 24 unit currents of 32, and the fit at tt,
-high range gave a model full-scale error of -24.99%, which fails modelfit_fullscale_high (run with
-`signoff sim signoff/stovik.toml modelfit --corner tt --at range=1` on a patched copy after
-`make all`).
+tests/faults/vg_legs_short.patch gives the high-range VG legs 16 units in place of 24, as MLB in
+xschem/bias_gen.py and as strips in layout/bias_gen.tcl, where a third of the MLB strips become
+dummies on VDD. At RANGE = 1 the diode units then take 24 unit currents of 32, and the fit at tt on
+the extracted bias_gen gave a model full-scale error of -24.99% at the high range, which fails
+modelfit_fullscale_high (`signoff sim signoff/stovik.toml modelfit --corner tt` on the patched
+tree after its netlists, layout and logic were rebuilt).
