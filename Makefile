@@ -80,6 +80,9 @@ doc/unit_array_layout.png: build/layout/unit_array.mag layout/unit_array_png.py
 doc/switch_row_layout.png: build/layout/switch_row.mag layout/switch_row_png.py
 	$(PYTHON_EXE) layout/switch_row_png.py build/layout/switch_row.gds $@
 
+doc/stovik_core_layout.png: build/layout/stovik_core.mag layout/unit_array_png.py
+	$(PYTHON_EXE) layout/unit_array_png.py build/layout/stovik_core.gds $@ 520 1650
+
 doc/bias_gen_layout.png doc/bias_helper_layout.png: doc/%_layout.png: build/layout/%.mag layout/unit_array_png.py
 	$(PYTHON_EXE) layout/unit_array_png.py build/layout/$*.gds $@
 

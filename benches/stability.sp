@@ -20,9 +20,9 @@ xbias iref range vg vc ibias busg inner en vdd 0 bias_gen
 
 * WIRE LOADS
 * As in stovik_core
-cw_in inner 0 10f
-cw_bus bush 0 10f
-cw_iref iref 0 10f
+cw_in inner 0 1f
+cw_bus bush 0 2f
+cw_iref iref 0 3f
 
 * LOADS
 xarray vs vs vs vs vs vs vs vs vs vs vs vs vs vs vs vs vs vs vs vg vg vc 0 unit_array

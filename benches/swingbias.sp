@@ -81,33 +81,35 @@ XU17 vs17 vg vc 0 units16
 XU18 vs18 vg vc 0 units16
 XU19 vs19 vg vc 0 units16
 
-* ESTIMATED WIRE LOADS
-* The core's runs between blocks, as in stovik_core; IOUT is held by a source and needs none
-CWVSWH vswh 0 50f
-CWVCD vcd 0 50f
-CWVG vg 0 20f
-CWVC vc 0 20f
-CWBUS bus 0 10f
-CWIREF iref 0 10f
-CWVS1 vs1 0 5f
-CWVS2 vs2 0 5f
-CWVS3 vs3 0 5f
-CWVS4 vs4 0 5f
-CWVS5 vs5 0 5f
-CWVS6 vs6 0 5f
-CWVS7 vs7 0 5f
-CWVS8 vs8 0 5f
-CWVS9 vs9 0 5f
-CWVS10 vs10 0 5f
-CWVS11 vs11 0 5f
-CWVS12 vs12 0 5f
-CWVS13 vs13 0 5f
-CWVS14 vs14 0 5f
-CWVS15 vs15 0 5f
-CWVS16 vs16 0 5f
-CWVS17 vs17 0 5f
-CWVS18 vs18 0 5f
-CWVS19 vs19 0 5f
+* WIRE LOADS BETWEEN BLOCKS
+* As in stovik_core, from the assembled core's extraction; IOUT is held by a source and needs none
+CWVSWH vswh 0 260f
+CWVCD vcd 0 25f
+CWVSWL vswl 0 10f
+CWVG vg 0 60f
+CWVC vc 0 75f
+CWIBIAS ibias 0 50f
+CWBUS bus 0 2f
+CWIREF iref 0 3f
+CWVS1 vs1 0 14f
+CWVS2 vs2 0 14f
+CWVS3 vs3 0 14f
+CWVS4 vs4 0 14f
+CWVS5 vs5 0 14f
+CWVS6 vs6 0 14f
+CWVS7 vs7 0 14f
+CWVS8 vs8 0 14f
+CWVS9 vs9 0 14f
+CWVS10 vs10 0 14f
+CWVS11 vs11 0 14f
+CWVS12 vs12 0 14f
+CWVS13 vs13 0 14f
+CWVS14 vs14 0 14f
+CWVS15 vs15 0 14f
+CWVS16 vs16 0 14f
+CWVS17 vs17 0 14f
+CWVS18 vs18 0 14f
+CWVS19 vs19 0 14f
 
 * UNIT GROUPS
 * Separate instances, never m=, so every unit keeps its own mismatch draw

@@ -19,9 +19,9 @@ IPROBE 0 vc dc 0 ac 0
 
 * WIRE LOADS
 * As in stovik_core
-cw_in inner 0 10f
-cw_bus bus 0 10f
-cw_iref iref 0 10f
+cw_in inner 0 1f
+cw_bus bus 0 2f
+cw_iref iref 0 3f
 
 * LOADS
 * VC's real load: the array's 263 cascode gates beside MCC

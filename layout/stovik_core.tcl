@@ -281,7 +281,7 @@ foreach net $bottom_nets {
     via4 $rx $top
     # pin at the bottom edge
     via3 $px $y
-    vrun m4 $px $y $core_bottom 2.0
+    rect m4 [expr {$px - 1.0}] $core_bottom [expr {$px + 1.0}] [expr {$y + 0.25}]
 }
 
 # PINS

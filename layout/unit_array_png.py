@@ -16,6 +16,7 @@ LAYERS = [
     (70, 20, "#20c0c0"),   # met3
     (89, 44, "#c04080"),   # MIM
     (71, 20, "#a0a0a0"),   # met4
+    (72, 20, "#606060"),   # met5
 ]
 
 
@@ -33,7 +34,7 @@ def main():
         props.source = f"{layer}/{datatype}@1"
         props.fill_color = int(colour[1:], 16)
         props.frame_color = int(colour[1:], 16)
-        props.dither_pattern = 1 if layer == 71 else 5
+        props.dither_pattern = 1 if layer in (71, 72) else 5
         view.insert_layer(view.end_layers(), props)
     view.max_hier()
     view.zoom_fit()

@@ -1,8 +1,10 @@
 # Floorplan of stovik_core
 
-The core is planned before the bias blocks are drawn, so that the benches carry the wiring that the
-drawn core will have. Only unit_array is drawn today. The other areas below are estimates from the
-device sizes of the schematics.
+The core was planned before the bias blocks were drawn, so that the benches carried the wiring that
+the drawn core would have. The areas and wire loads below are those estimates, from the device sizes
+of the schematics. Every block is now drawn and assembled: doc/core_layout.md gives the drawn areas
+and the wire loads between blocks beside these estimates, and stovik_core.spice carries the drawn
+loads.
 
 ```
   ┌────────────────────────────────────────────┬──────┐
