@@ -15,6 +15,9 @@ load $cell
 select top cell
 extract do local
 extract all
+# Clear extraction's own notes (a MOS capacitor's missing terminal, a diode's boundary), so
+# that only antenna errors are counted
+feedback clear
 antennacheck
 puts "antenna_feedback [feedback count]"
 quit -noprompt
