@@ -306,7 +306,22 @@ place nfetlvt ndiff ndiffc 7 0.5 1 {VSS NX} NX                           ;# MX
 place nfet ndiff ndiffc 0.42 0.5 1 {VSS VSWH} ENB                        ;# MDH
 place nfet ndiff ndiffc 0.42 0.5 1 {VSS NF} ENB                          ;# MDF
 place nfet ndiff ndiffc 0.42 0.5 1 {VSS VCD} ENB                         ;# MDC
+set gx [expr {$x + 1.8 - 1.1}]
 place nfet ndiff ndiffc 0.42 0.15 1 {VSS ENB} EN                         ;# MENN
+# DEN: antenna diode on EN, 0.66 x 0.66 um of N+ in the substrate, joined to MENN's gate riser at
+# li and met1. EN reaches no diffusion here, and its met2 track across the block gave the three
+# EN gates a ratio of 527 against the kit's 400.
+set gy [expr {$dy + 0.42 + 0.3}]
+set dd 0.66
+set dx0 [expr {$gx + 0.16 - $dd / 2}]
+set dy0 [expr {$gy + 0.9}]
+rect ndiode $dx0 $dy0 [expr {$dx0 + $dd}] [expr {$dy0 + $dd}]
+set cx [expr {$gx + 0.075}]
+set cy [expr {$dy0 + ($dd - 0.17) / 2}]
+rect ndiodec $cx $cy [expr {$cx + 0.17}] [expr {$cy + 0.17}]
+rect li [expr {$gx - 0.005}] [expr {$gy + 0.15}] [expr {$gx + 0.325}] [expr {$cy + 0.25}]
+rect mcon $cx $cy [expr {$cx + 0.17}] [expr {$cy + 0.17}]
+rect m1 $gx [expr {$gy + 0.45}] [expr {$gx + 0.32}] [expr {$cy + 0.23}]
 ptap_here
 place nfetlvt ndiff ndiffc 0.42 0.3 4 [alternate 4 NA NR] NR             ;# MR
 # Thick-oxide native MY: 1 um clear of the thin-oxide diffusion on each side

@@ -387,6 +387,8 @@ T {MHF hvt W=20 L=0.5: cuts the drains of MY, MF and MFC, since the native MY co
 T {MPU hvt: PB to VDD, so MP0 to MP3 sit at VSG = 0 (7 pA each at ff, 70 C)} -60 770 0 0 0.2 0.2 {}
 T {MDH, MDF, MDC: VSWH, NF and VCD to VSS, so the rails and the dump cascodes are off and the wake starts from zero} -60 800 0 0 0.2 0.2 {}
 T {MENP, MENN: the local EN inverter} -60 830 0 0 0.2 0.2 {}
+T {DEN 0.66 x 0.66 um: antenna diode on EN, whose met2 track runs the block's width. It sits at VDD or 0 V in reverse} -60 860 0 0 0.2 0.2 {}
+T {DEN takes area and perim in um2 and um, as Magic extracts them, not the symbol's default scale of 1e12} -60 890 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 1000 0 0 {name=MENP
 W=0.42
 L=0.15
@@ -522,3 +524,11 @@ spiceprefix=X
 }
 C {lab_pin.sym} 1600 420 0 1 {name=l107 sig_type=std_logic lab=VSWH}
 C {lab_pin.sym} 1600 480 0 1 {name=l108 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/diode.sym} 300 1150 0 0 {name=DEN
+model=diode_pw2nd_05v5
+area=0.4356
+perim=2.64
+spiceprefix=X
+}
+C {lab_pin.sym} 300 1120 0 1 {name=l200 sig_type=std_logic lab=EN}
+C {lab_pin.sym} 300 1180 0 1 {name=l201 sig_type=std_logic lab=VSS}
