@@ -20,7 +20,8 @@
   MFN) in place of the 0.64 uA source follower. VG's kick 100 ns after a full-scale edge falls from
   0.055 to 0.040 LSB at slow, high range. The driver takes 0.92 uA at the low range and about 3.6 uA
   at the high range.
-
+- swing_bias: an antenna diode DEN of 0.66 x 0.66 um on EN beside MENN, in the layout and the
+  schematic. Magic's antenna check finds no antenna error in the block (18 on EN before).
 
 ### Verification
 - The vcloop bench: the VC driver's loop gain by Tian's method with the array and MCC on VC, with a

@@ -25,7 +25,8 @@ Bottom up:
   EN VDD).
 - **Device row.** The IBIAS mirrors, MX, the enable devices, MR and the native MY on the substrate
   with P-tap columns between them; one deep n-well; the PMOS in one n-well with its tap row; RS.
-  Every terminal drops by a met1 riser onto its track.
+  Every terminal drops by a met1 riser onto its track. The antenna diode DEN on EN sits above
+  MENN's gate contact.
 - **Straps and ports.** VSWH, NF and VCD reach the array's gate bars by met3 straps at its sides,
   1.2 um or more from the plate (capm.2b); the VSWH strap is doubled on met4. Ports are met3 stubs
   from the top edge down to their tracks, and VSWH is met4.
@@ -95,6 +96,20 @@ hand in series with MC, the droop reads 2.73 mV at slow and 3.80 mV at fs, 1.62 
 (doc/failures/vswh_series_resistance.md, signoff/pending).
 
 A planted fault (tests/faults/follower_body_on_vss.patch) puts MF's p-well on VSS; LVS refuses it.
+
+## Antennas
+
+EN reaches no diffusion in the block, and its met2 track runs the block's width, so its three
+gates broke Magic's antenna rule (ratio 527 against 400). DEN, a 0.66 x 0.66 um
+sky130_fd_pr__diode_pw2nd_05v5 on EN, is joined to MENN's gate riser at li and met1 and sits in
+the schematic too (doc/failures/en_antenna.md). Every other net reaches a drain or source.
+
+| entries of `layout/antenna.sh swing_bias` | 0406c79 | 00fb125 |
+|---|---|---|
+| antenna errors | 18 | 0 |
+| extraction notes on MC, MCF, MCV and DEN | 64 | 65 |
+
+The script prints the sum of the two lines, because it counts Magic's whole feedback.
 
 The bench (benches/swing_bias.sh) probes every MOS finger of the netlist it is given, because the
 extraction renames devices; the decoupling and the enable devices are left out, as in the system
