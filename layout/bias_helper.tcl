@@ -102,7 +102,7 @@ proc tap_strip {kind net x1 x2 y} {
 # upper edge ytop down; returns its lower edge. Each item: name model w l nf drain gate source.
 # The tap strips above and below the devices go to tapnet, margin from the channels.
 proc row {kind items x0 ytop {tapnet ""} {margin 0.3}} {
-    global row_taps
+    global row_taps gate_pads
     set sd [channel_nets $items sd]
     set gates [channel_nets $items g]
     set hw 0
@@ -145,6 +145,7 @@ proc row {kind items x0 ytop {tapnet ""} {margin 0.3}} {
             via1 $gx $gy
             set ty [track_y $gate_top [lsearch $gates $g]]
             stub $gx $gy $g $ty
+            dict set gate_pads $name [list $gx $gy]
             # the generator's upper gate pad at L 0.15 is under met1's least area
             if {$l < 0.3} {
                 rect m1 [expr {$gx - 0.145}] [expr {$yc + $fw + 0.16}] [expr {$gx + 0.145}] [expr {$yc + $fw + 0.46}]
@@ -160,6 +161,30 @@ proc row {kind items x0 ytop {tapnet ""} {margin 0.3}} {
         rect nwell [expr {$x0 - 1.0}] [expr {$tap_low - 0.3}] [expr {$x + 1.0}] [expr {$tap_high + 0.3}]
     }
     return [expr {$gate_top - 0.7 * [llength $gates]}]
+}
+
+# ANTENNA DIODE
+# EN reaches no diffusion in the block, so its small gates collect the charge of the long met3
+# and met4 runs while those are etched. The kit's N+ diode to the substrate (VSS) sits under
+# the gate pad of one EN gate, joined on met1, and stays reverse-biased at either level of EN.
+# Its P+ ring stops 0.245 um under the pad's poly contact (licon.9 with psdm.5a, 0.235 um).
+proc antenna_diode {name instance} {
+    global gate_pads block
+    set cell ${block}_diode_pw2nd_05v5_w0p45_l0p45
+    if {[lsearch [cellname list allcells] $cell] < 0} {
+        load ${block}_scratch
+        set before [cellname list children ${block}_scratch]
+        magic::gencell sky130::sky130_fd_pr__diode_pw2nd_05v5 gd w 0.45 l 0.45
+        foreach child [cellname list children ${block}_scratch] {
+            if {[lsearch $before $child] < 0} { cellname rename $child $cell }
+        }
+        load $block
+    }
+    lassign [dict get $gate_pads $name] gx gy
+    set yd [expr {$gy - 0.8}]
+    getcell $cell child 0 0 parent [um $gx] [um $yd]
+    identify $instance
+    rect m1 [expr {$gx - 0.16}] $yd [expr {$gx + 0.16}] $gy
 }
 
 # RISERS
@@ -265,6 +290,7 @@ foreach part $prows {
 }
 # n-wells of the rows above stay 4.5 um from the deep n-well below (nwell.7)
 set next [row n $n1 $x0 [expr {$next - 0.6}]]
+antenna_diode MENN DEN
 
 # FOLLOWER
 # MF in an isolated p-well: deep n-well under the row, an n-well ring over its edge (0.4 um out,

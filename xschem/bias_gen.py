@@ -113,6 +113,8 @@ def devices():
 def en_inverter(found, column):
     found.append(("MENP", "pfet_01v8_hvt", 0.42, 0.15, 1, "ENB", "EN", "VDD", "VDD", "local EN inverter", column, 0))
     found.append(("MENN", "nfet_01v8", 0.42, 0.15, 1, "ENB", "EN", "VSS", "VSS", "6 pA at ff, 70 C while EN is low", column, 1))
+    found.append(("DEN", "diode_pw2nd_05v5", 0.45, 0.45, 1, "EN", "", "VSS", "VSS",
+                  "antenna diode under MENN's gate: EN reaches no diffusion in the cell; reverse-biased at either EN level", column, 2))
 
 
 def power_down(found):
@@ -193,6 +195,14 @@ def schematic(cell):
 
     for name, model, width, length, fingers, drain, gate, source, body, note, column, row in listed():
         x, y = column * 700 + 100, row * 200
+        if model.startswith("diode"):
+            # anode (d0, below) on the substrate, cathode (d1, above) on the net; sizes in um and um2
+            parts.append(f"C {{sky130_fd_pr/diode.sym}} {x} {y} 0 0 {{name={name}\nmodel={model}\n"
+                         f"area={width * length:g}\nperim={2 * (width + length):g}\nspiceprefix=X\n}}")
+            label(x, y - 30, drain, True)
+            label(x, y + 30, source, True)
+            texts.append(f"T {{{name} {note}}} {x + 90} {y - 10} 0 0 0.2 0.2 {{}}")
+            continue
         parts.append(f"C {{sky130_fd_pr/{model}.sym}} {x} {y} 0 0 {{name={name}\nW={width:g}\nL={length:g}\nnf={fingers}\nmult=1\n"
                      f"{JUNCTIONS}\nsa=0 sb=0 sd=0\nmodel={model}\nspiceprefix=X\n}}")
         upper, lower = (source, drain) if model.startswith("pfet") else (drain, source)

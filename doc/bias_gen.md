@@ -184,6 +184,9 @@ The rest:
   its W=360.
 - bias_helper's follower MF sits in an isolated p-well: deep n-well under its row, an n-well ring
   over its edge tied to VDD, and its p-taps on BUS. The 20 um devices go two to a row.
+- EN reaches no diffusion in either cell, so a kit diode sky130_fd_pr__diode_pw2nd_05v5
+  (0.45 x 0.45 um) from EN to the substrate sits under MENN's gate pad in each, joined on met1
+  (doc/failures/en_antenna.md). The schematic carries it as DEN.
 - Met5 is free in both cells.
 
 | cell | outline, cell's own um | size | area |

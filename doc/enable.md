@@ -26,11 +26,13 @@ own ENB with a local inverter (an hvt PMOS and a minimum NMOS), so EN itself is 
 | bias_gen | MPDU | PD to VDD, so the IBIAS and VC follower mirrors sit at VSG = 0 |
 | bias_gen | MPG, MPC | VG and VC to VSS |
 | bias_gen | MRP | the RANGE inverter's PMOS, now hvt |
+| bias_gen | DEN | antenna diode on EN (pw2nd, 0.45 x 0.45 um); reverse-biased at VDD while EN is high, at 0 V while it is low |
 | bias_helper | MENP, MENN | local EN inverter |
 | bias_helper | MFE | cuts the native follower's drain (FD) |
 | bias_helper | MBU | BUS to VDD, so every PMOS leg sits at VSG = 0 |
 | bias_helper | MRC | IREF to VSS |
 | bias_helper | MS1 to MS5 | the start sink, with its gates on EN in place of VDD |
+| bias_helper | DEN | antenna diode on EN, as in bias_gen |
 
 MRC is needed because the reference keeps drawing its 40 nA while the input mirror is off. Without
 it the bench reference drives the pin to -1900 V (a real one would stop near VSS with its own loop
