@@ -2,6 +2,22 @@
 
 ## Unreleased
 
+### Layout
+- The switch row (19 drivers and pairs, the dump cascodes in isolated p-wells in deep n-well),
+  swing_bias (MOS decoupling under a MIM capacitor, followers in isolated p-wells), bias_gen (its
+  PMOS legs as a common-centroid row with dummies) and bias_helper are drawn by Magic scripts of
+  their own. Each has a configuration of kind analog with DRC, LVS and one row on the block alone,
+  and the switch row, bias_gen and swing_bias each a planted layout fault.
+- layout/stovik_core.tcl assembles the core from the leaves' outlines and ports: the VS runs on met5
+  over the array's mesh, VG and VC between VSS shields, the channels under the array and along the
+  bottom edge, the supply risers, and every pin at the edge. signoff/stovik_core.toml checks its DRC
+  and LVS and full scale on its whole extraction. Its area, 189,989 um2, stands open against the
+  budget of 150,000.
+- signoff/stovik.toml simulates every leaf's extraction. stovik_core.spice takes the switch row as
+  one block, and its wire loads between blocks come from the assembled core's extraction.
+- Kit diodes on EN in swing_bias, bias_gen and bias_helper; `make antenna` fails on any antenna
+  error that Magic's check finds in the assembled core.
+
 ### Circuits
 - bias_gen: the reference enters a common gate MCG on a diode voltage VCG referred to VSS, so the
   IREF pin sits at 0.22 to 0.28 V and stays still when VDD moves. The helper loop integrates on an

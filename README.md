@@ -14,8 +14,9 @@ a replica switch. The reference enters bias_gen through a common gate referred t
 mirror gates are driven by bias_helper, an lvt follower from an inner node IN that also starts the
 bias from no current. The array's cascode gate VC is held by 29 pF of MOS capacitance and set by a
 flipped voltage follower of 0.92 uA at the low range. EN low puts the core in standby, with the
-bias, rails and drivers off and the logic's code kept. The unit array is drawn in Magic as a common
-centroid, and every bench simulates its extraction.
+bias, rails and drivers off and the logic's code kept. Every analog block is drawn in Magic, the
+unit array as a common centroid, and assembled into stovik_core; every bench simulates the drawn
+blocks' extractions.
 
 ```
  D[7:0] ──►┌──────────────┐ UNARY[14:0]  ┌─────────┐ SW/SWB ┌────────────┐ IOUT ◄── sensor (0.6 to 1.2 V)
@@ -118,16 +119,36 @@ commit 9f97f4f, with vcloop, startup, wake, standby and rejection added on its c
 the MIM capacitor CM added on VSWH (commit 8de905a), one swingbias run at that crossing reads
 2.83 mV on the schematic blocks (doc/failures/vswh_droop.md).
 
-The drawn array alone is judged by `signoff run signoff/unit_array.toml`: zero DRC errors, an LVS
-match, and a worst DNL of its cells of 0.203 LSB over 30 samples at slow. It covers 86,510 um2, and
-the floorplan puts the whole core at about 0.135 mm2 against its budget of 0.15.
+### Layout
 
-bias_gen and bias_helper are drawn too, and judged alone by `signoff run signoff/bias_gen.toml`
-(commit d22621b): zero DRC errors, LVS matches, and the current into the 8 diode units within
-+0.021 to +0.047% of 8 or 32 times 40 nA at every corner and range, against ±0.5%. They cover
-24,192 and 4,312 um2 against the floorplan's 13,000 for the two, which would put the core near
-0.1505 mm2 (doc/failures/bias_layout_area.md). The system benches still simulate them as
-schematics.
+Every analog block is drawn by a Magic script of its own under layout/ and assembled into
+stovik_core by layout/stovik_core.tcl (doc/core_layout.md, with the picture). Each leaf has a
+configuration of kind analog with DRC, LVS and one row on the leaf alone; stovik_core.toml judges
+the whole core.
+
+| configuration | block | area (um2) | floorplan estimate (um2) | its row on the block alone |
+|---|---|---|---|---|
+| unit_array.toml | unit_array | 86,510 | 86,510 | worst DNL of its cells, 30 samples at slow |
+| switch_row.toml | 19 drivers and pairs | 9,315 | 9,650 | cell-node step of a 16-unit cell |
+| swing_bias.toml | swing_bias | 33,522 | 19,800 | least margin above saturation, VSWH droop, at slow |
+| bias_gen.toml | bias_gen, bias_helper | 24,192, 4,312 | 8,000 and 4,950 of capacitors | current into the 8 diode units |
+| stovik_core.toml | the assembled core | 189,989 | 134,910 | full scale on the whole extraction, tt and slow; area |
+
+RESULTS_OF_THE_LAYOUT_RUN
+
+Which extraction each row runs on:
+
+- signoff/stovik.toml, every row of the specification and of our own: the extraction of each leaf
+  (capacitance only), joined by stovik_core.spice with the wire loads between blocks taken from the
+  assembled core's extraction. Benches that take one pair or one driver alone (cellnode, driver,
+  linearity, unit) simulate the steer_pair, driver and unit_source schematics.
+- Each leaf's configuration: that leaf's extraction, the other blocks as schematics.
+- signoff/stovik_core.toml: the whole core's extraction with every top-level wire, for full scale.
+
+signoff runs no antenna rules. `make antenna`, which `make test` runs, extracts the assembled core
+in Magic and fails on any area that its antenna check marks. It marks none since each of
+swing_bias, bias_gen and bias_helper carries a kit diode on EN (doc/failures/en_antenna.md); before
+that it marked EN's gates in all three at ratios of 461 to 970 against 400.
 
 ### Run time
 

@@ -276,15 +276,22 @@ noise of 10.2 uA, with flicker noise of the units and the bias mirrors rising be
 
 ### Area
 
-The drawn unit array (255 units, 8 bias diode units and a dummy ring, common centroid) covers
-86,510 um2 (Run B). Run B also gives zero DRC errors, an LVS match and a worst DNL of its cells of
-0.203 LSB over 30 samples at slow. The steering pairs, drivers and bias sit outside the array.
-swing_bias is drawn (doc/swing_bias_layout.md): 33,522 um2 with its decoupling, MIM capacitor and
-deep n-well, zero DRC errors and an LVS match (`signoff run signoff/swing_bias.toml`). The others
-are not drawn yet. The floorplan (doc/floorplan.md) estimated the whole core at about 0.135 mm2;
-with swing_bias as drawn it comes to about 0.149 mm2.
+Every analog block is drawn in Magic and assembled into stovik_core (doc/core_layout.md). Areas
+are the outlines that LVS reports, each block with zero DRC errors and an LVS match in its own
+configuration, and the core with zero DRC errors and an LVS match of the whole.
 
-![unit array](unit_array_layout.png)
+| block | area (um2) | outline (um) |
+|---|---|---|
+| unit_array: 255 units, 8 bias diode units, a dummy ring | 86,510 | 215.2 x 402.0 |
+| switch row: 19 drivers and steering pairs | 9,315 | 23.3 x 399.8 |
+| swing_bias with its MOS and MIM decoupling | 33,522 | 245.4 x 136.6 |
+| bias_gen with VC's decoupling | 24,192 | 135.2 x 178.9 |
+| bias_helper | 4,312 | 61.4 x 70.2 |
+| stovik_core | 189,989 | 245.4 x 774.2 |
+
+The core is over the 0.15 mm2 budget, which stands open (doc/core_layout.md).
+
+![stovik_core](stovik_core_layout.png)
 
 ## Curves
 
