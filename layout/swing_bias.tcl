@@ -64,15 +64,21 @@ proc drop_to_m3 {x0 x1 y0 y1} {
 }
 
 # via2 from the straps to the plate only beside the MIM capacitors (capm.8)
+# CM fills the plate: 7 columns, and rows 46.5 um tall that stop 0.5 um short of the plate's
+# edges and of the VSWH islands' holes between the rows. capm.6 bounds only shapes wider than
+# 40 um both ways.
 set mim_x0 11.3
-set mim_rows {17.0 57.0}
+set mim_cols 7
+set mim_w 30.0
+set mim_h 46.5
+set mim_rows {3.3 55.6}
 set mim_pitch 32.0
 set plate_vias [list [expr {$array_x0 + 0.7}] [expr {$mim_x0 - 0.3}]]
-for {set c 0} {$c < 4} {incr c} {
-    set gx [expr {$mim_x0 + $c * $mim_pitch + 30.0}]
+for {set c 0} {$c < $mim_cols - 1} {incr c} {
+    set gx [expr {$mim_x0 + $c * $mim_pitch + $mim_w}]
     lappend plate_vias [expr {$gx + 0.3}] [expr {$gx + 1.7}]
 }
-lappend plate_vias [expr {$mim_x0 + 4 * $mim_pitch + 30.3}] $width
+lappend plate_vias [expr {$mim_x0 + ($mim_cols - 1) * $mim_pitch + $mim_w + 0.3}] $width
 
 set array_x1 0
 foreach row $rows y0 $row_y {
@@ -143,7 +149,7 @@ foreach row $rows y0 $row_y {
 }
 
 # VSS PLATE AND MIM CAPACITORS
-# CM: 10 MIM capacitors of 30 x 30 um between the VSS plate (met3) and a VSWH sheet (met4).
+# CM: 14 MIM capacitors of 30 x 46.5 um between the VSS plate (met3) and a VSWH sheet (met4).
 # The sheet also feeds the MC gate bars through via stacks: a capacitance-only extraction shows
 # no series resistance, and 8 ohm between the port and MC lifted the droop from 2.3 to 6.6 mV.
 # Port to MC gates, by hand:
@@ -162,10 +168,10 @@ set plate_y0 2.9
 set plate_y1 [expr {$array_top - 2.3}]
 rect m3 $plate_x0 $plate_y0 $plate_x1 $plate_y1
 foreach r $mim_rows {
-    for {set c 0} {$c < 5} {incr c} {
+    for {set c 0} {$c < $mim_cols} {incr c} {
         set mx [expr {$mim_x0 + $c * $mim_pitch}]
-        rect mimcap $mx $r [expr {$mx + 30.0}] [expr {$r + 30.0}]
-        rect mimcc [expr {$mx + 0.5}] [expr {$r + 0.5}] [expr {$mx + 29.5}] [expr {$r + 29.5}]
+        rect mimcap $mx $r [expr {$mx + $mim_w}] [expr {$r + $mim_h}]
+        rect mimcc [expr {$mx + 0.5}] [expr {$r + 0.5}] [expr {$mx + $mim_w - 0.5}] [expr {$r + $mim_h - 0.5}]
     }
 }
 set sx [dict get $strap_x VSWH]

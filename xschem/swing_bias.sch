@@ -22,7 +22,7 @@ T {MFC W=10 at IBIAS has MFR's density (own p-well), so NC = NR = VSWH; MBC sink
 T {Keep MCR off VSWH: VCD kicks 40 to 75 mV on a full-scale edge and recovers in 0.5 us, and through MCR it dragged VSWH and every cell node with it} 780 -100 0 0 0.2 0.2 {}
 T {DECOUPLING AND LOW RAIL} 1580 -160 0 0 0.3 0.3 {}
 T {MC nfet_01v8 W=3000 L=6, 18000 um2 (about 135 pF): a full-scale edge draws up to 0.3 pC from VSWH before the falling outputs return part of it, so the rail droops under 3 mV} 1580 -120 0 0 0.2 0.2 {}
-T {CM 10 MIM of 30 x 30 um over MC (about 18 pF, met3 to met4): 13% more on VSWH for the droop at fs, 1.62 V, 0 C, high range, with no area added} 1580 -90 0 0 0.2 0.2 {}
+T {CM 14 MIM of 30 x 46.5 um over MC (about 40 pF, met3 to met4), all the VSS plate holds: the drawn row draws more charge from VSWH on a full-scale edge, and CM adds to VSWH with no area} 1580 -90 0 0 0.2 0.2 {}
 T {MC L=6 keeps its channel time constant under 1 ns, so it answers within the edge} 1580 -60 0 0 0.2 0.2 {}
 T {MCF W=100 L=5 on NF: holds the follower gate while VSWH droops, so MF sees the whole droop as extra gate drive} 1580 -30 0 0 0.2 0.2 {}
 T {RS metal strap: VSWL sits at VSS, so the pull-downs keep the whole VDD of overdrive} 1580 0 0 0 0.2 0.2 {}
@@ -518,8 +518,8 @@ C {lab_pin.sym} 1520 1150 0 1 {name=l106 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 450 0 0 {name=CM
 model=cap_mim_m3_1
 W=30
-L=30
-MF=10
+L=46.5
+MF=14
 spiceprefix=X
 }
 C {lab_pin.sym} 1600 420 0 1 {name=l107 sig_type=std_logic lab=VSWH}
