@@ -143,7 +143,10 @@ foreach row $rows y0 $row_y {
             rect via1 [expr {$sx + 0.07}] [expr {$ly + 0.1}] [expr {$sx + 0.33}] [expr {$ly + 1.1}]
         }
         foreach {vx0 vx1} $plate_vias {
-            rect via2 $vx0 [expr {$ly + 0.2}] [expr {min($vx1, $x + 0.2)}] [expr {$ly + 1.0}]
+            set vx1 [expr {min($vx1, $x + 0.2)}]
+            # Skip gaps past the row's end, where Magic would paint a reversed box under a MIM (capm.8)
+            if {$vx1 < $vx0 + 0.5} { continue }
+            rect via2 $vx0 [expr {$ly + 0.2}] $vx1 [expr {$ly + 1.0}]
         }
     }
 }
