@@ -14,9 +14,12 @@ Bottom up:
   and MCV (2 fingers of W 50, L 10, on VCD) at the ends of its two rows. P-tap columns every 4
   fingers keep each N-diffusion within 15 um of a tap. Gates are contacted by poly bars above and
   below each row; sources, drains and taps go to VSS through met2 straps and a met3 plate.
-- **MIM capacitor CM.** Ten 30 x 30 um MIM capacitors sit on the VSS plate, their top plates
-  joined by one met4 sheet on VSWH that covers the whole array. via2 under a MIM capacitor is
-  illegal (capm.8), so the straps reach the plate only beside them.
+- **MIM capacitor CM.** Fourteen MIM capacitors of 30 x 46.5 um, in 7 columns and 2 rows, fill
+  the VSS plate, their top plates joined by one met4 sheet on VSWH that covers the whole array.
+  Each row stops 0.5 um short of the plate's edge and of the holes for the VSWH islands between
+  the rows. via2 under a MIM capacitor is illegal (capm.8), so the straps reach the plate only in
+  the 2 um gaps between the columns and at the plate's ends. capm.6 bounds only shapes wider than
+  40 um both ways, so 30 um columns may run the whole row's height.
 - **VSWH feed.** The met4 sheet also feeds the gate bars: a met3 strip with via stacks along each
   edge bar, and seven met3 islands in holes of the plate on the two middle bars. The sum from the
   port to MC is 1.04 ohm, and 0.32 ohm on the VSS side, written beside the plate in the script
@@ -79,7 +82,8 @@ floorplan's total for the core to about 0.149 mm2 against the 0.15 budget.
 
 ## Results
 
-Run `signoff run signoff/swing_bias.toml` on commit 9fef9d1 (SIGNOFF PASS): zero DRC errors in KLayout and Magic, an
+Run `signoff run signoff/swing_bias.toml` on commit a885c52 (SIGNOFF PASS, the droop rows below),
+and on commit 9fef9d1 (SIGNOFF PASS, the rest): zero DRC errors in KLayout and Magic, an
 LVS match, and the swing_bias bench on the extraction (capacitance only) at slow, 1.62 V, 0 C. The
 schematic figures come from the same bench with --schematic.
 
@@ -87,8 +91,12 @@ schematic figures come from the same bench with --schematic.
 |---|---|---|---|---|
 | least margin above saturation | 0 | 209.1 mV | 226.9 mV | 50 mV or more |
 | least margin above saturation | 1 | 108.8 mV | 126.2 mV | 50 mV or more |
-| VSWH droop on a full-scale edge | 0 | 2.16 mV | 2.13 mV | 3 mV or less |
-| VSWH droop on a full-scale edge | 1 | 2.32 mV | 2.30 mV | 3 mV or less |
+| VSWH droop on a full-scale edge | 0 | 1.63 mV | 2.13 mV | 3 mV or less |
+| VSWH droop on a full-scale edge | 1 | 1.75 mV | 2.30 mV | 3 mV or less |
+
+The schematic droop figures are from 9fef9d1, with 10 MIM units. With the drawn switch row, the
+swingbias bench of signoff/stovik.toml reads a droop of 2.59 to 2.99 mV over the three corners and
+both ranges (doc/failures/vswh_droop.md).
 
 MP2 sets the least margin in both. The extraction puts VSWH 17 mV higher at slow
 (doc/failures/nf_fingers_ss.md). The extraction has no wire resistance: with the 1.4 ohm summed by

@@ -42,3 +42,41 @@ Every other row of the bench holds at those corners. The extraction of swing_bia
 2.32 mV at slow, high range (`signoff run signoff/swing_bias.toml`, commit 9fef9d1). Wire
 resistance, which no extraction here carries, takes the crossing over 3 mV again
 (doc/failures/vswh_series_resistance.md).
+
+## With the drawn switch row
+The switch row's extraction puts about 10 fF on each 16-unit cell's SW and SWB (3 fF estimated), so
+a full-scale edge draws more charge from VSWH. With the extracted swing_bias and the drawn row the
+droop read 2.98 and 3.18 mV at slow, ranges 0 and 1, and VSWH sat 2.4 mV under its operating point
+590 ns after the edge at slow, range 0.
+
+Fix: CM now fills the VSS plate, 14 MIM capacitors of 30 x 46.5 um in 7 columns (about 39.5 pF
+typical against 18.2 pF), with no area added (commit 0be4b6e). Its first drawing left a reversed
+via2 box under the seventh column of the lower row, past that row's end (27 capm.8 errors in
+Magic); commit a885c52 skips such gaps.
+
+| attempt | run | corner | range 0 | range 1 |
+|---|---|---|---|---|
+| before, 10 MIM of 30 x 30 um | the same bench on b3c09a1 | slow | 2.98 mV | 3.18 mV |
+| 14 MIM of 30 x 46.5 um, 0be4b6e | `signoff sim signoff/stovik.toml swingbias --corner slow` | slow | 2.59 mV | 2.77 mV |
+| the same, a885c52 | the same at tt | tt | 2.69 mV | 2.89 mV |
+| the same, a885c52 | the same at fast | fast | 2.78 mV | 2.99 mV |
+
+Figures from the extracted leaves joined by stovik_core.spice. Fast, high range keeps only
+5 uV to its limit.
+
+The recovery is faster, not slower. At slow, range 0, VSWH 599 ns after the first edge sits
+2.10 mV under its operating point against 2.37 mV, and VSWH 100 ns after the second edge 4.42 mV
+under its level before the first against 5.01 mV. The comparison ran the bench's deck by hand on
+the extraction of 0be4b6e, once as drawn and once with CM put back to 10 units of 30 x 30 um.
+The hand run with 10 units read a droop of 2.97 mV, close to the 2.98 mV of b3c09a1. The vswh_recovery rows still miss
+(0.161, 0.169 and 0.191 LSB at slow, tt and fast, range 0) and are not this fix's.
+
+| row, extracted leaves | slow | tt | fast |
+|---|---|---|---|
+| swing_bias_margin | 108.8 mV | 294.6 mV | 235.6 mV |
+| swingbias_start | 0.41 uV | 0.37 uV | 0.43 uV |
+| off_switch | 11.1 ppm | 11.2 ppm | 12.2 ppm |
+| swing_bias current, range 0 | 2.98 uA | 2.99 uA | 2.99 uA |
+
+`signoff run signoff/swing_bias.toml` on a885c52 passes (droop 1.63 and 1.75 mV with the schematic
+row). The crossing fs_cold was not rerun.
