@@ -3,6 +3,8 @@
 ## Unreleased
 
 ### Circuits
+- swing_bias: CM fills the VSS plate with 14 MIM capacitors of 30 x 46.5 um (about 39.5 pF against
+  18.2), so the VSWH droop with the drawn switch row reads 2.99 mV at worst, with no area added.
 - bias_gen: the reference enters a common gate MCG on a diode voltage VCG referred to VSS, so the
   IREF pin sits at 0.22 to 0.28 V and stays still when VDD moves. The helper loop integrates on an
   inner node IN held by 2.6 pF of MOS capacitance to VDD, a port between bias_gen and bias_helper.
