@@ -74,7 +74,22 @@ proc channel_nets {items which} {
         set list [expr {$which eq "sd" ? [list $d $s] : [list $g]}]
         foreach net $list { if {[lsearch $nets $net] < 0} { lappend nets $net } }
     }
-    return [lsort $nets]
+    return [lsort -command track_rank $nets]
+}
+
+# Track order in a channel: VG first, beside the supplies, and the VC driver's FY and FH last,
+# so that neither runs beside a node that a full-scale edge moves
+set track_first {VG VSS VDD}
+set track_last {FH FY}
+proc track_rank {a b} {
+    global track_first track_last
+    set ka [list [expr {[lsearch $track_first $a] < 0 ? 10 : [lsearch $track_first $a]}] [lsearch $track_last $a] $a]
+    set kb [list [expr {[lsearch $track_first $b] < 0 ? 10 : [lsearch $track_first $b]}] [lsearch $track_last $b] $b]
+    foreach x $ka y $kb {
+        if {$x < $y} { return -1 }
+        if {$x > $y} { return 1 }
+    }
+    return 0
 }
 
 proc track_y {top index} { return [expr {$top - 0.35 - 0.7 * $index}] }
@@ -352,9 +367,6 @@ set p1 {
     {MIC pfet_01v8_lvt 1 1 1 IN VCP A}
     {MCA pfet_01v8_lvt 8 1 8 VG VCP LA}
     {MCB pfet_01v8_lvt 24 1 24 GB VCP LB}
-    {MR pfet_01v8_lvt 3.2 0.5 1 VFP VFP VCR}
-    {MF pfet_01v8_lvt 5 0.5 2 FY VFP VC}
-    {MF2 pfet_01v8_lvt 5 0.5 2 FH VFP VC}
     {MPF pfet_01v8 6 4 3 VC PD VDD}
     {MPD pfet_01v8 2 4 1 PD PD VDD}
     {MPB0 pfet_01v8 2 4 1 IBIAS PD VDD}
@@ -364,6 +376,9 @@ set p1 {
     {MRP pfet_01v8_hvt 1 0.15 1 RANGE_B RANGE VDD}
     {MENP pfet_01v8_hvt 0.42 0.15 1 ENB EN VDD}
     {MPDU pfet_01v8_hvt 0.42 0.5 1 PD EN VDD}
+    {MR pfet_01v8_lvt 3.2 0.5 1 VFP VFP VCR}
+    {MF2 pfet_01v8_lvt 5 0.5 2 FH VFP VC}
+    {MF pfet_01v8_lvt 5 0.5 2 FY VFP VC}
 }
 set n1 {
     {MCG nfet_01v8_lvt 8 0.5 2 IN VCG IREF}
@@ -374,23 +389,23 @@ set n1 {
     {MVD nfet_01v8 1 0.5 1 VB RANGE_B VSS}
     {MD nfet_01v8 1.8 20 1 VCR VCR VSS}
     {MNS nfet_01v8 0.9 20 1 VCP VCR VSS}
-    {MRS nfet_01v8 0.45 20 1 VFP VCR VSS}
-    {MFW nfet_01v8 1 0.15 1 FH RANGE FY}
-    {MFN nfet_01v8_lvt 2 0.5 1 VC FY VSS}
     {MRN nfet_01v8 0.5 0.15 1 RANGE_B RANGE VSS}
     {MENN nfet_01v8 0.42 0.15 1 ENB EN VSS}
     {MPG nfet_01v8 0.42 0.5 1 VG ENB VSS}
     {MPC nfet_01v8 0.42 0.5 1 VC ENB VSS}
-    {MFY nfet_01v8 0.42 0.5 1 FY ENB VSS}
     {MRC nfet_01v8 0.42 1 1 IREF ENB VSS}
 }
 set n2 {
-    {MFA0 nfet_01v8 2.5 20 1 FY VCR VSS}
-    {MFA1 nfet_01v8 2.5 20 1 FY VCR VSS}
     {MBS0 nfet_01v8 4 11 1 BM0 VG VSS}
     {MBC0 nfet_01v8 4 1 1 PD VCR BM0}
     {MBS1 nfet_01v8 4 11 1 BM1 VG VSS}
     {MBC1 nfet_01v8 4 1 1 PD VCR BM1}
+    {MRS nfet_01v8 0.45 20 1 VFP VCR VSS}
+    {MFA0 nfet_01v8 2.5 20 1 FY VCR VSS}
+    {MFA1 nfet_01v8 2.5 20 1 FY VCR VSS}
+    {MFY nfet_01v8 0.42 0.5 1 FY ENB VSS}
+    {MFW nfet_01v8 1 0.15 1 FH RANGE FY}
+    {MFN nfet_01v8_lvt 2 0.5 1 VC FY VSS}
 }
 # Beside the array, in a column of rows of their own; MPL as two halves of four fingers
 set column {
@@ -422,7 +437,7 @@ set low [expr {$next - 0.6}]
 # VG, VC, IBIAS, BUS and IN leave on the top edge toward the array and bias_helper, IREF,
 # RANGE, EN, VDD and VSS on the bottom edge. BUS and IN sit at the right edge, where
 # bias_helper abuts.
-set order {VSS VDD IREF RANGE EN VG VC IBIAS A LA LB GB VCR VB VCP CG1 VCG RANGE_B ENB VFP FY FH PD BUS IN}
+set order {FY FH VFP VSS VDD IREF RANGE EN VG VC IBIAS A LA LB GB VCR VB VCP CG1 VCG RANGE_B ENB PD BUS IN}
 set ports [dict create IREF {bottom 1} RANGE {bottom 2} VG {top 3} VC {top 4} IBIAS {top 5} BUS {top 6} IN {top 7} EN {bottom 8} VDD {bottom 9} VSS {bottom 10}]
 set content_right 0
 foreach track $tracks { set content_right [expr {max($content_right, [lindex $track 2])}] }

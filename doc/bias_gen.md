@@ -178,6 +178,11 @@ The rest:
 - Each other device is a kit device in a row, PMOS rows in an n-well with n-tap strips, NMOS rows on
   p-tap strips. Sources and drains rise on met2 to met3 tracks above their row, gates fall to tracks
   below it, and the tracks run to met4 risers, one for each net, at the right edge.
+- The VC driver sits at the right ends of two rows, next to the risers: MR, MF2 and MF in p1, MRS,
+  MFA0, MFA1, MFY, MFW and MFN in n2. The risers of FY, FH and VFP come first in the bundle
+  (doc/failures/vc_loop_wiring.md).
+- Tracks in a channel run in a set order, not by name. VG comes first, beside VSS and VDD where the
+  channel holds them, and FH and FY come last.
 - The cascodes and the range switches sit in the two rows under the array, the legs' switches under
   the cascodes that they steer. MCI, the VCG feed MBP1 and MBP2, and MPL (two halves) sit beside the
   array. MCC is drawn as 18 fingers of W=20 L=10 in two rows under everything; LVS merges them into
@@ -191,7 +196,7 @@ The rest:
 
 | cell | outline, cell's own um | size | area |
 |---|---|---|---|
-| bias_gen | (0, -107.8) to (135.225, 71.1) | 135.2 x 178.9 um | 24,192 um2 |
+| bias_gen | (0, -109.2) to (135.225, 71.1) | 135.2 x 180.3 um | 24,381 um2 |
 | bias_helper | (0.28, -69.74) to (61.67, 0.5) | 61.4 x 70.2 um | 4,312 um2 |
 
 Every port is a met4 riser 0.4 um wide, labelled in a 0.4 x 0.4 um box at the outline, in the
@@ -199,16 +204,16 @@ schematic's order:
 
 | port | cell | edge | label box, cell's own um |
 |---|---|---|---|
-| IREF | bias_gen | bottom | (119.305, -107.8) to (119.705, -107.4) |
-| RANGE | bias_gen | bottom | (120.005, -107.8) to (120.405, -107.4) |
-| VG | bias_gen | top | (121.405, 70.7) to (121.805, 71.1) |
-| VC | bias_gen | top | (122.105, 70.7) to (122.505, 71.1) |
-| IBIAS | bias_gen | top | (122.805, 70.7) to (123.205, 71.1) |
+| IREF | bias_gen | bottom | (121.405, -109.2) to (121.805, -108.8) |
+| RANGE | bias_gen | bottom | (122.105, -109.2) to (122.505, -108.8) |
+| VG | bias_gen | top | (123.505, 70.7) to (123.905, 71.1) |
+| VC | bias_gen | top | (124.205, 70.7) to (124.605, 71.1) |
+| IBIAS | bias_gen | top | (124.905, 70.7) to (125.305, 71.1) |
 | BUS | bias_gen | top | (134.005, 70.7) to (134.405, 71.1) |
 | IN | bias_gen | top | (134.705, 70.7) to (135.105, 71.1) |
-| EN | bias_gen | bottom | (120.705, -107.8) to (121.105, -107.4) |
-| VDD | bias_gen | bottom | (118.605, -107.8) to (119.005, -107.4) |
-| VSS | bias_gen | bottom | (117.905, -107.8) to (118.305, -107.4) |
+| EN | bias_gen | bottom | (122.805, -109.2) to (123.205, -108.8) |
+| VDD | bias_gen | bottom | (120.705, -109.2) to (121.105, -108.8) |
+| VSS | bias_gen | bottom | (120.005, -109.2) to (120.405, -108.8) |
 | IN | bias_helper | top | (0.4, 0.1) to (0.8, 0.5) |
 | BUS | bias_helper | top | (1.1, 0.1) to (1.5, 0.5) |
 | EN | bias_helper | bottom | (1.8, -69.74) to (2.2, -69.34) |
@@ -235,7 +240,7 @@ their drains on VG through a meter, holds IBIAS at 0.6 V and takes the reference
 benches. Its limit is a third of the full-scale budget's 1.5% systematic share; the rest is left to
 the array and the pin.
 
-The two cells take 28,504 um2 against the floorplan's 13,000 (doc/failures/bias_layout_area.md).
+The two cells take 28,693 um2 against the floorplan's 13,000 (doc/failures/bias_layout_area.md).
 
 ### Schematic change
 
