@@ -77,10 +77,11 @@ proc channel_nets {items which} {
     return [lsort -command track_rank $nets]
 }
 
-# Track order in a channel: VG first, beside the supplies, and the VC driver's FY and FH last,
-# so that neither runs beside a node that a full-scale edge moves
+# Track order in a channel: VG first, beside the supplies, and the VC driver's FY and FH last.
+# Keep VFP two tracks from FH: a femtofarad from MF's gate to its drain acts on FY several times
+# over through MF's gain.
 set track_first {VG VSS VDD}
-set track_last {FH FY}
+set track_last {VFP VCR VC FH FY}
 proc track_rank {a b} {
     global track_first track_last
     set ka [list [expr {[lsearch $track_first $a] < 0 ? 10 : [lsearch $track_first $a]}] [lsearch $track_last $a] $a]
@@ -437,7 +438,7 @@ set low [expr {$next - 0.6}]
 # VG, VC, IBIAS, BUS and IN leave on the top edge toward the array and bias_helper, IREF,
 # RANGE, EN, VDD and VSS on the bottom edge. BUS and IN sit at the right edge, where
 # bias_helper abuts.
-set order {FY FH VFP VSS VDD IREF RANGE EN VG VC IBIAS A LA LB GB VCR VB VCP CG1 VCG RANGE_B ENB PD BUS IN}
+set order {FY FH VSS VFP VDD IREF RANGE EN VG VC IBIAS A LA LB GB VCR VB VCP CG1 VCG RANGE_B ENB PD BUS IN}
 set ports [dict create IREF {bottom 1} RANGE {bottom 2} VG {top 3} VC {top 4} IBIAS {top 5} BUS {top 6} IN {top 7} EN {bottom 8} VDD {bottom 9} VSS {bottom 10}]
 set content_right 0
 foreach track $tracks { set content_right [expr {max($content_right, [lindex $track 2])}] }

@@ -179,10 +179,11 @@ The rest:
   p-tap strips. Sources and drains rise on met2 to met3 tracks above their row, gates fall to tracks
   below it, and the tracks run to met4 risers, one for each net, at the right edge.
 - The VC driver sits at the right ends of two rows, next to the risers: MR, MF2 and MF in p1, MRS,
-  MFA0, MFA1, MFY, MFW and MFN in n2. The risers of FY, FH and VFP come first in the bundle
-  (doc/failures/vc_loop_wiring.md).
+  MFA0, MFA1, MFY, MFW and MFN in n2. The risers of FY, FH and VFP come first in the bundle, with a
+  VSS riser between FH and VFP (doc/failures/vc_loop_wiring.md).
 - Tracks in a channel run in a set order, not by name. VG comes first, beside VSS and VDD where the
-  channel holds them, and FH and FY come last.
+  channel holds them. VFP, VCR, VC, FH and FY come last in that order, so FY and FH never run beside
+  VFP: a coupling from MF's drain to its gate acts on FY several times over through MF's gain.
 - The cascodes and the range switches sit in the two rows under the array, the legs' switches under
   the cascodes that they steer. MCI, the VCG feed MBP1 and MBP2, and MPL (two halves) sit beside the
   array. MCC is drawn as 18 fingers of W=20 L=10 in two rows under everything; LVS merges them into
@@ -213,7 +214,7 @@ schematic's order:
 | IN | bias_gen | top | (134.705, 70.7) to (135.105, 71.1) |
 | EN | bias_gen | bottom | (122.805, -109.2) to (123.205, -108.8) |
 | VDD | bias_gen | bottom | (120.705, -109.2) to (121.105, -108.8) |
-| VSS | bias_gen | bottom | (120.005, -109.2) to (120.405, -108.8) |
+| VSS | bias_gen | bottom | (119.305, -109.2) to (119.705, -108.8) |
 | IN | bias_helper | top | (0.4, 0.1) to (0.8, 0.5) |
 | BUS | bias_helper | top | (1.1, 0.1) to (1.5, 0.5) |
 | EN | bias_helper | bottom | (1.8, -69.74) to (2.2, -69.34) |

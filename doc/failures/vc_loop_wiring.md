@@ -38,11 +38,16 @@ All figures are from the extracted bias_gen, `signoff sim signoff/stovik.toml vc
 |---|---|---|---|
 | before | | 66.1 / 32.4 / 50.1 fF | 57.2 / 51.5 deg |
 | 1 | MR, MF2, MF at the right end of p1; MRS, MFA0, MFA1, MFY, MFW, MFN at the right end of n2; FY, FH and VFP risers first in the bundle; VG first in each channel beside the supplies, FH and FY last | 21.9 / 16.8 / 30.3 fF | 66.1 / 55.5 deg |
-| 2 | as 1, with VFP kept two tracks from FH in every channel (VCR and VC between) and a VSS riser between the FH and VFP risers | not run yet | not run yet |
+| 2 | as 1, with VFP kept two tracks from FH in every channel (VCR and VC between) and a VSS riser between the FH and VFP risers | 21.8 / 16.2 / 32.8 fF | 68.3 / 60.7 deg |
 
 Attempt 1 took VG's coupling to VCR from 11.9 to 4.7 fF and to VFP from 10.5 to 0.9 fF.
 
+Attempt 2 takes FH's coupling to VFP from 6.7 to 1.3 fF and FY's from 1.8 to 1.3 fF. The unity
+gain at slow reads 0.79 / 2.47 MHz.
+
 ## Fix
-Attempt 1 is kept. It meets the row at RANGE 0 and leaves it missed at RANGE 1 by 4.5 degrees.
-The table above puts the rest of the loss in FY's and FH's couplings to VFP, which attempt 2 moves
-apart. VG's kick has not been rerun on attempt 1; before it read 0.022 / 0.054 LSB at slow.
+Attempt 2 is kept: vc_driver_stability reads 68.3 / 60.7 deg at slow on the extraction, and
+layout/antenna.sh reads 0 antenna errors on bias_gen. The block keeps its width and grows 1.4 um
+down, to 24,381 um2. Still to run on this layout: vcloop at tt and fast, the settling bench for
+vg_kick (0.022 / 0.054 LSB at slow before; VG's coupling to VCR fell from 11.9 to 4.7 fF and to VFP
+from 10.5 to 0.9 fF) and `signoff run signoff/bias_gen.toml`.
