@@ -216,9 +216,9 @@ for {set slot 0} {$slot < [llength $slot_cells]} {incr slot} {
             via2 3.1 $y
             lappend iout_rows $y
         } else {
-            mcon 4.41 $y
-            hm1 4.265 8.08 $y
-            mcon 7.935 $y
+            # Keep DD on li, off met1: after its switch turns off DD creeps up for
+            # microseconds, and met1 beside VS and under the IOUT rail coupled that into IOUT
+            hli 4.18 7.13 $y
         }
     }
     rect m1 2.9 [expr {[tcl::mathfunc::min {*}$iout_rows] - 0.145}] 3.3 [expr {[tcl::mathfunc::max {*}$iout_rows] + 0.145}]
@@ -239,7 +239,7 @@ for {set slot 0} {$slot < [llength $slot_cells]} {incr slot} {
 
     # DUMP CASCODE
     # MCD in its slot's hole in the n-well ring; its rows line up with MSWB's, so DD crosses
-    # on met1. The body tap strip joins the DD rows on li.
+    # on li to the body tap strip, which joins the DD rows.
     set ys {}
     set gates {}
     for {set m 0} {$m <= $w} {incr m} {

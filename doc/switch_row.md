@@ -41,7 +41,9 @@ Columns from the left edge, every slot the same but for the number of fingers.
   gate in the row runs horizontally. The weight-16 slots are one drawing repeated.
 - MSW and MSWB are mirror images about the slot's middle. SW and SWB each run 9.08 um on met2 from
   the driver's bar to the gate contact, also mirror images.
-- MCD's rows line up with MSWB's, so DD crosses on met1, and the body tap joins the DD rows on li.
+- MCD's rows line up with MSWB's, so DD crosses to MCD on li, and the body tap strip joins the DD
+  rows. DD has no met1 over the pair, where it coupled into VS and IOUT
+  (doc/failures/dump_drain_coupling.md).
 - Delay chain A (M3, M4) with NOR A, and chain B (M5, M6) with NOR B, are translated copies with
   their tracks alike. From the bottom the logic reads chain A, NOR A, the input inverters, the
   header MEH with MSO and MSBO, the EN inverter, chain B, NOR B.
@@ -203,3 +205,6 @@ SW and SWB carry their gate lines, poly contacts and bars, which the floorplan l
 - The core's configuration still simulates the row as schematics with the floorplan's wire loads.
   The row's layout key and the removal of its wire loads come with the assembly.
 - The corner offset of the extracted switches against the schematic (Results) is not explained.
+- The output error 100 ns after a full-scale edge (vswh_recovery, vswh_recovery_1v2) reads 0.157
+  and 0.1225 LSB at slow, range 0, on the extraction before DD moved to li, against 0.1
+  (doc/failures/dump_drain_coupling.md).
