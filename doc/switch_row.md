@@ -206,5 +206,5 @@ SW and SWB carry their gate lines, poly contacts and bars, which the floorplan l
   The row's layout key and the removal of its wire loads come with the assembly.
 - The corner offset of the extracted switches against the schematic (Results) is not explained.
 - The output error 100 ns after a full-scale edge (vswh_recovery, vswh_recovery_1v2) reads 0.157
-  and 0.1225 LSB at slow, range 0, on the extraction before DD moved to li, against 0.1
-  (doc/failures/dump_drain_coupling.md).
+  and 0.1225 LSB at slow, range 0, on the extraction before DD moved to li, against 0.1. With DD
+  on li a reduced copy of the bench reads 0.114 LSB at 0.6 V (doc/failures/dump_drain_coupling.md).
