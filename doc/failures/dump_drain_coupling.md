@@ -52,8 +52,8 @@ a part of it.
    rail. `signoff extract signoff/switch_row.toml switch_row` matches, and a weight-16 slot's DD
    now has 0.52 fF to VS and 0.14 fF to IOUT. The reduced deck, with this extraction in place of
    the row's, reads 4.56 nA (0.114 LSB) at 100 ns, 0.96 nA at 300 ns and 0.36 nA at 590 ns.
-   Kept, since it helps, but the row is still missed. DRC and the row's configuration are not yet
-   run on it.
+   Kept, since it helps, but the row is still missed. `signoff run signoff/switch_row.toml --only
+   drc,lvs,pex` passes all three; the row's whole configuration is not yet run on it.
 
 What is left of DD to VS sits in the contact rows themselves, where each DD row's li faces the
 two VS rows' diffusion and li across a 0.3 um gate. The drawing cannot move that at the pair's
@@ -63,4 +63,4 @@ pitch, so the next attempt is on DD's swing.
 - Hold DD when its switch is off. The ideal 30 nA sink shows that a bleed of that size meets the
   row, but it needs a bias the row does not have, or a gate that does not load VSWH.
 - Narrow the IOUT rail off the pair (x 2.5 to 4.1 um) for the last 0.14 fF to IOUT.
-- Run DRC, the row's configuration and the swingbias rows at slow, tt and fast on attempt 2.
+- Run the row's whole configuration and the swingbias rows at slow, tt and fast on attempt 2.
