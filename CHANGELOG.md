@@ -11,7 +11,7 @@
 - layout/stovik_core.tcl assembles the core from the leaves' outlines and ports: the VS runs on met5
   over the array's mesh, VG and VC between VSS shields, the channels under the array and along the
   bottom edge, the supply risers, and every pin at the edge. signoff/stovik_core.toml checks its DRC
-  and LVS and full scale on its whole extraction. Its area, 189,989 um2, stands open against the
+  and LVS and full scale on its whole extraction. Its area, 190,332 um2, stands open against the
   budget of 150,000.
 - signoff/stovik.toml simulates every leaf's extraction. stovik_core.spice takes the switch row as
   one block, and its wire loads between blocks come from the assembled core's extraction.

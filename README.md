@@ -131,8 +131,8 @@ the whole core.
 | unit_array.toml | unit_array | 86,510 | 86,510 | worst DNL of its cells, 30 samples at slow |
 | switch_row.toml | 19 drivers and pairs | 9,315 | 9,650 | cell-node step of a 16-unit cell |
 | swing_bias.toml | swing_bias | 33,522 | 19,800 | least margin above saturation, VSWH droop, at slow |
-| bias_gen.toml | bias_gen, bias_helper | 24,192, 4,312 | 8,000 and 4,950 of capacitors | current into the 8 diode units |
-| stovik_core.toml | the assembled core | 189,989 | 134,910 | full scale on the whole extraction, tt and slow; area |
+| bias_gen.toml | bias_gen, bias_helper | 24,381, 4,312 | 8,000 and 4,950 of capacitors | current into the 8 diode units |
+| stovik_core.toml | the assembled core | 190,332 | 134,910 | full scale on the whole extraction, tt and slow; area |
 
 RESULTS_OF_THE_LAYOUT_RUN
 

@@ -27,13 +27,13 @@ commit named in the results below. The estimates are doc/floorplan.md's.
 | unit_array | 86,510 | 86,510 | 215.2 x 402.0 |
 | switch row | 9,650 | 9,315 | 23.3 x 399.8 |
 | swing_bias | 19,800 | 33,522 | 245.4 x 136.6 |
-| bias_gen | 8,000 with bias_helper, 4,950 of capacitors | 24,192 | 135.2 x 178.9 |
+| bias_gen | 8,000 with bias_helper, 4,950 of capacitors | 24,381 | 135.2 x 180.3 |
 | bias_helper | in bias_gen's line | 4,312 | 61.4 x 70.2 |
-| straps, channels and spare room | 6,000 | 31,700 | |
-| stovik_core | 134,910 | 189,989 | 245.4 x 774.2 |
+| straps, channels and spare room | 6,000 | 32,292 | |
+| stovik_core | 134,910 | 190,332 | 245.4 x 775.6 |
 
 The core misses the budget of 0.15 mm2, and the reference paper's 0.113 mm2 by further. The leaves
-alone take 157,851 um2, so no placement of these leaves meets the budget:
+alone take 158,040 um2, so no placement of these leaves meets the budget:
 
 - swing_bias is 1.7 times its estimate. MC's 18,000 um2 of gate needs tap columns every four
   fingers and a VSS plate for the MIM capacitor above it.
@@ -78,7 +78,7 @@ All pins are labelled on metal at the core's edge, in stovik_core's port order.
 stovik_core.spice carries, for the models configuration, the capacitance of the runs that no leaf
 holds. Each is the net's capacitance in the assembled core's extraction less that of its leaves'
 extractions, from `signoff run signoff/stovik_core.toml` and the leaves' extractions on commit
-9250921. The floorplan's estimates stood before.
+cd326fa, the layout as first assembled. The floorplan's estimates stood before.
 
 | net | floorplan estimate (fF) | drawn (fF) |
 |---|---|---|

@@ -285,9 +285,9 @@ configuration, and the core with zero DRC errors and an LVS match of the whole.
 | unit_array: 255 units, 8 bias diode units, a dummy ring | 86,510 | 215.2 x 402.0 |
 | switch row: 19 drivers and steering pairs | 9,315 | 23.3 x 399.8 |
 | swing_bias with its MOS and MIM decoupling | 33,522 | 245.4 x 136.6 |
-| bias_gen with VC's decoupling | 24,192 | 135.2 x 178.9 |
+| bias_gen with VC's decoupling | 24,381 | 135.2 x 180.3 |
 | bias_helper | 4,312 | 61.4 x 70.2 |
-| stovik_core | 189,989 | 245.4 x 774.2 |
+| stovik_core | 190,332 | 245.4 x 775.6 |
 
 The core is over the 0.15 mm2 budget, which stands open (doc/core_layout.md).
 
