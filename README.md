@@ -134,8 +134,6 @@ the whole core.
 | bias_gen.toml | bias_gen, bias_helper | 24,381, 4,312 | 8,000 and 4,950 of capacitors | current into the 8 diode units |
 | stovik_core.toml | the assembled core | 190,332 | 134,910 | full scale on the whole extraction, tt and slow; area |
 
-RESULTS_OF_THE_LAYOUT_RUN
-
 Which extraction each row runs on:
 
 - signoff/stovik.toml, every row of the specification and of our own: the extraction of each leaf
