@@ -57,6 +57,9 @@ build/spice/stovik_core_lvs.spice: spice/stovik_core.spice
 	sed '/^cw_/d' $< > $@
 	@! grep -q -i '^c' $@ || { echo "error: an ideal capacitor is left in $@" >&2; exit 1; }
 
+# bias_gen and bias_helper share their rows, channels and risers
+build/layout/bias_gen.mag build/layout/bias_helper.mag: layout/bias_rows.tcl
+
 # The assembled core reads its leaves' outlines and ports
 build/layout/stovik_core.mag: layout/stovik_core.tcl $(LAYOUT_LEAVES:%=build/layout/%.mag)
 
