@@ -214,7 +214,7 @@ def netlist(run, row):
         return "routed gates"
     cells = sorted((run / "spec" / bench).glob("*/cells.spice"))
     if cells and "extracted by Magic" in cells[0].read_text():
-        return "extracted array"
+        return "extracted blocks"
     return "schematic"
 
 

@@ -150,6 +150,67 @@ that it marked EN's gates in all three at ratios of 461 to 970 against 400.
 
 ### Run time
 
+The whole `.ci/run` on commit 7875ac5 (Run E), with every block extracted, ran its signoff/stovik.toml
+rows in 59 minutes of wall time on 8 cores, and its rows took 461 CPU-minutes against 272 on commit
+9f97f4f, whose blocks were schematics but for the array. The extracted switch row and swing_bias make
+the transient benches about twice as slow. CPU-minutes of each bench, summed from the times of the
+files in its run folders (one thread per ngspice run):
+
+| bench | runs | CPU-minutes, Run E | on 9f97f4f | longest run (minutes) |
+|---|---|---|---|---|
+| swingbias | 6 | 91.5 | 29.9 | 15.9 |
+| function | 6 | 83.8 | 47.7 | 15.0 |
+| linearity | 400 | 47.8 | 46.9 | 0.2 |
+| update | 6 | 42.6 | 23.3 | 7.6 |
+| settling | 6 | 36.3 | 19.9 | 6.3 |
+| fullscale | 66 | 26.0 | 18.1 | 0.6 |
+| modelfit, model | 4 | 24.2 | 19.4 | 6.2 |
+| startup | 6 | 16.6 | 9.2 | 3.3 |
+| rangestep, supplystep, rejection | 12 | 24.3 | 10.9 | 4.2 |
+| wake | 6 | 14.4 | 6.8 | 2.6 |
+| cellnode | 66 | 13.0 | 11.1 | 0.4 |
+| driver | 6 | 11.5 | 6.8 | 2.1 |
+| unit | 200 | 7.4 | 6.1 | 0.1 |
+| power, top, impedance, standby | 8 | 15.0 | 8.5 | 5.2 |
+| stability, vcloop, bias | 21 | 4.8 | 4.4 | 0.4 |
+| flow, logic | 2 | 2.0 | 2.8 | 1.8 |
+| rows in all | | 461 | 272 | |
+
+The whole run's wall time and CPU-minutes, the leaves' and the core's configurations included, are
+in signoff/pending with the targets they miss. On 2 cores the rows alone would take about 230
+minutes, over the 100-minute aim.
+
+### Layout
+
+Every analog block is drawn by a Magic script of its own under layout/ and assembled into
+stovik_core by layout/stovik_core.tcl (doc/core_layout.md, with the picture). Each leaf has a
+configuration of kind analog with DRC, LVS and one row on the leaf alone; stovik_core.toml judges
+the whole core.
+
+| configuration | block | area (um2) | floorplan estimate (um2) | its row on the block alone |
+|---|---|---|---|---|
+| unit_array.toml | unit_array | 86,510 | 86,510 | worst DNL of its cells, 30 samples at slow |
+| switch_row.toml | 19 drivers and pairs | 9,315 | 9,650 | cell-node step of a 16-unit cell |
+| swing_bias.toml | swing_bias | 33,522 | 19,800 | least margin above saturation, VSWH droop, at slow |
+| bias_gen.toml | bias_gen, bias_helper | 24,381, 4,312 | 8,000 and 4,950 of capacitors | current into the 8 diode units |
+| stovik_core.toml | the assembled core | 190,332 | 134,910 | full scale on the whole extraction, tt and slow; area |
+
+Which extraction each row runs on:
+
+- signoff/stovik.toml, every row of the specification and of our own: the extraction of each leaf
+  (capacitance only), joined by stovik_core.spice with the wire loads between blocks taken from the
+  assembled core's extraction. Benches that take one pair or one driver alone (cellnode, driver,
+  linearity, unit) simulate the steer_pair, driver and unit_source schematics.
+- Each leaf's configuration: that leaf's extraction, the other blocks as schematics.
+- signoff/stovik_core.toml: the whole core's extraction with every top-level wire, for full scale.
+
+signoff runs no antenna rules. `make antenna`, which `make test` runs, extracts the assembled core
+in Magic and fails on any area that its antenna check marks. It marks none since each of
+swing_bias, bias_gen and bias_helper carries a kit diode on EN (doc/failures/en_antenna.md); before
+that it marked EN's gates in all three at ratios of 461 to 970 against 400.
+
+### Run time
+
 On 8 cores the whole `.ci/run` on commit 9f97f4f took 46.9 minutes of wall time and 292
 CPU-minutes (user and system), of which the two `signoff run` commands took 42.9 minutes. The run
 on commit 1980a33, the last of the previous version, took 49.2 minutes and 304 CPU-minutes on the
