@@ -56,57 +56,39 @@ A controller that programs one code after reset must therefore give three clock 
 
 ## Results
 
-Every figure below comes from one whole `.ci/run` on a clean clone of commit 9f97f4f with an empty
-HOME: SIGNOFF PASS for stovik and for unit_array, and all five planted faults caught. unit_array is
-simulated as its extraction (capacitance only) from the Magic layout. bias_gen, bias_helper,
-swing_bias, driver, steer_pair and unit_source are schematic netlists with junction areas, and
-stovik_core carries the floorplan's estimated wire loads (doc/floorplan.md). Mismatch rows use
-signoff's fixed seeds. doc/datasheet.md gives every row with its corner and sample (Run A there).
+Every figure below comes from one whole `.ci/run` on a clean clone of commit 7875ac5 with an empty
+HOME (Run E in doc/datasheet.md): SIGNOFF FAIL for signoff/stovik.toml, because the wake row at tt, low range, and the model and modelfit rows that take their wake time from it gave no value (doc/failures/wake_tt_offset.md); they stand in signoff/pending since that run, and CI has not run again. bias_gen.toml passed; the other configurations' verdicts are in doc/core_layout.md. Every drawn block is simulated as its extraction
+(capacitance only) from its Magic layout, and stovik_core.spice joins them with the wire loads
+between blocks taken from the assembled core. Benches that take one steering pair, one driver or one
+unit alone simulate their schematics. Mismatch rows use signoff's fixed seeds. The table is typed
+out by `doc/plots.py tables` from the run's folder.
 
-| row | bench (signoff row) | limit | worst | where | status |
-|---|---|---|---|---|---|
-| DNL, 100 samples | linearity (dnl) | 0.5 LSB | 0.207 LSB | slow, 0 C, low range | met |
-| INL, 100 samples | linearity (inl, inl_stretch) | 0.75 and 0.5 LSB | 0.342 LSB | slow, 0 C, low range | met |
-| full scale, 30 samples | fullscale (fullscale) | ±5% | -1.71% | tt, high range | met |
-| settling | settling (settling, settling_stretch) | 150 and 100 ns | 86.2 ns | slow, low range | met |
-| update at 2.6 MS/s | update (update) | 1 LSB | 0.144 LSB | slow, low range | met |
-| output impedance, 0.6 to 1.2 V | impedance (impedance) | 1 LSB | 0.0062 LSB | slow, 0 C, low range | met |
-| power, typical, low range | power (power) | 50 uW | 26.1 uW | tt | met |
-| whole circuit, full ramp with its logic, tt and every corner | function (function_typical, function) | 0.5 LSB | 0.0021 and 0.0028 LSB | tt and slow, low range | met |
-| bias loop phase margin, reference 1 pF | stability (bias_stability) | 60 deg | 73.9 deg | slow | met |
-| start-up from no current | startup (bias_startup, bias_startup_stretch) | 500 and 300 us | 104 us | fast, low range | met |
-| model agreement over a full ramp | model (model) | 0.25 LSB | 0.0097 LSB | tt, low range | met |
-| logic bench around the model, reset test | logic (logic_bench, logic_reset) | 0, 0 | 0 failures in 6852 checks, 0 unknowns | | met |
-| flow violations and slack, 5% derate | flow (flow_violations, flow_slack_slow, flow_slack_fast) | 0, 0 ns | 0, 0.786 ns, 0.112 ns | slow and fast | met |
+| row | bench | limit | worst | unit | where | netlist | status |
+|---|---|---|---|---|---|---|---|
+| dnl | linearity | ≤ 0.5 | 0.2193 | LSB | slow range=0 temp=0 sample 54 | extracted blocks | met |
+| inl | linearity | ≤ 0.75 | 0.3416 | LSB | slow range=0 temp=0 sample 41 | extracted blocks | met |
+| inl_stretch | linearity | ≤ 0.5 | 0.3416 | LSB | slow range=0 temp=0 sample 41 | extracted blocks | met (stretch) |
+| fullscale | fullscale | -5 to 5 | 1.627 | % | tt range=0 sample 4 | extracted blocks | met |
+| settling | settling | ≤ 150 | 88.72 | ns | slow range=0 | extracted blocks | met |
+| settling_stretch | settling | ≤ 100 | 88.72 | ns | slow range=0 | extracted blocks | met (stretch) |
+| update | update | ≤ 1 | 0.127 | LSB | slow range=0 | extracted blocks | met |
+| impedance | impedance | ≤ 1 | 0.009972 | LSB | slow range=0 | extracted blocks | met |
+| power | power | ≤ 50 | 28.95 | uW | tt range=0 | extracted blocks | met |
+| function_typical | function | ≤ 0.5 | 0.001579 | LSB | tt range=0 | extracted blocks | met |
+| function | function | ≤ 0.5 | 0.00269 | LSB | slow range=1 | extracted blocks | met |
+| bias_stability | stability | ≥ 60 | 73.71 | deg | slow range=0 | extracted blocks | met |
+| bias_startup | startup | ≤ 500 | 111.9 | us | fast range=0 | extracted blocks | met |
+| bias_startup_stretch | startup | ≤ 300 | 111.9 | us | fast range=0 | extracted blocks | met (stretch) |
+| model | model | ≤ 0.25 | | LSB | | | not measured in this run |
+| logic_bench | logic | ≤ 0 | 0 |  | tt | model | met |
+| logic_reset | logic | ≤ 0 | 0 |  | tt | model | met |
+| flow_violations | flow | ≤ 0 | 0 |  | tt | routed gates | met |
+| flow_slack_slow | flow | ≥ 0 | 0.7861 | ns | tt | routed gates | met |
+| flow_slack_fast | flow | ≥ 0 | 0.1116 | ns | tt | routed gates | met |
 
-Rows of our own in the same run:
-
-| row | bench | limit | worst | status |
-|---|---|---|---|---|
-| unit current sigma, 200 samples at slow, 0 C | unit | 1.5% | 1.35% | met |
-| IREF pin current, full scale without mismatch, code 0 | fullscale | 40 nA ± 0.1%, ±5%, 0.1 LSB | 40.006 nA, +0.033%, 0.0006 LSB | met |
-| cell-node step, IOUT at 0.9 V | cellnode | 2 mV | 0.79 mV | met |
-| cell node at full scale, IOUT at 0.6 V, 30 samples and no mismatch | cellnode | 0.30 to 0.45 V | 0.321 and 0.426 V | met |
-| VCD below VDD | cellnode | 0.15 V | 0.223 V | met |
-| full scale within 0.5 LSB after a RANGE change, after a 100 mV supply step | rangestep, supplystep | 100 us | 50.2 and 24.2 us | met |
-| peak of full scale after a 10 mV supply step | rejection | 1 LSB | 0.189 LSB | met |
-| bias loop phase margin with no reference capacitance and with 3 pF | stability | 60 deg | 77.1 and 68.2 deg | met |
-| VC driver phase margin | vcloop | 60 deg | 74.6 deg | met |
-| VG capacitance, VC capacitance | bias | 60 pF, 30 pF | 55.6 pF, 29.4 pF | met |
-| power with the floorplan's wire loads, tt, low range | power | 28 uW | 26.1 uW | met |
-| VG kick 100 ns after a full-scale edge | settling | 0.05 LSB | 0.040 LSB | met |
-| output error 100 ns after a full-scale edge, IOUT at 0.6 and 1.2 V | swingbias | 0.1 LSB | 0.009 and 0.025 LSB | met |
-| VSWH droop on a full-scale edge | swingbias | 3 mV | 2.80 mV | met |
-| least swing_bias margin above saturation | swingbias | 50 mV | 126 mV | met |
-| driver pull-up and pull-down overdrive | driver | 0.15 V | 0.36 and 0.81 V | met |
-| VG and VC at the first transient point against the operating point, transient-op fallback | settling, update, power, function, top, driver, swingbias, modelfit | 100 uV, 0 | 0.47 uV, 0 | met |
-| current from VDD with EN low, tt and fast | standby | 10 nA | 1.40 nA | met |
-| IOUT leakage at 1.2 V with EN low | standby | 0.1 LSB | 0.0079 LSB | met |
-| IREF pin with EN low, standby operating points | standby | ±50 mV, 0 | -0.43 mV, 0 | met |
-| full scale within 0.5 LSB after EN rises | wake | 300 us | 81.9 us | met |
-| delivered top with its logic as standard cells: held value against DC | top | 1 LSB | 0.015 LSB | met |
-| model's own DNL, INL and full scale, fitted at each corner | modelfit | 0.5 LSB, 0.75 LSB, ±5% | 0.00021, 0.00019 LSB, +0.033% | met |
-| Magic DRC of the routed logic | flow | 0 | 0 | met |
+doc/datasheet.md gives every row of our own with its corner. Open after this run, each in signoff/pending with its cause: the output recovery after a full-scale edge at 0.6 and 1.2 V, the VC driver's margin at tt and fast, high range, the power budget of our own, the wake at tt, low range, and the core's area. doc/extraction_moves.md lists
+the rows whose figure moved by more than a tenth of its margin from the run with the floorplan's
+estimated loads (commit c5bf21e), each with its reason.
 
 Outside CI, `make noise` estimates the output noise from .noise at code 255 (tt, 20 Hz to 2.6 MHz,
 commit 9f97f4f): 5.51 nA rms (0.138 LSB) at the low range and 20.9 nA (0.131 LSB) at the high range.

@@ -115,8 +115,98 @@ time.
 | B | the same `.ci/run` | signoff/unit_array.toml | unit_array extracted |
 | C | `signoff sim signoff/stovik.toml top --corner tt --at range=0,1 -j 2`, commit 3753c93 | signoff/stovik.toml | as A, before the common-gate input, the VC driver and the enable pin |
 | D | `make noise`, commit 9f97f4f | signoff/stovik.toml | as A |
+| E | `.ci/run` on a clean clone of commit 7875ac5 (whole `signoff run` of every configuration) | signoff/stovik.toml and the configurations of the drawn blocks and the core | every block extracted from its Magic layout (capacitance only), joined by stovik_core.spice with the wire loads between blocks from the assembled core; benches of one pair, driver or unit alone on their schematics |
 
-### Specification rows
+### Every row on the drawn blocks
+
+Each row's worst figure over its corners, ranges and samples in Run E, typed out by
+`doc/plots.py tables` from the run's folder. A row marked open stands in signoff/pending with its
+cause; a row without a figure gave no value.
+
+| row | bench | limit | worst | unit | where | netlist | status |
+|---|---|---|---|---|---|---|---|
+| dnl | linearity | ≤ 0.5 | 0.2193 | LSB | slow range=0 temp=0 sample 54 | extracted blocks | met |
+| inl | linearity | ≤ 0.75 | 0.3416 | LSB | slow range=0 temp=0 sample 41 | extracted blocks | met |
+| inl_stretch | linearity | ≤ 0.5 | 0.3416 | LSB | slow range=0 temp=0 sample 41 | extracted blocks | met (stretch) |
+| fullscale | fullscale | -5 to 5 | 1.627 | % | tt range=0 sample 4 | extracted blocks | met |
+| settling | settling | ≤ 150 | 88.72 | ns | slow range=0 | extracted blocks | met |
+| settling_stretch | settling | ≤ 100 | 88.72 | ns | slow range=0 | extracted blocks | met (stretch) |
+| update | update | ≤ 1 | 0.127 | LSB | slow range=0 | extracted blocks | met |
+| impedance | impedance | ≤ 1 | 0.009972 | LSB | slow range=0 | extracted blocks | met |
+| power | power | ≤ 50 | 28.95 | uW | tt range=0 | extracted blocks | met |
+| function_typical | function | ≤ 0.5 | 0.001579 | LSB | tt range=0 | extracted blocks | met |
+| function | function | ≤ 0.5 | 0.00269 | LSB | slow range=1 | extracted blocks | met |
+| bias_stability | stability | ≥ 60 | 73.71 | deg | slow range=0 | extracted blocks | met |
+| bias_startup | startup | ≤ 500 | 111.9 | us | fast range=0 | extracted blocks | met |
+| bias_startup_stretch | startup | ≤ 300 | 111.9 | us | fast range=0 | extracted blocks | met (stretch) |
+| model | model | ≤ 0.25 | | LSB | | | not measured in this run |
+| logic_bench | logic | ≤ 0 | 0 |  | tt | model | met |
+| logic_reset | logic | ≤ 0 | 0 |  | tt | model | met |
+| flow_violations | flow | ≤ 0 | 0 |  | tt | routed gates | met |
+| flow_slack_slow | flow | ≥ 0 | 0.7861 | ns | tt | routed gates | met |
+| flow_slack_fast | flow | ≥ 0 | 0.1116 | ns | tt | routed gates | met |
+| settling_vg_start | settling | ≤ 100 | 0.3311 | uV | slow range=1 | extracted blocks | met |
+| settling_vc_start | settling | ≤ 100 | 0.4674 | uV | fast range=0 | extracted blocks | met |
+| update_vg_start | update | ≤ 100 | 0.3311 | uV | slow range=1 | extracted blocks | met |
+| function_vg_start | function | ≤ 100 | 0.3311 | uV | slow range=1 | extracted blocks | met |
+| power_vg_start | power | ≤ 100 | 0.2773 | uV | tt range=0 | extracted blocks | met |
+| update_vc_start | update | ≤ 100 | 0.4674 | uV | fast range=0 | extracted blocks | met |
+| function_vc_start | function | ≤ 100 | 0.4673 | uV | fast range=0 | extracted blocks | met |
+| power_vc_start | power | ≤ 100 | 0.001016 | uV | tt range=0 | extracted blocks | met |
+| settling_op | settling | ≤ 0 | 0 |  | tt range=0 | extracted blocks | met |
+| update_op | update | ≤ 0 | 0 |  | tt range=0 | extracted blocks | met |
+| function_op | function | ≤ 0 | 0 |  | tt range=0 | extracted blocks | met |
+| power_budget | power | ≤ 28 | 28.95 | uW | tt range=0 | extracted blocks | missed |
+| power_op | power | ≤ 0 | 0 |  | tt range=0 | extracted blocks | met |
+| vg_kick | settling | ≤ 0.05 | 0.04927 | LSB | slow range=1 | extracted blocks | met |
+| iref_pin | fullscale | 39.96 to 40.04 | 40.01 | nA | fast range=0 | extracted blocks | met |
+| fullscale_nominal | fullscale | -5 to 5 | 0.04645 | % | fast range=0 | extracted blocks | met |
+| code0 | fullscale | ≤ 0.1 | 0.005914 | LSB | fast range=0 | extracted blocks | met |
+| unit_sigma | unit | ≤ 0.015 | 0.01353 |  | slow range=0 temp=0, sigma/mean of 200 samples | extracted blocks | met |
+| driver_pullup_overdrive | driver | ≥ 0.15 | 0.3851 | V | slow range=0 | extracted blocks | met |
+| driver_pulldown_overdrive | driver | ≥ 0.15 | 0.8067 | V | slow range=1 | extracted blocks | met |
+| driver_crossing | driver | ≤ 50 | 5.957 | mV | fast range=0 | extracted blocks | met |
+| driver_vs_dip | driver | ≤ 30 | 2.775 | mV | fast range=0 | extracted blocks | met |
+| driver_start | driver | ≤ 100 | 0.4974 | uV | slow range=0 | extracted blocks | met |
+| swing_bias_margin | swingbias | ≥ 50 | 108.8 | mV | slow range=1 | extracted blocks | met |
+| vswh_droop | swingbias | ≤ 3 | 2.987 | mV | fast range=1 | extracted blocks | met |
+| vswh_recovery | swingbias | ≤ 0.1 | 0.1358 | LSB | fast range=0 | extracted blocks | missed |
+| vswh_recovery_1v2 | swingbias | ≤ 0.1 | 0.1125 | LSB | fast range=0 | extracted blocks | missed |
+| off_switch | swingbias | ≤ 100 | 12.49 | ppm | fast range=0 | extracted blocks | met |
+| swingbias_start | swingbias | ≤ 100 | 0.4261 | uV | fast range=0 | extracted blocks | met |
+| range_step | rangestep | ≤ 100000 | 5.306e+04 | ns | fast range=1 | extracted blocks | met |
+| supply_step | supplystep | ≤ 100000 | 3.235e+04 | ns | fast range=0 | extracted blocks | met |
+| supply_rejection | rejection | ≤ 1 | 0.4136 | LSB | slow range=1 | extracted blocks | met |
+| bias_stability_open | stability | ≥ 60 | 76.82 | deg | slow cref=0 range=0 | extracted blocks | met |
+| bias_stability_cref_max | stability | ≥ 60 | 68.19 | deg | slow cref=3p range=0 | extracted blocks | met |
+| bias_vg_cap | bias | ≤ 60 | 55.69 | pF | slow | extracted blocks | met |
+| vc_driver_stability | vcloop | ≥ 60 | 59.63 | deg | tt range=1 | extracted blocks | missed |
+| bias_vc_cap | bias | ≤ 30 | 29.83 | pF | slow | extracted blocks | met |
+| cell_node_step | cellnode | ≤ 2 | 1.198 | mV | fast range=0 | extracted blocks | met |
+| cell_node | cellnode | 0.3 to 0.45 | 0.329 | V | slow range=1 sample 6 | extracted blocks | met |
+| cell_node_corners | cellnode | 0.3 to 0.45 | 0.4105 | V | fast range=0 | extracted blocks | met |
+| vcd_headroom | cellnode | ≥ 0.15 | 0.2011 | V | slow range=1 | extracted blocks | met |
+| top_held | top | ≤ 1 | 0.01325 | LSB | tt range=0 | extracted blocks | met |
+| top_vg_start | top | ≤ 100 | 0.2773 | uV | tt range=0 | extracted blocks | met |
+| top_op | top | ≤ 0 | 0 |  | tt range=0 | extracted blocks | met |
+| modelfit_dnl | modelfit | ≤ 0.5 | | LSB | | | not measured in this run |
+| modelfit_inl | modelfit | ≤ 0.75 | | LSB | | | not measured in this run |
+| modelfit_fullscale_low | modelfit | -5 to 5 | | % | | | not measured in this run |
+| modelfit_fullscale_high | modelfit | -5 to 5 | | % | | | not measured in this run |
+| modelfit_op | modelfit | ≤ 0 | |  | | | not measured in this run |
+| modelfit_vg_start | modelfit | ≤ 100 | | uV | | | not measured in this run |
+| flow_magic_drc | flow | ≤ 0 | 0 |  | tt | routed gates | met |
+| standby_current | standby | ≤ 10 | 3.615 | nA | fast range=1 | extracted blocks | met |
+| standby_iout_leakage | standby | ≤ 0.1 | 0.01522 | LSB | fast range=0 | extracted blocks | met |
+| wake | wake | ≤ 300 | | us | | | not measured in this run |
+| standby_iref_pin | standby | -50 to 50 | -0.4145 | mV | tt range=0 | extracted blocks | met |
+| standby_op | standby | ≤ 0 | 0 |  | tt range=0 | extracted blocks | met |
+| wake_op | wake | ≤ 0 | |  | | | not measured in this run |
+
+### Specification rows on the floorplan's loads
+
+The two tables below are from Run A, before the blocks were drawn, and stay for comparison
+(doc/extraction_moves.md).
 
 Each row's worst figure over its corners, ranges and samples. Limits are the specification's.
 
@@ -143,7 +233,7 @@ Each row's worst figure over its corners, ranges and samples. Limits are the spe
 | flow slack, slow corner, 5% derate | flow | 0 ns | 0.786 ns (hold) | slow | routed gates | A | met |
 | flow slack, fast corner, 5% derate | flow | 0 ns | 0.112 ns (hold) | fast | routed gates | A | met |
 
-### Rows of our own
+### Rows of our own on the floorplan's loads
 
 | row | bench | limit | worst | where | netlist | run | status |
 |---|---|---|---|---|---|---|---|
