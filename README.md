@@ -57,7 +57,7 @@ A controller that programs one code after reset must therefore give three clock 
 ## Results
 
 Every figure below comes from one whole `.ci/run` on a clean clone of commit 7875ac5 with an empty
-HOME (Run E in doc/datasheet.md): SIGNOFF FAIL for signoff/stovik.toml, because the wake row at tt, low range, and the model and modelfit rows that take their wake time from it gave no value (doc/failures/wake_tt_offset.md); they stand in signoff/pending since that run, and CI has not run again. bias_gen.toml passed; the other configurations' verdicts are in doc/core_layout.md. Every drawn block is simulated as its extraction
+HOME (Run E in doc/datasheet.md): SIGNOFF FAIL for signoff/stovik.toml, because the wake row at tt, low range, and the model and modelfit rows that take their wake time from it gave no value (doc/failures/wake_tt_offset.md); they stand in signoff/pending since that run, and CI has not run again. The same run gave SIGNOFF PASS for bias_gen, swing_bias and switch_row, and SIGNOFF OPEN for stovik_core with its area alone open; the vg_legs_short fault could not be judged with its row giving no value. Every drawn block is simulated as its extraction
 (capacitance only) from its Magic layout, and stovik_core.spice joins them with the wire loads
 between blocks taken from the assembled core. Benches that take one steering pair, one driver or one
 unit alone simulate their schematics. Mismatch rows use signoff's fixed seeds. The table is typed

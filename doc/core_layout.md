@@ -114,8 +114,7 @@ and fails on any area that its `antennacheck` marks (layout/antenna.sh, with its
 |---|---|---|
 | `signoff run signoff/stovik_core.toml` on commit 83886a0, the core as now drawn but for bias_gen's last 1.4 um | stovik_core | DRC clean in Magic's full rules and KLayout's deck, LVS match of the whole core, full scale on the whole extraction +0.019% at worst (tt, low range), core_area open at 190,332 um2 |
 | `make antenna` on commit 7875ac5 | stovik_core | 0 antenna errors |
-| Run E, `.ci/run` on commit 7875ac5 | bias_gen | SIGNOFF PASS |
-| each leaf's own run on its last commit, before the merge | switch_row, swing_bias | SIGNOFF PASS (doc/switch_row.md, doc/swing_bias_layout.md) |
+| Run E, `.ci/run` on commit 7875ac5 | bias_gen, swing_bias, switch_row | SIGNOFF PASS, each with its planted fault caught |
+| Run E | stovik_core | SIGNOFF OPEN: DRC, LVS and pex pass, full scale met, core_area open |
 
-Run E had not reached stovik_core's, swing_bias's, switch_row's and unit_array's configurations
-when these notes were written.
+unit_array's configuration had not finished in Run E when these notes were written.
