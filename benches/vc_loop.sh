@@ -9,16 +9,20 @@ dir=${SIGNOFF_DIR:?SIGNOFF_DIR is not set}
 # its twin MF2 (gate VFP, other terminal FY or FH) to a port VCS and changes nothing else. The drawn
 # bias_gen gives each as two fingers with VC on either side; a netlist without them fails.
 awk '
-  BEGIN { inside = 0; moved = 0; found = 0 }
+  BEGIN { inside = 0; found = 0; fy = 0; fh = 0 }
   toupper($1) == ".SUBCKT" && $2 == "bias_gen" { inside = 1; found = 1; $2 = "bias_gen_vcprobe"; print $0 " VCS"; next }
   inside && toupper($1) == ".ENDS" { inside = 0 }
   inside && toupper($1) ~ /^X/ && toupper($3) == "VFP" {
     d = toupper($2); s = toupper($4)
-    if (d == "VC" && (s == "FY" || s == "FH")) { $2 = "VCS"; moved++ }
-    else if (s == "VC" && (d == "FY" || d == "FH")) { $4 = "VCS"; moved++ }
+    other = ""
+    if (d == "VC") { other = s } else if (s == "VC") { other = d }
+    if (other == "FY" || other == "FH") {
+      if (d == "VC") { $2 = "VCS" } else { $4 = "VCS" }
+      if (other == "FY") { fy++ } else { fh++ }
+    }
   }
   { print }
-  END { if (!found || moved < 2) { print "error: bias_gen with MF and MF2 not found in the netlist" > "/dev/stderr"; exit 1 } }
+  END { if (!found || fy < 1 || fh < 1) { print "error: bias_gen with MF and MF2 not found in the netlist" > "/dev/stderr"; exit 1 } }
 ' "$SIGNOFF_NETLIST" | sed -n '/^\.subckt bias_gen_vcprobe/,/^\.ends/p' > "$dir/bias_gen_vcprobe.spice"
 
 # DECK
