@@ -52,6 +52,10 @@ print final_a
 * after the operating point of EN high, whose stepping they break at fast, high range.
 option itl1=1000 gminsteps=100 srcsteps=100 rshunt=1e15
 
+* Gear integration: under the trapezoidal rule the current of the capacitance on IOUT, held by the
+* ideal source, flipped sign every step without decay, 0.57 LSB about full scale at tt, low range.
+option method=gear
+
 save i(vout) v(xcore.vg) v(xcore.vc)
 tran 0.5u 410u 0 1u
 let iout = -i(vout)
