@@ -305,6 +305,12 @@ each. The findings and their repairs follow. Figures name their run. "tt run" me
      - doc/model.md, "Slow tail": after a full-scale rise the transistors sit up to 0.018 LSB off
        their operating point from 200 ns to 1.5 us, from the settling bench of the whole run on
        commit 9f97f4f.
+   * - R34
+     - The standby current was Run A's, before the core was drawn, and the IREF range left out
+       mismatch.
+     - minor
+     - Run E's standby figures. The range is given for nominal devices, with margin for mismatch.
+     - Datasheet, enable and operating conditions.
 
 Review of the repair plan
 -------------------------

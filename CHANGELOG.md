@@ -68,6 +68,10 @@
   they reach the extraction that the benches simulate and the leaf's LVS still matches. The two
   that patched only netlists now rebuild the layout too.
 
+### Documents
+- The datasheet's standby rows give Run E's figures on the drawn core, and the IREF pin's range is
+  stated for nominal devices, with margin asked of the reference for mismatch.
+
 ## 0.1.1 (2026-12-25)
 
 ### Circuits

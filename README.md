@@ -43,7 +43,7 @@ as the kit's standard cells, on the pins below.
 | VDDD, VSSD | supply | as VDD | register and decoder, kept apart from VDD |
 | VSS | ground | 0 V | |
 | IOUT | analog sink | 0.6 to 1.2 V | 0 to 10.2 uA or 0 to 40.8 uA |
-| IREF | analog | 40 nA | drawn out of the pin by a reference of 50 GOhm or more and 0 to 3 pF; a common-gate input holds the pin at 0.22 to 0.28 V, and at VSS while EN is low |
+| IREF | analog | 40 nA | drawn out of the pin by a reference of 50 GOhm or more and 0 to 3 pF; a common-gate input holds the pin at 0.22 to 0.28 V with nominal devices over the corners, and mismatch moves it beyond that range, so the reference needs margin on either side; at VSS while EN is low |
 | RANGE | digital | 0 or VDD | 0 gives a 40 nA LSB, 1 a 160 nA LSB; change it only while the DAC is idle |
 | EN | digital | 0 or VDD | 1 runs the DAC; 0 is standby, with the bias, rails and drivers off and the logic's code kept |
 | D[7:0] | digital | 0 or VDDD | sampled on the rising edge of CLK |

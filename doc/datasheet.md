@@ -22,7 +22,7 @@ by spice/gates_to_spice.py.
 | VDD | supply | 1.62 to 1.98 V | analog supply: dump path, bias, rails and drivers |
 | VSS | ground | 0 V | |
 | IOUT | analog sink | 0.6 to 1.2 V | 0 to 10.2 uA or 0 to 40.8 uA |
-| IREF | analog | 40 nA | drawn out of the pin by a reference of 50 GOhm or more and 0 to 3 pF; a common-gate input holds the pin at 0.22 to 0.28 V, and at VSS while EN is low |
+| IREF | analog | 40 nA | drawn out of the pin by a reference of 50 GOhm or more and 0 to 3 pF; a common-gate input holds the pin at 0.22 to 0.28 V with nominal devices over the corners, and mismatch moves it beyond that range, so the reference needs margin on either side; at VSS while EN is low |
 | RANGE | input | 0 or VDD | 0 gives a 40 nA LSB and 1 a 160 nA LSB, changed only while the DAC is idle |
 | EN | input | 0 or VDD | 1 runs the DAC, 0 is standby; the register keeps its code |
 
@@ -36,7 +36,7 @@ by spice/gates_to_spice.py.
 | reference current out of IREF | | 40 | | nA |
 | reference output resistance | 50 | | | GOhm |
 | reference capacitance at IREF | 0 | 1 | 3 | pF |
-| IREF pin voltage, the reference's compliance | 0.22 | 0.25 | 0.28 | V |
+| IREF pin voltage with nominal devices over the corners; mismatch moves it further, so the reference's compliance needs margin on either side | 0.22 | 0.25 | 0.28 | V |
 | VDD less VDDD | | 0 | 0.1 | V |
 | code update rate | | | 2.6 | MS/s |
 
@@ -86,8 +86,8 @@ power-up does.
 
 | quantity | value | unit | note |
 |---|---|---|---|
-| current from VDD, EN low | 0.64 (tt), 1.40 (fast, 70 C) | nA | Run A, the worse of codes 255 and 0, high range |
-| IOUT leakage at 1.2 V, EN low | 0.008 (fast, 70 C) | LSB | Run A, low range |
+| current from VDD, EN low | 3.615 (max) | nA | Run E, fast, high range, the worse of codes 255 and 0 |
+| IOUT leakage at 1.2 V, EN low | 0.0152 (max) | LSB | Run E, fast, low range, the worse of codes 255 and 0 |
 | full scale within 0.5 LSB after EN rises | 81.9 (max) | us | Run A, fast, low range |
 | full scale within 0.5 LSB after power-up | 104 (max) | us | Run A, fast, low range |
 | peak over full scale at code 255, after EN rises | 4070 (max) | LSB | Run A, fast, high range |
@@ -285,10 +285,11 @@ low range only. Run C took both ranges on an earlier circuit: 0.008 LSB at the h
 
 Code 255 with IOUT held at 0.9 V, no mismatch (Run A, fullscale bench, extracted array). The reference
 enters a common gate whose gate is a diode voltage referred to VSS, so the pin sits near 0.25 V and
-stays there when VDD moves. The reference must sink its 40 nA at the pin voltages below, and may
-carry up to 3 pF (the helper loop keeps 68 degrees of margin or more from 0 to 3 pF, stability bench).
-At the crossings of the ranges (ss with the passives low, ff at 1.62 V and 70 C, sf and fs at 1.62 V
-and 0 C) the pin sat at 0.221 to 0.273 V on commit 8e537ef, before the VC driver.
+stays there when VDD moves. The reference must sink its 40 nA at the pin voltages below, with margin
+on either side for mismatch, which these figures leave out, and may carry up to 3 pF (the helper
+loop keeps 68 degrees of margin or more from 0 to 3 pF, stability bench). At the crossings of the
+ranges (ss with the passives low, ff at 1.62 V and 70 C, sf and fs at 1.62 V and 0 C) the pin sat
+at 0.221 to 0.273 V on commit 8e537ef, before the VC driver.
 
 | corner | range | full-scale error | full scale | IREF pin voltage | IREF pin current |
 |---|---|---|---|---|---|
