@@ -305,6 +305,11 @@ each. The findings and their repairs follow. Figures name their run. "tt run" me
      - doc/model.md, "Slow tail": after a full-scale rise the transistors sit up to 0.018 LSB off
        their operating point from 200 ns to 1.5 us, from the settling bench of the whole run on
        commit 9f97f4f.
+   * - R33
+     - The wake deck's trapezoidal residue on IOUT read 0.57 LSB off full scale at tt, low range.
+     - minor
+     - Gear integration in the wake deck, as in the step benches (R31).
+     - Row ``wake_tail_step`` (0.05 LSB): 1.0e-6 LSB at worst, Run F.
    * - R34
      - The standby current was Run A's, before the core was drawn, and the IREF range left out
        mismatch.

@@ -48,8 +48,10 @@
 - The rejection bench: a 10 mV supply step inward with 1 us edges and a 1 mV sine from .ac, with a
   row of 1 LSB on the peak.
 - The stability bench takes the reference's capacitance as a parameter, with rows at none and at 3 pF.
-- The start-up, RANGE-change, supply-step and rejection benches use Gear integration, which removes
-  the trapezoidal rule's point-to-point ringing near their final values.
+- The start-up, RANGE-change, supply-step, rejection and wake benches use Gear integration, which
+  removes the trapezoidal rule's point-to-point ringing near their final values.
+- The row wake_tail_step (stovik.tailstep) reads the largest step between neighbouring points of the
+  wake deck's output over its last 100 us, at most 0.05 LSB.
 - The standby bench (current from VDD with each block's share, IOUT leakage, the IREF pin) and the
   wake bench (full scale within 0.5 LSB after EN rises, with its overshoot), with rows of our own.
 - The startup bench prints its overshoot over full scale.

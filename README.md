@@ -56,12 +56,20 @@ A controller that programs one code after reset must therefore give three clock 
 
 ## Results
 
-Every figure below comes from one whole `.ci/run` on a clean clone of commit 7875ac5 with an empty
-HOME (Run E in doc/datasheet.md): SIGNOFF FAIL for signoff/stovik.toml, because the wake row at tt, low range, and the model and modelfit rows that take their wake time from it gave no value (doc/failures/wake_tt_offset.md); they stand in signoff/pending since that run, and CI has not run again. The same run gave SIGNOFF PASS for bias_gen, swing_bias and switch_row, and SIGNOFF OPEN for stovik_core with its area alone open; the vg_legs_short fault could not be judged with its row giving no value. Every drawn block is simulated as its extraction
-(capacitance only) from its Magic layout, and stovik_core.spice joins them with the wire loads
-between blocks taken from the assembled core. Benches that take one steering pair, one driver or one
-unit alone simulate their schematics. Mismatch rows use signoff's fixed seeds. The table is typed
-out by `doc/plots.py tables` from the run's folder.
+The table comes from one whole `.ci/run` on a clean clone of commit 7875ac5 with an empty HOME
+(Run E in doc/datasheet.md), typed out by `doc/plots.py tables` from the run's folder, but for the
+model row. Run E gave SIGNOFF PASS for bias_gen, swing_bias and switch_row and SIGNOFF OPEN for
+stovik_core, with its area alone open. It gave SIGNOFF FAIL for signoff/stovik.toml, because the
+wake deck's reading rang under the trapezoidal rule at tt, low range, so the wake row there and the
+model and modelfit rows, which take their wake time from that deck, had no value
+(doc/failures/wake_trapezoidal_residue.md). The wake deck now runs Gear integration. Run F
+(`signoff sim signoff/stovik.toml wake modelfit model` on commit 5f19d3a, the same blocks) meets
+those rows: wake 81.9 us at worst, the model row below, and every modelfit row (datasheet).
+
+Every drawn block is simulated as its extraction (capacitance only) from its Magic layout, and
+stovik_core.spice joins them with the wire loads between blocks taken from the assembled core.
+Benches that take one steering pair, one driver or one unit alone simulate their schematics.
+Mismatch rows use signoff's fixed seeds.
 
 | row | bench | limit | worst | unit | where | netlist | status |
 |---|---|---|---|---|---|---|---|
@@ -79,14 +87,14 @@ out by `doc/plots.py tables` from the run's folder.
 | bias_stability | stability | ≥ 60 | 73.71 | deg | slow range=0 | extracted blocks | met |
 | bias_startup | startup | ≤ 500 | 111.9 | us | fast range=0 | extracted blocks | met |
 | bias_startup_stretch | startup | ≤ 300 | 111.9 | us | fast range=0 | extracted blocks | met (stretch) |
-| model | model | ≤ 0.25 | | LSB | | | not measured in this run |
+| model | model | ≤ 0.25 | 0.01448 | LSB | tt, Run F | model | met |
 | logic_bench | logic | ≤ 0 | 0 |  | tt | model | met |
 | logic_reset | logic | ≤ 0 | 0 |  | tt | model | met |
 | flow_violations | flow | ≤ 0 | 0 |  | tt | routed gates | met |
 | flow_slack_slow | flow | ≥ 0 | 0.7861 | ns | tt | routed gates | met |
 | flow_slack_fast | flow | ≥ 0 | 0.1116 | ns | tt | routed gates | met |
 
-doc/datasheet.md gives every row of our own with its corner. Open after this run, each in signoff/pending with its cause: the output recovery after a full-scale edge at 0.6 and 1.2 V, the VC driver's margin at tt and fast, high range, the power budget of our own, the wake at tt, low range, and the core's area. doc/extraction_moves.md lists
+doc/datasheet.md gives every row of our own with its corner. Open after this run, each in signoff/pending with its cause: the output recovery after a full-scale edge at 0.6 and 1.2 V, the VC driver's margin at tt and fast, high range, the power budget of our own, and the core's area. doc/extraction_moves.md lists
 the rows whose figure moved by more than a tenth of its margin from the run with the floorplan's
 estimated loads (commit c5bf21e), each with its reason.
 
@@ -161,35 +169,6 @@ files in its run folders (one thread per ngspice run):
 The whole run's wall time and CPU-minutes, the leaves' and the core's configurations included, are
 in signoff/pending with the targets they miss. On 2 cores the rows alone would take about 230
 minutes, over the 100-minute aim.
-
-### Layout
-
-Every analog block is drawn by a Magic script of its own under layout/ and assembled into
-stovik_core by layout/stovik_core.tcl (doc/core_layout.md, with the picture). Each leaf has a
-configuration of kind analog with DRC, LVS and one row on the leaf alone; stovik_core.toml judges
-the whole core.
-
-| configuration | block | area (um2) | floorplan estimate (um2) | its row on the block alone |
-|---|---|---|---|---|
-| unit_array.toml | unit_array | 86,510 | 86,510 | worst DNL of its cells, 30 samples at slow |
-| switch_row.toml | 19 drivers and pairs | 9,315 | 9,650 | cell-node step of a 16-unit cell |
-| swing_bias.toml | swing_bias | 33,522 | 19,800 | least margin above saturation, VSWH droop, at slow |
-| bias_gen.toml | bias_gen, bias_helper | 24,381, 4,312 | 8,000 and 4,950 of capacitors | current into the 8 diode units |
-| stovik_core.toml | the assembled core | 190,332 | 134,910 | full scale on the whole extraction, tt and slow; area |
-
-Which extraction each row runs on:
-
-- signoff/stovik.toml, every row of the specification and of our own: the extraction of each leaf
-  (capacitance only), joined by stovik_core.spice with the wire loads between blocks taken from the
-  assembled core's extraction. Benches that take one pair or one driver alone (cellnode, driver,
-  linearity, unit) simulate the steer_pair, driver and unit_source schematics.
-- Each leaf's configuration: that leaf's extraction, the other blocks as schematics.
-- signoff/stovik_core.toml: the whole core's extraction with every top-level wire, for full scale.
-
-signoff runs no antenna rules. `make antenna`, which `make test` runs, extracts the assembled core
-in Magic and fails on any area that its antenna check marks. It marks none since each of
-swing_bias, bias_gen and bias_helper carries a kit diode on EN (doc/failures/en_antenna.md); before
-that it marked EN's gates in all three at ratios of 461 to 970 against 400.
 
 ### Run time
 

@@ -88,9 +88,9 @@ power-up does.
 |---|---|---|---|
 | current from VDD, EN low | 3.615 (max) | nA | Run E, fast, high range, the worse of codes 255 and 0 |
 | IOUT leakage at 1.2 V, EN low | 0.0152 (max) | LSB | Run E, fast, low range, the worse of codes 255 and 0 |
-| full scale within 0.5 LSB after EN rises | 81.9 (max) | us | Run A, fast, low range |
+| full scale within 0.5 LSB after EN rises | 81.9 (max) | us | Run F, fast, low range |
 | full scale within 0.5 LSB after power-up | 104 (max) | us | Run A, fast, low range |
-| peak over full scale at code 255, after EN rises | 4070 (max) | LSB | Run A, fast, high range |
+| peak over full scale at code 255, after EN rises | 4502 (max) | LSB | Run F, fast, high range |
 | peak over full scale at code 255, after power-up | 1432 (max) | LSB | Run A, slow, high range |
 
 The kit's junction models carry almost no leakage from the n-wells and the deep n-well to the
@@ -116,6 +116,7 @@ time.
 | C | `signoff sim signoff/stovik.toml top --corner tt --at range=0,1 -j 2`, commit 3753c93 | signoff/stovik.toml | as A, before the common-gate input, the VC driver and the enable pin |
 | D | `make noise`, commit 9f97f4f | signoff/stovik.toml | as A |
 | E | `.ci/run` on a clean clone of commit 7875ac5 (whole `signoff run` of every configuration) | signoff/stovik.toml and the configurations of the drawn blocks and the core | every block extracted from its Magic layout (capacitance only), joined by stovik_core.spice with the wire loads between blocks from the assembled core; benches of one pair, driver or unit alone on their schematics |
+| F | `signoff sim signoff/stovik.toml wake modelfit model -j 8`, commit 5f19d3a | signoff/stovik.toml | as E, with the wake deck on Gear integration |
 
 ### Every row on the drawn blocks
 
@@ -202,6 +203,24 @@ cause; a row without a figure gave no value.
 | standby_iref_pin | standby | -50 to 50 | -0.4145 | mV | tt range=0 | extracted blocks | met |
 | standby_op | standby | ≤ 0 | 0 |  | tt range=0 | extracted blocks | met |
 | wake_op | wake | ≤ 0 | |  | | | not measured in this run |
+
+Run E gave no value for the wake, wake_op, model and modelfit rows: the wake deck's reading rang
+under the trapezoidal rule (doc/failures/wake_trapezoidal_residue.md), and the model benches take
+their wake time from it. Run F gives them, with the row wake_tail_step that guards that reading,
+typed from signoff's table of the run:
+
+| row | bench | limit | worst | unit | where | netlist | status |
+|---|---|---|---|---|---|---|---|
+| model | model | ≤ 0.25 | 0.01448 | LSB | tt | model | met |
+| modelfit_dnl | modelfit | ≤ 0.5 | 0.0002103 | LSB | fast | extracted blocks | met |
+| modelfit_inl | modelfit | ≤ 0.75 | 0.0001972 | LSB | fast | extracted blocks | met |
+| modelfit_fullscale_low | modelfit | -5 to 5 | 0.04273 | % | fast | extracted blocks | met |
+| modelfit_fullscale_high | modelfit | -5 to 5 | 0.0344 | % | fast | extracted blocks | met |
+| modelfit_op | modelfit | ≤ 0 | 0 |  | tt | extracted blocks | met |
+| modelfit_vg_start | modelfit | ≤ 100 | 0.000726 | uV | fast | extracted blocks | met |
+| wake | wake | ≤ 300 | 81.93 | us | fast range=0 | extracted blocks | met |
+| wake_tail_step | wake | ≤ 0.05 | 1.013e-06 | LSB | tt range=1 | extracted blocks | met |
+| wake_op | wake | ≤ 0 | 0 |  | tt range=0 | extracted blocks | met |
 
 ### Specification rows on the floorplan's loads
 

@@ -22,4 +22,8 @@ and samples.
 | cell_node, cell_node_corners | 0.321, 0.426 V | 0.329, 0.411 V | 35%, 63% | the same, through VSWH from the drawn swing_bias; both moved toward the window's middle |
 | vcd_headroom | 0.223 V | 0.201 V | 30% | VCD from the drawn swing_bias's replica |
 | standby_current | 1.40 nA | 3.62 nA | 26% | the drawn row's switches and drivers leak more with EN low (3.25 nA of it) |
-| wake, wake_op, model, modelfit rows | 81.9 us, and figures | no value at tt | | the wake deck at tt, low range, ends 0.57 LSB off full scale (doc/failures/wake_tt_offset.md) |
+
+Run E gave no value for the wake, wake_op, model and modelfit rows, whose wake deck rang under the
+trapezoidal rule (doc/failures/wake_trapezoidal_residue.md). Run F gives them on the same blocks,
+and none moved by a tenth of its margin: wake 81.9 us at worst as before, the model row 0.0145 LSB
+against 0.0097.

@@ -113,6 +113,18 @@ ramp.txt (code, transistors' current, model's current at each read time) and pri
 
 ## Results
 
+On the drawn blocks, every one simulated as its extraction, Run F (`signoff sim
+signoff/stovik.toml wake modelfit model -j 8` on commit 5f19d3a, doc/datasheet.md) gives:
+
+| corner | DNL, worse range (LSB) | INL, worse range (LSB) | full scale, low and high | clock to output | pin capacitance | cell node tau, share | fit residual (LSB rms) | wake time |
+|---|---|---|---|---|---|---|---|---|
+| tt | 0.00013 | 0.00012 | +0.017%, +0.008% | 3.10 ns | 184 fF | 10.68 ns, 0.150 | 2.09 | 76.9 us |
+| slow | 0.00005 | 0.00005 | +0.006%, -0.003% | 4.10 ns | 210 fF | 10.63 ns, 0.227 | 2.66 | 77.4 us |
+| fast | 0.00021 | 0.00020 | +0.043%, +0.034% | 2.60 ns | 179 fF | 12.26 ns, 0.077 | 1.70 | 81.9 us |
+
+The model bench in that run gives model.error_lsb of 0.0145 LSB, worst at code 252, against the
+0.25 LSB limit. The tables below come from earlier runs on schematic blocks.
+
 The whole `signoff run signoff/stovik.toml` on commit 9f97f4f (`.ci/run` on a clean clone,
 unit_array extracted from the Magic layout, the other blocks schematic netlists with junction areas
 and the floorplan's wire loads) runs modelfit once a corner. Each run fits the cell currents at both
