@@ -279,7 +279,7 @@ installs make, gawk, numpy and pytest where it can; matplotlib is needed only by
 | flow/ | the script and settings of the stock OpenROAD flow on stovik_logic |
 | benches/ | ngspice decks; with_op.sh runs a transient bench after its operating-point deck; standby.sh runs the standby deck on a copy of stovik_core with each block on a supply of its own; swing_bias.sh runs the swing_bias deck with a margin probe for every finger of the netlist it is given |
 | crossings/ | the configuration of the crossing corners and the script of doc/crossings.rst |
-| stovik/ | measurement code: DNL and INL, settling search, held-value comparison, operating-point check, the model's fit, its agreement with the transistors and the Monte Carlo yields |
+| stovik/ | measurement code: DNL and INL, settling search, the wake tail step, held-value comparison, operating-point check, the model's fit, its agreement with the transistors and the Monte Carlo yields |
 | tests/ | tests of the measurement code and of the logic; the logic bench and reset test (tests/logic); planted faults (tests/faults) |
 | signoff/ | stovik.toml (every row, kind models); unit_array.toml, switch_row.toml, swing_bias.toml and bias_gen.toml (each drawn block alone, kind analog); stovik_core.toml (the assembled core, kind analog); the locked limits and the pending list |
 | doc/ | the datasheet and its curves (made by plots.py), design review, bias_gen notes, design failure notes, the pictures of the drawn blocks |
