@@ -38,13 +38,17 @@ def check_finals(finals, edges):
         raise InputError("a final value is not finite")
 
 
-def check_record(time, current, edges, scale=1e9, unit="ns"):
+def check_waveform(time, current):
     if time.ndim != 1 or time.shape != current.shape:
         raise InputError("time and current differ in length")
     if not (np.all(np.isfinite(time)) and np.all(np.isfinite(current))):
         raise InputError("the waveform holds a non-finite value")
     if time.size < 2 or np.any(np.diff(time) < 0) or time[-1] <= time[0]:
         raise InputError("time does not run forward")
+
+
+def check_record(time, current, edges, scale=1e9, unit="ns"):
+    check_waveform(time, current)
     if edges.ndim != 1 or edges.size == 0 or not np.all(np.isfinite(edges)):
         raise InputError("no edge times")
     if np.any(np.diff(edges) <= 0):

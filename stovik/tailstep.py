@@ -2,7 +2,7 @@ import sys
 
 import numpy as np
 
-from stovik import wrdata
+from stovik import settling, wrdata
 from stovik.cli import InputError, Parser, positive, run
 
 MIN_POINTS = 10
@@ -21,12 +21,7 @@ def tail_step(time, current, window, lsb):
 
 
 def check(time, current, window, lsb):
-    if time.ndim != 1 or time.shape != current.shape:
-        raise InputError("time and current differ in length")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(current))):
-        raise InputError("the waveform holds a non-finite value")
-    if time.size < 2 or np.any(np.diff(time) < 0) or time[-1] <= time[0]:
-        raise InputError("time does not run forward")
+    settling.check_waveform(time, current)
     if not (np.isfinite(window) and window > 0):
         raise InputError(f"window {window} s is not positive")
     if window >= time[-1] - time[0]:
