@@ -59,12 +59,17 @@ A controller that programs one code after reset must therefore give three clock 
 The table comes from one whole `.ci/run` on a clean clone of commit 7875ac5 with an empty HOME
 (Run E in doc/datasheet.md), typed out by `doc/plots.py tables` from the run's folder, but for the
 model row. Run E gave SIGNOFF PASS for bias_gen, swing_bias and switch_row and SIGNOFF OPEN for
-stovik_core, with its area alone open. It gave SIGNOFF FAIL for signoff/stovik.toml, because the
+stovik_core, with its area alone open. It gave SIGNOFF FAIL for unit_array, with no cause kept, and
+for signoff/stovik.toml, because the
 wake deck's reading rang under the trapezoidal rule at tt, low range, so the wake row there and the
 model and modelfit rows, which take their wake time from that deck, had no value
 (doc/failures/wake_trapezoidal_residue.md). The wake deck now runs Gear integration. Run F
 (`signoff sim signoff/stovik.toml wake modelfit model` on commit 5f19d3a, the same blocks) meets
-those rows: wake 81.9 us at worst, the model row below, and every modelfit row (datasheet).
+those rows: wake 81.9 us at worst, the model row below, and every modelfit row (datasheet). The
+whole `.ci/run` on a clean clone of commit def2504 with an empty HOME gives the same figures for
+them, SIGNOFF OPEN for signoff/stovik.toml with only rows of signoff/pending open, all five planted
+faults caught, vg_legs_short among them, SIGNOFF PASS for bias_gen, swing_bias, switch_row and
+unit_array, and SIGNOFF OPEN for stovik_core on its area alone.
 
 Every drawn block is simulated as its extraction (capacitance only) from its Magic layout, and
 stovik_core.spice joins them with the wire loads between blocks taken from the assembled core.
