@@ -60,10 +60,9 @@ The table comes from one whole `.ci/run` on a clean clone of commit 7875ac5 with
 (Run E in doc/datasheet.md), typed out by `doc/plots.py tables` from the run's folder, but for the
 model row. Run E gave SIGNOFF PASS for bias_gen, swing_bias and switch_row and SIGNOFF OPEN for
 stovik_core, with its area alone open. It gave SIGNOFF FAIL for unit_array, with no cause kept, and
-for signoff/stovik.toml, because the
-wake deck's reading rang under the trapezoidal rule at tt, low range, so the wake row there and the
-model and modelfit rows, which take their wake time from that deck, had no value
-(doc/failures/wake_trapezoidal_residue.md). The wake deck now runs Gear integration. Run F
+for signoff/stovik.toml, because the wake deck's reading rang under the trapezoidal rule at tt, low
+range, so the wake row there and the model and modelfit rows, which take their wake time from that
+deck, had no value (doc/failures/wake_trapezoidal_residue.md). The wake deck now runs Gear integration. Run F
 (`signoff sim signoff/stovik.toml wake modelfit model` on commit 5f19d3a, the same blocks) meets
 those rows: wake 81.9 us at worst, the model row below, and every modelfit row (datasheet). The
 whole `.ci/run` on a clean clone of commit def2504 with an empty HOME gives the same figures for
