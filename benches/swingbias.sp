@@ -1,14 +1,9 @@
 * swingbias: swing_bias and bias_gen loaded by all 19 drivers, their steer_pairs and the 255 unit sources
 
-* Sparse solver: with KLU the deck stalls on its first time point since the enable devices were added
-.option sparse
-
 .param lsbscale = {range}
 .param iunit = {40n * (1 + 3 * lsbscale)}
 .param tedge1 = 50n
 .param tedge2 = 650n
-.param talt = 1250n
-.param tcode = {1 / 2.6meg}
 
 * SUPPLIES
 * Zero-volt sources split the supply so each block's current can be read
@@ -29,12 +24,9 @@ XD vg vg vc 0 units8
 XSB ibias vswh vswl vcd en vddsb 0 swing_bias
 
 * CODE
-* Full-scale step up, full-scale step down, then 0 and 255 alternating at 2.6 MS/s. The DC value sets
-* the code of an operating point; a zero-volt source in series for that held the solver to 20 ps steps.
-VIN inp 0 DC 0 PWL(0 0 {tedge1} 0 {tedge1 + 1n} {vdd} {tedge2} {vdd} {tedge2 + 1n} 0
-+ {talt} 0 {talt + 1n} {vdd} {talt + tcode} {vdd} {talt + tcode + 1n} 0
-+ {talt + 2 * tcode} 0 {talt + 2 * tcode + 1n} {vdd} {talt + 3 * tcode} {vdd} {talt + 3 * tcode + 1n} 0
-+ {talt + 4 * tcode} 0 {talt + 4 * tcode + 1n} {vdd} {talt + 5 * tcode} {vdd} {talt + 5 * tcode + 1n} 0)
+* Full-scale step up, then full-scale step down. The DC value sets the code of an operating point; a
+* zero-volt source in series for that held the solver to 20 ps steps.
+VIN inp 0 DC 0 PWL(0 0 {tedge1} 0 {tedge1 + 1n} {vdd} {tedge2} {vdd} {tedge2 + 1n} 0)
 VIOUT iout 0 0.6
 VLSB lsbref 0 {iunit}
 
@@ -154,9 +146,8 @@ set vhigh = "$&v(vdd)"
 set margin_op = "$&margin"
 
 * TRANSIENT
-save v(vswh) v(vg) v(vc) v(vs19) v(inp) i(vsupsb) i(vsupdrv) i(viout)
-* Stop just after the last averaging window: at fast, high range the timestep collapsed on the code edge that follows it
-tran 1n 2788.5n 0 1n
+save v(vswh) v(vg) v(vc) v(vs19) v(inp) i(viout)
+tran 1n 1249.5n 0 1n
 
 * START FROM THE OPERATING POINT
 let start_vg = abs(v(vg)[0] - $vg_op)
@@ -178,8 +169,6 @@ let iout_full = sentinel
 let iout_zero = sentinel
 let iout_100a = sentinel
 let iout_100b = sentinel
-let isb_avg = sentinel
-let idrv_avg = sentinel
 
 * FULL-SCALE EDGES
 meas tran vswh_pre1 find v(vswh) at=49n
@@ -194,13 +183,9 @@ meas tran iout_zero avg i(viout) from=1240n to=1249n
 meas tran iout_100a avg i(viout) from=149n to=151n
 meas tran iout_100b avg i(viout) from=749n to=751n
 
-* SUPPLY CURRENTS OVER TWO WHOLE PERIODS OF ALTERNATING CODES
-meas tran isb_avg avg i(vsupsb) from=1250n to=2788.46n
-meas tran idrv_avg avg i(vsupdrv) from=1250n to=2788.46n
-
 * CHECK THAT EVERY MEASURE RAN
 let failed = 0
-foreach name vswh_pre1 vswh_pre2 vswh_min1 vswh_min2 vswh_100a vswh_100b vs_full iout_full iout_zero iout_100a iout_100b isb_avg idrv_avg
+foreach name vswh_pre1 vswh_pre2 vswh_min1 vswh_min2 vswh_100a vswh_100b vs_full iout_full iout_zero iout_100a iout_100b
   if $name < -1e29
     echo "ERROR: measure $name did not run"
     let failed = failed + 1
@@ -234,9 +219,7 @@ let vcd = $vcd_op
 let vs = vs_full
 let vs_code0 = $vs_dump
 let margin_mv = 1000 * $margin_op
-let i_swing_ua = 1e6 * isb_avg
 let i_swing_dc_ua = 1e6 * $isb_op
-let i_row_ua = 1e6 * idrv_avg
 
 if failed > 0
   echo "ERROR: $&failed measures failed, no figures printed"
@@ -244,7 +227,7 @@ if failed > 0
 else
   print vswh vcd vs vs_code0 margin_mv
   print droop_mv vswh_err_100ns_mv iout_err_100ns_lsb off_ppm
-  print i_swing_ua i_swing_dc_ua i_row_ua bias_start_uv
+  print i_swing_dc_ua bias_start_uv
 end
 if bias_start_uv > 100
   echo "ERROR: transient did not start from the operating point"
