@@ -157,7 +157,8 @@ each. The findings and their repairs follow. Figures name their run. "tt run" me
      - A high-range leg that is off is steered to VSS, never opened.
      - Row ``range_step`` on the rangestep bench at slow and fast: within 0.5 LSB after 49 us at
        slow and 57 us at fast (schematic runs of the bench). The fault
-       ``range_dump_gate`` plants a range gate on the wrong phase and is caught by ``fullscale``.
+       ``range_dump_gate`` plants a range gate on the wrong phase and is caught by
+       ``bias_fullscale_ratio`` in signoff/bias_gen.toml.
    * - R15
      - About 30 pF of PMOS gate hung on the IREF pin, driven by 40 nA. Power-up took about 1 ms
        and a 100 mV supply step lingered for 260 us.
