@@ -233,8 +233,10 @@ seen, the whole run would take about 148 minutes, over the 100-minute aim
 | `make montecarlo` | outside CI: the model's linearity over 5000 fixed-seed mismatch samples at slow, 0 C, low range (doc/montecarlo.md) |
 | `make plots RUN=build/signoff/stovik` | the datasheet's curves into doc/ and its tables into build/datasheet_tables.md, from one run folder of signoff |
 
-`.ci/run` installs what it uses, builds, runs `make test`, then `signoff run` on each configuration in
-signoff/, and prints signoff/pending.
+`.ci/run` installs what it uses, builds, and runs `signoff run` on signoff/stovik.toml. Once its spec
+rows are done it runs `make test` and, four ngspice runs at a time, the other configurations in
+signoff/, beside stovik's planted faults. It prints their output after stovik's, then
+signoff/pending.
 
 ## Set-up
 
