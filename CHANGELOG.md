@@ -69,6 +69,11 @@
   patch the drawn layout (layout/bias_gen.tcl, layout/switch_row.tcl) as well as the schematic, so
   they reach the extraction that the benches simulate and the leaf's LVS still matches. The two
   that patched only netlists now rebuild the layout too.
+- The swingbias deck factors with KLU and stops after its two full-scale edges; the supply-current
+  averages over alternating codes that followed them fed no row.
+- The planted fault range_dump_gate is caught by bias_gen's ratio row in signoff/bias_gen.toml.
+- `.ci/run` runs the tests and the other configurations beside stovik's planted faults, once
+  stovik's spec rows are done.
 
 ### Documents
 - The datasheet's standby rows give Run E's figures on the drawn core, and the IREF pin's range is

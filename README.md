@@ -65,9 +65,9 @@ range, so the wake row there and the model and modelfit rows, which take their w
 deck, had no value (doc/failures/wake_trapezoidal_residue.md). The wake deck now runs Gear integration. Run F
 (`signoff sim signoff/stovik.toml wake modelfit model` on commit 5f19d3a, the same blocks) meets
 those rows: wake 81.9 us at worst, the model row below, and every modelfit row (datasheet). The
-whole `.ci/run` on a clean clone of commit def2504 with an empty HOME gives the same figures for
-them, SIGNOFF OPEN for signoff/stovik.toml with only rows of signoff/pending open, all five planted
-faults caught, vg_legs_short among them, SIGNOFF PASS for bias_gen, swing_bias, switch_row and
+whole `.ci/run` on a clean clone of commit da9309a with an empty HOME gives the same figures for
+them, SIGNOFF OPEN for signoff/stovik.toml with only rows of signoff/pending open, every planted
+fault caught, vg_legs_short among them, SIGNOFF PASS for bias_gen, swing_bias, switch_row and
 unit_array, and SIGNOFF OPEN for stovik_core on its area alone.
 
 Every drawn block is simulated as its extraction (capacitance only) from its Magic layout, and
@@ -144,76 +144,36 @@ that it marked EN's gates in all three at ratios of 461 to 970 against 400.
 
 ### Run time
 
-The whole `.ci/run` on commit 7875ac5 (Run E), with every block extracted, ran its signoff/stovik.toml
-rows in 59 minutes of wall time on 8 cores, and its rows took 461 CPU-minutes against 272 on commit
-9f97f4f, whose blocks were schematics but for the array. The extracted switch row and swing_bias make
-the transient benches about twice as slow. CPU-minutes of each bench, summed from the times of the
-files in its run folders (one thread per ngspice run):
+The whole `.ci/run` on a clean clone of commit da9309a with an empty HOME, every block extracted,
+took 94.2 minutes of wall time and 627 CPU-minutes (user and system) on 8 cores. signoff/stovik.toml's
+spec rows took 70.4 minutes and its four planted faults 21.3, with the tests and the other
+configurations running beside the faults. CPU-minutes of each bench of signoff/stovik.toml in that
+run, summed from the times of the files in its run folders (one thread per ngspice run). The runs
+are what the rows force: their corners, ranges and mismatch samples.
 
-| bench | runs | CPU-minutes, Run E | on 9f97f4f | longest run (minutes) |
+| bench | runs | what the rows force | CPU-minutes | longest run (minutes) |
 |---|---|---|---|---|
-| swingbias | 6 | 91.5 | 29.9 | 15.9 |
-| function | 6 | 83.8 | 47.7 | 15.0 |
-| linearity | 400 | 47.8 | 46.9 | 0.2 |
-| update | 6 | 42.6 | 23.3 | 7.6 |
-| settling | 6 | 36.3 | 19.9 | 6.3 |
-| fullscale | 66 | 26.0 | 18.1 | 0.6 |
-| modelfit, model | 4 | 24.2 | 19.4 | 6.2 |
-| startup | 6 | 16.6 | 9.2 | 3.3 |
-| rangestep, supplystep, rejection | 12 | 24.3 | 10.9 | 4.2 |
-| wake | 6 | 14.4 | 6.8 | 2.6 |
-| cellnode | 66 | 13.0 | 11.1 | 0.4 |
-| driver | 6 | 11.5 | 6.8 | 2.1 |
-| unit | 200 | 7.4 | 6.1 | 0.1 |
-| power, top, impedance, standby | 8 | 15.0 | 8.5 | 5.2 |
-| stability, vcloop, bias | 21 | 4.8 | 4.4 | 0.4 |
-| flow, logic | 2 | 2.0 | 2.8 | 1.8 |
-| rows in all | | 461 | 272 | |
+| function | 6 | 3 corners, 2 ranges, a 256-code ramp each | 105.1 | 18.0 |
+| linearity | 400 | 100 samples, 2 temperatures, 2 ranges, one operating point each | 69.6 | 0.2 |
+| modelfit, model | 4 | 3 corners with a wake run each, and at tt a fit and a transistor ramp | 55.6 | 27.6 |
+| update | 6 | 3 corners, 2 ranges | 50.2 | 9.5 |
+| settling | 6 | 3 corners, 2 ranges | 42.9 | 7.4 |
+| swingbias | 6 | 3 corners, 2 ranges, edges at IOUT 0.6 and 1.2 V | 38.4 | 6.8 |
+| rangestep, supplystep, rejection | 12 | slow and fast, 2 ranges, each | 35.8 | 5.6 |
+| fullscale | 66 | 30 samples at tt, 2 ranges, and 3 corners without mismatch | 29.4 | 0.7 |
+| wake | 6 | 3 corners, 2 ranges | 24.2 | 4.8 |
+| startup | 6 | 3 corners, 2 ranges | 19.5 | 3.7 |
+| cellnode | 66 | 30 samples at slow, 2 ranges, and 3 corners without mismatch | 19.4 | 0.6 |
+| power, top, impedance, standby | 8 | tt, slow and fast as each row names | 19.3 | 7.0 |
+| driver | 6 | 3 corners, 2 ranges | 17.0 | 3.1 |
+| unit | 200 | 200 samples at slow, 0 C | 10.0 | 0.1 |
+| stability, vcloop, bias | 21 | 3 corners, 2 ranges, 3 reference capacitances | 6.5 | 0.4 |
+| flow, logic | 2 | one run each | 2.3 | 2.1 |
+| rows in all | | | 545 | |
 
-The whole run's wall time and CPU-minutes, the leaves' and the core's configurations included, are
-in signoff/pending with the targets they miss. On 2 cores the rows alone would take about 230
-minutes, over the 100-minute aim.
-
-### Run time
-
-On 8 cores the whole `.ci/run` on commit 9f97f4f took 46.9 minutes of wall time and 292
-CPU-minutes (user and system), of which the two `signoff run` commands took 42.9 minutes. The run
-on commit 1980a33, the last of the previous version, took 49.2 minutes and 304 CPU-minutes on the
-same host the same day. A run of commit 47eb229 came between the two. Its benches took within 17%
-of the times below (linearity 17% more, function 11% less), apart from one rangestep run that did
-not finish (doc/failures/rangestep_vntol.md) and the benches that shared the host with other work at
-its end.
-
-CPU-minutes of each bench, summed from the times of the files in its run folders (one thread per
-ngspice run). The runs are what the rows force: their corners, ranges and mismatch samples.
-
-| bench | runs | what the rows force | CPU-minutes | on 1980a33 | ratio |
-|---|---|---|---|---|---|
-| function | 6 | 3 corners, 2 ranges, a 256-code ramp each | 47.7 | 78.4 | 0.61 |
-| linearity | 400 | 100 samples, 2 temperatures, 2 ranges, one operating point each | 46.9 | 47.1 | 1.00 |
-| swingbias | 6 | 3 corners, 2 ranges, edges at IOUT 0.6 and 1.2 V | 29.9 | 12.1 | 2.47 |
-| update | 6 | 3 corners, 2 ranges | 23.3 | 20.7 | 1.13 |
-| settling | 6 | 3 corners, 2 ranges | 19.9 | 19.6 | 1.02 |
-| fullscale | 66 | 30 samples at tt, 2 ranges, and 3 corners without mismatch | 18.1 | 19.1 | 0.95 |
-| cellnode | 66 | 30 samples at slow, 2 ranges, and 3 corners without mismatch | 11.1 | 22.8 | 0.49 |
-| model | 1 | tt, a fit and a transistor ramp | 10.6 | 15.3 | 0.69 |
-| startup | 6 | 3 corners, 2 ranges | 9.2 | 6.1 | 1.51 |
-| modelfit | 3 | 3 corners, with a wake run each | 8.8 | 5.4 | 1.63 |
-| driver | 6 | 3 corners, 2 ranges | 6.8 | 5.4 | 1.26 |
-| wake | 6 | 3 corners, 2 ranges | 6.8 | | new |
-| unit | 200 | 200 samples at slow, 0 C | 6.1 | 5.5 | 1.11 |
-| rangestep, supplystep, rejection | 12 | slow and fast, 2 ranges, each | 10.9 | 5.3 | 2.06 |
-| stability, vcloop, bias | 21 | 3 corners, 2 ranges, 3 reference capacitances | 4.4 | 1.4 | 3.14 |
-| power, top, impedance, standby | 8 | tt, slow and fast as each row names | 8.5 | 6.0 | 1.42 |
-| flow, logic | 2 | one run each | 2.8 | 2.5 | 1.12 |
-| rows in all | | | 272 | 273 | 1.00 |
-
-The build, the tests, the five planted faults and unit_array took the other 20 CPU-minutes. The
-ramps' reltol of 1e-3 and the trimmed mismatch samples paid for the new benches and the swingbias
-runs at 1.2 V. On 2 cores of this host, which took the run on 1980a33 as slowly as the slowest host
-seen, the whole run would take about 148 minutes, over the 100-minute aim
-(doc/failures/ci_two_core_time.md). That target, the 150 CPU-minute target, the 30-minute aim and the
-5-minute ramp stand in signoff/pending.
+The targets of 150 CPU-minutes and 30 minutes on 8 cores, 100 minutes on 2 cores and 5
+CPU-minutes a ramp stand open in signoff/pending (doc/failures/ci_cpu_time.md,
+doc/failures/ci_two_core_time.md, doc/failures/ramp_time.md).
 
 ## Commands
 
@@ -245,7 +205,7 @@ A new user runs two commands first, from the project's root:
 | command | what it does | time on 8 cores |
 |---|---|---|
 | `make typical` | builds everything and runs the system benches at the typical corner, with their table | 9.9 minutes, 35 CPU-minutes (commit 9f97f4f) |
-| `bash .ci/run` | installs what it uses, builds, runs the tests and the whole sign-off, and prints signoff/pending | 46.9 minutes, 292 CPU-minutes (commit 9f97f4f) |
+| `bash .ci/run` | installs what it uses, builds, runs the tests and the whole sign-off, and prints signoff/pending | 94.2 minutes, 627 CPU-minutes (commit da9309a) |
 
 Both were timed on clean clones with an empty HOME, the routed logic's flow included. signoff gives
 every core one ngspice run; pass fewer with `make typical JOBS=2`, which hands signoff `-j 2`.

@@ -47,12 +47,52 @@ netlist).
    1 ns maximum step sets its time points, so the change was not kept.
 
 ## Status
-The targets stay open in signoff/pending with the figures of the last whole run, 292 CPU-minutes and
-46.9 minutes on 9f97f4f, beside the best, 140 CPU-minutes and 23.6 minutes on 48c0ce9. The runs on
-1980a33 and 9f97f4f were made one after the other on one host, and the slower host of the later rows
-has stayed; doc/failures/ci_two_core_time.md gives what a 2-core runner would take. Cutting mismatch samples or corners would weaken the rows, so it is not done.
+The targets stay open in signoff/pending with the figures of the last whole run, 627 CPU-minutes and
+94.2 minutes on da9309a (below), beside the best, 140 CPU-minutes and 23.6 minutes on 48c0ce9 before
+the blocks were drawn. doc/failures/ci_two_core_time.md gives what a 2-core runner would take.
+Cutting mismatch samples or corners would weaken the rows, so it is not done.
 
 Figures from the two whole CI runs (`/usr/bin/time` around `.ci/run`, user and system) and from
 `signoff sim` of the settling bench and a scratch copy of it at slow, extracted array. The unit
 bench figures are from `signoff sim signoff/stovik.toml unit --corner slow -j 8` on clean builds of
 58e5944 and 3753c93, one after the other on the same host.
+
+## Over CI's 7200 s
+The whole run on commit def2504 took 148.8 minutes and 794 CPU-minutes here, and on the CI runner
+it had not ended after its 7200 s. Three parts made it long:
+
+- The swingbias bench took 143 CPU-minutes, 23 to 25 minutes a run on Sparse with eight runs at once,
+  and over 40% of its simulated time fed no row (solver_traps.md).
+- signoff plants the faults side by side and gives each fault's rerun the cores divided by the
+  number of faults. With five faults in signoff/stovik.toml each rerun had one core, so
+  vg_legs_short ran modelfit's three corners one after the other while the other faults were done
+  within minutes. The faults took 36.5 minutes with most cores idle.
+- The tests and the other five configurations ran one after the other, about 22 minutes, before
+  and after stovik.
+
+### Fixes
+- The swingbias deck factors with KLU and stops after its two full-scale edges. The margin, droop
+  and recovery rows kept every printed digit, and the bench fell to 38 CPU-minutes.
+- range_dump_gate touches bias_gen alone and moves to signoff/bias_gen.toml, whose ratio row
+  catches it at -100%. With four faults in stovik each rerun has two cores.
+- `.ci/run` starts the tests and the other configurations once stovik's spec line is printed, at
+  -j 4 beside the faults, with the tests in a lane of their own.
+
+### Result
+| part | def2504 | da9309a |
+|---|---|---|
+| whole `.ci/run`, wall | 148.8 min | 94.2 min |
+| whole `.ci/run`, CPU | 794 min | 627 min |
+| stovik spec rows, wall | 92.2 min | 70.4 min |
+| stovik spec rows, CPU | 700 min | 545 min |
+| stovik faults, wall | 36.5 min | 21.3 min |
+| tests and other configurations outside stovik's run | about 22 min | none |
+
+Every value of signoff/stovik.toml's 1622 equals that of def2504's run but the swingbias bench's
+off_ppm (within 0.02%) and start (within 0.4 nV). The verdicts are the same: SIGNOFF OPEN for
+stovik on the four rows of signoff/pending and for stovik_core on its area, SIGNOFF PASS for the
+other four configurations, and every planted fault caught.
+
+Figures from the whole `.ci/run` on clean clones of def2504 and da9309a with an empty HOME, one after
+the other on this host the same day (`/usr/bin/time` around it), and the bench times summed from the files of each
+run folder.

@@ -36,8 +36,9 @@ runs with IOUT at 1.2 V another 17.8. Together they take back what the cuts save
 is 4% cheaper than on 1980a33.
 
 ## Status
-ci_two_core_time stays in signoff/pending with the estimate of about 148 minutes (about 115 if the
-runs are cheaper two at a time). The rest is the floor of the rows: 400 linearity operating points,
+ci_two_core_time stays in signoff/pending. With every block extracted the whole run on commit
+da9309a took 627 CPU-minutes on 8 cores, about 315 minutes on 2 cores at that rate and about 235 if
+the runs are a quarter cheaper two at a time (ci_cpu_time.md). The rest is the floor of the rows: 400 linearity operating points,
 six ramps, six transients each for settling, update and swingbias, and 132 mismatch samples. No row
 loses a corner, range, sample or edge to reach it.
 

@@ -41,3 +41,15 @@ fast: the least margin 127 mV, the droop 2.46 mV at fast, high range, the recove
 
 Figures from the swingbias deck of `signoff sim signoff/stovik.toml swingbias --corner slow`, run by
 hand to 300 ns, schematic.
+
+## KLU again, on the extracted blocks
+The deck ran on Sparse, and a run took 23 to 25 minutes eight at a time in the whole run on commit
+def2504. With the switch row, swing_bias and bias_gen extracted, KLU solves the first time point at
+every corner and range, and the swing_bias configuration's slow runs on the schematic row solve it
+too. The deck factors with KLU again, and its transient stops at 1249.5 ns, before the four periods
+of alternating codes whose supply-current averages no row read. Every row's value equals that whole
+run's to its printed digits (off_ppm within 2e-4 ppm, the start within 0.4 nV), and a run took
+about 6 minutes with eight ngspice runs on the host.
+
+Figures from `signoff sim signoff/stovik.toml swingbias -j 6` beside two scratch runs, and `signoff
+sim signoff/swing_bias.toml swing_bias`, deck of commit 4893d0e, every block extracted.
