@@ -6,10 +6,9 @@
 .param tedge2 = 650n
 
 * SUPPLIES
-* Zero-volt sources split the supply so each block's current can be read
+* A zero-volt source splits off swing_bias's supply, whose current the operating point reads
 VDD vdd 0 {vdd}
 VSUPSB vdd vddsb 0
-VSUPDRV vdd vdddrv 0
 
 * REFERENCE AND BIAS
 VRANGE range 0 {range*vdd}
@@ -31,7 +30,7 @@ VIOUT iout 0 0.6
 VLSB lsbref 0 {iunit}
 
 * CELLS
-* The switch row with a group of units under each cell; its drivers and its dump node share VDDDRV
+* The switch row with a group of units under each cell; its drivers and its dump node take VDD
 R1 inp in1 2k
 R2 inp in2 2k
 R3 inp in3 2k
@@ -52,7 +51,7 @@ R17 inp in17 2k
 R18 inp in18 2k
 R19 inp in19 2k
 XROW vs1 vs2 vs3 vs4 vs5 vs6 vs7 vs8 vs9 vs10 vs11 vs12 vs13 vs14 vs15 vs16 vs17 vs18 vs19
-+ in1 in2 in3 in4 in5 in6 in7 in8 in9 in10 in11 in12 in13 in14 in15 in16 in17 in18 in19 iout vswh vswl vcd en vdddrv 0 switch_row
++ in1 in2 in3 in4 in5 in6 in7 in8 in9 in10 in11 in12 in13 in14 in15 in16 in17 in18 in19 iout vswh vswl vcd en vdd 0 switch_row
 XU1 vs1 vg vc 0 unit_source
 XU2 vs2 vg vc 0 units2
 XU3 vs3 vg vc 0 units4

@@ -47,8 +47,8 @@ The deck ran on Sparse, and a run took 23 to 25 minutes eight at a time in the w
 def2504. With the switch row, swing_bias and bias_gen extracted, KLU solves the first time point at
 every corner and range, and the swing_bias configuration's slow runs on the schematic row solve it
 too. The deck factors with KLU again, and its transient stops at 1249.5 ns, before the four periods
-of alternating codes whose supply-current averages no row read. Every row's value equals that whole
-run's to its printed digits (off_ppm within 2e-4 ppm, the start within 0.4 nV), and a run took
+of alternating codes whose supply-current of alternating codes whose supply-current averages no row read. Every row's value equals that whole
+run's to its printed digits but off_ppm (within 2e-4 ppm) and the start (within 0.4 nV), and a run took
 about 6 minutes with eight ngspice runs on the host.
 
 Figures from `signoff sim signoff/stovik.toml swingbias -j 6` beside two scratch runs, and `signoff
